@@ -1,0 +1,15 @@
+* ======================================================================
+* gu_xdecap_4.spice  cross-coupled decap, one finger, start-up aid
+* ======================================================================
+
+.subckt gu_xdecap_4 VPWR VGND VPB VNB
+
+* cross-coupled pair
+XMN    Y    X  VGND VNB sky130_fd_pr__nfet_01v8     w=0.55 l=0.46
+XMP    X    Y  VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.87 l=0.46
+
+* start-up aid
+XAN    VGND Y  VGND VNB sky130_fd_pr__nfet_01v8     w=0.55 l=0.30
+XAP    VPWR X  VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.87 l=0.30
+
+.ends gu_xdecap_4

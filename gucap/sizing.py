@@ -1,0 +1,394 @@
+# ======================================================================
+# sizing.py  start-up aid sizing sweep in ngspice
+# ======================================================================
+
+import csv
+import math
+import os
+import subprocess
+import sys
+import time
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+ROOT      = Path(__file__).resolve().parent.parent
+SCRATCH   = ROOT / "build" / "sizing"
+CSV_PATH  = ROOT / "doc" / "sizing.csv"
+WORKERS   = 6
+
+# ----------------------------------------------------------------------
+# Devices and geometry
+# ----------------------------------------------------------------------
+
+NFET      = "sky130_fd_pr__nfet_01v8"
+PFET      = "sky130_fd_pr__pfet_01v8_hvt"
+NFET_W    = 0.55
+PFET_W    = 0.87
+
+AID_8     = (0.15, 0.20, 0.25, 0.31)
+AID_4     = (0.15, 0.25, 0.35, 0.45)
+
+
+@dataclass(frozen=True)
+class Point:
+    cell:    str
+    aid_l:   float | None
+    main_l:  float
+    fingers: int
+    copies:  int
+
+    @property
+    def tag(self):
+        aid = "none" if self.aid_l is None else f"{self.aid_l:.2f}".replace(".", "p")
+        return f"{self.cell}_aid_{aid}"
+
+
+def point_8(aid_l, copies=1, cell="gu_xdecap_8"):
+    main_l = round((2.32 - (0.15 if aid_l is None else aid_l)) / 2, 4)
+    return Point(cell, aid_l, main_l, 2, copies)
+
+
+def point_4(aid_l):
+    main_l = round(0.76 - (0.15 if aid_l is None else aid_l), 4)
+    return Point("gu_xdecap_4", aid_l, main_l, 1, 1)
+
+
+def sweep_points():
+    points = []
+    for aid_l in AID_8 + (None,):
+        points.append(point_8(aid_l))
+    for aid_l in AID_4 + (None,):
+        points.append(point_4(aid_l))
+    for aid_l in AID_8 + (None,):
+        points.append(point_8(aid_l, copies=2, cell="gu_xdecap_16"))
+    return points
+
+
+# ----------------------------------------------------------------------
+# Bench conditions
+# ----------------------------------------------------------------------
+
+CORNERS   = (("tt", 1.8), ("ss", 1.6))
+TEMPS_C   = (-40, 25, 100)
+RAMPS_NS  = (10.0, 10000.0)
+DELAY_NS  = 10.0
+SPANS_NS  = (3000.0, 40000.0)
+TMAX_NS   = 1.0
+BAND      = 0.1
+SERIES_R  = 1.0
+AC_FREQS  = (("10meg", 1e7), ("1g", 1e9))
+CHECK_FF  = 10.0
+
+
+# ----------------------------------------------------------------------
+# Netlist
+# ----------------------------------------------------------------------
+
+def mos(name, drain, gate, source, body, model, width, length):
+    return f"X{name} {drain} {gate} {source} {body} {model} w={width:.4g} l={length:.4g}"
+
+
+def cell_lines(point):
+    # Lengths and widths are plain numbers in um: the kit's models set
+    # .option scale=1u, so a 'u' suffix would shrink them a millionfold.
+    lines = []
+    for copy in range(point.copies):
+        x, y = f"x{copy}", f"y{copy}"
+        for finger in range(point.fingers):
+            lines.append(mos(f"MN{copy}{finger}", y, x, "0", "0", NFET, NFET_W, point.main_l))
+            lines.append(mos(f"MP{copy}{finger}", x, y, "vpwr", "vpwr", PFET, PFET_W, point.main_l))
+        if point.aid_l is not None:
+            lines.append(mos(f"MAP{copy}", "vpwr", x, "vpwr", "vpwr", PFET, PFET_W, point.aid_l))
+            lines.append(mos(f"MAN{copy}", "0", y, "0", "0", NFET, NFET_W, point.aid_l))
+    return lines
+
+
+def state_nodes(point):
+    return [(f"x{c}", f"y{c}") for c in range(point.copies)]
+
+
+def header(corner, temp_c):
+    models = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    return [
+        "* gucap sizing bench",
+        f".lib {models} {corner}",
+        f".temp {temp_c}",
+        ".option method=gear itl1=500 itl4=100",
+    ]
+
+
+# ----------------------------------------------------------------------
+# ngspice runner
+# ----------------------------------------------------------------------
+
+SPICEINIT = """\
+set ngbehavior=hsa
+set skywaterpdk
+set num_threads=1
+set rndseed=1
+"""
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def run_ngspice(folder, lines):
+    folder.mkdir(parents=True, exist_ok=True)
+    for stale in folder.glob("*.txt"):
+        stale.unlink()
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / "bench.spice").write_text("\n".join(lines) + "\n.end\n")
+
+    done = subprocess.run(["ngspice", "-b", "bench.spice"], cwd=folder,
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    (folder / "ngspice.log").write_text(done.stdout)
+    if done.returncode != 0:
+        raise SimulationError(f"{folder}: ngspice exit {done.returncode}\n{done.stdout[-2000:]}")
+
+
+def read_table(folder, name, columns):
+    path = folder / name
+    if not path.exists():
+        raise SimulationError(f"{folder}: no {name}, see ngspice.log")
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    if data.shape[0] == 0 or data.shape[1] != columns or not np.all(np.isfinite(data)):
+        raise SimulationError(f"{folder}: {name} is empty or malformed")
+    return data
+
+
+# ----------------------------------------------------------------------
+# Start-up transient
+# ----------------------------------------------------------------------
+
+def transient_lines(point, corner, vdd, temp_c, ramp_ns, stop_ns):
+    probes = " ".join(f"v({x}) v({y})" for x, y in state_nodes(point))
+    start  = DELAY_NS
+    end    = DELAY_NS + ramp_ns
+    lines  = header(corner, temp_c)
+    lines += [
+        f"VSRC vsrc 0 PWL(0 0 {start}n 0 {end}n {vdd})",
+        f"RSRC vsrc vpwr {SERIES_R}",
+        *cell_lines(point),
+        ".ic " + " ".join(f"v({x})=0 v({y})=0" for x, y in state_nodes(point)),
+        ".control",
+        f"tran 0.1n {stop_ns}n 0 {TMAX_NS}n uic",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata tran.txt v(vpwr) {probes}",
+        "quit 0",
+        ".endc",
+    ]
+    return lines
+
+
+def crossing(time_s, wave, level, index):
+    t0, t1 = time_s[index], time_s[index + 1]
+    v0, v1 = wave[index], wave[index + 1]
+    if v1 == v0:
+        return t1
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def settle_time(time_s, wave, level, above):
+    inside = wave > level if above else wave < level
+    if not inside[-1]:
+        return None
+    outside = np.flatnonzero(~inside)
+    if outside.size == 0:
+        return time_s[0]
+    return crossing(time_s, wave, level, outside[-1])
+
+
+def startup_ns(data, vdd, stop_ns):
+    time_s = data[:, 0]
+    if abs(time_s[-1] * 1e9 - stop_ns) > 1e-3 * stop_ns:
+        raise SimulationError(f"transient stopped at {time_s[-1] * 1e9:.1f} ns of {stop_ns} ns")
+
+    supply = data[:, 1]
+    rising = np.flatnonzero((supply[:-1] < 0.9 * vdd) & (supply[1:] >= 0.9 * vdd))
+    if rising.size == 0:
+        raise SimulationError("VPWR never passed 90% of VDD")
+    t90 = crossing(time_s, supply, 0.9 * vdd, rising[0])
+
+    settled = []
+    for column in range(2, data.shape[1], 2):
+        x_in = settle_time(time_s, data[:, column], (1 - BAND) * vdd, above=True)
+        y_in = settle_time(time_s, data[:, column + 1], BAND * vdd, above=False)
+        if x_in is None or y_in is None:
+            return None, t90
+        settled += [x_in, y_in]
+
+    # X cannot pass 90% before VPWR does; a slightly negative figure is
+    # interpolation noise, so it is clamped to zero.
+    return max(0.0, (max(settled) - t90) * 1e9), t90
+
+
+def startup_job(point, corner, vdd, temp_c, ramp_ns):
+    runs = 0
+    for span_ns in SPANS_NS:
+        stop_ns = DELAY_NS + ramp_ns + span_ns
+        folder  = SCRATCH / "tran" / f"{point.tag}_{corner}_{temp_c}c_r{ramp_ns:g}ns_s{span_ns:g}ns"
+        run_ngspice(folder, transient_lines(point, corner, vdd, temp_c, ramp_ns, stop_ns))
+        runs += 1
+        columns = 2 + 2 * point.copies
+        value, t90 = startup_ns(read_table(folder, "tran.txt", columns), vdd, stop_ns)
+        if value is not None:
+            return f"{value:.1f}", value, runs
+    limit = stop_ns - t90 * 1e9
+    return f">{limit:.0f}", math.inf, runs
+
+
+# ----------------------------------------------------------------------
+# Effective capacitance
+# ----------------------------------------------------------------------
+
+def ac_lines(load, vdd, nodesets):
+    lines  = header("tt", 25)
+    lines += [
+        f"VSRC vsrc 0 DC {vdd} AC 1",
+        f"RSRC vsrc vpwr {SERIES_R}",
+        *load,
+    ]
+    if nodesets:
+        lines.append(".nodeset " + " ".join(nodesets))
+    lines += [
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "op",
+        "let vsupply = v(vpwr)",
+        "wrdata op.txt vsupply " + " ".join(n.split("=")[0] for n in nodesets),
+    ]
+    for label, freq in AC_FREQS:
+        lines += [
+            f"ac lin 1 {freq:g} {freq:g}",
+            "let admittance = -i(vsrc) / v(vpwr)",
+            "let cap_ff = imag(admittance) / (2 * pi * frequency) * 1e15",
+            f"wrdata ac_{label}.txt real(cap_ff)",
+        ]
+    lines += ["quit 0", ".endc"]
+    return lines
+
+
+def read_ceff(folder):
+    values = {}
+    for label, freq in AC_FREQS:
+        data = read_table(folder, f"ac_{label}.txt", 2)
+        if data.shape[0] != 1 or abs(data[0, 0] - freq) > 1e-6 * freq:
+            raise SimulationError(f"{folder}: ac_{label}.txt does not hold {freq:g} Hz")
+        values[label] = float(data[0, 1])
+    return values
+
+
+def ceff_job(point, vdd=1.8):
+    folder   = SCRATCH / "ac" / point.tag
+    nodesets = []
+    for x, y in state_nodes(point):
+        nodesets += [f"v({x})={vdd}", f"v({y})=0"]
+    run_ngspice(folder, ac_lines(cell_lines(point), vdd, nodesets))
+
+    # The op plot has no scale, so wrdata puts an arbitrary vector first;
+    # the columns are therefore matched by their header names.
+    names  = (folder / "op.txt").read_text().split("\n", 1)[0].split()
+    values = read_table(folder, "op.txt", len(names))[0]
+    state  = dict(zip(names, values))
+    for x, y in state_nodes(point):
+        high, low = state[f"v({x})"], state[f"v({y})"]
+        if not (high > (1 - BAND) * vdd and low < BAND * vdd):
+            raise SimulationError(f"{folder}: not in the on-state, {x}={high:.3f} {y}={low:.3f}")
+    return read_ceff(folder)
+
+
+def check_ceff_sign():
+    folder = SCRATCH / "ac" / "check_capacitor"
+    run_ngspice(folder, ac_lines([f"CCHECK vpwr 0 {CHECK_FF}f"], 1.8, []))
+    values = read_ceff(folder)
+    for label, value in values.items():
+        if abs(value - CHECK_FF) > 1e-3 * CHECK_FF:
+            raise SimulationError(f"{CHECK_FF} fF check reads {value:.4f} fF at {label}")
+    return values
+
+
+# ----------------------------------------------------------------------
+# Sweep
+# ----------------------------------------------------------------------
+
+FIELDS = ["cell", "aid_l_um", "main_l_um", "fingers", "corner", "vdd_v", "temp_c",
+          "ramp_ns", "startup_ns", "ceff_10meg_ff", "ceff_1g_ff"]
+
+
+def base_row(point):
+    return {
+        "cell":      point.cell,
+        "aid_l_um":  "none" if point.aid_l is None else f"{point.aid_l:.2f}",
+        "main_l_um": f"{point.main_l:.3f}",
+        "fingers":   point.fingers * point.copies,
+    }
+
+
+def write_csv(rows):
+    CSV_PATH.parent.mkdir(parents=True, exist_ok=True)
+    with open(CSV_PATH, "w", newline="") as handle:
+        handle.write("# generated by `python -m gucap.sizing`; edit the script, not this file\n")
+        writer = csv.DictWriter(handle, fieldnames=FIELDS, restval="")
+        writer.writeheader()
+        writer.writerows(rows)
+
+
+def print_summary(points, worst, ceff):
+    print(f"{'cell':<14}{'aid_l':>7}{'main_l':>8}{'worst_ns':>11}  {'where':<24}"
+          f"{'C10M_fF':>9}{'C1G_fF':>9}")
+    for point in points:
+        text, _, where = worst[point]
+        row = base_row(point)
+        print(f"{point.cell:<14}{row['aid_l_um']:>7}{row['main_l_um']:>8}{text:>11}  {where:<24}"
+              f"{ceff[point]['10meg']:>9.2f}{ceff[point]['1g']:>9.2f}")
+
+
+def main():
+    if "PDK_ROOT" not in os.environ:
+        sys.exit("PDK_ROOT is not set")
+    started = time.monotonic()
+    points  = sweep_points()
+
+    with ProcessPoolExecutor(max_workers=WORKERS) as pool:
+        check   = pool.submit(check_ceff_sign)
+        ac_runs = {point: pool.submit(ceff_job, point) for point in points}
+        tran_runs = {}
+        for point in points:
+            for corner, vdd in CORNERS:
+                for temp_c in TEMPS_C:
+                    for ramp_ns in RAMPS_NS:
+                        key = (point, corner, vdd, temp_c, ramp_ns)
+                        tran_runs[key] = pool.submit(startup_job, *key)
+
+        check.result()
+        ceff  = {point: job.result() for point, job in ac_runs.items()}
+        rows  = []
+        worst = {}
+        count = 1 + len(ac_runs)
+        for (point, corner, vdd, temp_c, ramp_ns), job in tran_runs.items():
+            text, value, runs = job.result()
+            count += runs
+            rows.append({**base_row(point), "corner": corner, "vdd_v": vdd, "temp_c": temp_c,
+                         "ramp_ns": f"{ramp_ns:g}", "startup_ns": text})
+            where = f"{corner} {vdd}V {temp_c}C {ramp_ns:g}ns"
+            if point not in worst or value > worst[point][1]:
+                worst[point] = (text, value, where)
+
+    for point in points:
+        rows.append({**base_row(point), "corner": "tt", "vdd_v": 1.8, "temp_c": 25,
+                     "ceff_10meg_ff": f"{ceff[point]['10meg']:.3f}",
+                     "ceff_1g_ff":    f"{ceff[point]['1g']:.3f}"})
+    write_csv(rows)
+
+    print_summary(points, worst, ceff)
+    print(f"{count} ngspice runs in {time.monotonic() - started:.0f} s, wrote {CSV_PATH.relative_to(ROOT)}")
+
+
+if __name__ == "__main__":
+    main()
