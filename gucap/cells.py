@@ -206,6 +206,11 @@ def draw(name, template=None):
             pins = draw_xdecap_single(layout, plan, x_net, y_net, height, obstacles)
         routes = router.route(pins, [LOW_TRACK, HIGH_TRACK], obstacles)
         router.draw(layout, routes)
+
+        # internal nets named for probes and for the extracted netlist
+        for pin in pins[::2]:
+            box = pin.box
+            layout.label("li1.label", pin.net, (box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
     return layout
 
 

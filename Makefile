@@ -1,0 +1,53 @@
+# ======================================================================
+# Makefile  build, characterise and sign off the gucap cells
+# ======================================================================
+
+PYTHON  := build/venv/bin/python
+CELLS   := gu_fill_3 gu_xdecap_4 gu_xdecap_8 gu_xdecap_16
+CONFIG  := signoff/gucap.toml
+
+.PHONY: lib test gds views extract liberty update venv clean
+
+# ----------------------------------------------------------------------
+# Set-up
+# ----------------------------------------------------------------------
+
+venv: build/venv/installed
+
+build/venv/installed: pyproject.toml
+	python3 -m venv build/venv
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
+	touch $@
+
+# ----------------------------------------------------------------------
+# Cells and views
+# ----------------------------------------------------------------------
+
+gds: venv
+	$(PYTHON) -m gucap gds $(if $(CELL),$(CELL),$(CELLS))
+
+views: venv
+	$(PYTHON) -m gucap views
+
+extract: gds
+	signoff extract $(CONFIG)
+
+liberty: extract
+	$(PYTHON) -m gucap liberty
+
+lib: gds views liberty
+
+# copies the built views over the committed ones
+update: lib
+	$(PYTHON) -m gucap update
+
+# ----------------------------------------------------------------------
+# Tests and sign-off
+# ----------------------------------------------------------------------
+
+test: lib
+	$(PYTHON) -m pytest -q tests
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build/gds build/lef build/verilog build/lib build/extracted build/sim build/signoff
