@@ -1,0 +1,94 @@
+==========================
+gucap design review record
+==========================
+
+1 Findings of the plan review
+=============================
+
+The plan was reviewed before any layout was drawn. Each finding below gives the failing case, its severity, the change that was made and the test or run that covers it. A finding whose test is not built yet names its row on signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - finding
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - R1
+     - high
+     - A cross-coupled cell powers up in its off-state, because the PMOS gate capacitance lifts Y with the nwell and the NMOS gate capacitance holds X at VGND. Only leakage turns it on, in microseconds.
+     - Every cross-coupled cell carries a start-up aid: a pfet_01v8_hvt with its gate on X and the rest on VPWR, and an nfet_01v8 with its gate on Y and the rest on VGND. Its length was chosen in a schematic sweep of both ramps, both corners and three temperatures (section 3).
+     - `python -m gucap.sizing` (doc/sizing.csv), which also runs the cell without the aid as the slow reference. The bench on the extracted netlists is unbuilt:bench:tb_gu_xdecap_8_power and its siblings, and the startup rows stand on signoff/pending.
+   * - R2
+     - high
+     - In the thesis's first droop setup no cross-coupled cell of the first sizing droops less than the equal-width kit fill, so improved_cells would be 0 against a minimum of 3.
+     - A schematic droop study over every planned cell, at tt and ss, before any cell after the first four is drawn. The row stays binding.
+     - unbuilt:study:droop and unbuilt:bench:tb_droop; gucap:spec:droop_improved stands on signoff/pending.
+   * - R3
+     - medium
+     - The implant edges of the template allow an nfet at most 0.655 um and a pfet at most 0.875 um wide, so a 0.95 um pfet can't be drawn.
+     - The cells use W 0.55 um (nfet) and 0.87 um (pfet). The nfet is held below the implant limit by the gate tabs, because a licon on the PMOS gate tab needs 0.19 um to the NMOS diffusion (licon.14) and its poly needs 0.21 um to the NMOS finger below (poly.2).
+     - signoff drc and abutment on every cell, passing in the run of section 4.
+   * - R4
+     - high
+     - A widened nwell that steps 0.205 um in from each side leaves notches under nwell.2a (1.27 um) between neighbours and between rows that share a VGND rail.
+     - Every step stays at least 0.635 um from each cell side and from the VGND rail centre.
+     - Not built yet: unbuilt:cell:gu_xdecap_pp_8 and unbuilt:cell:gu_xdecap_pps_8 carry the rule.
+   * - R5
+     - medium
+     - A 4.2 V step held for 2 ns lets every gate node settle to the rail, so stress_ratio is 1.000 for every cell.
+     - A pulse with 20 ps edges and 100 ps at 4.2 V, returning to VDD, and the peak over the pulse.
+     - Not built yet: unbuilt:bench:tb_gu_xdecap_8 and its siblings.
+   * - R6
+     - medium
+     - With the header off nothing discharges the virtual supply, so the Ctrl bench never turns on a discharged supply.
+     - Every on edge starts from a discharged virtual supply after a stated off time, at -40, 25 and 100 C.
+     - Not built yet: unbuilt:cell:gu_gdecap_12 and unbuilt:bench:tb_gu_gdecap_12_power.
+   * - R7
+     - medium
+     - A passive cell's supply current in its on-state is a residue near 1e-17 A whose sign follows the simulator options.
+     - Leakage is reported at a 1 fA floor and never negative, and the check against a hand estimate moves to the off gating device of a gated cell.
+     - tests/test_characterise.py (a negative value, a value under the floor, a value just past it, garbled and missing output). The gated-cell check is unbuilt:cell:gu_gdecap_12.
+   * - R8
+     - medium
+     - Exchanging the gate and drain leads of both devices only renames X and Y, so LVS matches it.
+     - The fault is defined by its netlist. tests/faults/xdecap_8_gate_drain_swap.patch ties the drains to the rails, so the NMOS gate is on VPWR and its drain on VGND, and the PMOS gate is on VGND and its drain on VPWR.
+     - The fault entry of signoff/gucap.toml, caught by lvs:gu_xdecap_8 in the run of section 4.
+   * - R9
+     - high
+     - A fault that patches the generator keeps the clean GDS unless the copy is rebuilt, and a whole `make lib` per fault breaks the CI budget.
+     - `make gds CELL=NAME` rewrites one cell's GDS in about a second, and every fault uses it as its build.
+     - The faults check of the run of section 4 (4 s for the one fault).
+   * - R10
+     - medium
+     - Ranked by 10 MHz capacitance, the fill prefers the long-channel cell, which gives a tenth of the charge at the block's clock.
+     - C_eff at 1 GHz is characterised as gu_ceff_1ghz_ff, and the fill ranks and counts by it.
+     - Not built yet: unbuilt:block:gcd.
+
+2 Cases of the second plan reading
+==================================
+
+A second reading of the plan raised the three cases below. Each one concerns a part that is not built yet, so its rule is carried in the description of that part's row on signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 34 26
+
+   * - case
+     - failing case
+     - rule for the part
+     - state
+   * - S1
+     - The fill step reads gu_ceff_1ghz_ff from the Liberty files while characterisation rewrites them. A layout change that halves a cell's capacitance leaves the block filled from the old figure, reported as meeting its target, and a file may be read half written.
+     - The block's fill step runs only after characterisation of the same build has finished, and reads the figures of the layout being signed off.
+     - not built yet (unbuilt:block:gcd)
+   * - S2
+     - The fill joins every gated cell to the one input decap_en with no limit, while the Ctrl rail rows are characterised for 64 cells. Two hundred cells switching together from discharged virtual supplies draw about three times the charge through the same feed.
+     - At most 64 gated cells share one simultaneously switched Ctrl group. Further cells go on separate, staggered enables or are not placed, and the fill step fails if a group would exceed 64.
+     - not built yet (unbuilt:block:gcd, unbuilt:cell:gu_gdecap_12)
+   * - S3
+     - density_ratio is taken at 10 MHz, where the two-finger cell has about 0.96 of the kit fill's capacitance per area. At 909 MHz it has about 0.34, so a slightly larger cell passes the row with a third of the kit's charge at the clock.
+     - density_ratio is the lower of the 10 MHz and 1 GHz ratios, each against the equal-width kit fill at the same frequency. The limit stays at 1.
+     - not built yet (unbuilt:bench:tb_gu_xdecap_4 and its siblings)

@@ -1,0 +1,2 @@
+.subckt gu_case VGND VNB VPB VPWR
+.ends gu_case

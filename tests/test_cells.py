@@ -1,0 +1,70 @@
+# ======================================================================
+# test_cells.py  cell plans, layouts and views
+# ======================================================================
+
+import pytest
+
+from gucap import cells, rules, views
+
+
+@pytest.fixture(scope="module")
+def layouts():
+    return {name: cells.draw(name) for name in cells.CELLS}
+
+
+def test_widths_follow_sites(layouts):
+    for name, layout in layouts.items():
+        boundary = layout.boxes("prBoundary")[0]
+        assert boundary[2] == pytest.approx(cells.PLANS[name].sites * rules.SITE_WIDTH)
+        assert boundary[3] == pytest.approx(rules.CELL_HEIGHT)
+
+
+def test_fill_has_no_device(layouts):
+    assert not layouts["gu_fill_3"].boxes("poly")
+    assert not layouts["gu_fill_3"].boxes("diff")
+
+
+def test_two_finger_cells_route_on_li1(layouts):
+    for name in ("gu_xdecap_8", "gu_xdecap_16"):
+        rails = [b for b in layouts[name].boxes("met1") if b[1] < 0 or b[3] > rules.CELL_HEIGHT]
+        assert len(layouts[name].boxes("met1")) == len(rails) == 2
+
+
+def test_four_site_cell_needs_met1(layouts):
+    assert len(layouts["gu_xdecap_4"].boxes("met1")) > 2
+
+
+def test_main_length_leaves_room_for_tabs():
+    plan = cells.PLANS["gu_xdecap_8"]
+    assert cells.main_length(plan) - plan.aid_length >= cells.MIN_TAB_ROOM
+
+
+def test_aid_too_long_fails():
+    plan = cells.CellPlan("gu_case_8", 8, "xdecap", aid_length=0.30)
+    from gucap.devices import Layout
+    with pytest.raises(ValueError, match="gate tabs"):
+        cells.draw_xdecap_group(Layout("case"), 0, plan, "X", "Y", rules.CELL_HEIGHT, [])
+
+
+def test_unknown_cell_is_named():
+    with pytest.raises(KeyError, match="gu_nothing"):
+        cells.draw("gu_nothing")
+
+
+def test_internal_nets_are_labelled(layouts):
+    texts = {label[1] for label in layouts["gu_xdecap_16"].labels}
+    assert {"X0", "Y0", "X1", "Y1"} <= texts
+
+
+def test_lef_macro(layouts):
+    text = views.macro("gu_xdecap_8", layouts["gu_xdecap_8"])
+    assert "CLASS CORE SPACER ;" in text
+    assert "SIZE 3.680 BY 2.720 ;" in text
+    for pin in ("VPWR", "VGND", "VPB", "VNB"):
+        assert f"PIN {pin}" in text
+    assert "LAYER met1 ;\n      RECT" not in text.split("OBS")[1]
+
+
+def test_verilog_ports_in_order():
+    text = views.verilog("gu_xdecap_8")
+    assert "module gu_xdecap_8 (VPWR, VGND, VPB, VNB);" in text
