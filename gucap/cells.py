@@ -8,7 +8,7 @@ from dataclasses import dataclass
 import gdstk
 
 from gucap import router, rules
-from gucap.devices import Layout, gate_contact, mosfet, rails, snap
+from gucap.devices import Layout, mosfet, rails, snap, stem_contact
 from gucap.rules import rule
 from gucap.template import load as load_template
 
@@ -20,10 +20,12 @@ NFET_WIDTH   = 0.55
 PFET_WIDTH   = 0.87
 NFET_BOTTOM  = 0.235
 PFET_BOTTOM  = 1.615
-LOW_TRACK    = (1.025, 1.195)
-HIGH_TRACK   = (1.205, 1.375)
+LOW_CONTACT  = (1.025, 1.195)     # licon rows on the aid stems
+HIGH_CONTACT = (1.205, 1.375)
+LOW_TRACK    = (1.025, 1.195)     # li1 trunks in the channel
+HIGH_TRACK   = (1.365, 1.535)
+PFET_CHANNEL_MARGIN = 0.09
 GROUP_SITES  = 8
-MIN_TAB_ROOM = 0.84     # main finger less aid length that fits both gate tabs
 
 
 @dataclass(frozen=True)
@@ -37,9 +39,9 @@ class CellPlan:
 
 PLANS = {
     "gu_fill_3":    CellPlan("gu_fill_3",    3,  "fill"),
-    "gu_xdecap_4":  CellPlan("gu_xdecap_4",  4,  "xdecap_single", aid_length=0.30),
-    "gu_xdecap_8":  CellPlan("gu_xdecap_8",  8,  "xdecap",        aid_length=0.20),
-    "gu_xdecap_16": CellPlan("gu_xdecap_16", 16, "xdecap",        aid_length=0.20, groups=2),
+    "gu_xdecap_4":  CellPlan("gu_xdecap_4",  4,  "xdecap_single", aid_length=0.27),
+    "gu_xdecap_8":  CellPlan("gu_xdecap_8",  8,  "xdecap",        aid_length=0.35),
+    "gu_xdecap_16": CellPlan("gu_xdecap_16", 16, "xdecap",        aid_length=0.35, groups=2),
 }
 
 CELLS = list(PLANS)
@@ -94,17 +96,16 @@ def tie_to_rail(layout, wire, net, height, obstacles):
 def draw_xdecap_group(layout, x0, plan, x_net, y_net, height, obstacles):
     aid = plan.aid_length
     length = main_length(plan)
-    if length - aid < MIN_TAB_ROOM - 1e-9:
-        raise ValueError(f"{plan.name}: fingers of {length} um leave no room for the gate tabs")
-    spacing = rule("poly.2")
     left = x0 + rule("difftap.3") / 2
 
+    # the PMOS source contacts sit higher, so that the X trunk on the high
+    # track keeps li.3 to their li1
     nmos = mosfet(layout, "nfet_01v8", left, NFET_BOTTOM, NFET_WIDTH, [aid, length, length], narrow=(2,))
-    pmos = mosfet(layout, "pfet_01v8_hvt", left, PFET_BOTTOM, PFET_WIDTH, [length, length, aid], narrow=(1,))
-    n_top, p_bottom = nmos.y1 + rule("poly.8"), pmos.y0 - rule("poly.8")
+    pmos = mosfet(layout, "pfet_01v8_hvt", left, PFET_BOTTOM, PFET_WIDTH, [length, length, aid], narrow=(1,),
+                  margins=(PFET_CHANNEL_MARGIN, rule("licon.5c")))
 
     # aid gates run across the channel into the opposite main finger
-    layout.rect("poly", *nmos.gates[0][:1], nmos.y1, nmos.gates[0][1], pmos.y0)
+    layout.rect("poly", nmos.gates[0][0], nmos.y1, nmos.gates[0][1], pmos.y0)
     layout.rect("poly", pmos.gates[2][0], nmos.y1, pmos.gates[2][1], pmos.y0)
 
     # finger pairs joined beside their drains; each bar runs a poly width
@@ -118,12 +119,9 @@ def draw_xdecap_group(layout, x0, plan, x_net, y_net, height, obstacles):
     layout.rect("poly", pmos.gates[0][1] - overlap, bar_high - rule("poly.1a"),
                 pmos.gates[1][0] + overlap, bar_high)
 
-    # gate tabs clear of the aid gates and of the opposite bar
-    tab = rule("licon.1") + 2 * rule("licon.8")
-    n_tab_left = nmos.gates[0][1] + spacing
-    n_tab = gate_contact(layout, n_tab_left, n_tab_left + tab, sum(LOW_TRACK) / 2, "top", n_top)
-    p_tab_right = pmos.gates[2][0] - spacing
-    p_tab = gate_contact(layout, p_tab_right - tab, p_tab_right, sum(HIGH_TRACK) / 2, "bottom", p_bottom)
+    # gate contacts on the aid stems
+    y_pad = stem_contact(layout, nmos.gates[0], sum(LOW_CONTACT) / 2)
+    x_pad = stem_contact(layout, pmos.gates[2], sum(HIGH_CONTACT) / 2)
 
     # source columns either side of a short aid gate merge into one
     for first, second, low, high in ((*nmos.wires[:2], 0, nmos.wires[0][3]),
@@ -136,9 +134,8 @@ def draw_xdecap_group(layout, x0, plan, x_net, y_net, height, obstacles):
     for index in (0, 2, 3):
         tie_to_rail(layout, pmos.wires[index], "VPWR", height, obstacles)
 
-    pins = [router.Pin(x_net, pmos.wires[1]), router.Pin(x_net, n_tab.pad),
-            router.Pin(y_net, nmos.wires[2]), router.Pin(y_net, p_tab.pad)]
-    return pins
+    return [router.Pin(x_net, pmos.wires[1]), router.Pin(x_net, x_pad),
+            router.Pin(y_net, nmos.wires[2]), router.Pin(y_net, y_pad)]
 
 
 # ----------------------------------------------------------------------
@@ -151,27 +148,24 @@ def draw_xdecap_single(layout, plan, x_net, y_net, height, obstacles):
     left = rule("difftap.3") / 2
 
     nmos = mosfet(layout, "nfet_01v8", left, NFET_BOTTOM, NFET_WIDTH, [aid, length], narrow=(2,))
-    pmos = mosfet(layout, "pfet_01v8_hvt", left, PFET_BOTTOM, PFET_WIDTH, [length, aid], narrow=(0,))
+    pmos = mosfet(layout, "pfet_01v8_hvt", left, PFET_BOTTOM, PFET_WIDTH, [length, aid], narrow=(0,),
+                  margins=(PFET_CHANNEL_MARGIN, rule("licon.5c")))
 
     # aid gates run across the channel into the opposite main gate
     layout.rect("poly", nmos.gates[0][0], nmos.y1, nmos.gates[0][1], pmos.y0)
     layout.rect("poly", pmos.gates[1][0], nmos.y1, pmos.gates[1][1], pmos.y0)
 
-    # contacts on the aid gates inside the channel
-    contacts = []
-    for gate, track in ((pmos.gates[1], HIGH_TRACK), (nmos.gates[0], LOW_TRACK)):
-        centre, cut_y = (gate[0] + gate[1]) / 2, (track[0] + track[1]) / 2
-        half = rule("licon.1") / 2
-        cut = layout.rect("licon1", centre - half, cut_y - half, centre + half, cut_y + half)
-        contacts.append(layout.rect("li1", cut[0] - rule("li.5"), cut[1], cut[2] + rule("li.5"), cut[3]))
+    # gate contacts on the aid stems
+    x_pad = stem_contact(layout, pmos.gates[1], sum(HIGH_CONTACT) / 2)
+    y_pad = stem_contact(layout, nmos.gates[0], sum(LOW_CONTACT) / 2)
 
     tie_to_rail(layout, nmos.wires[0], "VGND", height, obstacles)
     tie_to_rail(layout, nmos.wires[1], "VGND", height, obstacles)
     tie_to_rail(layout, pmos.wires[1], "VPWR", height, obstacles)
     tie_to_rail(layout, pmos.wires[2], "VPWR", height, obstacles)
 
-    return [router.Pin(x_net, pmos.wires[0]), router.Pin(x_net, contacts[0]),
-            router.Pin(y_net, nmos.wires[2]), router.Pin(y_net, contacts[1])]
+    return [router.Pin(x_net, pmos.wires[0]), router.Pin(x_net, x_pad),
+            router.Pin(y_net, nmos.wires[2]), router.Pin(y_net, y_pad)]
 
 
 # ----------------------------------------------------------------------

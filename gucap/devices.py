@@ -126,7 +126,8 @@ def region_widths(count):
     return [snap(edge if i in (0, count - 1) else inner) for i in range(count)]
 
 
-def mosfet(layout, kind, x0, y0, width, lengths, narrow=(), poly_low=None, poly_high=None):
+def mosfet(layout, kind, x0, y0, width, lengths, narrow=(), poly_low=None, poly_high=None,
+           margins=None):
     """Diffusion strip from x0 with one gate per entry of lengths.
 
     Every source and drain region gets a licon column and li1.  Regions
@@ -169,7 +170,8 @@ def mosfet(layout, kind, x0, y0, width, lengths, narrow=(), poly_low=None, poly_
             centre = rx1 - rule("licon.5a") - rule("licon.1") / 2
         else:
             centre = (rx0 + rx1) / 2
-        span_low, span_high = y0 + enclose, y1 - enclose
+        low_margin, high_margin = margins or (enclose, enclose)
+        span_low, span_high = y0 + low_margin, y1 - high_margin
         if index in narrow:
             # li1 overlaps these cuts in y, so they stay further inside to
             # keep the li1 end li.3 clear of the li1 rail
@@ -216,6 +218,16 @@ def gate_contact(layout, x0, x1, cut_y, side, gate_edge):
         raise ValueError(f"gate contact side {side}")
     pad = layout.rect("li1", cut[0] - rule("li.5"), cut[1], cut[2] + rule("li.5"), cut[3])
     return GateContact(poly, cut, pad)
+
+
+def stem_contact(layout, gate, cut_y):
+    """Licon and li1 pad on a vertical poly stem of the given x extent."""
+    size = rule("licon.1")
+    if gate[1] - gate[0] < size + 2 * rule("licon.8") - 1e-6:
+        raise ValueError(f"{layout.name}: a {gate[1] - gate[0]:.3f} um gate is too short for a stem contact")
+    centre = (gate[0] + gate[1]) / 2
+    cut = layout.rect("licon1", centre - size / 2, cut_y - size / 2, centre + size / 2, cut_y + size / 2)
+    return layout.rect("li1", cut[0] - rule("li.5"), cut[1], cut[2] + rule("li.5"), cut[3])
 
 
 # ----------------------------------------------------------------------

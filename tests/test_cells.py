@@ -34,16 +34,18 @@ def test_four_site_cell_needs_met1(layouts):
     assert len(layouts["gu_xdecap_4"].boxes("met1")) > 2
 
 
-def test_main_length_leaves_room_for_tabs():
+def test_main_length_fills_the_group():
     plan = cells.PLANS["gu_xdecap_8"]
-    assert cells.main_length(plan) - plan.aid_length >= cells.MIN_TAB_ROOM
+    assert 2 * cells.main_length(plan) + plan.aid_length == pytest.approx(8 * rules.SITE_WIDTH - 1.36)
 
 
-def test_aid_too_long_fails():
-    plan = cells.CellPlan("gu_case_8", 8, "xdecap", aid_length=0.30)
+def test_aid_just_past_contact_limit():
     from gucap.devices import Layout
-    with pytest.raises(ValueError, match="gate tabs"):
-        cells.draw_xdecap_group(Layout("case"), 0, plan, "X", "Y", rules.CELL_HEIGHT, [])
+    short = cells.CellPlan("gu_case_8", 8, "xdecap", aid_length=0.265)
+    with pytest.raises(ValueError, match="stem contact"):
+        cells.draw_xdecap_group(Layout("case"), 0, short, "X", "Y", rules.CELL_HEIGHT, [])
+    enough = cells.CellPlan("gu_case_8", 8, "xdecap", aid_length=0.27)
+    assert len(cells.draw_xdecap_group(Layout("case"), 0, enough, "X", "Y", rules.CELL_HEIGHT, [])) == 4
 
 
 def test_unknown_cell_is_named():

@@ -77,3 +77,13 @@ def test_rails_and_pins():
     assert len(layout.boxes("met1")) == 2
     assert len(layout.boxes("mcon")) == 6
     assert {label[1] for label in layout.labels} == {"VPWR", "VGND", "VPB", "VNB"}
+
+
+def test_stem_contact():
+    layout = Layout("case")
+    pad = devices.stem_contact(layout, (0.4, 0.75), 1.11)
+    cut = layout.boxes("licon1")[0]
+    assert (cut[0] + cut[2]) / 2 == pytest.approx(0.575)
+    assert pad[2] - pad[0] == pytest.approx(0.33)
+    with pytest.raises(ValueError, match="too short"):
+        devices.stem_contact(layout, (0.4, 0.665), 1.11)
