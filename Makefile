@@ -6,7 +6,7 @@ PYTHON  := build/venv/bin/python
 CELLS   := gu_fill_3 gu_xdecap_4 gu_xdecap_8 gu_xdecap_16
 CONFIG  := signoff/gucap.toml
 
-.PHONY: lib test gds views extract liberty update venv clean
+.PHONY: lib test gds views extract liberty sizing update venv clean
 
 # ----------------------------------------------------------------------
 # Set-up
@@ -36,6 +36,12 @@ liberty: extract
 	$(PYTHON) -m gucap liberty
 
 lib: gds views liberty
+
+# start-up aid sweep in schematic, then on the extracted cells
+sizing: extract
+	signoff extract $(CONFIG) sky130_fd_sc_hd__decap_8
+	$(PYTHON) -m gucap.sizing
+	$(PYTHON) -m gucap.sizing --extracted
 
 # copies the built views over the committed ones
 update: lib

@@ -92,3 +92,119 @@ A second reading of the plan raised the three cases below. Each one concerns a p
      - density_ratio is taken at 10 MHz, where the two-finger cell has about 0.96 of the kit fill's capacitance per area. At 909 MHz it has about 0.34, so a slightly larger cell passes the row with a third of the kit's charge at the clock.
      - density_ratio is the lower of the 10 MHz and 1 GHz ratios, each against the equal-width kit fill at the same frequency. The limit stays at 1.
      - not built yet (unbuilt:bench:tb_gu_xdecap_4 and its siblings)
+
+3 Start-up aid sizing
+=====================
+
+The aid is a MOS capacitor on each internal net. Its width is that of the diffusion strip it shares (0.55 um for the nfet, 0.87 um for the pfet), so the sweep varies its length. In the 8-site group the main fingers take what is left, L = (2.32 um - L_aid) / 2. The 4-site cell carries one finger a device, L = 0.76 um - L_aid, because two fingers beside the aid would leave fingers of about 0.17 um in 1.84 um.
+
+Each figure below is the worst start-up over tt at 1.8 V and ss at 1.6 V, at -40, 25 and 100 C, after 10 ns and 10 us ramps, counted from VPWR passing 90% of VDD. The schematic sweep is `make sizing` (first run, `python -m gucap.sizing`), whose devices have no diffusion area and so no drain junctions. Its rows are in doc/sizing.csv.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - aid length (um)
+     - main finger length (um)
+     - worst start-up (ns)
+     - where
+   * - gu_xdecap_8
+     - none
+     - 1.085
+     - over 40,000
+     - tt, -40 C, 10 ns ramp
+   * - gu_xdecap_8
+     - 0.15
+     - 1.085
+     - 5084
+     - ss, -40 C, 10 us ramp
+   * - gu_xdecap_8
+     - 0.20
+     - 1.060
+     - 2628
+     - ss, -40 C, 10 us ramp
+   * - gu_xdecap_8
+     - 0.25
+     - 1.035
+     - 1712
+     - ss, -40 C, 10 us ramp
+   * - gu_xdecap_8
+     - 0.31
+     - 1.005
+     - 1006
+     - ss, -40 C, 10 us ramp
+   * - gu_xdecap_4
+     - none
+     - 0.61
+     - 9421
+     - ss, -40 C, 10 ns ramp
+   * - gu_xdecap_4
+     - 0.15
+     - 0.61
+     - 10.5
+     - ss, -40 C, 10 ns ramp
+   * - gu_xdecap_4
+     - 0.25
+     - 0.51
+     - 1.8
+     - ss, -40 C, 10 ns ramp
+
+The drain junctions to the wells pull X toward VPWR and Y toward VGND during the ramp, so the extracted cells start faster than their schematics. The aid length was therefore chosen on the extracted layouts, with the same conditions, in `python -m gucap.sizing --extracted`. The rows of the final cells, with the kit's decap_8 as a capacitance reference, are in doc/sizing_extracted.csv. The other aid lengths were run the same way on working copies of this change with gucap/cells.py and the schematics edited, and are listed for the record. The first of them still had gate tabs, whose placement capped the aid at 0.21 um, and is the reason the gates are now contacted on the aid stems.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - aid length (um)
+     - worst start-up (ns)
+     - C_eff at 10 MHz (fF)
+     - C_eff at 1 GHz (fF)
+   * - gu_xdecap_8, gate tabs
+     - 0.20
+     - 1284
+     - 26.52
+     - 12.13
+   * - gu_xdecap_8
+     - 0.30
+     - 452
+     - 25.32
+     - 11.93
+   * - gu_xdecap_8 (chosen)
+     - 0.35
+     - 198
+     - 24.76
+     - 12.55
+   * - gu_xdecap_8
+     - 0.40
+     - 129
+     - 24.20
+     - 12.31
+   * - gu_xdecap_16 (chosen)
+     - 0.35
+     - 196
+     - 49.33
+     - 24.91
+   * - gu_xdecap_4
+     - 0.30
+     - 0.6
+     - 6.62
+     - 5.98
+   * - gu_xdecap_4 (chosen)
+     - 0.27
+     - 0.6
+     - 6.95
+     - 6.16
+   * - sky130_fd_sc_hd__decap_8
+     - none
+     - none
+     - 34.82
+     - 34.81
+
+An aid of 0.35 um keeps the worst start-up of the 8-site group five times under the 1000 ns row, for 7% less capacitance at 10 MHz than 0.20 um. The 4-site cell uses 0.27 um, the shortest aid that carries a gate contact. The binding startup rows are judged by the tb_CELL_power benches, which are not built yet.
+
+The kit's decap_8 keeps its capacitance at 1 GHz, while gu_xdecap_8 falls to half, so case S3 holds: the 8-site cell has 0.71 of the kit cell's capacitance at 10 MHz and 0.36 at 1 GHz, in the same area.
+
+4 Sign-off state
+================
+
+`signoff run signoff/gucap.toml` passes lock, drc, abutment, lvs, pex, lef, original, liberty, rebuilt and faults for the four cells, and ends SIGNOFF OPEN. routed, logic, arcs and spec fail for parts that are not built yet, each on signoff/pending with its reason. The run is made by `make test` in every CI run.

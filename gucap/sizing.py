@@ -105,6 +105,13 @@ def extracted_point(cell):
     return Point(cell, plan.aid_length, cells.main_length(plan), fingers, plan.groups, netlist)
 
 
+def kit_point(cell):
+    netlist = str(ROOT / "build" / "extracted" / f"{cell}.spice")
+    if not os.path.isfile(netlist):
+        raise SimulationError(f"{netlist} is missing; run signoff extract signoff/gucap.toml {cell}")
+    return Point(cell, None, 0.0, 0, 0, netlist)
+
+
 def cell_lines(point):
     if point.netlist:
         from gucap import characterise
@@ -128,6 +135,8 @@ def cell_lines(point):
 def state_nodes(point):
     if point.netlist:
         from gucap import cells
+        if point.cell not in cells.PLANS:
+            return []
         return [(f"xdut.{x.lower()}", f"xdut.{y.lower()}") for x, y in cells.internal_nets(cells.PLANS[point.cell])]
     return [(f"x{c}", f"y{c}") for c in range(point.copies)]
 
@@ -344,6 +353,8 @@ FIELDS = ["cell", "aid_l_um", "main_l_um", "fingers", "corner", "vdd_v", "temp_c
 
 
 def base_row(point):
+    if point.copies == 0:
+        return {"cell": point.cell, "aid_l_um": "", "main_l_um": "", "fingers": ""}
     return {
         "cell":      point.cell,
         "aid_l_um":  "none" if point.aid_l is None else f"{point.aid_l:.2f}",
@@ -378,13 +389,15 @@ def main():
     extracted = "--extracted" in sys.argv[1:]
     if extracted:
         points = [extracted_point(cell) for cell in ("gu_xdecap_4", "gu_xdecap_8", "gu_xdecap_16")]
+        references = [kit_point("sky130_fd_sc_hd__decap_8")]
     else:
         points = sweep_points()
+        references = []
     target = EXTRACTED_CSV if extracted else CSV_PATH
 
     with ProcessPoolExecutor(max_workers=WORKERS) as pool:
         check   = pool.submit(check_ceff_sign)
-        ac_runs = {point: pool.submit(ceff_job, point) for point in points}
+        ac_runs = {point: pool.submit(ceff_job, point) for point in points + references}
         tran_runs = {}
         for point in points:
             for corner, vdd in CORNERS:
@@ -407,13 +420,15 @@ def main():
             if point not in worst or value > worst[point][1]:
                 worst[point] = (text, value, where)
 
-    for point in points:
+    for point in points + references:
         rows.append({**base_row(point), "corner": "tt", "vdd_v": 1.8, "temp_c": 25,
                      "ceff_10meg_ff": f"{ceff[point]['10meg']:.3f}",
                      "ceff_1g_ff":    f"{ceff[point]['1g']:.3f}"})
     write_csv(rows, target, "python -m gucap.sizing" + (" --extracted" if extracted else ""))
 
     print_summary(points, worst, ceff)
+    for point in references:
+        print(f"{point.cell:<32}{ceff[point]['10meg']:>9.2f}{ceff[point]['1g']:>9.2f}")
     print(f"{count} ngspice runs in {time.monotonic() - started:.0f} s, wrote {target.relative_to(ROOT)}")
 
 
