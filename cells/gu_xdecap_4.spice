@@ -5,11 +5,11 @@
 .subckt gu_xdecap_4 VPWR VGND VPB VNB
 
 * cross-coupled pair
-XMN    Y    X  VGND VNB sky130_fd_pr__nfet_01v8     w=0.55 l=0.49
-XMP    X    Y  VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.87 l=0.49
+XMN    Y    X  VGND VNB sky130_fd_pr__nfet_01v8     w=0.60 l=0.49
+XMP    X    Y  VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.875 l=0.49
 
 * start-up aid
-XAN    VGND Y  VGND VNB sky130_fd_pr__nfet_01v8     w=0.55 l=0.27
-XAP    VPWR X  VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.87 l=0.27
+XAN    VGND Y  VGND VNB sky130_fd_pr__nfet_01v8     w=0.60 l=0.27
+XAP    VPWR X  VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.875 l=0.27
 
 .ends gu_xdecap_4

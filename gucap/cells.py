@@ -12,20 +12,50 @@ from gucap.devices import Layout, mosfet, rails, snap, stem_contact
 from gucap.rules import rule
 from gucap.template import load as load_template
 
+GROUP_SITES = 8
+
+
 # ----------------------------------------------------------------------
-# Sizing (from the start-up sweep, doc/sizing.csv)
+# Device rows from the template
 # ----------------------------------------------------------------------
 
-NFET_WIDTH   = 0.55
-PFET_WIDTH   = 0.87
-NFET_BOTTOM  = 0.235
-PFET_BOTTOM  = 1.615
-LOW_CONTACT  = (1.025, 1.195)     # licon rows on the aid stems
-HIGH_CONTACT = (1.205, 1.375)
-LOW_TRACK    = (1.025, 1.195)     # li1 trunks in the channel
-HIGH_TRACK   = (1.365, 1.535)
-PFET_CHANNEL_MARGIN = 0.09
-GROUP_SITES  = 8
+@dataclass(frozen=True)
+class Rows:
+    nfet: tuple             # diffusion y extent
+    pfet: tuple
+    low_contact: tuple      # licon rows on the aid stems, inside the npc band
+    high_contact: tuple
+    low_track: tuple        # li1 trunks in the channel
+    high_track: tuple
+    pfet_margin: float      # PMOS source contacts kept clear of the high track
+
+
+def device_rows(template):
+    """Diffusion and channel rows, each at its rule distance from the kit's edges."""
+    cut = rule("licon.1")
+    npc_low, npc_high = template.band("npc")
+    low_contact = (snap(npc_low + rule("licon.15")), snap(npc_low + rule("licon.15") + cut))
+    high_contact = (snap(npc_high - rule("licon.15") - cut), snap(npc_high - rule("licon.15")))
+
+    nfet_bottom = rule("poly.8") + rule("poly.2") / 2
+    nfet = (snap(nfet_bottom), snap(low_contact[0] - rule("licon.14")))
+    pfet = (snap(high_contact[1] + rule("licon.9")), snap(template.height - nfet_bottom))
+
+    low_track = low_contact
+    high_track = (snap(low_track[1] + rule("li.3")), snap(low_track[1] + rule("li.3") + rule("li.1")))
+    margin = snap(high_track[1] + rule("li.3") - pfet[0])
+
+    # the diffusion must sit inside its implant and clear of the other well
+    nwell_low = template.band("nwell")[0]
+    checks = [
+        ("nsdm", nfet[1] <= template.band("nsdm")[1] - rule("nsd.5a")),
+        ("psdm", pfet[0] >= template.band("psdm")[0] + rule("psd.5a")),
+        ("nwell", nfet[1] <= nwell_low - rule("difftap.9") and pfet[0] >= nwell_low + rule("difftap.8")),
+    ]
+    for layer, fits in checks:
+        if not fits:
+            raise ValueError(f"the {layer} edge of {template.reference} leaves no room for the device rows")
+    return Rows(nfet, pfet, low_contact, high_contact, low_track, high_track, margin)
 
 
 @dataclass(frozen=True)
@@ -93,16 +123,17 @@ def tie_to_rail(layout, wire, net, height, obstacles):
 # Cross-coupled group, two fingers a device
 # ----------------------------------------------------------------------
 
-def draw_xdecap_group(layout, x0, plan, x_net, y_net, height, obstacles):
+def draw_xdecap_group(layout, rows, x0, plan, x_net, y_net, height, obstacles):
     aid = plan.aid_length
     length = main_length(plan)
     left = x0 + rule("difftap.3") / 2
 
     # the PMOS source contacts sit higher, so that the X trunk on the high
     # track keeps li.3 to their li1
-    nmos = mosfet(layout, "nfet_01v8", left, NFET_BOTTOM, NFET_WIDTH, [aid, length, length], narrow=(2,))
-    pmos = mosfet(layout, "pfet_01v8_hvt", left, PFET_BOTTOM, PFET_WIDTH, [length, length, aid], narrow=(1,),
-                  margins=(PFET_CHANNEL_MARGIN, rule("licon.5c")))
+    nmos = mosfet(layout, "nfet_01v8", left, rows.nfet[0], rows.nfet[1] - rows.nfet[0],
+                  [aid, length, length], narrow=(2,))
+    pmos = mosfet(layout, "pfet_01v8_hvt", left, rows.pfet[0], rows.pfet[1] - rows.pfet[0],
+                  [length, length, aid], narrow=(1,), margins=(rows.pfet_margin, rule("licon.5c")))
 
     # aid gates run across the channel into the opposite main finger
     layout.rect("poly", nmos.gates[0][0], nmos.y1, nmos.gates[0][1], pmos.y0)
@@ -120,8 +151,8 @@ def draw_xdecap_group(layout, x0, plan, x_net, y_net, height, obstacles):
                 pmos.gates[1][0] + overlap, bar_high)
 
     # gate contacts on the aid stems
-    y_pad = stem_contact(layout, nmos.gates[0], sum(LOW_CONTACT) / 2)
-    x_pad = stem_contact(layout, pmos.gates[2], sum(HIGH_CONTACT) / 2)
+    y_pad = stem_contact(layout, nmos.gates[0], sum(rows.low_contact) / 2)
+    x_pad = stem_contact(layout, pmos.gates[2], sum(rows.high_contact) / 2)
 
     # source columns either side of a short aid gate merge into one
     for first, second, low, high in ((*nmos.wires[:2], 0, nmos.wires[0][3]),
@@ -142,22 +173,23 @@ def draw_xdecap_group(layout, x0, plan, x_net, y_net, height, obstacles):
 # Cross-coupled pair, one finger a device
 # ----------------------------------------------------------------------
 
-def draw_xdecap_single(layout, plan, x_net, y_net, height, obstacles):
+def draw_xdecap_single(layout, rows, plan, x_net, y_net, height, obstacles):
     aid = plan.aid_length
     length = main_length(plan)
     left = rule("difftap.3") / 2
 
-    nmos = mosfet(layout, "nfet_01v8", left, NFET_BOTTOM, NFET_WIDTH, [aid, length], narrow=(2,))
-    pmos = mosfet(layout, "pfet_01v8_hvt", left, PFET_BOTTOM, PFET_WIDTH, [length, aid], narrow=(0,),
-                  margins=(PFET_CHANNEL_MARGIN, rule("licon.5c")))
+    nmos = mosfet(layout, "nfet_01v8", left, rows.nfet[0], rows.nfet[1] - rows.nfet[0],
+                  [aid, length], narrow=(2,))
+    pmos = mosfet(layout, "pfet_01v8_hvt", left, rows.pfet[0], rows.pfet[1] - rows.pfet[0],
+                  [length, aid], narrow=(0,), margins=(rows.pfet_margin, rule("licon.5c")))
 
     # aid gates run across the channel into the opposite main gate
     layout.rect("poly", nmos.gates[0][0], nmos.y1, nmos.gates[0][1], pmos.y0)
     layout.rect("poly", pmos.gates[1][0], nmos.y1, pmos.gates[1][1], pmos.y0)
 
     # gate contacts on the aid stems
-    x_pad = stem_contact(layout, pmos.gates[1], sum(HIGH_CONTACT) / 2)
-    y_pad = stem_contact(layout, nmos.gates[0], sum(LOW_CONTACT) / 2)
+    x_pad = stem_contact(layout, pmos.gates[1], sum(rows.high_contact) / 2)
+    y_pad = stem_contact(layout, nmos.gates[0], sum(rows.low_contact) / 2)
 
     tie_to_rail(layout, nmos.wires[0], "VGND", height, obstacles)
     tie_to_rail(layout, nmos.wires[1], "VGND", height, obstacles)
@@ -189,16 +221,17 @@ def draw(name, template=None):
     height = template.height
     layout = Layout(name)
     draw_template(layout, template, width, plan.circuit != "fill")
+    rows = device_rows(template)
 
     nets = internal_nets(plan)
     for group, (x_net, y_net) in enumerate(nets):
         obstacles = rail_obstacles(width, height)
         if plan.circuit == "xdecap":
             group_width = GROUP_SITES * rules.SITE_WIDTH
-            pins = draw_xdecap_group(layout, group * group_width, plan, x_net, y_net, height, obstacles)
+            pins = draw_xdecap_group(layout, rows, group * group_width, plan, x_net, y_net, height, obstacles)
         else:
-            pins = draw_xdecap_single(layout, plan, x_net, y_net, height, obstacles)
-        routes = router.route(pins, [LOW_TRACK, HIGH_TRACK], obstacles)
+            pins = draw_xdecap_single(layout, rows, plan, x_net, y_net, height, obstacles)
+        routes = router.route(pins, [rows.low_track, rows.high_track], obstacles)
         router.draw(layout, routes)
 
         # internal nets named for probes and for the extracted netlist

@@ -62,6 +62,7 @@ _TABLE = [
     Rule("licon.9",    0.235, "licon1", "poly contact to P diffusion"),
     Rule("licon.11",   0.055, "licon1", "diffusion contact to gate"),
     Rule("licon.14",   0.190, "licon1", "poly contact to diffusion"),
+    Rule("licon.15",   0.100, "npc",    "npc enclosure of poly contact"),
     Rule("li.1",       0.170, "li1",    "li1 width"),
     Rule("li.3",       0.170, "li1",    "li1 spacing"),
     Rule("li.5",       0.080, "li1",    "li1 enclosure of licon, one direction"),
@@ -71,7 +72,11 @@ _TABLE = [
     Rule("m1.2",       0.140, "met1",   "met1 spacing"),
     Rule("m1.4",       0.030, "met1",   "met1 enclosure of mcon"),
     Rule("m1.5",       0.060, "met1",   "met1 enclosure of mcon, one direction"),
-    Rule("nwell.2a",   1.270, "nwell", "nwell spacing"),
+    Rule("nwell.2a",   1.270, "nwell",  "nwell spacing"),
+    Rule("difftap.8",  0.180, "nwell",  "nwell enclosure of P+ diffusion"),
+    Rule("difftap.9",  0.340, "nwell",  "N+ diffusion spacing to nwell"),
+    Rule("nsd.5a",     0.125, "nsdm",   "nsdm enclosure of diffusion"),
+    Rule("psd.5a",     0.125, "psdm",   "psdm enclosure of diffusion"),
 ]
 
 RULES = {rule.name: rule for rule in _TABLE}

@@ -26,11 +26,17 @@ WORKERS   = 6
 
 NFET      = "sky130_fd_pr__nfet_01v8"
 PFET      = "sky130_fd_pr__pfet_01v8_hvt"
-NFET_W    = 0.55
-PFET_W    = 0.87
+AID_8     = (0.27, 0.31, 0.35, 0.40)
+AID_4     = (0.27, 0.31, 0.35)
 
-AID_8     = (0.15, 0.20, 0.25, 0.31)
-AID_4     = (0.15, 0.25, 0.35, 0.45)
+
+def device_widths():
+    from gucap import cells, template
+    rows = cells.device_rows(template.load())
+    return round(rows.nfet[1] - rows.nfet[0], 3), round(rows.pfet[1] - rows.pfet[0], 3)
+
+
+NFET_W, PFET_W = device_widths()
 
 
 @dataclass(frozen=True)
@@ -51,12 +57,12 @@ class Point:
 
 
 def point_8(aid_l, copies=1, cell="gu_xdecap_8"):
-    main_l = round((2.32 - (0.15 if aid_l is None else aid_l)) / 2, 4)
+    main_l = round((2.32 - (0.27 if aid_l is None else aid_l)) / 2, 4)
     return Point(cell, aid_l, main_l, 2, copies)
 
 
 def point_4(aid_l):
-    main_l = round(0.76 - (0.15 if aid_l is None else aid_l), 4)
+    main_l = round(0.76 - (0.27 if aid_l is None else aid_l), 4)
     return Point("gu_xdecap_4", aid_l, main_l, 1, 1)
 
 
@@ -66,8 +72,6 @@ def sweep_points():
         points.append(point_8(aid_l))
     for aid_l in AID_4 + (None,):
         points.append(point_4(aid_l))
-    for aid_l in AID_8 + (None,):
-        points.append(point_8(aid_l, copies=2, cell="gu_xdecap_16"))
     return points
 
 

@@ -2,9 +2,11 @@
 # test_cells.py  cell plans, layouts and views
 # ======================================================================
 
+import dataclasses
+
 import pytest
 
-from gucap import cells, rules, views
+from gucap import cells, rules, template, views
 
 
 @pytest.fixture(scope="module")
@@ -41,11 +43,33 @@ def test_main_length_fills_the_group():
 
 def test_aid_just_past_contact_limit():
     from gucap.devices import Layout
+    rows = cells.device_rows(template.load())
     short = cells.CellPlan("gu_case_8", 8, "xdecap", aid_length=0.265)
     with pytest.raises(ValueError, match="stem contact"):
-        cells.draw_xdecap_group(Layout("case"), 0, short, "X", "Y", rules.CELL_HEIGHT, [])
+        cells.draw_xdecap_group(Layout("case"), rows, 0, short, "X", "Y", rules.CELL_HEIGHT, [])
     enough = cells.CellPlan("gu_case_8", 8, "xdecap", aid_length=0.27)
-    assert len(cells.draw_xdecap_group(Layout("case"), 0, enough, "X", "Y", rules.CELL_HEIGHT, [])) == 4
+    assert len(cells.draw_xdecap_group(Layout("case"), rows, 0, enough, "X", "Y", rules.CELL_HEIGHT, [])) == 4
+
+
+def test_device_rows_follow_the_kit():
+    rows = cells.device_rows(template.load())
+    assert rows.nfet == (0.235, 0.835)
+    assert rows.pfet == (1.61, 2.485)
+    assert rows.high_track[0] - rows.low_track[1] == pytest.approx(rules.rule("li.3"))
+
+
+def test_implant_edge_just_past_limit():
+    kit = template.load()
+    edges = dict(kit.edges)
+    edges["nsdm"] = (edges["nsdm"][0], 0.96)
+    assert cells.device_rows(dataclasses.replace(kit, edges=edges)).nfet[1] == pytest.approx(0.835)
+    edges["nsdm"] = (edges["nsdm"][0], 0.955)
+    with pytest.raises(ValueError, match="nsdm"):
+        cells.device_rows(dataclasses.replace(kit, edges=edges))
+    edges = dict(kit.edges)
+    edges["psdm"] = (1.49, edges["psdm"][1])
+    with pytest.raises(ValueError, match="psdm"):
+        cells.device_rows(dataclasses.replace(kit, edges=edges))
 
 
 def test_unknown_cell_is_named():
