@@ -5,7 +5,7 @@ gucap design review record
 1 Findings of the plan review
 =============================
 
-The plan was reviewed before any layout was drawn. Each finding below gives the failing case, its severity, the change that was made and the test or run that covers it. A finding whose test is not built yet names its row on signoff/pending.
+Findings R1 to R10 are those of the document "Design review of the gucap plan", which precedes the layout. Each finding below gives the failing case, its severity, the change that was made and the test or run that covers it. A finding whose test is not built yet names its row on signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -29,7 +29,7 @@ The plan was reviewed before any layout was drawn. Each finding below gives the 
    * - R3
      - medium
      - The implant edges of the template allow an nfet at most 0.655 um and a pfet at most 0.875 um wide, so a 0.95 um pfet can't be drawn.
-     - The cells use W 0.55 um (nfet) and 0.87 um (pfet). The nfet is held below the implant limit by the gate tabs, because a licon on the PMOS gate tab needs 0.19 um to the NMOS diffusion (licon.14) and its poly needs 0.21 um to the NMOS finger below (poly.2).
+     - The device rows are placed from the kit's npc band and the rules, and the build fails if they leave the implant edges. The gates are contacted on the aid stems, 0.1 um inside the npc band (licon.15), so the nfet ends 0.19 um below the lower contact row (licon.14) at W 0.60 um, and the pfet starts 0.235 um above the upper one (licon.9) at W 0.875 um.
      - signoff drc and abutment on every cell, passing in the run of section 4.
    * - R4
      - high
@@ -96,9 +96,9 @@ A second reading of the plan raised the three cases below. Each one concerns a p
 3 Start-up aid sizing
 =====================
 
-The aid is a MOS capacitor on each internal net. Its width is that of the diffusion strip it shares (0.55 um for the nfet, 0.87 um for the pfet), so the sweep varies its length. In the 8-site group the main fingers take what is left, L = (2.32 um - L_aid) / 2. The 4-site cell carries one finger a device, L = 0.76 um - L_aid, because two fingers beside the aid would leave fingers of about 0.17 um in 1.84 um.
+The aid is a MOS capacitor on each internal net. Its width is that of the diffusion strip it shares (0.60 um for the nfet, 0.875 um for the pfet), so the sweep varies its length. Its gate carries the contact of its net, so it is at least 0.27 um long. In the 8-site group the main fingers take what is left, L = (2.32 um - L_aid) / 2. The 4-site cell carries one finger a device, L = 0.76 um - L_aid, because two fingers beside the aid would leave fingers of about 0.17 um in 1.84 um.
 
-Each figure below is the worst start-up over tt at 1.8 V and ss at 1.6 V, at -40, 25 and 100 C, after 10 ns and 10 us ramps, counted from VPWR passing 90% of VDD. The schematic sweep is `make sizing` (first run, `python -m gucap.sizing`), whose devices have no diffusion area and so no drain junctions. Its rows are in doc/sizing.csv.
+Each figure below is the worst start-up over tt at 1.8 V and ss at 1.6 V, at -40, 25 and 100 C, after 10 ns and 10 us ramps, counted from VPWR passing 90% of VDD. The schematic sweep is `python -m gucap.sizing` (first step of `make sizing`), whose devices carry no diffusion area and so no drain junctions. Its rows are in doc/sizing.csv, and C_eff there is at tt, 25 C and 1.8 V.
 
 .. list-table::
    :header-rows: 1
@@ -108,48 +108,57 @@ Each figure below is the worst start-up over tt at 1.8 V and ss at 1.6 V, at -40
      - main finger length (um)
      - worst start-up (ns)
      - where
+     - C_eff at 10 MHz (fF)
    * - gu_xdecap_8
      - none
-     - 1.085
+     - 1.025
      - over 40,000
      - tt, -40 C, 10 ns ramp
+     - 23.91
    * - gu_xdecap_8
-     - 0.15
-     - 1.085
-     - 5084
+     - 0.27
+     - 1.025
+     - 1703
      - ss, -40 C, 10 us ramp
-   * - gu_xdecap_8
-     - 0.20
-     - 1.060
-     - 2628
-     - ss, -40 C, 10 us ramp
-   * - gu_xdecap_8
-     - 0.25
-     - 1.035
-     - 1712
-     - ss, -40 C, 10 us ramp
+     - 23.91
    * - gu_xdecap_8
      - 0.31
      - 1.005
-     - 1006
+     - 1185
      - ss, -40 C, 10 us ramp
+     - 23.46
+   * - gu_xdecap_8
+     - 0.35
+     - 0.985
+     - 845
+     - ss, -40 C, 10 us ramp
+     - 23.01
+   * - gu_xdecap_8
+     - 0.40
+     - 0.960
+     - 452
+     - ss, -40 C, 10 us ramp
+     - 22.44
    * - gu_xdecap_4
      - none
-     - 0.61
-     - 9421
-     - ss, -40 C, 10 ns ramp
+     - 0.49
+     - 2997
+     - ss, -40 C, 10 us ramp
+     - 5.91
    * - gu_xdecap_4
-     - 0.15
-     - 0.61
-     - 10.5
-     - ss, -40 C, 10 ns ramp
-   * - gu_xdecap_4
-     - 0.25
-     - 0.51
+     - 0.27
+     - 0.49
      - 1.8
      - ss, -40 C, 10 ns ramp
+     - 5.91
+   * - gu_xdecap_4
+     - 0.35
+     - 0.41
+     - 0.5
+     - ss, -40 C, 10 ns ramp
+     - 5.01
 
-The drain junctions to the wells pull X toward VPWR and Y toward VGND during the ramp, so the extracted cells start faster than their schematics. The aid length was therefore chosen on the extracted layouts, with the same conditions, in `python -m gucap.sizing --extracted`. The rows of the final cells, with the kit's decap_8 as a capacitance reference, are in doc/sizing_extracted.csv. The other aid lengths were run the same way on working copies of this change with gucap/cells.py and the schematics edited, and are listed for the record. The first of them still had gate tabs, whose placement capped the aid at 0.21 um, and is the reason the gates are now contacted on the aid stems.
+The drain junctions to the wells pull X toward VPWR and Y toward VGND during the ramp, so the extracted cells start faster than their schematics. The aid length was therefore chosen on the extracted layouts, with the same conditions, in `python -m gucap.sizing --extracted`. The rows of the final cells, with the kit's decap_8 as a capacitance reference, are in doc/sizing_extracted.csv. The other aid lengths of the 8-site cell were run the same way on working copies of this change with the aid length edited in gucap/cells.py and in the schematic, and are listed for the record. An earlier layout with gate tabs, at W 0.55 um and 0.87 um, capped the aid at 0.21 um and reached 1284 ns with 0.20 um, which is why the gates are now contacted on the aid stems.
 
 .. list-table::
    :header-rows: 1
@@ -159,50 +168,42 @@ The drain junctions to the wells pull X toward VPWR and Y toward VGND during the
      - worst start-up (ns)
      - C_eff at 10 MHz (fF)
      - C_eff at 1 GHz (fF)
-   * - gu_xdecap_8, gate tabs
-     - 0.20
-     - 1284
-     - 26.52
-     - 12.13
    * - gu_xdecap_8
      - 0.30
-     - 452
-     - 25.32
-     - 11.93
+     - 569
+     - 26.22
+     - 12.19
    * - gu_xdecap_8 (chosen)
      - 0.35
-     - 198
-     - 24.76
-     - 12.55
+     - 239
+     - 25.64
+     - 12.39
    * - gu_xdecap_8
      - 0.40
-     - 129
-     - 24.20
-     - 12.31
+     - 148
+     - 25.06
+     - 12.99
    * - gu_xdecap_16 (chosen)
      - 0.35
-     - 196
-     - 49.33
-     - 24.91
-   * - gu_xdecap_4
-     - 0.30
-     - 0.6
-     - 6.62
-     - 5.98
+     - 230
+     - 51.09
+     - 24.58
    * - gu_xdecap_4 (chosen)
      - 0.27
      - 0.6
-     - 6.95
-     - 6.16
+     - 7.17
+     - 6.33
    * - sky130_fd_sc_hd__decap_8
      - none
      - none
      - 34.82
      - 34.81
 
-An aid of 0.35 um keeps the worst start-up of the 8-site group five times under the 1000 ns row, for 7% less capacitance at 10 MHz than 0.20 um. The 4-site cell uses 0.27 um, the shortest aid that carries a gate contact. The binding startup rows are judged by the tb_CELL_power benches, which are not built yet.
+An aid of 0.35 um keeps the worst start-up of the 8-site group four times under the 1000 ns row, for 2% less capacitance at 10 MHz than 0.30 um. The 4-site cell uses 0.27 um, the shortest aid that carries a gate contact. The binding startup rows are judged by the tb_CELL_power benches, which are not built yet.
 
-The kit's decap_8 keeps its capacitance at 1 GHz, while gu_xdecap_8 falls to half, so case S3 holds: the 8-site cell has 0.71 of the kit cell's capacitance at 10 MHz and 0.36 at 1 GHz, in the same area.
+The kit's decap_8 keeps its capacitance at 1 GHz, while gu_xdecap_8 falls to half, so case S3 holds: in the same area the 8-site cell has 0.74 of the kit cell's capacitance at 10 MHz and 0.36 at 1 GHz.
+
+The capacitance reader of the sweep reads a plain 10 fF capacitor in the same bench as 10.000 fF at both frequencies (tests/test_sizing.py), and the leakage bench reads two resistors of known value as their hand-calculated 2.7 nA (tests/test_characterise.py).
 
 4 Sign-off state
 ================

@@ -8,7 +8,7 @@ from dataclasses import dataclass
 import gdstk
 
 from gucap import router, rules
-from gucap.devices import Layout, mosfet, rails, snap, stem_contact
+from gucap.devices import Layout, mosfet, rails, region_widths, snap, stem_contact
 from gucap.rules import rule
 from gucap.template import load as load_template
 
@@ -80,9 +80,11 @@ CELLS = list(PLANS)
 def main_length(plan):
     """Gate length of one main finger, from the width left after contacts."""
     if plan.circuit == "xdecap":
-        return snap((GROUP_SITES * rules.SITE_WIDTH - 1.36 - plan.aid_length) / 2)
+        fixed = rule("difftap.3") + sum(region_widths(4))
+        return snap((GROUP_SITES * rules.SITE_WIDTH - fixed - plan.aid_length) / 2)
     if plan.circuit == "xdecap_single":
-        return snap(plan.sites * rules.SITE_WIDTH - 1.08 - plan.aid_length)
+        fixed = rule("difftap.3") + sum(region_widths(3))
+        return snap(plan.sites * rules.SITE_WIDTH - fixed - plan.aid_length)
     return 0.0
 
 

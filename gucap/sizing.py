@@ -14,6 +14,8 @@ from pathlib import Path
 
 import numpy as np
 
+from gucap import cells, characterise, template
+
 ROOT      = Path(__file__).resolve().parent.parent
 SCRATCH   = ROOT / "build" / "sizing"
 CSV_PATH  = ROOT / "doc" / "sizing.csv"
@@ -31,7 +33,6 @@ AID_4     = (0.27, 0.31, 0.35)
 
 
 def device_widths():
-    from gucap import cells, template
     rows = cells.device_rows(template.load())
     return round(rows.nfet[1] - rows.nfet[0], 3), round(rows.pfet[1] - rows.pfet[0], 3)
 
@@ -57,13 +58,13 @@ class Point:
 
 
 def point_8(aid_l, copies=1, cell="gu_xdecap_8"):
-    main_l = round((2.32 - (0.27 if aid_l is None else aid_l)) / 2, 4)
-    return Point(cell, aid_l, main_l, 2, copies)
+    plan = cells.CellPlan(cell, 8, "xdecap", aid_length=AID_8[0] if aid_l is None else aid_l)
+    return Point(cell, aid_l, cells.main_length(plan), 2, copies)
 
 
 def point_4(aid_l):
-    main_l = round(0.76 - (0.27 if aid_l is None else aid_l), 4)
-    return Point("gu_xdecap_4", aid_l, main_l, 1, 1)
+    plan = cells.CellPlan("gu_xdecap_4", 4, "xdecap_single", aid_length=AID_4[0] if aid_l is None else aid_l)
+    return Point("gu_xdecap_4", aid_l, cells.main_length(plan), 1, 1)
 
 
 def sweep_points():
@@ -100,7 +101,6 @@ def mos(name, drain, gate, source, body, model, width, length):
 
 
 def extracted_point(cell):
-    from gucap import cells
     plan = cells.PLANS[cell]
     fingers = 2 if plan.circuit == "xdecap" else 1
     netlist = str(ROOT / "build" / "extracted" / f"{cell}.spice")
@@ -118,7 +118,6 @@ def kit_point(cell):
 
 def cell_lines(point):
     if point.netlist:
-        from gucap import characterise
         ports = characterise.subckt_ports(point.netlist, point.cell)
         nodes = {"VPWR": "vpwr", "VGND": "0", "VPB": "vpwr", "VNB": "0"}
         return [f'.include "{point.netlist}"', characterise.instance(point.cell, ports, nodes)]
@@ -138,7 +137,6 @@ def cell_lines(point):
 
 def state_nodes(point):
     if point.netlist:
-        from gucap import cells
         if point.cell not in cells.PLANS:
             return []
         return [(f"xdut.{x.lower()}", f"xdut.{y.lower()}") for x, y in cells.internal_nets(cells.PLANS[point.cell])]
@@ -260,6 +258,12 @@ def startup_ns(data, vdd, stop_ns):
     # X cannot pass 90% before VPWR does; a slightly negative figure is
     # interpolation noise, so it is clamped to zero.
     return max(0.0, (max(settled) - t90) * 1e9), t90
+
+
+def keep_worst(worst, key, entry):
+    """Keeps the slowest start-up of each key; entry is (text, ns, where)."""
+    if key not in worst or entry[1] > worst[key][1]:
+        worst[key] = entry
 
 
 def startup_job(point, corner, vdd, temp_c, ramp_ns):
@@ -421,8 +425,7 @@ def main():
             rows.append({**base_row(point), "corner": corner, "vdd_v": vdd, "temp_c": temp_c,
                          "ramp_ns": f"{ramp_ns:g}", "startup_ns": text})
             where = f"{corner} {vdd}V {temp_c}C {ramp_ns:g}ns"
-            if point not in worst or value > worst[point][1]:
-                worst[point] = (text, value, where)
+            keep_worst(worst, point, (text, value, where))
 
     for point in points + references:
         rows.append({**base_row(point), "corner": "tt", "vdd_v": 1.8, "temp_c": 25,
