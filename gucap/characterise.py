@@ -103,12 +103,12 @@ def leakage_deck(cell, netlist, corner, vdd):
 # ngspice
 # ----------------------------------------------------------------------
 
-def run_ngspice(deck, folder, limit_steps=None):
+def run_ngspice(deck, folder):
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, "deck.sp"), "w") as handle:
         handle.write(deck)
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write("set num_threads=1\nset ngbehavior=hs\n")
+        handle.write("set num_threads=1\nset ngbehavior=hs\nset rndseed=1\n")
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
     with open(os.path.join(folder, "run.log"), "w") as handle:
         handle.write(result.stdout + result.stderr)

@@ -86,16 +86,6 @@ def contact_column(layout, layer, x_center, y_low, y_high):
     return cuts
 
 
-def contact_row(layout, layer, x_low, x_high, y_center):
-    size = rule("licon.1") if layer == "licon1" else rule("ct.1")
-    space = rule("licon.2") if layer == "licon1" else rule("ct.2")
-    count = cut_count(x_high - x_low, size, space)
-    pitch = snap((x_high - x_low - size) / (count - 1)) if count > 1 else 0.0
-    start = snap((x_low + x_high) / 2 - (size + pitch * (count - 1)) / 2)
-    return [layout.rect(layer, start + i * pitch, y_center - size / 2,
-                        start + i * pitch + size, y_center + size / 2) for i in range(count)]
-
-
 # ----------------------------------------------------------------------
 # Fingered MOSFET on one diffusion strip
 # ----------------------------------------------------------------------
@@ -126,8 +116,7 @@ def region_widths(count):
     return [snap(edge if i in (0, count - 1) else inner) for i in range(count)]
 
 
-def mosfet(layout, kind, x0, y0, width, lengths, narrow=(), poly_low=None, poly_high=None,
-           margins=None):
+def mosfet(layout, kind, x0, y0, width, lengths, narrow=(), margins=None):
     """Diffusion strip from x0 with one gate per entry of lengths.
 
     Every source and drain region gets a licon column and li1.  Regions
@@ -156,10 +145,8 @@ def mosfet(layout, kind, x0, y0, width, lengths, narrow=(), poly_low=None, poly_
     y1 = device.y1
     layout.rect("diff", device.regions[0][0], y0, device.regions[-1][1], y1)
 
-    low = y0 - rule("poly.8") if poly_low is None else poly_low
-    high = y1 + rule("poly.8") if poly_high is None else poly_high
     for gate_x0, gate_x1 in device.gates:
-        layout.rect("poly", gate_x0, low, gate_x1, high)
+        layout.rect("poly", gate_x0, y0 - rule("poly.8"), gate_x1, y1 + rule("poly.8"))
 
     # source and drain contacts
     enclose = rule("licon.5c")

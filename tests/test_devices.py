@@ -87,3 +87,10 @@ def test_stem_contact():
     assert pad[2] - pad[0] == pytest.approx(0.33)
     with pytest.raises(ValueError, match="too short"):
         devices.stem_contact(layout, (0.4, 0.665), 1.11)
+
+
+def test_mcon_column_pitch():
+    layout = Layout("case")
+    cuts = contact_column(layout, "mcon", 0.0, 0.0, 0.53)
+    assert len(cuts) == 2
+    assert cuts[1][1] - cuts[0][3] == pytest.approx(0.19)

@@ -24,7 +24,7 @@ make lib     # every cell, view, extraction and Liberty file, under build/
 make test    # the same, then pytest and the whole sign-off
 ```
 
-`make gds CELL=NAME` rewrites one cell's GDS, and `make update` copies the built LEF, Verilog, Liberty and cell table over the committed ones.
+`make gds CELL=NAME` rewrites one cell's GDS, `make sizing` reruns the start-up aid sweep of doc/design_review.rst, and `make update` copies the built LEF, Verilog, Liberty and cell table over the committed ones.
 
 ## 3 Sign-off
 
