@@ -5,6 +5,7 @@
 PYTHON  := build/venv/bin/python
 CELLS   := gu_fill_3 gu_xdecap_4 gu_xdecap_8 gu_xdecap_16
 CONFIG  := signoff/gucap.toml
+KIT     := $(addprefix sky130_fd_sc_hd__,decap_4 decap_8 decap_12)
 
 .PHONY: lib test gds views extract liberty sizing update venv clean
 
@@ -29,8 +30,10 @@ gds: venv
 views: venv
 	$(PYTHON) -m gucap views
 
+# the kit's decaps are the equal-width fills that the benches compare with
 extract: gds
 	signoff extract $(CONFIG)
+	signoff extract $(CONFIG) $(KIT)
 
 liberty: extract
 	$(PYTHON) -m gucap liberty
@@ -39,7 +42,6 @@ lib: gds views liberty
 
 # start-up aid sweep in schematic, then on the extracted cells
 sizing: extract
-	signoff extract $(CONFIG) sky130_fd_sc_hd__decap_8
 	$(PYTHON) -m gucap.sizing
 	$(PYTHON) -m gucap.sizing --extracted
 

@@ -8,6 +8,7 @@ import shutil
 import sys
 
 from gucap import cells, characterise, router, template, views
+from gucap.spice import SimulationError
 
 
 def _gds(args):
@@ -60,7 +61,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         args.run(args)
-    except (template.TemplateError, router.RouteError, characterise.CharacteriseError, KeyError) as error:
+    except (template.TemplateError, router.RouteError, SimulationError, KeyError) as error:
         print(f"gucap: {error}", file=sys.stderr)
         return 1
     return 0

@@ -14,7 +14,9 @@ from pathlib import Path
 
 import numpy as np
 
-from gucap import cells, characterise, template
+from gucap import cells, template
+from gucap.bench import model_section, startup_ns
+from gucap.spice import SimulationError, instance, subckt_ports
 
 ROOT      = Path(__file__).resolve().parent.parent
 SCRATCH   = ROOT / "build" / "sizing"
@@ -118,9 +120,9 @@ def kit_point(cell):
 
 def cell_lines(point):
     if point.netlist:
-        ports = characterise.subckt_ports(point.netlist, point.cell)
+        ports = subckt_ports(point.netlist, point.cell)
         nodes = {"VPWR": "vpwr", "VGND": "0", "VPB": "vpwr", "VNB": "0"}
-        return [f'.include "{point.netlist}"', characterise.instance(point.cell, ports, nodes)]
+        return [f'.include "{point.netlist}"', instance(point.cell, ports, nodes)]
     # Lengths and widths are plain numbers in um: the kit's models set
     # .option scale=1u, so a 'u' suffix would shrink them a millionfold.
     lines = []
@@ -144,10 +146,9 @@ def state_nodes(point):
 
 
 def header(corner, temp_c):
-    models = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
     return [
         "* gucap sizing bench",
-        f".lib {models} {corner}",
+        *model_section(corner),
         f".temp {temp_c}",
         ".option method=gear itl1=500 itl4=100",
     ]
@@ -163,10 +164,6 @@ set skywaterpdk
 set num_threads=1
 set rndseed=1
 """
-
-
-class SimulationError(RuntimeError):
-    pass
 
 
 def run_ngspice(folder, lines):
@@ -216,48 +213,6 @@ def transient_lines(point, corner, vdd, temp_c, ramp_ns, stop_ns):
         ".endc",
     ]
     return lines
-
-
-def crossing(time_s, wave, level, index):
-    t0, t1 = time_s[index], time_s[index + 1]
-    v0, v1 = wave[index], wave[index + 1]
-    if v1 == v0:
-        return t1
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
-
-
-def settle_time(time_s, wave, level, above):
-    inside = wave > level if above else wave < level
-    if not inside[-1]:
-        return None
-    outside = np.flatnonzero(~inside)
-    if outside.size == 0:
-        return time_s[0]
-    return crossing(time_s, wave, level, outside[-1])
-
-
-def startup_ns(data, vdd, stop_ns):
-    time_s = data[:, 0]
-    if abs(time_s[-1] * 1e9 - stop_ns) > 1e-3 * stop_ns:
-        raise SimulationError(f"transient stopped at {time_s[-1] * 1e9:.1f} ns of {stop_ns} ns")
-
-    supply = data[:, 1]
-    rising = np.flatnonzero((supply[:-1] < 0.9 * vdd) & (supply[1:] >= 0.9 * vdd))
-    if rising.size == 0:
-        raise SimulationError("VPWR never passed 90% of VDD")
-    t90 = crossing(time_s, supply, 0.9 * vdd, rising[0])
-
-    settled = []
-    for column in range(2, data.shape[1], 2):
-        x_in = settle_time(time_s, data[:, column], (1 - BAND) * vdd, above=True)
-        y_in = settle_time(time_s, data[:, column + 1], BAND * vdd, above=False)
-        if x_in is None or y_in is None:
-            return None, t90
-        settled += [x_in, y_in]
-
-    # X cannot pass 90% before VPWR does; a slightly negative figure is
-    # interpolation noise, so it is clamped to zero.
-    return max(0.0, (max(settled) - t90) * 1e9), t90
 
 
 def keep_worst(worst, key, entry):

@@ -1,5 +1,5 @@
 # ======================================================================
-# test_characterise.py  leakage reader, decks and Liberty
+# test_characterise.py  ngspice helpers, corners and Liberty
 # ======================================================================
 
 import os
@@ -7,62 +7,70 @@ import os
 import pytest
 
 from conftest import CASES
-from gucap import characterise
-from gucap.characterise import CharacteriseError, Corner, floored_leakage, read_leakage
-
-ON_STATE = "v(xdut.x) = 1.800000e+00\nv(xdut.y) = -8.9e-29\n"
-
-
-def test_negative_leakage_reads_as_floor():
-    assert read_leakage("ileak = -1.4e-17\n" + ON_STATE, "gu_xdecap_8", 1.8) == 1e-15
+from gucap import characterise, spice
+from gucap.characterise import Corner
+from gucap.spice import SimulationError, floored_leakage, read_values
 
 
-def test_leakage_under_floor_reads_as_floor():
-    assert read_leakage("ileak = 8.0e-17\n" + ON_STATE, "gu_xdecap_8", 1.8) == 1e-15
-
+# ----------------------------------------------------------------------
+# Printed values and the leakage floor
+# ----------------------------------------------------------------------
 
 def test_floor_limit_from_both_sides():
+    assert floored_leakage(-1.4e-17) == 1e-15
+    assert floored_leakage(8.0e-17) == 1e-15
     assert floored_leakage(0.999e-15) == 1e-15
     assert floored_leakage(1.001e-15) == pytest.approx(1.001e-15)
-    assert floored_leakage(2.5e-12) == pytest.approx(2.5e-12)
+    assert floored_leakage(3.2e-10) == pytest.approx(3.2e-10)
+    with pytest.raises(SimulationError, match="not a number"):
+        floored_leakage(float("nan"))
 
 
-def test_real_leakage_is_kept():
-    assert read_leakage("ileak = 3.2e-10\n" + ON_STATE, "gu_xdecap_8", 1.8) == pytest.approx(3.2e-10)
+def test_missing_value_fails():
+    with pytest.raises(SimulationError, match="no ileak"):
+        read_values("Note: Simulation executed from .control section\n", ["ileak"])
+    with pytest.raises(SimulationError, match="no ileak"):
+        read_values("", ["ileak"])
 
 
-def test_missing_output_fails():
-    with pytest.raises(CharacteriseError, match="no ileak"):
-        read_leakage("Note: Simulation executed from .control section\n", "gu_fill_3", 1.8)
-    with pytest.raises(CharacteriseError, match="no ileak"):
-        read_leakage("", "gu_fill_3", 1.8)
+def test_garbled_value_fails():
+    with pytest.raises(SimulationError, match="garbled"):
+        read_values("ileak = 1.2.3e-5\n", ["ileak"])
+    with pytest.raises(SimulationError, match="nan"):
+        read_values("ileak = nan\n", ["ileak"])
 
 
-def test_garbled_output_fails():
-    with pytest.raises(CharacteriseError, match="garbled"):
-        read_leakage("ileak = 1.2.3e-5\n", "gu_fill_3", 1.8)
-    with pytest.raises(CharacteriseError):
-        read_leakage("ileak = nan\n", "gu_fill_3", 1.8)
+def test_values_read_by_name():
+    text = "v(xdut.x) = 1.800000e+00\nileak = -1.4e-17\nother = 3\n"
+    assert read_values(text, ["ileak", "v(xdut.x)"]) == {"ileak": -1.4e-17, "v(xdut.x)": 1.8}
 
 
-def test_missing_internal_net_fails():
-    with pytest.raises(CharacteriseError, match="v\\(xdut.y\\)"):
-        read_leakage("ileak = 1e-17\nv(xdut.x) = 1.8\n", "gu_xdecap_8", 1.8)
+# ----------------------------------------------------------------------
+# Ports and instances
+# ----------------------------------------------------------------------
+
+def test_instance_follows_port_names():
+    os.makedirs(CASES, exist_ok=True)
+    path = os.path.join(CASES, "reordered.spice")
+    with open(path, "w") as handle:
+        handle.write(".subckt gu_case VGND VNB VPB VPWR\n.ends gu_case\n")
+    ports = spice.subckt_ports(path, "gu_case")
+    nodes = {"VPWR": "vpwr", "VGND": "vgnd", "VPB": "vpb", "VNB": "vnb"}
+    assert spice.instance("gu_case", ports, nodes) == "Xdut vgnd vnb vpb vpwr gu_case"
+    with pytest.raises(SimulationError, match="VNB"):
+        spice.instance("gu_case", ports, {"VPWR": "a", "VGND": "b", "VPB": "c"})
+    with pytest.raises(SimulationError, match="no .subckt"):
+        spice.subckt_ports(path, "gu_other")
 
 
-def test_off_state_fails():
-    text = "ileak = 1e-17\nv(xdut.x) = 0.4\nv(xdut.y) = 1.64\n"
-    with pytest.raises(CharacteriseError, match="on-state"):
-        read_leakage(text, "gu_xdecap_8", 1.8)
+def test_failed_ngspice_run_fails(tmp_path):
+    with pytest.raises(SimulationError, match="ngspice failed"):
+        spice.run_ngspice("* broken deck\nXbad 1 2 nosuchcell\n.end\n", str(tmp_path / "bad"))
 
 
-def test_on_state_band_just_past_limit():
-    inside = "ileak = 1e-17\nv(xdut.x) = 1.621\nv(xdut.y) = 0.179\n"
-    outside = "ileak = 1e-17\nv(xdut.x) = 1.619\nv(xdut.y) = 0.1\n"
-    assert read_leakage(inside, "gu_xdecap_8", 1.8) == 1e-15
-    with pytest.raises(CharacteriseError):
-        read_leakage(outside, "gu_xdecap_8", 1.8)
-
+# ----------------------------------------------------------------------
+# Corners and Liberty
+# ----------------------------------------------------------------------
 
 def test_corner_labels():
     assert Corner("tt", "tt", 1.8, 25).label == "tt_025C_1v80"
@@ -75,38 +83,29 @@ def test_corners_of_the_specification():
     assert found["tt"].vdd == 1.8 and found["ss"].temp == 100
 
 
-def test_instance_follows_port_names():
-    os.makedirs(CASES, exist_ok=True)
-    path = os.path.join(CASES, "reordered.spice")
-    with open(path, "w") as handle:
-        handle.write(".subckt gu_case VGND VNB VPB VPWR\n.ends gu_case\n")
-    ports = characterise.subckt_ports(path, "gu_case")
-    nodes = {"VPWR": "vpwr", "VGND": "vgnd", "VPB": "vpb", "VNB": "vnb"}
-    assert characterise.instance("gu_case", ports, nodes) == "Xdut vgnd vnb vpb vpwr gu_case"
-    with pytest.raises(CharacteriseError, match="VNB"):
-        characterise.instance("gu_case", ports, {"VPWR": "a", "VGND": "b", "VPB": "c"})
-    with pytest.raises(CharacteriseError, match="no .subckt"):
-        characterise.subckt_ports(path, "gu_other")
-
-
 def test_liberty_cell_entry():
     corner = Corner("tt", "tt", 1.8, 25)
-    text = characterise.liberty(corner, {"gu_xdecap_8": {"area_um2": 10.0096, "leak_a": 1e-15}})
+    figures = {"gu_xdecap_8": {"area_um2": 10.0096, "leak_a": 1e-15, "ceff_ac_ff": 25.6433,
+                               "ceff_1g_ff": 12.3888, "reff_ohm": 5780.46, "vox_peak_v": 3.78758},
+               "gu_fill_3": {"area_um2": 3.7536, "leak_a": 1e-15, "ceff_ac_ff": 0.162745,
+                             "ceff_1g_ff": 0.162745}}
+    text = characterise.liberty(corner, figures)
+    assert text.splitlines()[0].startswith("/* generated by")
     assert "library (gucap__tt_025C_1v80)" in text
     assert "area : 10.0096;" in text
     assert "cell_leakage_power : 1.800000e-06;" in text
-    assert text.splitlines()[0].startswith("/* generated by")
+    for name in ("gu_ceff_ff", "gu_ceff_1ghz_ff", "gu_reff_ohm", "gu_vox_peak_v"):
+        assert f"define ({name}, cell, float);" in text
+    assert "gu_ceff_1ghz_ff : 12.3888;" in text and "gu_vox_peak_v : 3.78758;" in text
+    fill = text[text.index("cell (gu_fill_3)"):text.index("cell (gu_xdecap_8)")]
+    assert "gu_ceff_ff : 0.162745;" in fill and "gu_reff_ohm" not in fill
 
 
-def test_leakage_bench_against_hand_calculation(tmp_path):
-    # 1.8 V over 1 Gohm from VPWR and 2 Gohm from VPB: 2.7 nA in all
-    corner = Corner("tt", "tt", 1.8, 25)
-    netlist = os.path.join(CASES, "gu_case_leak.spice")
-    deck = characterise.leakage_deck("gu_case_leak", netlist, corner, corner.vdd)
-    text = characterise.run_ngspice(deck, str(tmp_path / "leak"))
-    assert characterise.read_leakage(text, "gu_case_leak", corner.vdd) == pytest.approx(2.7e-9, rel=1e-3)
-
-
-def test_failed_ngspice_run_fails(tmp_path):
-    with pytest.raises(CharacteriseError, match="ngspice failed"):
-        characterise.run_ngspice("* broken deck\nXbad 1 2 nosuchcell\n.end\n", str(tmp_path / "bad"))
+def test_worst_startup_run_in_both_orders():
+    slow, fast = ((-40, 10000.0), (239.3, True)), ((25, 10.0), (28.9, True))
+    assert characterise.worst_run(dict([slow, fast]))[0] == (-40, 10000.0)
+    assert characterise.worst_run(dict([fast, slow]))[0] == (-40, 10000.0)
+    off = ((100, 10.0), (3010.0, False))
+    assert characterise.worst_run(dict([fast, off]))[1] == (3010.0, False)
+    with pytest.raises(SimulationError, match="no start-up"):
+        characterise.worst_run({})
