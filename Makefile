@@ -7,7 +7,7 @@ CELLS   := gu_fill_3 gu_xdecap_4 gu_xdecap_8 gu_xdecap_16
 CONFIG  := signoff/gucap.toml
 KIT     := $(addprefix sky130_fd_sc_hd__,decap_4 decap_8 decap_12)
 
-.PHONY: lib test gds views extract liberty sizing update venv clean
+.PHONY: lib test gds views extract liberty sizing study datasheet update venv clean
 
 # ----------------------------------------------------------------------
 # Set-up
@@ -45,9 +45,17 @@ sizing: extract
 	$(PYTHON) -m gucap.sizing
 	$(PYTHON) -m gucap.sizing --extracted
 
+# droop study on the schematics of every planned cell, at tt and ss
+study: venv
+	$(PYTHON) -m gucap study
+
 # copies the built views over the committed ones
 update: lib
 	$(PYTHON) -m gucap update
+
+datasheet: venv
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[doc]"
+	$(PYTHON) -m gucap datasheet
 
 # ----------------------------------------------------------------------
 # Tests and sign-off

@@ -5,6 +5,7 @@
 import concurrent.futures
 import csv
 import os
+import subprocess
 import tomllib
 from dataclasses import dataclass
 
@@ -195,10 +196,18 @@ def characterise(names=None, lib_folder="build/lib", table="build/doc/cells.csv"
     return figures
 
 
+def source_commit():
+    """The commit the figures were made from, marked where the tree had changes."""
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    result = subprocess.run(["git", "-C", root, "describe", "--always", "--dirty=+changes", "--abbrev=10",
+                             "--exclude=*"], capture_output=True, text=True)
+    return result.stdout.strip() if result.returncode == 0 else "no git checkout"
+
+
 def write_table(path, found, figures):
     os.makedirs(os.path.dirname(path), exist_ok=True)
     with open(path, "w", newline="") as handle:
-        handle.write(f"# {BANNER}\n")
+        handle.write(f"# {BANNER.split(';')[0]} at commit {source_commit()}; do not edit\n")
         writer = csv.DictWriter(handle, fieldnames=TABLE_FIELDS, restval="", extrasaction="ignore")
         writer.writeheader()
         for corner in found:

@@ -29,6 +29,17 @@ def _liberty(args):
     print(f"wrote Liberty under {args.out}/lib")
 
 
+def _datasheet(args):
+    from gucap import datasheet
+    print(f"wrote {datasheet.write(curves=os.path.join(args.out, 'doc', 'curves'))}")
+
+
+def _study(args):
+    from gucap import candidates
+    rows = candidates.study()
+    print(f"wrote doc/droop_study.csv, {len(rows)} rows")
+
+
 def _update(args):
     # committed views are copies of the built ones, which signoff's rebuilt check compares
     pairs = [("lef", "lef"), ("verilog", "verilog"), ("lib", "lib")]
@@ -57,6 +68,8 @@ def main(argv=None):
     liberty.set_defaults(run=_liberty)
 
     commands.add_parser("update", help="copy built views into the committed folders").set_defaults(run=_update)
+    commands.add_parser("study", help="droop study on the schematics").set_defaults(run=_study)
+    commands.add_parser("datasheet", help="write doc/datasheet.rst and its plots").set_defaults(run=_datasheet)
 
     args = parser.parse_args(argv)
     try:

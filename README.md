@@ -13,7 +13,7 @@ The library holds the cells in the following table. Widths are in 0.46 um sites.
 | gu_xdecap_8 | 8 | cross-coupled N+P decap, two fingers a device, start-up aid |
 | gu_xdecap_16 | 16 | two groups of the 8-site circuit |
 
-The ports are VPWR, VGND, VPB and VNB, in that order, in the schematic, the LEF and the Verilog. The design review and its record of findings are in doc/design_review.rst.
+The ports are VPWR, VGND, VPB and VNB, in that order, in the schematic, the LEF and the Verilog. The figures of every cell at each corner, with plots and the droop study, are in doc/datasheet.rst. The design review and its record of findings are in doc/design_review.rst.
 
 ## 2 Set-up and test
 
@@ -24,8 +24,18 @@ make lib     # every cell, view, extraction and Liberty file, under build/
 make test    # the same, then pytest and the whole sign-off
 ```
 
-`make gds CELL=NAME` rewrites one cell's GDS, `make sizing` reruns the start-up aid sweep of doc/design_review.rst, and `make update` copies the built LEF, Verilog, Liberty and cell table over the committed ones.
+`make gds CELL=NAME` rewrites one cell's GDS, `make sizing` reruns the start-up aid sweep of doc/design_review.rst, and `make update` copies the built LEF, Verilog, Liberty and cell table over the committed ones. `make study` reruns the droop study on the schematics (doc/droop_study.csv), and `make datasheet` writes doc/datasheet.rst and its plots from the committed cell table and the curves of the last `make lib`. The datasheet needs matplotlib, which that target installs.
 
-## 3 Sign-off
+## 3 Characterisation
+
+Every figure is measured by gucap/bench.py with ngspice, on the netlist that `signoff extract` writes and with the kit's combined models. `python -m gucap liberty` runs the benches over both corners and writes the Liberty files, whose cells carry gu_ceff_ff (10 MHz), gu_ceff_1ghz_ff, gu_reff_ohm and gu_vox_peak_v as user attributes, and doc/cells.csv. The same code runs as the sign-off benches of the following table, each a [[bench]] of signoff/gucap.toml.
+
+| bench | figures |
+|---|---|
+| tb_CELL | ceff_ac_ff, ceff_step_ff, ceff_agree_pct, ceff_1g_ff, leak_na, and for decaps reff_ohm, density_ratio, vox_peak_v, stress_ratio, droop_mv, droop_gain_mv |
+| tb_CELL_power | startup_ns, the worse of the 10 ns and 10 us ramps |
+| tb_droop | improved_cells, and every cell's droop against its equal-width kit fill |
+
+## 4 Sign-off
 
 Sign-off is `signoff run signoff/gucap.toml`, configured in signoff/gucap.toml. signoff/gucap.limits.toml is the specification and a locked copy. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending, the one list of what is not met or not built yet, and CI prints it.
