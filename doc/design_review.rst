@@ -20,12 +20,12 @@ Findings R1 to R10 are those of the document "Design review of the gucap plan", 
      - high
      - A cross-coupled cell powers up in its off-state, because the PMOS gate capacitance lifts Y with the nwell and the NMOS gate capacitance holds X at VGND. Only leakage turns it on, in microseconds.
      - Every cross-coupled cell carries a start-up aid: a pfet_01v8_hvt with its gate on X and the rest on VPWR, and an nfet_01v8 with its gate on Y and the rest on VGND. Its length was chosen in a schematic sweep of both ramps, both corners and three temperatures (section 3).
-     - `python -m gucap.sizing` (doc/sizing.csv), which also runs the cell without the aid as the slow reference. The bench on the extracted netlists is unbuilt:bench:tb_gu_xdecap_8_power and its siblings, and the startup rows stand on signoff/pending.
+     - `python -m gucap.sizing` (doc/sizing.csv) chose the aid. tb_CELL_power measures startup_ns on the extracted netlists in `signoff run`, and the startup rows of the three cells pass (section 4). tests/test_bench.py runs the same bench on tests/cases/gu_xdecap_8_noaid.spice, the schematic without the aid, at tt and 25 C, and requires over 1000 ns. That copy is still off at the end of both runs, 3001 ns after VPWR passed 90% of VDD on the 10 ns ramp and 4000 ns on the 10 us ramp.
    * - R2
      - high
      - In the thesis's first droop setup no cross-coupled cell of the first sizing droops less than the equal-width kit fill, so improved_cells would be 0 against a minimum of 3.
      - A schematic droop study over every planned cell, at tt and ss, before any cell after the first four is drawn. The row stays binding.
-     - unbuilt:study:droop and unbuilt:bench:tb_droop; gucap:spec:droop_improved stands on signoff/pending.
+     - The droop study of section 5. No planned cell or candidate beats its kit fill, so gucap:spec:droop_improved stays on signoff/pending with the measured misses.
    * - R3
      - medium
      - The implant edges of the template allow an nfet at most 0.655 um and a pfet at most 0.875 um wide, so a 0.95 um pfet can't be drawn.
@@ -40,7 +40,7 @@ Findings R1 to R10 are those of the document "Design review of the gucap plan", 
      - medium
      - A 4.2 V step held for 2 ns lets every gate node settle to the rail, so stress_ratio is 1.000 for every cell.
      - A pulse with 20 ps edges and 100 ps at 4.2 V, returning to VDD, and the peak over the pulse.
-     - Not built yet: unbuilt:bench:tb_gu_xdecap_8 and its siblings.
+     - tb_CELL prints vox_peak_v and stress_ratio. gu_xdecap_8 peaks at 3.79 V against 4.20 V for decap_8 at tt (ratio 0.902, doc/cells.csv). tests/test_bench.py requires the kit fill against itself to give exactly 1, and compares the pulse bench on tests/cases/gu_case_lag.spice, a gate behind 1 kohm and 100 fF, with the hand low-pass estimate (0.780 V measured against 0.775 V of lag, 2% allowed). On gu_xdecap_8 itself no first-order estimate holds, because the worst device's gate (Y) is coupled up by the pulse and pulled down through the NMOS while X still rises.
    * - R6
      - medium
      - With the header off nothing discharges the virtual supply, so the Ctrl bench never turns on a discharged supply.
@@ -50,7 +50,7 @@ Findings R1 to R10 are those of the document "Design review of the gucap plan", 
      - medium
      - A passive cell's supply current in its on-state is a residue near 1e-17 A whose sign follows the simulator options.
      - Leakage is reported at a 1 fA floor and never negative, and the check against a hand estimate moves to the off gating device of a gated cell.
-     - tests/test_characterise.py (a negative value, a value under the floor, a value just past it, garbled and missing output). The gated-cell check is unbuilt:cell:gu_gdecap_12.
+     - tests/test_characterise.py (a negative value, a value under the floor, a value just past it, garbled and missing output) and tests/test_bench.py (two resistors read as the hand-calculated 2.7 nA). The gated-cell check is unbuilt:cell:gu_gdecap_12.
    * - R8
      - medium
      - Exchanging the gate and drain leads of both devices only renames X and Y, so LVS matches it.
@@ -70,7 +70,7 @@ Findings R1 to R10 are those of the document "Design review of the gucap plan", 
 2 Cases of the second plan reading
 ==================================
 
-A second reading of the plan raised the three cases below. Each one concerns a part that is not built yet, so its rule is carried in the description of that part's row on signoff/pending.
+A second reading of the plan raised the three cases below. S1 and S2 concern parts that are not built yet, so their rules are carried in the descriptions of those parts' rows on signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -91,7 +91,7 @@ A second reading of the plan raised the three cases below. Each one concerns a p
    * - S3
      - density_ratio is taken at 10 MHz, where the two-finger cell has about 0.96 of the kit fill's capacitance per area. At 909 MHz it has about 0.34, so a slightly larger cell passes the row with a third of the kit's charge at the clock.
      - density_ratio is the lower of the 10 MHz and 1 GHz ratios, each against the equal-width kit fill at the same frequency. The limit stays at 1.
-     - not built yet (unbuilt:bench:tb_gu_xdecap_4 and its siblings)
+     - tb_CELL prints density_ratio as the lower ratio. tests/test_bench.py gives unequal ratios in both orders. At tt gu_xdecap_8 reads 0.74 at 10 MHz and 0.36 at 1 GHz, so it prints 0.356.
 
 3 Start-up aid sizing
 =====================
@@ -208,4 +208,113 @@ The capacitance reader of the sweep reads a plain 10 fF capacitor in the same be
 4 Sign-off state
 ================
 
-`signoff run signoff/gucap.toml` passes lock, drc, abutment, lvs, pex, lef, original, liberty, rebuilt and faults for the four cells, and ends SIGNOFF OPEN. routed, logic, arcs and spec fail for parts that are not built yet, each on signoff/pending with its reason. The run is made by `make test` in every CI run.
+`signoff run signoff/gucap.toml` passes lock, drc, abutment, lvs, pex, lef, original, liberty, logic, arcs, rebuilt and faults for the four cells, and ends SIGNOFF OPEN. The ceff_agree rows of the four cells and the startup rows of the three decaps pass at both corners. logic and arcs are judged by the benches tb_CELL, because a decap has no output. routed and the spec rows of cells not built yet stand on signoff/pending with their reasons, and so does droop_improved (section 5). The run is made by `make test` in every CI run.
+
+The independent checks of tests/test_bench.py compare each kind of figure once with a hand value or a second simulation, at tt on gu_xdecap_8 unless stated. Their results are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 40 22 16
+
+   * - figure
+     - compared with
+     - result
+     - allowed
+   * - C_eff at 10 MHz
+     - Cox W L of the devices that carry a voltage in the on-state, toxe from the model cards (23.9 fF)
+     - 25.6 fF, 7% above
+     - 25%
+   * - C_eff, R_eff, step
+     - tests/cases/gu_case_rc.spice, 1 kohm in series with 10 fF
+     - 10.00 fF, 1000 ohm, 10 ps
+     - 0.1%, 2% for the step
+   * - step time constant
+     - R_eff C_eff, 148.2 ps
+     - 173.2 ps, 16.9% above
+     - 15%, listed miss check:step_tau_gu_xdecap_8
+   * - final droop
+     - equation 4.4 of the thesis, with C_switched the charge that inv_2 and its load draw from an ideal supply over VDD (6.48 fF)
+     - 0.04% for gu_xdecap_8 and for decap_8
+     - 2%
+   * - peak oxide voltage
+     - hand low-pass estimate on tests/cases/gu_case_lag.spice, and the kit fill against itself
+     - 0.7%, and exactly 1
+     - 2%, exact
+   * - start-up
+     - the bench on the schematic without the aid
+     - still off after 3001 ns
+     - over 1000 ns
+   * - leakage
+     - 1 and 2 Gohm from the rails, 2.7 nA
+     - 2.700 nA
+     - 0.1%
+
+The step time constant is the first moment of the current that the 10 mV step draws, less half the edge, which equals R C for a series RC and for any RC network equals the low-frequency series resistance times C. The fit of R_eff over 10 MHz to 10 GHz reads 5780 ohm, under the 6849 ohm of the real part of Z at 10 MHz, because the cell's channel resistance is distributed and its C_eff falls above 200 MHz. The miss stays listed and the fit is kept as the plan defines it.
+
+5 Droop study
+=============
+
+The droop row asks for three cells that droop less than their equal-width kit fill in the first transient setup of the thesis (section 4.3). Before any cell after the first four is drawn, `make study` ran `signoff sim signoff/gucap.toml tb_droop --schematic` at tt and ss over the schematics of the four cells and of candidates for the cells not drawn yet (cells/candidates/). The full table is doc/droop_study.csv and section 4 of doc/datasheet.rst. The gains against the kit's schematic fill are given in the following table, in mV, where a positive gain is a win.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 12 54
+
+   * - design
+     - gain tt
+     - gain ss
+     - description
+   * - gu_xdecap_4
+     - -342.6
+     - -309.8
+     - cross-coupled, one finger a device, with aid
+   * - gu_xdecap_8
+     - -316.3
+     - -277.2
+     - cross-coupled, two fingers a device, with aid
+   * - gu_xdecap_16
+     - -258.4
+     - -230.4
+     - cross-coupled, two fingers a device, with aid
+   * - gu_xdecap_lc_8
+     - -454.6
+     - -400.8
+     - Mod1: one unfingered long-channel pair, with aid
+   * - gu_xdecap_pp_8
+     - -269.1
+     - -244.4
+     - Mod2: one NMOS replaced by a PMOS in a widened nwell, short NMOS
+   * - gu_xdecap_pps_8
+     - -280.8
+     - -258.1
+     - Mod3: as Mod2, NMOS W 0.42 um, L 0.15 um
+   * - gu_xdecap_pps_16
+     - -202.4
+     - -186.6
+     - two Mod3 groups
+   * - gu_gdecap_12_a
+     - -124.4
+     - -109.6
+     - header, both decap halves on the virtual supply
+   * - gu_gdecap_12_b
+     - -84.5
+     - -75.3
+     - header, gated NMOS half, plain PMOS half on VPWR
+   * - gu_gdecap_24_a
+     - -53.1
+     - -46.2
+     - header, both decap halves on the virtual supply
+   * - gu_gdecap_24_b
+     - -24.3
+     - -21.5
+     - header, gated NMOS half, plain PMOS half on VPWR
+   * - gu_pdecap_8_ref
+     - 9.5
+     - 8.8
+     - reference, not a cell of the plan: plain N+P decap on the gucap rows
+
+No planned cell and no candidate wins at either corner, so improved_cells is 0 and the row stays binding and open. The kit's quasi-static models give a plain decap no channel resistance, while every cross-coupled cell charges its gates through a channel, and every gated cell through its header. The closest design is the 24-site gated cell whose PMOS half is a plain decap, 21.5 mV short at ss and 24.3 mV at tt. The only design that wins is a reference outside the plan, a plain N+P decap on the gucap rows (gu_pdecap_8_ref), which gains 9.5 mV at tt because the gucap rows are a little wider than the kit's (nfet 0.60 um against 0.55 um). The row therefore can't be met by cross-coupled or gated cells in these models. The cross-coupled cells trade droop for a lower peak oxide voltage, as in the thesis (section 4.6). The candidates' sizes are estimates for layouts not yet drawn, taken from the template rows and the rules, and each cell is measured again once drawn. The sizing gave three findings for the cells to come.
+
+- Mod2 and Mod3 at 8 sites: the widened nwell's step keeps 0.635 um from the cell side (R4), 0.34 um from the NMOS diffusion and 0.18 um from the added P+ diffusion, which leaves a window of 0.90 um. Kept out of the channel band, the added PMOS would be 0.02 um wide, so it is drawn as the lower part of a top-row finger run through the band (W 0.795 um). The candidates then carry about 2.5 um2 of gate against 3.42 um2 for gu_xdecap_8 and 4.10 um2 for decap_8, so the same-area premise of the thesis (section 4.6) does not hold in this template.
+- Mod1: with a 0.35 um aid the long-channel pair reaches its on-state in 12.1 us at ss and -40 C, against 1000 ns allowed. An aid of 0.7 um gave 0.28 us and 1.0 um gave 23 ns in the same schematic run.
+- Gated cells: one pfet_01v8_hvt header finger (W 0.875 um, L 0.15 um) measured 4.82 kohm, so a header of 16% to 31% of the cell width leaves 0.6 to 2.4 kohm in series with the gated half. An inverter of L 1.0 um slows the header gate's fall to 93 to 302 ps after a 50 ps Ctrl edge, against 23 to 69 ps at L 0.15 um.
