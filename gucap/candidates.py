@@ -105,6 +105,7 @@ def sim_finished(returncode, output):
 
 
 def study(config="signoff/gucap.toml", out="doc/droop_study.csv"):
+    commit = characterise.source_commit()
     command = ["signoff", "sim", config, "tb_droop", "--schematic"]
     result = subprocess.run(command, capture_output=True, text=True)
     print(result.stdout, end="")
@@ -114,7 +115,7 @@ def study(config="signoff/gucap.toml", out="doc/droop_study.csv"):
         name = tomllib.load(handle).get("name", os.path.splitext(os.path.basename(config))[0])
     rows = study_rows(os.path.join("build", "signoff", f"{name}.sim.tb_droop", "spec", "tb_droop"))
     with open(out, "w", newline="") as handle:
-        handle.write(f"# {STUDY_BANNER} at commit {characterise.source_commit()}\n")
+        handle.write(f"# {STUDY_BANNER} at commit {commit}\n")
         writer = csv.DictWriter(handle, fieldnames=STUDY_FIELDS)
         writer.writeheader()
         writer.writerows(rows)

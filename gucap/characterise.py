@@ -138,6 +138,7 @@ def cell_job(dut, conditions, folder, fill, vdd):
 
 def characterise(names=None, lib_folder="build/lib", table="build/doc/cells.csv", workers=None,
                  netlist_folder="build/extracted", sim_folder="build/sim"):
+    commit = source_commit()
     names = names or cells.CELLS
     found = corners()
     duts = {}
@@ -191,7 +192,7 @@ def characterise(names=None, lib_folder="build/lib", table="build/doc/cells.csv"
         path = os.path.join(lib_folder, f"gucap__{corner.label}.lib")
         with open(path, "w") as handle:
             handle.write(liberty(corner, {cell: figures[corner.name][cell] for cell in names}))
-    write_table(table, found, figures)
+    write_table(table, found, figures, commit)
     write_curves(os.path.join(os.path.dirname(table), "curves"), found, figures)
     return figures
 
@@ -204,10 +205,10 @@ def source_commit():
     return result.stdout.strip() if result.returncode == 0 else "no git checkout"
 
 
-def write_table(path, found, figures):
+def write_table(path, found, figures, commit):
     os.makedirs(os.path.dirname(path), exist_ok=True)
     with open(path, "w", newline="") as handle:
-        handle.write(f"# {BANNER.split(';')[0]} at commit {source_commit()}; do not edit\n")
+        handle.write(f"# {BANNER.split(';')[0]} at commit {commit}; do not edit\n")
         writer = csv.DictWriter(handle, fieldnames=TABLE_FIELDS, restval="", extrasaction="ignore")
         writer.writeheader()
         for corner in found:
