@@ -210,7 +210,7 @@ The capacitance reader of the sweep reads a plain 10 fF capacitor in the same be
 
 `signoff run signoff/gucap.toml` passes lock, drc, abutment, lvs, pex, lef, original, liberty, logic, arcs, rebuilt and faults for the four cells, and ends SIGNOFF OPEN. The ceff_agree rows of the four cells and the startup rows of the three decaps pass at both corners. logic and arcs are judged by the benches tb_CELL, because a decap has no output. routed and the spec rows of cells not built yet stand on signoff/pending with their reasons, and so does droop_improved (section 5). The run is made by `make test` in every CI run.
 
-The independent checks of tests/test_bench.py compare each kind of figure once with a hand value or a second simulation, at tt on gu_xdecap_8 unless stated. Their results are given in the following table.
+The independent checks of tests/test_bench.py compare each kind of figure once with a hand value or a second simulation, at tt on gu_xdecap_8 unless stated. The results below are those of the benches of gucap/bench.py at commit 8db61031fc, run as the tests run them, and are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -254,7 +254,7 @@ The step time constant is the first moment of the current that the 10 mV step dr
 5 Droop study
 =============
 
-The droop row asks for three cells that droop less than their equal-width kit fill in the first transient setup of the thesis (section 4.3). Before any cell after the first four is drawn, `make study` ran `signoff sim signoff/gucap.toml tb_droop --schematic` at tt and ss over the schematics of the four cells and of candidates for the cells not drawn yet (cells/candidates/). The full table is doc/droop_study.csv and section 4 of doc/datasheet.rst. The gains against the kit's schematic fill are given in the following table, in mV, where a positive gain is a win.
+The droop row asks for three cells that droop less than their equal-width kit fill in the first transient setup of the thesis (section 4.3). Before any cell after the first four is drawn, `make study` ran `signoff sim signoff/gucap.toml tb_droop --schematic` at tt and ss over the schematics of the four cells and of candidates for the cells not drawn yet (cells/candidates/). The full table is doc/droop_study.csv and section 4 of doc/datasheet.rst, both made at commit 8db61031fc. The gains against the kit's schematic fill are given in the following table, in mV, where a positive gain is a win.
 
 .. list-table::
    :header-rows: 1
