@@ -740,7 +740,7 @@ def basic_figures(dut, conditions, folder):
 
 def fill_figures(sites, mode, conditions, folder):
     fill = fill_dut(sites, mode)
-    figures = {**measure_ac(fill, conditions, os.path.join(folder, "ac")),
+    figures = {**basic_figures(fill, conditions, folder),
                **measure_stress(fill, conditions, os.path.join(folder, "stress"))}
     load_ff = DROOP_LOAD * figures["ceff_ac_ff"]
     figures.update(measure_droop(fill, conditions, os.path.join(folder, "droop"), load_ff))

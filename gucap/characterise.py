@@ -129,6 +129,13 @@ def worst_run(runs):
     return max(runs.items(), key=lambda item: (item[1][0], not item[1][1]))
 
 
+def fill_job(sites, conditions, folder, vdd):
+    figures = bench.fill_figures(sites, "extracted", conditions, folder)
+    fill = bench.fill_dut(sites, "extracted")
+    figures["leak_vdd_na"] = bench.measure_leakage(fill, conditions, os.path.join(folder, "leakage_vdd"), vdd) * 1e9
+    return figures
+
+
 def cell_job(dut, conditions, folder, fill, vdd):
     figures = bench.cell_figures(dut, "extracted", conditions, folder, fill)
     figures["leak_vdd_na"] = bench.measure_leakage(dut, conditions, os.path.join(folder, dut.name, "leakage_vdd"),
@@ -157,9 +164,9 @@ def characterise(names=None, lib_folder="build/lib", table="build/doc/cells.csv"
         return os.path.join(sim_folder, corner.name, *parts)
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers or os.cpu_count() or 1) as pool:
-        fills = run_pool(pool, [((corner.name, sites), bench.fill_figures,
-                                 (sites, "extracted", conditions[corner.name, corner.temp],
-                                  folder(corner, f"kitfill_{sites}")))
+        fills = run_pool(pool, [((corner.name, sites), fill_job,
+                                 (sites, conditions[corner.name, corner.temp], folder(corner, f"kitfill_{sites}"),
+                                  corner.vdd))
                                 for corner in found for sites in widths])
         jobs = [((corner.name, cell), cell_job,
                  (duts[cell], conditions[corner.name, corner.temp], folder(corner),
@@ -185,7 +192,7 @@ def characterise(names=None, lib_folder="build/lib", table="build/doc/cells.csv"
             figures.setdefault(corner.name, {})[cell] = entry
         for sites in widths:
             fill = fills[corner.name, sites]
-            figures[corner.name][fill_name(sites)] = {**fill, "leak_a": None}
+            figures[corner.name][fill_name(sites)] = fill
 
     os.makedirs(lib_folder, exist_ok=True)
     for corner in found:
