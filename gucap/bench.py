@@ -20,7 +20,6 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 KIT = "sky130_fd_sc_hd__"
 KIT_FILLS = {3: ["decap_3"], 4: ["decap_4"], 8: ["decap_8"], 12: ["decap_12"],
              16: ["decap_12", "decap_4"], 24: ["decap_12", "decap_12"]}
-KIT_SITES = {"decap_3": 3, "decap_4": 4, "decap_6": 6, "decap_8": 8, "decap_12": 12}
 DRIVER = KIT + "inv_2"
 CANDIDATE_FOLDER = "cells/candidates"
 
@@ -164,10 +163,6 @@ class Device:
     width: float
     length: float
 
-    @property
-    def is_pfet(self):
-        return "pfet" in self.model
-
 
 def is_fet(model):
     return model.startswith("sky130_fd_pr__") and ("nfet" in model or "pfet" in model)
@@ -273,7 +268,7 @@ class Dut:
 
     @property
     def decap(self):
-        return any(True for _ in self.devices())
+        return bool(self.devices())
 
     def devices(self):
         nodes = self.nodes()
@@ -396,6 +391,15 @@ def probes(dut):
     return " ".join(f"v({high}) v({low})" for high, low in dut.state_nodes())
 
 
+def check_start(dut, header, data, vdd, where):
+    """The on-state at the first point of a transient run."""
+    names = [name.lower() for name in header]
+    missing = [n for pair in dut.state_nodes() for n in pair if f"v({n})" not in names]
+    if missing:
+        raise BenchError(f"{where} has no waveform of {', '.join(missing)}")
+    check_state(dut, {name: data[0, index] for index, name in enumerate(names)}, vdd, where)
+
+
 # ----------------------------------------------------------------------
 # Capacitance and resistance, AC
 # ----------------------------------------------------------------------
@@ -485,6 +489,7 @@ def measure_step(dut, conditions, folder):
     header, data = read_table(folder, "step.txt")
     if header[:2] != ["time", "isupply"]:
         raise BenchError(f"{folder}/step.txt: columns {' '.join(header)}")
+    check_start(dut, header, data, conditions.vdd, folder)
     capacitance, tau = step_figures(data[:, 0], data[:, 1])
     return {"ceff_step_ff": capacitance * 1e15, "step_tau_ps": tau * 1e12}
 
@@ -557,6 +562,7 @@ def measure_stress(dut, conditions, folder):
         raise BenchError(f"{folder}/stress.txt has no time column")
     if data[-1, 0] < PULSE_STOP * (1 - 1e-6):
         raise BenchError(f"the pulse run stopped at {data[-1, 0] * 1e9:.3f} ns")
+    check_start(dut, header, data, conditions.vdd, folder)
     waves = {name.lower(): data[:, index] for index, name in enumerate(header)}
     if np.max(waves["v(vpwr)"]) < PULSE_V - 1e-6:
         raise BenchError("the rail pulse never reached its top")
@@ -619,6 +625,7 @@ def measure_droop(dut, conditions, folder, load_ff):
     header, data = read_table(folder, "droop.txt")
     if header[:3] != ["time", "v(vpwr)", "v(out)"]:
         raise BenchError(f"{folder}/droop.txt: columns {' '.join(header)}")
+    check_start(dut, header, data, conditions.vdd, folder)
     droop_mv, final_v = droop_figures(data[:, 0], data[:, 1], conditions.vdd)
     return {"droop_mv": droop_mv, "droop_final_v": final_v, "wave": (data[:, 0], data[:, 1])}
 
@@ -629,10 +636,9 @@ def measure_droop(dut, conditions, folder, load_ff):
 
 def startup_deck(dut, conditions, ramp_ns, stop_ns):
     vdd, start, end = conditions.vdd, RAMP_DELAY_NS, RAMP_DELAY_NS + ramp_ns
-    nodes = {**dut.nodes(), "VPWR": "vpwr", "VPB": "vpwr"}
     lines = [f"Vsrc vsrc 0 PWL(0 0 {start:g}n 0 {end:g}n {vdd:g})",
              "Rsrc vsrc vpwr 1",
-             dut.instance(nodes),
+             dut.instance(),
              ".ic " + " ".join(f"v({h})=0 v({l})=0" for h, l in dut.state_nodes())]
     control = [f"tran 0.1n {stop_ns:g}n 0 {STARTUP_TMAX_NS:g}n uic",
                f"wrdata tran.txt v(vpwr) {probes(dut)}"]

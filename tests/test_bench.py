@@ -139,8 +139,10 @@ def test_fit_recovers_a_series_rc():
     resistance, capacitance = bench.fit_series_rc(freq, admittance)
     assert resistance == pytest.approx(1000, rel=1e-6)
     assert capacitance == pytest.approx(20e-15, rel=1e-6)
-    with pytest.raises(BenchError, match="AC points"):
-        bench.fit_series_rc(freq[:20], admittance[:20])
+    band = np.logspace(7, 8, 10)
+    bench.fit_series_rc(band, 1 / (1000 + 1 / (2j * math.pi * band * 20e-15)))
+    with pytest.raises(BenchError, match="only 9 AC points"):
+        bench.fit_series_rc(band[:9], 1 / (1000 + 1 / (2j * math.pi * band[:9] * 20e-15)))
     with pytest.raises(BenchError, match="not positive"):
         bench.fit_series_rc(freq, admittance.conj())
 
@@ -241,6 +243,16 @@ def test_on_state_band_just_past_limit():
         bench.check_state(dut, {"v(xdut.x)": 1.8, "v(xdut.y)": 0.181}, 1.8, "case")
 
 
+def test_transient_start_in_the_on_state():
+    dut = bench.Dut("gu_case", 8, "", [], [("X", "Y")])
+    header = ["time", "v(vpwr)", "v(xdut.x)", "v(xdut.y)"]
+    bench.check_start(dut, header, np.array([[0, 1.8, 1.8, 0.0], [1, 4.2, 0.2, 1.7]]), 1.8, "case")
+    with pytest.raises(BenchError, match="on-state"):
+        bench.check_start(dut, header, np.array([[0, 1.8, 0.4, 1.64], [1, 1.8, 1.8, 0.0]]), 1.8, "case")
+    with pytest.raises(BenchError, match="no waveform of xdut.y"):
+        bench.check_start(dut, header[:3], np.array([[0, 1.8, 1.8]]), 1.8, "case")
+
+
 def test_droop_figures_and_their_faults():
     time = np.linspace(0, bench.DROOP_STOP, 101)
     supply = 1.8 - 0.3 * np.sin(np.linspace(0, 1, 101)) ** 2
@@ -249,8 +261,9 @@ def test_droop_figures_and_their_faults():
     assert final == supply[-1]
     with pytest.raises(BenchError, match="stopped"):
         bench.droop_figures(time[:50], supply[:50], 1.8)
+    bench.droop_figures(time, supply - 0.0017, 1.8)
     with pytest.raises(BenchError, match="starts at"):
-        bench.droop_figures(time, supply - 0.01, 1.8)
+        bench.droop_figures(time, supply - 0.0019, 1.8)
 
 
 def test_missing_and_garbled_tables_fail(tmp_path):
@@ -341,3 +354,11 @@ def test_emit_refuses_what_is_not_a_number(capsys):
     assert capsys.readouterr().out == "improved_cells = 2\n"
     with pytest.raises(BenchError, match="nan"):
         bench.emit("droop_mv", float("nan"))
+
+
+def test_bench_outside_signoff_fails(monkeypatch, capsys):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.delenv(name, raising=False)
+    for bench_name in ("cell", "power", "droop"):
+        assert bench.main([bench_name, "gu_xdecap_8"]) == 1
+        assert "SIGNOFF_HEADER" in capsys.readouterr().err
