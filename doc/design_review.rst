@@ -208,7 +208,7 @@ The capacitance reader of the sweep reads a plain 10 fF capacitor in the same be
 4 Sign-off state
 ================
 
-`signoff run signoff/gucap.toml` passes lock, drc, abutment, lvs, pex, lef, original, liberty, logic, arcs, rebuilt and faults for the four cells, and ends SIGNOFF OPEN. The ceff_agree rows of the four cells and the startup rows of the three decaps pass at both corners. logic and arcs are judged by the benches tb_CELL, because a decap has no output. routed and the spec rows of cells not built yet stand on signoff/pending with their reasons, and so does droop_improved (section 5). The run is made by `make test` in every CI run.
+`signoff run signoff/gucap.toml` passes lock, drc, abutment, lvs, pex, lef, original, liberty, logic, rebuilt and faults for the four cells, and ends SIGNOFF OPEN. The ceff_agree rows of the four cells and the startup rows of the three decaps pass at both corners. A decap has no output, so the bench tb_CELL stands in for each cell in logic, and arcs has nothing to judge (N/A). routed and the spec rows of cells not built yet stand on signoff/pending with their reasons, and so does droop_improved (section 5). The run is made by `make test` in every CI run.
 
 The independent checks of tests/test_bench.py compare each kind of figure once with a hand value or a second simulation, at tt on gu_xdecap_8 unless stated. The results below are those of the benches of gucap/bench.py at commit 8db61031fc, run as the tests run them, and are given in the following table.
 
