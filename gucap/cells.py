@@ -76,6 +76,10 @@ PLANS = {
 
 CELLS = list(PLANS)
 
+CIRCUITS = {"fill": "bare row template: rails, wells and implants",
+            "xdecap_single": "cross-coupled N+P decap, one finger a device, start-up aid",
+            "xdecap": "cross-coupled N+P decap, two fingers a device, start-up aid"}
+
 
 def main_length(plan):
     """Gate length of one main finger, from the width left after contacts."""

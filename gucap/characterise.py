@@ -1,5 +1,5 @@
 # ======================================================================
-# characterise.py  ngspice leakage runs and Liberty views
+# characterise.py  figures of every cell, Liberty and cell table
 # ======================================================================
 
 import concurrent.futures
@@ -94,7 +94,6 @@ def liberty(corner, figures):
                 "    }"]
     out.append("}")
     return "\n".join(out) + "\n"
-
 
 
 # ----------------------------------------------------------------------
@@ -222,7 +221,7 @@ def write_table(path, found, figures, commit):
             for cell, entry in figures[corner.name].items():
                 row = {"cell": cell, "corner": corner.name, "vdd_v": corner.vdd, "temp_c": corner.temp}
                 for key, value in entry.items():
-                    if key in TABLE_FIELDS and key != "startup_where" and value is not None:
+                    if key in TABLE_FIELDS and key != "startup_where":
                         row[key] = f"{value:.6g}"
                 row["startup_where"] = entry.get("startup_where", "")
                 writer.writerow(row)

@@ -17,7 +17,7 @@ improved_cells = 0
 
 
 def write_runs(folder, text):
-    for corner in candidates.CORNERS:
+    for corner in ("tt", "ss"):
         (folder / corner).mkdir(parents=True, exist_ok=True)
         (folder / corner / "command.log").write_text(text)
 
