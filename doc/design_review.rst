@@ -254,7 +254,7 @@ The step time constant is the first moment of the current that the 10 mV step dr
 5 Droop study
 =============
 
-The droop row asks for three cells that droop less than their equal-width kit fill in the first transient setup of the thesis (section 4.3). Before any cell after the first four is drawn, `make study` ran `signoff sim signoff/gucap.toml tb_droop --schematic` at tt and ss over the schematics of the four cells and of candidates for the cells not drawn yet (cells/candidates/). The full table is doc/droop_study.csv and section 4 of doc/datasheet.rst, both made at commit 2b1b816b1b. The gains against the kit's schematic fill are given in the following table, in mV, where a positive gain is a win.
+The droop row asks for three cells that droop less than their equal-width kit fill in the first transient setup of the thesis (section 4.3). Before any cell after the first four is drawn, `make study` ran `signoff sim signoff/gucap.toml tb_droop --schematic` at tt and ss over the schematics of the four cells and of candidates for the cells not drawn yet (cells/candidates/). The full table is doc/droop_study.csv and section 4 of doc/datasheet.rst, made at commit 699a9bb325. The gains against the kit's schematic fill are given in the following table, in mV, where a positive gain is a win.
 
 .. list-table::
    :header-rows: 1
@@ -267,15 +267,15 @@ The droop row asks for three cells that droop less than their equal-width kit fi
    * - gu_xdecap_4
      - -342.6
      - -309.8
-     - cross-coupled, one finger a device, with aid
+     - cross-coupled N+P decap, one finger a device, start-up aid
    * - gu_xdecap_8
      - -316.3
      - -277.2
-     - cross-coupled, two fingers a device, with aid
+     - cross-coupled N+P decap, two fingers a device, start-up aid
    * - gu_xdecap_16
      - -258.4
      - -230.4
-     - cross-coupled, two fingers a device, with aid
+     - cross-coupled N+P decap, two fingers a device, start-up aid
    * - gu_xdecap_lc_8
      - -454.6
      - -400.8
