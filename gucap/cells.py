@@ -72,6 +72,7 @@ PLANS = {
     "gu_xdecap_4":  CellPlan("gu_xdecap_4",  4,  "xdecap_single", aid_length=0.27),
     "gu_xdecap_8":  CellPlan("gu_xdecap_8",  8,  "xdecap",        aid_length=0.35),
     "gu_xdecap_16": CellPlan("gu_xdecap_16", 16, "xdecap",        aid_length=0.35, groups=2),
+    "gu_xdecap_lc_8": CellPlan("gu_xdecap_lc_8", 8, "xdecap_single", aid_length=0.70),
 }
 
 CELLS = list(PLANS)
