@@ -25,8 +25,6 @@ GATED = (("VV", "SLEEP"),)
 ENABLED = {"Ctrl": "vpwr"}
 
 CANDIDATES = (
-    Candidate("gu_xdecap_lc_8", 8, CROSS, "Mod1: one unfingered long-channel pair, with aid"),
-    Candidate("gu_xdecap_pp_8", 8, CROSS, "Mod2: one NMOS replaced by a PMOS in a widened nwell, short NMOS"),
     Candidate("gu_xdecap_pps_8", 8, CROSS, "Mod3: as Mod2, NMOS W 0.42 um, L 0.15 um"),
     Candidate("gu_xdecap_pps_16", 16, (("X0", "Y0"), ("X1", "Y1")), "two Mod3 groups"),
     Candidate("gu_gdecap_12_a", 12, GATED, "header, both decap halves on the virtual supply", ENABLED),

@@ -8,7 +8,7 @@ from dataclasses import dataclass
 import gdstk
 
 from gucap import router, rules
-from gucap.devices import Layout, mosfet, rails, region_widths, snap, stem_contact
+from gucap.devices import NARROW_MARGIN, Layout, mosfet, rails, region_widths, snap, stem_contact
 from gucap.rules import rule
 from gucap.template import load as load_template
 
@@ -62,24 +62,31 @@ def device_rows(template):
 class CellPlan:
     name: str
     sites: int
-    circuit: str            # fill, xdecap or xdecap_single
+    circuit: str            # a key of CIRCUITS
     aid_length: float = 0.0
     groups: int = 1
+    nmos_length: float = 0.0    # xdecap_pp: main NMOS, and the PMOS aid above it
 
 
 PLANS = {
-    "gu_fill_3":    CellPlan("gu_fill_3",    3,  "fill"),
-    "gu_xdecap_4":  CellPlan("gu_xdecap_4",  4,  "xdecap_single", aid_length=0.27),
-    "gu_xdecap_8":  CellPlan("gu_xdecap_8",  8,  "xdecap",        aid_length=0.35),
-    "gu_xdecap_16": CellPlan("gu_xdecap_16", 16, "xdecap",        aid_length=0.35, groups=2),
-    "gu_xdecap_lc_8": CellPlan("gu_xdecap_lc_8", 8, "xdecap_single", aid_length=0.70),
+    "gu_fill_3":      CellPlan("gu_fill_3",      3,  "fill"),
+    "gu_xdecap_4":    CellPlan("gu_xdecap_4",    4,  "xdecap_single", aid_length=0.27),
+    "gu_xdecap_8":    CellPlan("gu_xdecap_8",    8,  "xdecap",        aid_length=0.35),
+    "gu_xdecap_16":   CellPlan("gu_xdecap_16",   16, "xdecap",        aid_length=0.35, groups=2),
+    "gu_xdecap_lc_8": CellPlan("gu_xdecap_lc_8", 8,  "xdecap_long",   aid_length=0.65),
+    "gu_xdecap_pp_8": CellPlan("gu_xdecap_pp_8", 8,  "xdecap_pp",     aid_length=0.27, nmos_length=0.27),
 }
 
 CELLS = list(PLANS)
 
 CIRCUITS = {"fill": "bare row template: rails, wells and implants",
             "xdecap_single": "cross-coupled N+P decap, one finger a device, start-up aid",
-            "xdecap": "cross-coupled N+P decap, two fingers a device, start-up aid"}
+            "xdecap": "cross-coupled N+P decap, two fingers a device, start-up aid",
+            "xdecap_long": "long-channel cross-coupled N+P decap, one finger a device, start-up aid (Mod1)",
+            "xdecap_pp": "cross-coupled decap, one NMOS replaced by a PMOS in a widened nwell, "
+                         "short NMOS, start-up aid (Mod2)"}
+
+SINGLE = ("xdecap_single", "xdecap_long")
 
 
 def main_length(plan):
@@ -87,9 +94,11 @@ def main_length(plan):
     if plan.circuit == "xdecap":
         fixed = rule("difftap.3") + sum(region_widths(4))
         return snap((GROUP_SITES * rules.SITE_WIDTH - fixed - plan.aid_length) / 2)
-    if plan.circuit == "xdecap_single":
+    if plan.circuit in SINGLE:
         fixed = rule("difftap.3") + sum(region_widths(3))
         return snap(plan.sites * rules.SITE_WIDTH - fixed - plan.aid_length)
+    if plan.circuit == "xdecap_pp":
+        return plan.nmos_length
     return 0.0
 
 
@@ -97,17 +106,52 @@ def main_length(plan):
 # Template
 # ----------------------------------------------------------------------
 
-def draw_template(layout, template, width, devices):
+@dataclass(frozen=True)
+class Window:
+    """Widened nwell under the PMOS row: x0 to x1, down to y0."""
+    x0: float
+    x1: float
+    y0: float
+    npc_gap: tuple          # x extent kept free of npc around the window's contacts
+
+    @property
+    def diffusion(self):
+        enclose = rule("difftap.8")
+        return (snap(self.x0 + enclose), snap(self.y0 + enclose), snap(self.x1 - enclose))
+
+
+def draw_template(layout, template, width, devices, window=None):
     height = template.height
     low, high = template.band("nwell")
     over = template.overhang["nwell"]
     layout.rect("nwell", -over, low, width + over, high)
     for layer in ("nsdm", "psdm", "hvtp") + (("npc",) if devices else ()):
         low, high = template.band(layer)
-        layout.rect(layer, 0, low, width, high)
+        spans = [(0, width)]
+        if window and layer == "nsdm":
+            spans = [(0, window_implant(window)[0]), (window_implant(window)[1], width)]
+        if window and layer == "npc":
+            spans = [(0, window.npc_gap[0]), (window.npc_gap[1], width)]
+        for x0, x1 in spans:
+            layout.rect(layer, x0, low, x1, high)
+        if window and layer == "nsdm":
+            # kept whole below the P+ implant, so that an offset row across
+            # the VGND rail leaves no nsdm gap under nsdm.1
+            layout.rect(layer, 0, low, width, window.diffusion[1] - rule("psd.5a"))
+    if window:
+        # the widened nwell, its P+ implant and its hvtp
+        layout.rect("nwell", window.x0, window.y0, window.x1, template.band("nwell")[0])
+        layout.rect("hvtp", window.x0, window.y0, window.x1, template.band("hvtp")[0])
+        x0, x1 = window_implant(window)
+        layout.rect("psdm", x0, window.diffusion[1] - rule("psd.5a"), x1, template.band("psdm")[0])
     layout.rect("areaid.sc", 0, 0, width, height)
     layout.rect("prBoundary", 0, 0, width, height)
     rails(layout, width, height)
+
+
+def window_implant(window):
+    x0, _, x1 = window.diffusion
+    return snap(x0 - rule("psd.5a")), snap(x1 + rule("psd.5a"))
 
 
 def rail_obstacles(width, height):
@@ -208,6 +252,99 @@ def draw_xdecap_single(layout, rows, plan, x_net, y_net, height, obstacles):
 
 
 # ----------------------------------------------------------------------
+# PMOS in a widened nwell, short NMOS (pp)
+# ----------------------------------------------------------------------
+
+def nmos_extent(plan, width):
+    """x extent of the short NMOS strip, which sits against the right side."""
+    right = width - rule("difftap.3") / 2
+    return snap(right - sum(region_widths(3)) - plan.aid_length - plan.nmos_length), snap(right)
+
+
+def pp_window(plan, width):
+    """Widened nwell left of the NMOS.
+
+    Its steps keep half of nwell.2a from the cell side and from the VGND
+    rail centre, so that two cells side by side or in rows that share a
+    VGND rail leave no nwell notch under nwell.2a.
+    """
+    step = snap(rule("nwell.2a") / 2)
+    right = snap(nmos_extent(plan, width)[0] - rule("difftap.9"))
+    diffusion = (snap(step + rule("difftap.8")), snap(right - rule("difftap.8")))
+    stack = rule("licon.5a") + rule("licon.1") + rule("licon.11")
+    if diffusion[1] - diffusion[0] < 2 * stack + rule("poly.1a") - 1e-6:
+        raise ValueError(f"{plan.name}: the widened nwell leaves no room for its PMOS")
+    gap = (snap(diffusion[0] + rule("licon.5a") - rule("licon.4")),
+           snap(diffusion[1] - rule("licon.5a") + rule("licon.4")))
+    return Window(step, right, step, gap)
+
+
+def draw_xdecap_pp(layout, rows, plan, window, width, height, obstacles):
+    edge = rule("difftap.3") / 2
+    stack = rule("licon.5a") + rule("licon.1") + rule("licon.11")
+    inner = region_widths(3)[1]
+    low_x, low_y, high_x = window.diffusion
+    nmos_x0, _ = nmos_extent(plan, width)
+
+    # PMOS row: a finger left of the window, one finger down through the
+    # window, one finger over the NMOS aid and the aid over the main NMOS
+    left_gate = (snap(edge + stack), snap(low_x - rule("poly.4")))
+    deep_gate = (snap(low_x + stack), snap(high_x - stack))
+    long_gate_x0 = snap(high_x + rule("poly.4"))
+    aid_x0 = snap(nmos_x0 + stack + plan.aid_length + inner)
+    lengths = [left_gate[1] - left_gate[0], deep_gate[1] - deep_gate[0],
+               aid_x0 - inner - long_gate_x0, plan.nmos_length]
+    regions = [stack, deep_gate[0] - left_gate[1], long_gate_x0 - deep_gate[1], inner, stack]
+
+    # contact columns of the two deep regions run the full height
+    pfet_top = rows.pfet[1]
+    columns = {1: (deep_gate[0] - rule("licon.11") - rule("licon.1") / 2,
+                   low_y + rule("licon.5c"), pfet_top - rule("licon.5c")),
+               2: (deep_gate[1] + rule("licon.11") + rule("licon.1") / 2,
+                   low_y + rule("licon.5c"), pfet_top - NARROW_MARGIN)}
+    pmos = mosfet(layout, "pfet_01v8_hvt", edge, rows.pfet[0], rows.pfet[1] - rows.pfet[0], lengths,
+                  narrow=(1, 2), margins=(rows.pfet_margin, rule("licon.5c")), regions=regions,
+                  columns=columns)
+    nmos = mosfet(layout, "nfet_01v8", nmos_x0, rows.nfet[0], rows.nfet[1] - rows.nfet[0],
+                  [plan.aid_length, plan.nmos_length], narrow=(2,))
+    layout.rect("diff", low_x, low_y, high_x, pmos.y0)
+
+    # gate poly: the deep finger runs down to a bar under the window, which
+    # joins the left finger and, through a stem beside the window, the long
+    # finger
+    bar_high = snap(low_y - rule("poly.4"))
+    bar_low = snap(bar_high - rule("poly.1a"))
+    stem = (long_gate_x0, snap(long_gate_x0 + rule("poly.1a")))
+    layout.rect("poly", pmos.gates[1][0], bar_low, pmos.gates[1][1], pmos.y0)
+    layout.rect("poly", pmos.gates[0][0], bar_low, left_gate[1], pmos.y0)
+    layout.rect("poly", stem[0], bar_low, stem[1], pmos.y0)
+    layout.rect("poly", pmos.gates[0][0], bar_low, stem[1], bar_high)
+
+    # aid gates run across the channel into the opposite finger
+    layout.rect("poly", nmos.gates[0][0], nmos.y1, nmos.gates[0][1], pmos.y0)
+    layout.rect("poly", pmos.gates[3][0], nmos.y1, pmos.gates[3][1], pmos.y0)
+    y_pad = stem_contact(layout, nmos.gates[0], sum(rows.low_contact) / 2)
+    x_pad = stem_contact(layout, pmos.gates[3], sum(rows.high_contact) / 2)
+
+    # the left drain reaches the deep drain on li1 under the window
+    under_high = snap(pmos.wires[1][1] - rule("li.3"))
+    under_low = snap(under_high - rule("li.1"))
+    left, deep = pmos.wires[0], pmos.wires[2]
+    layout.rect("li1", left[0], under_low, left[2], left[3])
+    layout.rect("li1", left[0], under_low, deep[2], under_high)
+    layout.rect("li1", deep[0], under_low, deep[2], deep[3])
+    obstacles.append(router.Obstacle("X", "li1", (left[0], under_low, deep[2], left[3])))
+
+    for index in (0, 1):
+        tie_to_rail(layout, nmos.wires[index], "VGND", height, obstacles)
+    for index in (1, 3, 4):
+        tie_to_rail(layout, pmos.wires[index], "VPWR", height, obstacles)
+
+    return [router.Pin("X", pmos.wires[2]), router.Pin("X", x_pad),
+            router.Pin("Y", nmos.wires[2]), router.Pin("Y", y_pad)]
+
+
+# ----------------------------------------------------------------------
 # Cells
 # ----------------------------------------------------------------------
 
@@ -227,8 +364,9 @@ def draw(name, template=None):
     width = snap(plan.sites * rules.SITE_WIDTH)
     height = template.height
     layout = Layout(name)
-    draw_template(layout, template, width, plan.circuit != "fill")
     rows = device_rows(template)
+    window = pp_window(plan, width) if plan.circuit == "xdecap_pp" else None
+    draw_template(layout, template, width, plan.circuit != "fill", window)
 
     nets = internal_nets(plan)
     for group, (x_net, y_net) in enumerate(nets):
@@ -236,6 +374,8 @@ def draw(name, template=None):
         if plan.circuit == "xdecap":
             group_width = GROUP_SITES * rules.SITE_WIDTH
             pins = draw_xdecap_group(layout, rows, group * group_width, plan, x_net, y_net, height, obstacles)
+        elif plan.circuit == "xdecap_pp":
+            pins = draw_xdecap_pp(layout, rows, plan, window, width, height, obstacles)
         else:
             pins = draw_xdecap_single(layout, rows, plan, x_net, y_net, height, obstacles)
         routes = router.route(pins, [rows.low_track, rows.high_track], obstacles)

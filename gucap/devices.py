@@ -116,13 +116,15 @@ def region_widths(count):
     return [snap(edge if i in (0, count - 1) else inner) for i in range(count)]
 
 
-def mosfet(layout, kind, x0, y0, width, lengths, narrow=(), margins=None):
+def mosfet(layout, kind, x0, y0, width, lengths, narrow=(), margins=None, regions=None, columns=None):
     """Diffusion strip from x0 with one gate per entry of lengths.
 
     Every source and drain region gets a licon column and li1.  Regions
     listed in narrow get li1 as wide as the contact, overlapping it in y
     instead, so that two such columns can face each other across a short
-    gate.
+    gate.  regions overrides the region widths, and columns maps a region
+    to the (x centre, y low, y high) of its contact column, for regions
+    whose diffusion the caller extends past the strip.
     """
     if kind not in MOS_KINDS:
         raise ValueError(f"unknown device {kind}")
@@ -133,7 +135,9 @@ def mosfet(layout, kind, x0, y0, width, lengths, narrow=(), margins=None):
             raise ValueError(f"{kind} length {length} is under poly.1a")
 
     device = Mosfet(kind, snap(width), [snap(v) for v in lengths], y0=snap(y0))
-    widths = region_widths(len(lengths) + 1)
+    widths = list(regions) if regions else region_widths(len(lengths) + 1)
+    if len(widths) != len(lengths) + 1:
+        raise ValueError(f"{kind}: {len(widths)} regions for {len(lengths)} gates")
     x = snap(x0)
     for index, region_width in enumerate(widths):
         device.regions.append((x, snap(x + region_width)))
@@ -163,6 +167,8 @@ def mosfet(layout, kind, x0, y0, width, lengths, narrow=(), margins=None):
             # li1 overlaps these cuts in y, so they stay further inside to
             # keep the li1 end li.3 clear of the li1 rail
             span_low, span_high = y0 + NARROW_MARGIN, y1 - NARROW_MARGIN
+        if columns and index in columns:
+            centre, span_low, span_high = columns[index]
         cuts = contact_column(layout, "licon1", centre, span_low, span_high)
         device.contacts.append(cuts)
         bottom, top = cuts[0][1], cuts[-1][3]

@@ -55,6 +55,7 @@ _TABLE = [
     Rule("difftap.3",  0.270, "diff",   "diffusion spacing"),
     Rule("licon.1",    0.170, "licon1", "contact size"),
     Rule("licon.2",    0.170, "licon1", "contact spacing"),
+    Rule("licon.4",    0.090, "npc",    "npc spacing to a diffusion contact"),
     Rule("licon.5a",   0.040, "licon1", "diffusion enclosure of contact"),
     Rule("licon.5c",   0.060, "licon1", "diffusion enclosure of contact, one direction"),
     Rule("licon.8",    0.050, "licon1", "poly enclosure of contact"),

@@ -351,7 +351,7 @@ def main():
     started = time.monotonic()
     extracted = "--extracted" in sys.argv[1:]
     if extracted:
-        points = [extracted_point(cell) for cell in ("gu_xdecap_4", "gu_xdecap_8", "gu_xdecap_16")]
+        points = [extracted_point(cell) for cell in cells.CELLS if cells.PLANS[cell].aid_length]
         references = [kit_point("sky130_fd_sc_hd__decap_8")]
     else:
         points = sweep_points()

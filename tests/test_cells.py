@@ -94,3 +94,42 @@ def test_lef_macro(layouts):
 def test_verilog_ports_in_order():
     text = views.verilog("gu_xdecap_8")
     assert "module gu_xdecap_8 (VPWR, VGND, VPB, VNB);" in text
+
+
+def test_long_channel_cell_is_one_finger(layouts):
+    plan = cells.PLANS["gu_xdecap_lc_8"]
+    assert cells.main_length(plan) + plan.aid_length == pytest.approx(8 * rules.SITE_WIDTH - 0.27 - 0.81)
+    gates = [b for b in layouts["gu_xdecap_lc_8"].boxes("poly") if b[3] - b[1] > 0.6]
+    assert len({round(b[2] - b[0], 3) for b in gates}) == 2
+
+
+def test_widened_nwell_steps_keep_half_nwell_spacing(layouts):
+    width = 8 * rules.SITE_WIDTH
+    half = rules.rule("nwell.2a") / 2
+    wells = layouts["gu_xdecap_pp_8"].boxes("nwell")
+    steps = [b for b in wells if b[1] < 1.0]
+    assert len(steps) == 1
+    x0, y0, x1, _ = steps[0]
+    assert x0 >= half - 1e-9 and width - x1 >= half - 1e-9 and y0 >= half - 1e-9
+
+    # the NMOS keeps difftap.9 from the step
+    nmos = [b for b in layouts["gu_xdecap_pp_8"].boxes("diff") if b[3] < 1.0]
+    assert min(b[0] for b in nmos) - x1 == pytest.approx(rules.rule("difftap.9"))
+
+
+def test_widened_nwell_room_just_past_limit():
+    width = 8 * rules.SITE_WIDTH
+    fits = cells.CellPlan("gu_case_pp", 8, "xdecap_pp", aid_length=0.27, nmos_length=0.45)
+    low, _, high = cells.pp_window(fits, width).diffusion
+    assert high - low == pytest.approx(0.68)
+    short = cells.CellPlan("gu_case_pp", 8, "xdecap_pp", aid_length=0.27, nmos_length=0.455)
+    with pytest.raises(ValueError, match="no room"):
+        cells.pp_window(short, width)
+
+
+def test_deep_finger_runs_through_the_window(layouts):
+    layout = layouts["gu_xdecap_pp_8"]
+    deep = [b for b in layout.boxes("diff") if b[1] > 0.5 and b[3] < 1.7]
+    assert len(deep) == 1
+    rows = cells.device_rows(template.load())
+    assert rows.pfet[1] - deep[0][1] == pytest.approx(1.67)

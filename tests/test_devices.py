@@ -94,3 +94,16 @@ def test_mcon_column_pitch():
     cuts = contact_column(layout, "mcon", 0.0, 0.0, 0.53)
     assert len(cuts) == 2
     assert cuts[1][1] - cuts[0][3] == pytest.approx(0.19)
+
+
+def test_regions_and_columns_override():
+    layout = Layout("case")
+    device = mosfet(layout, "pfet_01v8", 0, 0, 0.875, [0.3, 0.3], regions=[0.265, 0.34, 0.265],
+                    columns={1: (0.65, -0.5, 0.8)})
+    assert device.regions[1] == (0.565, 0.905)
+    cuts = device.contacts[1]
+    assert (cuts[0][0] + cuts[0][2]) / 2 == pytest.approx(0.65)
+    assert len(cuts) == 4
+    assert cuts[0][1] >= -0.5 and cuts[-1][3] <= 0.8
+    with pytest.raises(ValueError, match="3 regions for 1 gates"):
+        mosfet(Layout("case"), "pfet_01v8", 0, 0, 0.875, [0.3], regions=[0.265, 0.34, 0.265])

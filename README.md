@@ -12,6 +12,10 @@ The library holds the cells in the following table. Widths are in 0.46 um sites.
 | gu_xdecap_4 | 4 | cross-coupled N+P decap, one finger a device, start-up aid |
 | gu_xdecap_8 | 8 | cross-coupled N+P decap, two fingers a device, start-up aid |
 | gu_xdecap_16 | 16 | two groups of the 8-site circuit |
+| gu_xdecap_lc_8 | 8 | long-channel cross-coupled N+P decap, one finger a device, start-up aid (Mod1) |
+| gu_xdecap_pp_8 | 8 | cross-coupled decap, one NMOS replaced by a PMOS in a widened nwell, short NMOS, start-up aid (Mod2) |
+
+Mod1 and Mod2 are the modifications of section 4.6 of "Decoupling Capacitor Design Issues in 90nm CMOS". The widened nwell of gu_xdecap_pp_8 steps down only inside the cell, at least 0.635 um (half of nwell.2a) from each side and from the VGND rail centre, so the cell abuts itself and the kit's cells in every flip and in rows that share a VGND rail.
 
 The ports are VPWR, VGND, VPB and VNB, in that order, in the schematic, the LEF and the Verilog. The figures of every cell at each corner, with plots and the droop study, are in doc/datasheet.rst. The design review and its record of findings are in doc/design_review.rst.
 
