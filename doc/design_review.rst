@@ -35,7 +35,7 @@ Findings R1 to R10 are those of the document "Design review of the gucap plan", 
      - high
      - A widened nwell that steps 0.205 um in from each side leaves notches under nwell.2a (1.27 um) between neighbours and between rows that share a VGND rail.
      - Every step stays at least 0.635 um from each cell side and from the VGND rail centre.
-     - Not built yet: unbuilt:cell:gu_xdecap_pp_8 and unbuilt:cell:gu_xdecap_pps_8 carry the rule.
+     - gu_xdecap_pp_8 steps its nwell 0.635 um from the left side and from the VGND rail centre, and 1.825 um from the right side, and tests/test_cells.py checks each distance on the drawn cell. signoff abutment placed it beside itself in every flip, beside the other cells and the kit's sample cells, and above and below itself across shared rails, with no violation on 150 side-by-side junctions in 17 rows, in the run of section 4. An earlier drawing cut the nsdm down to the VGND rail under the widened nwell, and abutment found a 0.19 um nsdm gap (nsdm.1, 0.38 um) between offset rows that share a VGND rail, so the nsdm is now kept whole below the window's P+ implant. The pp above pps case waits for unbuilt:cell:gu_xdecap_pps_8 and unbuilt:block:gcd.
    * - R5
      - medium
      - A 4.2 V step held for 2 ns lets every gate node settle to the rail, so stress_ratio is 1.000 for every cell.
@@ -65,7 +65,7 @@ Findings R1 to R10 are those of the document "Design review of the gucap plan", 
      - medium
      - Ranked by 10 MHz capacitance, the fill prefers the long-channel cell, which gives a tenth of the charge at the block's clock.
      - C_eff at 1 GHz is characterised as gu_ceff_1ghz_ff, and the fill ranks and counts by it.
-     - Not built yet: unbuilt:block:gcd.
+     - The fill is not built yet (unbuilt:block:gcd). The drawn gu_xdecap_lc_8 bears the case out: 24.8 fF at 10 MHz and 6.9 fF at 1 GHz at tt, against 25.6 fF and 12.4 fF for gu_xdecap_8 (doc/cells.csv).
 
 2 Cases of the second plan reading
 ==================================
@@ -199,7 +199,59 @@ The drain junctions to the wells pull X toward VPWR and Y toward VGND during the
      - 34.82
      - 34.81
 
-An aid of 0.35 um keeps the worst start-up of the 8-site group four times under the 1000 ns row, for 2% less capacitance at 10 MHz than 0.30 um. The 4-site cell uses 0.27 um, the shortest aid that carries a gate contact. The binding startup rows are judged by the tb_CELL_power benches, which are not built yet.
+An aid of 0.35 um keeps the worst start-up of the 8-site group four times under the 1000 ns row, for 2% less capacitance at 10 MHz than 0.30 um. The 4-site cell uses 0.27 um, the shortest aid that carries a gate contact. The binding startup rows are judged by the tb_CELL_power benches in `signoff run` (section 4).
+
+The long-channel cell gu_xdecap_lc_8 (Mod1) carries one finger a device, L = 2.60 um - L_aid, so its gates are large against its aid, and the candidate with a 0.35 um aid stayed off for 12.1 us at ss and -40 C. Its aid was swept on extracted working copies in the same way, with the figures of `python -m gucap liberty` on each copy, and is given in the following table. C_eff and the stress ratio are at tt, and the start-up figure is the worst of both corners, three temperatures and both ramps, at ss and -40 C in every row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - aid length (um)
+     - main length (um)
+     - worst start-up (ns)
+     - C_eff at 10 MHz (fF)
+     - C_eff at 1 GHz (fF)
+     - stress ratio
+   * - 0.50
+     - 2.10
+     - 1018 (10 us ramp)
+     - 26.53
+     - 6.68
+     - 0.739
+   * - 0.60
+     - 2.00
+     - 380 (10 us ramp)
+     - 25.39
+     - 6.83
+     - 0.753
+   * - 0.65 (chosen)
+     - 1.95
+     - 207 (10 ns ramp)
+     - 24.81
+     - 6.90
+     - 0.760
+   * - 0.70
+     - 1.90
+     - 140 (10 ns ramp)
+     - 24.24
+     - 6.97
+     - 0.767
+   * - 0.80
+     - 1.80
+     - 67 (10 ns ramp)
+     - 23.09
+     - 7.12
+     - 0.780
+   * - 1.00
+     - 1.60
+     - 19 (10 ns ramp)
+     - 20.79
+     - 6.79
+     - 0.808
+
+An aid of 0.65 um keeps the worst start-up of gu_xdecap_lc_8 about five times under the row, as for the 8-site group, at 2% less capacitance than 0.60 um. A longer aid buys start-up margin with capacitance and with a little oxide stress, because the aid's gate follows its rail.
+
+The pp cell gu_xdecap_pp_8 (Mod2) starts within 0.2 ns in every run with the shortest aids that carry a gate contact (0.27 um each), because its PMOS aid and drain junctions outweigh the 0.16 um2 of NMOS gate on X. Its main NMOS is also 0.27 um, the shortest that carries the X contact on the stem shared with the PMOS aid. doc/sizing_extracted.csv holds the runs of both cells at the chosen sizes.
 
 The kit's decap_8 keeps its capacitance at 1 GHz, while gu_xdecap_8 falls to half, so case S3 holds: in the same area the 8-site cell has 0.74 of the kit cell's capacitance at 10 MHz and 0.36 at 1 GHz.
 
@@ -208,7 +260,7 @@ The capacitance reader of the sweep reads a plain 10 fF capacitor in the same be
 4 Sign-off state
 ================
 
-`signoff run signoff/gucap.toml` passes lock, drc, abutment, lvs, pex, lef, original, liberty, logic, rebuilt and faults for the four cells, and ends SIGNOFF OPEN. The ceff_agree rows of the four cells and the startup rows of the three decaps pass at both corners. A decap has no output, so the bench tb_CELL stands in for each cell in logic, and arcs has nothing to judge (N/A). routed and the spec rows of cells not built yet stand on signoff/pending with their reasons, and so does droop_improved (section 5). The run is made by `make test` in every CI run.
+`signoff run signoff/gucap.toml` at commit 047f7a5 passes lock, drc, abutment, lvs, pex, lef, original, liberty, logic, rebuilt and faults for the six cells, and ends SIGNOFF OPEN. The faults check catches both faults, xdecap_8_gate_drain_swap and xdecap_lc_8_no_gate_contact, in lvs of their cells. The ceff_agree rows of the six cells and the startup rows of the five decaps pass at both corners. A decap has no output, so the bench tb_CELL stands in for each cell in logic, and arcs has nothing to judge (N/A). routed and the spec rows of cells not built yet stand on signoff/pending with their reasons, and so does droop_improved (section 5). The run is made by `make test` in every CI run.
 
 The independent checks of tests/test_bench.py compare each kind of figure once with a hand value or a second simulation, at tt on gu_xdecap_8 unless stated. The results below are those of the benches of gucap/bench.py at commit 8db61031fc, run as the tests run them, and are given in the following table.
 
@@ -254,7 +306,7 @@ The step time constant is the first moment of the current that the 10 mV step dr
 5 Droop study
 =============
 
-The droop row asks for three cells that droop less than their equal-width kit fill in the first transient setup of the thesis (section 4.3). Before any cell after the first four is drawn, `make study` ran `signoff sim signoff/gucap.toml tb_droop --schematic` at tt and ss over the schematics of the four cells and of candidates for the cells not drawn yet (cells/candidates/). The full table is doc/droop_study.csv and section 4 of doc/datasheet.rst, made at commit 699a9bb325. The gains against the kit's schematic fill are given in the following table, in mV, where a positive gain is a win.
+The droop row asks for three cells that droop less than their equal-width kit fill in the first transient setup of the thesis (section 4.3). `make study` runs `signoff sim signoff/gucap.toml tb_droop --schematic` at tt and ss over the schematics of the library's cells and of candidates for the cells not drawn yet (cells/candidates/). Its first run, before any cell after the first four was drawn, used candidate schematics for gu_xdecap_lc_8 and gu_xdecap_pp_8 as well, and both are now run on the schematics of the drawn cells. The full table is doc/droop_study.csv and section 4 of doc/datasheet.rst, made at commit a884e96e5d. The gains against the kit's schematic fill are given in the following table, in mV, where a positive gain is a win.
 
 .. list-table::
    :header-rows: 1
@@ -277,13 +329,13 @@ The droop row asks for three cells that droop less than their equal-width kit fi
      - -230.4
      - cross-coupled N+P decap, two fingers a device, start-up aid
    * - gu_xdecap_lc_8
-     - -454.6
-     - -400.8
-     - Mod1: one unfingered long-channel pair, with aid
+     - -446.7
+     - -397.6
+     - long-channel cross-coupled N+P decap, one finger a device, start-up aid (Mod1)
    * - gu_xdecap_pp_8
-     - -269.1
-     - -244.4
-     - Mod2: one NMOS replaced by a PMOS in a widened nwell, short NMOS
+     - -280.2
+     - -257.2
+     - cross-coupled decap, one NMOS replaced by a PMOS in a widened nwell, short NMOS, start-up aid (Mod2)
    * - gu_xdecap_pps_8
      - -280.8
      - -258.1
@@ -313,8 +365,8 @@ The droop row asks for three cells that droop less than their equal-width kit fi
      - 8.8
      - reference, not a cell of the plan: plain N+P decap on the gucap rows
 
-No planned cell and no candidate wins at either corner, so improved_cells is 0 and the row stays binding and open. The kit's quasi-static models give a plain decap no channel resistance, while every cross-coupled cell charges its gates through a channel, and every gated cell through its header. The closest design is the 24-site gated cell whose PMOS half is a plain decap, 21.5 mV short at ss and 24.3 mV at tt. The only design that wins is a reference outside the plan, a plain N+P decap on the gucap rows (gu_pdecap_8_ref), which gains 9.5 mV at tt because the gucap rows are a little wider than the kit's (nfet 0.60 um against 0.55 um). The row therefore can't be met by cross-coupled or gated cells in these models. The cross-coupled cells trade droop for a lower peak oxide voltage, as in the thesis (section 4.6). The candidates' sizes are estimates for layouts not yet drawn, taken from the template rows and the rules, and each cell is measured again once drawn. The sizing gave three findings for the cells to come.
+No planned cell and no candidate wins at either corner, so improved_cells is 0 and the row stays binding and open. The kit's quasi-static models give a plain decap no channel resistance, while every cross-coupled cell charges its gates through a channel, and every gated cell through its header. The closest design is the 24-site gated cell whose PMOS half is a plain decap, 21.5 mV short at ss and 24.3 mV at tt. The only design that wins is a reference outside the plan, a plain N+P decap on the gucap rows (gu_pdecap_8_ref), which gains 9.5 mV at tt because the gucap rows are a little wider than the kit's (nfet 0.60 um against 0.55 um). The row therefore can't be met by cross-coupled or gated cells in these models. The cross-coupled cells trade droop for a lower peak oxide voltage, as in the thesis (section 4.6). The candidates' sizes are estimates for layouts not yet drawn, taken from the template rows and the rules, and each cell is measured again once drawn. The sizing gave three findings for the cells to come, and the first two now stand against the drawn cells.
 
-- Mod2 and Mod3 at 8 sites: the widened nwell's step keeps 0.635 um from the cell side (R4), 0.34 um from the NMOS diffusion and 0.18 um from the added P+ diffusion, which leaves a window of 0.90 um. Kept out of the channel band, the added PMOS would be 0.02 um wide, so it is drawn as the lower part of a top-row finger run through the band (W 0.795 um). The candidates then carry about 2.5 um2 of gate against 3.42 um2 for gu_xdecap_8 and 4.10 um2 for decap_8, so the same-area premise of the thesis (section 4.6) does not hold in this template.
-- Mod1: with a 0.35 um aid the long-channel pair reaches its on-state in 12.1 us at ss and -40 C, against 1000 ns allowed. An aid of 0.7 um gave 0.28 us and 1.0 um gave 23 ns in the same schematic run.
+- Mod2 and Mod3 at 8 sites: the widened nwell's step keeps 0.635 um from the cell side (R4), 0.34 um from the NMOS diffusion and 0.18 um from the added P+ diffusion, which leaves a window of 0.90 um. Kept out of the channel band, the added PMOS would be 0.02 um wide, so it is drawn as the lower part of a top-row finger run through the band (W 0.795 um). The candidates then carry about 2.5 um2 of gate against 3.42 um2 for gu_xdecap_8 and 4.10 um2 for decap_8, so the same-area premise of the thesis (section 4.6) does not hold in this template. The drawn gu_xdecap_pp_8 runs one PMOS finger (W 1.67 um, L 0.33 um) from the top row down through the window, and joins the window's gates by a poly bar under the window to the long finger beside it. It carries 2.27 um2 of gate, aids included, and measures 17.7 fF at 10 MHz and 16.3 fF at 1 GHz at tt, with 2.3 kohm of R_eff against 5.8 kohm for gu_xdecap_8 (doc/cells.csv).
+- Mod1: with a 0.35 um aid the long-channel pair reaches its on-state in 12.1 us at ss and -40 C, against 1000 ns allowed. An aid of 0.7 um gave 0.28 us and 1.0 um gave 23 ns in the same schematic run. The drawn cell carries a 0.65 um aid and starts in 207 ns at worst on its extracted netlist (section 3).
 - Gated cells: one pfet_01v8_hvt header finger (W 0.875 um, L 0.15 um) measured 4.82 kohm, so a header of 16% to 31% of the cell width leaves 0.6 to 2.4 kohm in series with the gated half. An inverter of L 1.0 um slows the header gate's fall to 93 to 302 ps after a 50 ps Ctrl edge, against 23 to 69 ps at L 0.15 um.

@@ -330,10 +330,9 @@ def draw_xdecap_pp(layout, rows, plan, window, width, height, obstacles):
     under_high = snap(pmos.wires[1][1] - rule("li.3"))
     under_low = snap(under_high - rule("li.1"))
     left, deep = pmos.wires[0], pmos.wires[2]
-    layout.rect("li1", left[0], under_low, left[2], left[3])
-    layout.rect("li1", left[0], under_low, deep[2], under_high)
-    layout.rect("li1", deep[0], under_low, deep[2], deep[3])
-    obstacles.append(router.Obstacle("X", "li1", (left[0], under_low, deep[2], left[3])))
+    for box in ((left[0], under_low, left[2], left[3]), (left[0], under_low, deep[2], under_high),
+                (deep[0], under_low, deep[2], deep[3])):
+        obstacles.append(router.Obstacle("X", "li1", layout.rect("li1", *box)))
 
     for index in (0, 1):
         tie_to_rail(layout, nmos.wires[index], "VGND", height, obstacles)
