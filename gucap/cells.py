@@ -127,23 +127,19 @@ def draw_template(layout, template, width, devices, window=None):
     layout.rect("nwell", -over, low, width + over, high)
     for layer in ("nsdm", "psdm", "hvtp") + (("npc",) if devices else ()):
         low, high = template.band(layer)
-        spans = [(0, width)]
-        if window and layer == "nsdm":
-            spans = [(0, window_implant(window)[0]), (window_implant(window)[1], width)]
-        if window and layer == "npc":
-            spans = [(0, window.npc_gap[0]), (window.npc_gap[1], width)]
-        for x0, x1 in spans:
+        gap = {"nsdm": window_implant(window), "npc": window.npc_gap}.get(layer) if window else None
+        for x0, x1 in ([(0, gap[0]), (gap[1], width)] if gap else [(0, width)]):
             layout.rect(layer, x0, low, x1, high)
-        if window and layer == "nsdm":
-            # kept whole below the P+ implant, so that an offset row across
-            # the VGND rail leaves no nsdm gap under nsdm.1
-            layout.rect(layer, 0, low, width, window.diffusion[1] - rule("psd.5a"))
     if window:
-        # the widened nwell, its P+ implant and its hvtp
+        # the widened nwell, its P+ implant and its hvtp; the nsdm stays
+        # whole below the P+ implant, so that an offset row across the VGND
+        # rail leaves no nsdm gap under nsdm.1
+        implant_low = window.diffusion[1] - rule("psd.5a")
+        layout.rect("nsdm", 0, template.band("nsdm")[0], width, implant_low)
         layout.rect("nwell", window.x0, window.y0, window.x1, template.band("nwell")[0])
         layout.rect("hvtp", window.x0, window.y0, window.x1, template.band("hvtp")[0])
         x0, x1 = window_implant(window)
-        layout.rect("psdm", x0, window.diffusion[1] - rule("psd.5a"), x1, template.band("psdm")[0])
+        layout.rect("psdm", x0, implant_low, x1, template.band("psdm")[0])
     layout.rect("areaid.sc", 0, 0, width, height)
     layout.rect("prBoundary", 0, 0, width, height)
     rails(layout, width, height)
@@ -270,19 +266,16 @@ def pp_window(plan, width):
     """
     step = snap(rule("nwell.2a") / 2)
     right = snap(nmos_extent(plan, width)[0] - rule("difftap.9"))
-    diffusion = (snap(step + rule("difftap.8")), snap(right - rule("difftap.8")))
-    stack = rule("licon.5a") + rule("licon.1") + rule("licon.11")
-    if diffusion[1] - diffusion[0] < 2 * stack + rule("poly.1a") - 1e-6:
+    low_x, _, high_x = Window(step, right, step, ()).diffusion
+    if high_x - low_x < 2 * region_widths(3)[0] + rule("poly.1a") - 1e-6:
         raise ValueError(f"{plan.name}: the widened nwell leaves no room for its PMOS")
-    gap = (snap(diffusion[0] + rule("licon.5a") - rule("licon.4")),
-           snap(diffusion[1] - rule("licon.5a") + rule("licon.4")))
+    gap = (snap(low_x + rule("licon.5a") - rule("licon.4")), snap(high_x - rule("licon.5a") + rule("licon.4")))
     return Window(step, right, step, gap)
 
 
-def draw_xdecap_pp(layout, rows, plan, window, width, height, obstacles):
+def draw_xdecap_pp(layout, rows, plan, window, width, x_net, y_net, height, obstacles):
     edge = rule("difftap.3") / 2
-    stack = rule("licon.5a") + rule("licon.1") + rule("licon.11")
-    inner = region_widths(3)[1]
+    stack, inner, _ = region_widths(3)
     low_x, low_y, high_x = window.diffusion
     nmos_x0, _ = nmos_extent(plan, width)
 
@@ -332,15 +325,15 @@ def draw_xdecap_pp(layout, rows, plan, window, width, height, obstacles):
     left, deep = pmos.wires[0], pmos.wires[2]
     for box in ((left[0], under_low, left[2], left[3]), (left[0], under_low, deep[2], under_high),
                 (deep[0], under_low, deep[2], deep[3])):
-        obstacles.append(router.Obstacle("X", "li1", layout.rect("li1", *box)))
+        obstacles.append(router.Obstacle(x_net, "li1", layout.rect("li1", *box)))
 
     for index in (0, 1):
         tie_to_rail(layout, nmos.wires[index], "VGND", height, obstacles)
     for index in (1, 3, 4):
         tie_to_rail(layout, pmos.wires[index], "VPWR", height, obstacles)
 
-    return [router.Pin("X", pmos.wires[2]), router.Pin("X", x_pad),
-            router.Pin("Y", nmos.wires[2]), router.Pin("Y", y_pad)]
+    return [router.Pin(x_net, pmos.wires[2]), router.Pin(x_net, x_pad),
+            router.Pin(y_net, nmos.wires[2]), router.Pin(y_net, y_pad)]
 
 
 # ----------------------------------------------------------------------
@@ -374,7 +367,7 @@ def draw(name, template=None):
             group_width = GROUP_SITES * rules.SITE_WIDTH
             pins = draw_xdecap_group(layout, rows, group * group_width, plan, x_net, y_net, height, obstacles)
         elif plan.circuit == "xdecap_pp":
-            pins = draw_xdecap_pp(layout, rows, plan, window, width, height, obstacles)
+            pins = draw_xdecap_pp(layout, rows, plan, window, width, x_net, y_net, height, obstacles)
         else:
             pins = draw_xdecap_single(layout, rows, plan, x_net, y_net, height, obstacles)
         routes = router.route(pins, [rows.low_track, rows.high_track], obstacles)
