@@ -7,7 +7,7 @@ CELLS   := gu_fill_3 gu_xdecap_4 gu_xdecap_8 gu_xdecap_16 gu_xdecap_lc_8 gu_xdec
 CONFIG  := signoff/gucap.toml
 KIT     := $(addprefix sky130_fd_sc_hd__,decap_4 decap_8 decap_12)
 
-.PHONY: lib test gds views extract liberty sizing study datasheet update venv clean
+.PHONY: lib test pytest block flow gds views extract liberty sizing study datasheet update venv clean
 
 # ----------------------------------------------------------------------
 # Set-up
@@ -58,12 +58,38 @@ datasheet: venv
 	$(PYTHON) -m gucap datasheet
 
 # ----------------------------------------------------------------------
+# Block
+# ----------------------------------------------------------------------
+
+# The fill step reads the Liberty and cell table of this build, so the
+# flow starts only after characterisation.
+FLOW_LOGS := build/block/logs/sky130hd/gcd/base
+
+block: lib
+	$(MAKE) --no-print-directory flow
+
+flow: venv
+	rm -rf build/block
+	mkdir -p build/block
+	$(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile \
+	    DESIGN_CONFIG=$(CURDIR)/block/config.mk WORK_HOME=$(CURDIR)/build/block \
+	    RESULTS_DIR=$(CURDIR)/build/block GUCAP_ROOT=$(CURDIR) GUCAP_PYTHON=$(CURDIR)/$(PYTHON) \
+	    GUCAP_CELLS="$(CELLS)" > build/block/flow.log 2>&1 \
+	    || { tail -n 40 build/block/flow.log; exit 1; }
+	cat build/block/reports/sky130hd/gcd/base/gucap_fill.rpt
+	python3 $(FLOW_HOME)/util/genElapsedTime.py -d $(FLOW_LOGS)
+
+# ----------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------
 
-test: lib
+pytest: venv
 	$(PYTHON) -m pytest -q tests
+
+# pytest and the block flow share the cores, then the whole sign-off
+test: lib
+	$(MAKE) --no-print-directory --output-sync=target -j2 pytest flow
 	signoff run $(CONFIG)
 
 clean:
-	rm -rf build/gds build/lef build/verilog build/lib build/extracted build/sim build/signoff
+	rm -rf build/gds build/lef build/verilog build/lib build/extracted build/sim build/signoff build/block

@@ -1,0 +1,50 @@
+# ======================================================================
+# config.mk  flow configuration of the gcd block with gucap cells
+# ======================================================================
+
+# GUCAP_ROOT, GUCAP_CELLS and GUCAP_PYTHON come from the project's
+# Makefile, which runs the flow in build/block/.
+
+export DESIGN_NAME     = gcd
+export DESIGN_NICKNAME = gcd
+export PLATFORM        = sky130hd
+
+# ----------------------------------------------------------------------
+# Design, read where it lies under FLOW_HOME
+# ----------------------------------------------------------------------
+
+export VERILOG_FILES = $(FLOW_HOME)/designs/src/gcd/gcd.v
+export SDC_FILE      = $(FLOW_HOME)/designs/sky130hd/gcd/constraint.sdc
+
+# The shipped 40% ends near 88% after timing repair at the 1.1 ns clock,
+# which leaves no gap for the fill, so the core is drawn larger.
+export ADDER_MAP_FILE       :=
+export CORE_UTILIZATION     = 30
+export TNS_END_PERCENT      = 100
+export SWAP_ARITH_OPERATORS = 1
+export OPENROAD_HIERARCHICAL = 1
+
+# ----------------------------------------------------------------------
+# gucap views of this build
+# ----------------------------------------------------------------------
+
+export ADDITIONAL_LEFS = $(foreach cell,$(GUCAP_CELLS),$(GUCAP_ROOT)/build/lef/$(cell).lef)
+export ADDITIONAL_GDS  = $(foreach cell,$(GUCAP_CELLS),$(GUCAP_ROOT)/build/gds/$(cell).gds)
+export ADDITIONAL_LIBS = $(GUCAP_ROOT)/build/lib/gucap__tt_025C_1v80.lib
+
+# The platform's copy of the kit GDS differs from the kit's in six cells,
+# and its buf_16 breaks licon.8a, so the kit's own GDS is streamed.
+override export GDS_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds \
+                            $(ADDITIONAL_GDS)
+
+# ----------------------------------------------------------------------
+# Decap fill step and seeds
+# ----------------------------------------------------------------------
+
+# The target is counted at 1 GHz, near the 909 MHz clock. The bound keeps
+# out the kit's decaps (4.2 V) and the cells within 5% of them.
+export PRE_GLOBAL_ROUTE_TCL  = $(GUCAP_ROOT)/block/fill.tcl
+export GUCAP_FILL_TARGET_FF  = 1500
+export GUCAP_FILL_VOX_MAX_V  = 4.0
+export OR_SEED   = 1
+export NUM_CORES := $(shell nproc)

@@ -21,11 +21,12 @@ The ports are VPWR, VGND, VPB and VNB, in that order, in the schematic, the LEF 
 
 ## 2 Set-up and test
 
-The project needs the EDA tools of the machine (ngspice, Magic, Netgen, KLayout, OpenROAD) with the sky130A kit under `$PDK_ROOT`, and the sign-off command `signoff`. Python packages are installed into build/venv from PyPI.
+The project needs the EDA tools of the machine (ngspice, Magic, Netgen, KLayout, Yosys, OpenROAD) with the sky130A kit under `$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOME`, and the sign-off command `signoff`. Python packages are installed into build/venv from PyPI.
 
 ```
 make lib     # every cell, view, extraction and Liberty file, under build/
-make test    # the same, then pytest and the whole sign-off
+make block   # the same, then the routed gcd block with the decap fill, in build/block/
+make test    # make lib, then pytest beside the block flow, then the whole sign-off
 ```
 
 `make gds CELL=NAME` rewrites one cell's GDS, `make sizing` reruns the start-up aid sweep of doc/design_review.rst, and `make update` copies the built LEF, Verilog, Liberty and cell table over the committed ones. `make study` reruns the droop study on the schematics (doc/droop_study.csv), and `make datasheet` writes doc/datasheet.rst and its plots from the committed cell table and the curves of the last `make lib`. The datasheet needs matplotlib, which that target installs.
@@ -40,6 +41,19 @@ Every figure is measured by gucap/bench.py with ngspice, on the netlist that `si
 | tb_CELL_power | startup_ns, the worse of the 10 ns and 10 us ramps |
 | tb_droop | improved_cells, and every cell's droop against its equal-width kit fill |
 
-## 4 Sign-off
+## 4 Block
 
-Sign-off is `signoff run signoff/gucap.toml`, configured in signoff/gucap.toml. signoff/gucap.limits.toml is the specification and a locked copy. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending, the one list of what is not met or not built yet, and CI prints it.
+The block is the gcd design of OpenROAD-flow-scripts on the sky130hd platform, read where it lies under `$FLOW_HOME` and configured in block/config.mk with the gucap LEF, GDS and Liberty of the same build. The core is drawn at 25% utilisation, because the shipped 40% leaves almost no free site after timing repair at the 1.1 ns clock.
+
+The decap fill step (block/fill.tcl, the flow's PRE_GLOBAL_ROUTE_TCL) runs after clock-tree synthesis. It places one instance of every gucap row cell, then fills row gaps with decaps until the capacitance at 1 GHz reaches the target. Cells are ranked by gu_ceff_1ghz_ff per um2, among the gucap decaps and the kit's decaps whose peak oxide voltage is within the stress bound. Its figures come from build/lib and build/doc/cells.csv, never from the committed copies. The placed cells are fixed, and the kit's fill cells close the remaining gaps at the flow's filler step. The options are set in block/config.mk and listed in the following table.
+
+| variable | meaning | block value |
+|---|---|---|
+| GUCAP_FILL_TARGET_FF | capacitance at 1 GHz that the fill must reach, in fF | 1500 |
+| GUCAP_FILL_VOX_MAX_V | largest peak oxide voltage of a fill cell, in V; empty for no bound | 4.0 |
+
+The step fails when a row cell finds no gap, when the free area can't reach the target (it names the shortfall), when no decap meets the bound, and when a Liberty attribute or a cell table column is missing. Its report, build/block/reports/sky130hd/gcd/base/gucap_fill.rpt, names the files it read and gives the count, capacitance at 10 MHz and 1 GHz, area and worst peak oxide voltage of what it placed.
+
+## 5 Sign-off
+
+Sign-off is `signoff run signoff/gucap.toml`, configured in signoff/gucap.toml. signoff/gucap.limits.toml is the specification and a locked copy. Its routed check reads build/block/6_final.odb and 6_final.gds. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending, the one list of what is not met or not built yet, and CI prints it.
