@@ -62,7 +62,8 @@ datasheet: venv
 # ----------------------------------------------------------------------
 
 # The fill step reads the Liberty and cell table of this build, so the
-# flow starts only after characterisation.
+# flow starts only after characterisation. The flow's own Makefile runs
+# one stage at a time, because its targets break under -j.
 FLOW_LOGS := build/block/logs/sky130hd/gcd/base
 
 block: lib
@@ -71,7 +72,7 @@ block: lib
 flow: venv
 	rm -rf build/block
 	mkdir -p build/block
-	$(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile \
+	$(MAKE) --no-print-directory -j1 -f $(FLOW_HOME)/Makefile \
 	    DESIGN_CONFIG=$(CURDIR)/block/config.mk WORK_HOME=$(CURDIR)/build/block \
 	    RESULTS_DIR=$(CURDIR)/build/block GUCAP_ROOT=$(CURDIR) GUCAP_PYTHON=$(CURDIR)/$(PYTHON) \
 	    GUCAP_CELLS="$(CELLS)" > build/block/flow.log 2>&1 \
