@@ -87,10 +87,15 @@ flow: venv
 pytest: venv
 	$(PYTHON) -m pytest -q tests
 
+# each stage prints its wall time, against which the CI budget is kept
+timed = start=$$(date +%s); $(2); status=$$?; \
+        echo "test: $(1) took $$(($$(date +%s) - start)) s"; exit $$status
+
 # pytest and the block flow share the cores, then the whole sign-off
-test: lib
-	$(MAKE) --no-print-directory --output-sync=target -j2 pytest flow
-	signoff run $(CONFIG)
+test:
+	@$(call timed,make lib,$(MAKE) --no-print-directory lib)
+	@$(call timed,pytest beside the block flow,$(MAKE) --no-print-directory --output-sync=target -j2 pytest flow)
+	@$(call timed,signoff run,signoff run $(CONFIG))
 
 clean:
 	rm -rf build/gds build/lef build/verilog build/lib build/extracted build/sim build/signoff build/block

@@ -35,7 +35,7 @@ Findings R1 to R10 are those of the document "Design review of the gucap plan", 
      - high
      - A widened nwell that steps 0.205 um in from each side leaves notches under nwell.2a (1.27 um) between neighbours and between rows that share a VGND rail.
      - Every step stays at least 0.635 um from each cell side and from the VGND rail centre.
-     - gu_xdecap_pp_8 steps its nwell 0.635 um from the left side and from the VGND rail centre, and 1.825 um from the right side, and tests/test_cells.py checks each distance on the drawn cell. signoff abutment placed it beside itself in every flip, beside the other cells and the kit's sample cells, and above and below itself across shared rails, with no violation on 150 side-by-side junctions in 17 rows, in the run of section 4. An earlier drawing cut the nsdm down to the VGND rail under the widened nwell, and abutment found a 0.19 um nsdm gap (nsdm.1, 0.38 um) between offset rows that share a VGND rail, so the nsdm is now kept whole below the window's P+ implant. The pp above pps case waits for unbuilt:cell:gu_xdecap_pps_8 and unbuilt:block:gcd.
+     - gu_xdecap_pp_8 steps its nwell 0.635 um from the left side and from the VGND rail centre, and 1.825 um from the right side, and tests/test_cells.py checks each distance on the drawn cell. signoff abutment placed it beside itself in every flip, beside the other cells and the kit's sample cells, and above and below itself across shared rails, with no violation on 150 side-by-side junctions in 17 rows, in the run of section 4. An earlier drawing cut the nsdm down to the VGND rail under the widened nwell, and abutment found a 0.19 um nsdm gap (nsdm.1, 0.38 um) between offset rows that share a VGND rail, so the nsdm is now kept whole below the window's P+ implant. The routed block places one gu_xdecap_pp_8 among the kit's cells and passes DRC (section 6). The pp above pps case waits for unbuilt:cell:gu_xdecap_pps_8.
    * - R5
      - medium
      - A 4.2 V step held for 2 ns lets every gate node settle to the rail, so stress_ratio is 1.000 for every cell.
@@ -65,12 +65,12 @@ Findings R1 to R10 are those of the document "Design review of the gucap plan", 
      - medium
      - Ranked by 10 MHz capacitance, the fill prefers the long-channel cell, which gives a tenth of the charge at the block's clock.
      - C_eff at 1 GHz is characterised as gu_ceff_1ghz_ff, and the fill ranks and counts by it.
-     - The fill is not built yet (unbuilt:block:gcd). The drawn gu_xdecap_lc_8 bears the case out: 24.8 fF at 10 MHz and 6.9 fF at 1 GHz at tt, against 25.6 fF and 12.4 fF for gu_xdecap_8 (doc/cells.csv).
+     - tests/test_fill.py gives the fill the figures of this finding in both orders, and it ranks the two-finger cell ahead of the long-channel cell. The drawn gu_xdecap_lc_8 bears the case out: 24.8 fF at 10 MHz and 6.9 fF at 1 GHz at tt, against 25.6 fF and 12.4 fF for gu_xdecap_8 (doc/cells.csv), and the block's fill places gu_xdecap_lc_8 only once, as a row cell (section 6).
 
 2 Cases of the second plan reading
 ==================================
 
-A second reading of the plan raised the three cases below. S1 and S2 concern parts that are not built yet, so their rules are carried in the descriptions of those parts' rows on signoff/pending.
+A second reading of the plan raised the three cases below. S2 concerns the gated cells, which are not built yet, so its rule is carried in the description of their row on signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -83,11 +83,11 @@ A second reading of the plan raised the three cases below. S1 and S2 concern par
    * - S1
      - The fill step reads gu_ceff_1ghz_ff from the Liberty files while characterisation rewrites them. A layout change that halves a cell's capacitance leaves the block filled from the old figure, reported as meeting its target, and a file may be read half written.
      - The block's fill step runs only after characterisation of the same build has finished, and reads the figures of the layout being signed off.
-     - not built yet (unbuilt:block:gcd)
+     - The fill reads build/lib/gucap__tt_025C_1v80.lib and build/doc/cells.csv, and its report names both. `make test` starts the block flow only after `make lib` has characterised the cells. tests/test_fill.py fails the step on a missing or garbled Liberty attribute and on a cell table without a column.
    * - S2
      - The fill joins every gated cell to the one input decap_en with no limit, while the Ctrl rail rows are characterised for 64 cells. Two hundred cells switching together from discharged virtual supplies draw about three times the charge through the same feed.
      - At most 64 gated cells share one simultaneously switched Ctrl group. Further cells go on separate, staggered enables or are not placed, and the fill step fails if a group would exceed 64.
-     - not built yet (unbuilt:block:gcd, unbuilt:cell:gu_gdecap_12)
+     - The fill step refuses a cell with a signal pin, so no Ctrl pin can be left floating. The enable groups and the test of a 65th cell come with the gated cells (unbuilt:cell:gu_gdecap_12).
    * - S3
      - density_ratio is taken at 10 MHz, where the two-finger cell has about 0.96 of the kit fill's capacitance per area. At 909 MHz it has about 0.34, so a slightly larger cell passes the row with a third of the kit's charge at the clock.
      - density_ratio is the lower of the 10 MHz and 1 GHz ratios, each against the equal-width kit fill at the same frequency. The limit stays at 1.
