@@ -260,7 +260,7 @@ The capacitance reader of the sweep reads a plain 10 fF capacitor in the same be
 4 Sign-off state
 ================
 
-`signoff run signoff/gucap.toml` at commit 047f7a5 passes lock, drc, abutment, lvs, pex, lef, original, liberty, logic, rebuilt and faults for the six cells, and ends SIGNOFF OPEN. The faults check catches both faults, xdecap_8_gate_drain_swap and xdecap_lc_8_no_gate_contact, in lvs of their cells. The ceff_agree rows of the six cells and the startup rows of the five decaps pass at both corners. A decap has no output, so the bench tb_CELL stands in for each cell in logic, and arcs has nothing to judge (N/A). routed and the spec rows of cells not built yet stand on signoff/pending with their reasons, and so does droop_improved (section 5). The run is made by `make test` in every CI run.
+`signoff run signoff/gucap.toml` in the CI run of commit 2458816 passes lock, drc, abutment, lvs, pex, lef, original, liberty, logic, rebuilt and faults for the six cells, and routed for the gcd block (section 6), and ends SIGNOFF OPEN. The faults check catches both faults, xdecap_8_gate_drain_swap and xdecap_lc_8_no_gate_contact, in lvs of their cells. The ceff_agree rows of the six cells and the startup rows of the five decaps pass at both corners. A decap has no output, so the bench tb_CELL stands in for each cell in logic, and arcs has nothing to judge (N/A). The spec rows of cells not built yet stand on signoff/pending with their reasons, and so does droop_improved (section 5). The run is made by `make test` in every CI run.
 
 The independent checks of tests/test_bench.py compare each kind of figure once with a hand value or a second simulation, at tt on gu_xdecap_8 unless stated. The results below are those of the benches of gucap/bench.py at commit 8db61031fc, run as the tests run them, and are given in the following table.
 
@@ -370,3 +370,113 @@ No planned cell and no candidate wins at either corner, so improved_cells is 0 a
 - Mod2 and Mod3 at 8 sites: the widened nwell's step keeps 0.635 um from the cell side (R4), 0.34 um from the NMOS diffusion and 0.18 um from the added P+ diffusion, which leaves a window of 0.90 um. Kept out of the channel band, the added PMOS would be 0.02 um wide, so it is drawn as the lower part of a top-row finger run through the band (W 0.795 um). The candidates then carry about 2.5 um2 of gate against 3.42 um2 for gu_xdecap_8 and 4.10 um2 for decap_8, so the same-area premise of the thesis (section 4.6) does not hold in this template. The drawn gu_xdecap_pp_8 runs one PMOS finger (W 1.67 um, L 0.33 um) from the top row down through the window, and joins the window's gates by a poly bar under the window to the long finger beside it. It carries 2.27 um2 of gate, aids included, and measures 17.7 fF at 10 MHz and 16.3 fF at 1 GHz at tt, with 2.3 kohm of R_eff against 5.8 kohm for gu_xdecap_8 (doc/cells.csv).
 - Mod1: with a 0.35 um aid the long-channel pair reaches its on-state in 12.1 us at ss and -40 C, against 1000 ns allowed. An aid of 0.7 um gave 0.28 us and 1.0 um gave 23 ns in the same schematic run. The drawn cell carries a 0.65 um aid and starts in 207 ns at worst on its extracted netlist (section 3).
 - Gated cells: one pfet_01v8_hvt header finger (W 0.875 um, L 0.15 um) measured 4.82 kohm, so a header of 16% to 31% of the cell width leaves 0.6 to 2.4 kohm in series with the gated half. An inverter of L 1.0 um slows the header gate's fall to 93 to 302 ps after a 50 ps Ctrl edge, against 23 to 69 ps at L 0.15 um.
+
+6 Routed block
+==============
+
+The block is the gcd design of OpenROAD-flow-scripts on the sky130hd platform, configured in block/config.mk and built into build/block by `make block` and by every `make test`. The figures of this section are those of the CI run of commit 2458816 on a fresh clone with eight cores, unless stated.
+
+The shipped configuration draws the core at 40% utilisation. In a trial flow of that configuration with the cells of commit 18cc794, timing repair at the 1.1 ns clock grew the cell area from 2750 um2 to 4902 um2, 88% of the core, and the fill step's reader found 510 free sites in its 4_cts.odb, mostly in gaps of one to three sites. That is too little for a fill, so the core is drawn at 30%. A trial at 25%, with the same cells, placed the last met4 VSS stripe at the core's right edge, where the stripe's via pads on met3 came within 0.3 um of four input wires on met3. The detailed router reported no violation at its end, but Magic and KLayout both found met3.2 there, so that floorplan was not kept. The shipped constraints leave the block's worst setup slack at -1.53 ns. The routed check does not judge timing.
+
+The platform's copy of sky130_fd_sc_hd.gds differs from the kit's under PDK_ROOT in six cells (a2111o_1, a2111oi_0, and2_0, buf_16, clkdlybuf4s15_1 and clkdlybuf4s18_1), in poly, licon, npc or one marker layer. Magic's full rules find licon.8a twice in the platform's buf_16 and nothing in the kit's, and the 25% trial failed the routed check's DRC on it. The six cells were found by comparing the two files layer by layer with KLayout. The block therefore streams the kit's own GDS.
+
+The fill step ran with a target of 1500 fF at 1 GHz and a stress bound of 4.0 V, which leaves out the kit's decaps (4.2 V), gu_xdecap_4 and gu_xdecap_pp_8. gu_xdecap_8 ranks first, at 1.238 fF/um2 at 1 GHz against 1.228 for gu_xdecap_16 and 0.689 for gu_xdecap_lc_8. Its report is given in the following table, at tt, where the row cells are placed once whatever the bound.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 10 16 16 16 14
+
+   * - cell
+     - count
+     - C at 10 MHz (fF)
+     - C at 1 GHz (fF)
+     - area (um2)
+     - vox_peak (V)
+   * - gu_fill_3
+     - 1
+     - 0.2
+     - 0.2
+     - 3.75
+     - none
+   * - gu_xdecap_4
+     - 1
+     - 7.2
+     - 6.3
+     - 5.00
+     - 4.138
+   * - gu_xdecap_8
+     - 117
+     - 3000.3
+     - 1449.5
+     - 1171.12
+     - 3.788
+   * - gu_xdecap_16
+     - 1
+     - 51.1
+     - 24.6
+     - 20.02
+     - 3.788
+   * - gu_xdecap_lc_8
+     - 1
+     - 24.8
+     - 6.9
+     - 10.01
+     - 3.191
+   * - gu_xdecap_pp_8
+     - 1
+     - 17.7
+     - 16.3
+     - 10.01
+     - 4.132
+   * - total
+     - 122
+     - 3101.2
+     - 1503.8
+     - 1219.92
+     - 4.138
+
+`python -m gucap.fill`, run again on the same run's floor dump (gucap_floor.txt) with a target it can't reach, gives the free area's capacity at the fill step: 1937 fF at 1 GHz of the cells within the 4.0 V bound, and 6632 fF with no bound, where the kit's decap_8 ranks first at 3.48 fF/um2. The target takes 78% of what the bound allows. The final DEF of the same run holds the same 122 instances, all fixed, with 117 of gu_xdecap_8 (117 times 12.39 fF is 1449.5 fF). The kit's filler step added no decap. tests/test_fill.py compares the report's totals once with a hand sum (two gu_xdecap_8 of the R10 case).
+
+`signoff run` of the same run passes routed: each of the six row cells is used as now drawn, Magic and KLayout find no violation in 6_final.gds, and LVS matches 6620 devices. The check does not judge the block's timing, antennas or density.
+
+CI was timed on commit 95313c1, on a fresh clone with an empty HOME, once with eight cores and once limited to two (`taskset -c 0,1`). Both runs ended SIGNOFF OPEN with the routed check passing on the same 6620 devices and the same fill. The stages are given in the following table, in seconds, as `make test` and the flow print them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 24 24
+
+   * - stage
+     - 8 cores
+     - 2 cores
+   * - make lib: cells, views, extraction, characterisation
+     - 54
+     - 109
+   * - pytest, as pytest reports it
+     - 18
+     - 16
+   * - block flow, sum of its stages
+     - 320
+     - 332
+   * - of which global placement
+     - 65
+     - 5
+   * - of which global routing with timing repair
+     - 145
+     - 179
+   * - of which detailed routing
+     - 55
+     - 95
+   * - pytest beside the block flow, wall time
+     - 376
+     - 385
+   * - signoff run
+     - 59
+     - 152
+   * - make test
+     - 489
+     - 646
+   * - .ci/run, wall time
+     - 490
+     - 646
+
+Global placement took 65 s on eight threads beside pytest and 5 s on two, which makes the block flow about as long on both machines. Timing repair at the 1.1 ns clock takes most of the flow.

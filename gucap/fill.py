@@ -245,7 +245,7 @@ def plan(rows, row_cells, candidates, target_ff, vox_max=None):
                 break
         if not placed:
             raise FillError(f"the target of {target_ff:.1f} fF at 1 GHz is {target_ff - total:.1f} fF short: "
-                            f"the free area holds {total:.1f} fF of the cells within the stress bound")
+                            f"the free area holds {total:.1f} fF of the ranked decaps")
     return placements
 
 
