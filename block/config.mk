@@ -17,7 +17,9 @@ export VERILOG_FILES = $(FLOW_HOME)/designs/src/gcd/gcd.v
 export SDC_FILE      = $(FLOW_HOME)/designs/sky130hd/gcd/constraint.sdc
 
 # The shipped 40% ends near 88% after timing repair at the 1.1 ns clock,
-# which leaves no gap for the fill, so the core is drawn larger.
+# which leaves no gap for the fill, so the core is drawn larger. At 25%
+# the last met4 VSS stripe lands on the core edge, and its met3 via pads
+# break met3.2 against input wires that the router passes as clean.
 export ADDER_MAP_FILE       :=
 export CORE_UTILIZATION     = 30
 export TNS_END_PERCENT      = 100
