@@ -30,7 +30,6 @@ class Candidate:
     ceff_ff: float
     ceff_1g_ff: float
     vox_peak_v: float | None    # None for a cell with no device
-    source: str
 
     @property
     def density(self):
@@ -84,7 +83,7 @@ def _number(text, what, source):
 
 def _liberty_cells(text, source):
     # cell groups at the library's own level, each with its body
-    cells = {}
+    groups = {}
     for match in re.finditer(r"\bcell\s*\(\s*\"?([\w$]+)\"?\s*\)\s*\{", text):
         depth, index = 1, match.end()
         while depth and index < len(text):
@@ -92,8 +91,8 @@ def _liberty_cells(text, source):
             index += 1
         if depth:
             raise FillError(f"{source}: cell {match.group(1)} is not closed")
-        cells[match.group(1)] = text[match.end():index - 1]
-    return cells
+        groups[match.group(1)] = text[match.end():index - 1]
+    return groups
 
 
 def read_liberty(path, names, decaps):
@@ -120,7 +119,7 @@ def read_liberty(path, names, decaps):
             values[key] = _number(found.group(1), f"{key} of {name}", path)
         result[name] = Candidate(name, _sites(name, values["area"], path), values["area"],
                                  values["gu_ceff_ff"], values["gu_ceff_1ghz_ff"],
-                                 values.get("gu_vox_peak_v"), path)
+                                 values.get("gu_vox_peak_v"))
     return result
 
 
@@ -142,7 +141,7 @@ def read_kit_table(path, corner):
         name = record["cell"]
         figures = {key: _number(record[key], f"{key} of {name}", path) for key in columns[2:]}
         result[name] = Candidate(name, _sites(name, figures["area_um2"], path), figures["area_um2"],
-                                 figures["ceff_ac_ff"], figures["ceff_1g_ff"], figures["vox_peak_v"], path)
+                                 figures["ceff_ac_ff"], figures["ceff_1g_ff"], figures["vox_peak_v"])
     if not result:
         raise FillError(f"{path}: no kit decap at corner {corner}")
     return result

@@ -86,7 +86,7 @@ def test_target_just_reached_passes_and_just_past_fails_with_the_shortfall(r10):
 
 
 def test_a_row_cell_with_no_room_fails():
-    wide = Candidate("gu_case_17", 17, 17 * fill.SITE_AREA, 1.0, 1.0, 1.0, "case")
+    wide = Candidate("gu_case_17", 17, 17 * fill.SITE_AREA, 1.0, 1.0, 1.0)
     with pytest.raises(FillError, match="17 sites"):
         fill.plan(fill.read_floor(os.path.join(FILL, "floor_16.txt")), [wide], [], 0.0)
 
