@@ -10,9 +10,11 @@ import sys
 import tomllib
 from dataclasses import dataclass, field
 
+import functools
+
 import numpy as np
 
-from gucap import cells, rules
+from gucap import cells, junction, rules, template
 from gucap.spice import SimulationError, floored_leakage, instance, read_values, run_ngspice, subckt_ports
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -37,18 +39,20 @@ STEP_EDGE = 10e-12
 STEP_AT = 1e-9
 STEP_SPAN = 20e-9
 LEAK_V = 1.8
+LEAK_GMIN = 1e-18               # S; the default 1e-12 S across the nwell junction swamps it
 PULSE_V = 4.2
 PULSE_EDGE = 20e-12
-PULSE_HOLD = 100e-12
+PULSE_HOLDS = (("100ps", 100e-12), ("1ns", 1e-9), ("10ns", 10e-9))
+HOLD_NAMES = {"100ps": "100 ps", "1ns": "1 ns", "10ns": "10 ns"}
 PULSE_AT = 100e-12
-PULSE_STOP = 1e-9
+PULSE_AFTER = 2e-9
 DROOP_STOP = 2e-9
 DROOP_EDGE = (30e-12, 60e-12)
 DROOP_LOAD = 0.1                # share of the kit fill's C_eff
 RAMPS_NS = (10.0, 10000.0)
 RAMP_DELAY_NS = 10.0
 STARTUP_SPAN_NS = 3000.0
-STARTUP_TMAX_NS = 1.0
+STARTUP_TMAX_NS = 0.1           # halving it moves no figure by 2% or 10 ps
 BAND = 0.1
 
 
@@ -261,6 +265,7 @@ class Dut:
     ports: list
     state: list = field(default_factory=list)   # (high, low) internal nets in the on-state
     inputs: dict = field(default_factory=dict)  # other ports and their nodes
+    nwell: junction.Share | None = None         # in-row share of the nwell junction
 
     @property
     def area_um2(self):
@@ -280,6 +285,20 @@ class Dut:
     def instance(self, nodes=None):
         return instance(self.name, self.ports, nodes or self.nodes())
 
+    def lines(self, leakage=False):
+        """The cell, and its nwell junction where the bench counts it.
+
+        The extraction leaves the junction out. It lies under every cell of a
+        row, so a decap that replaces a filler adds none of its capacitance, and
+        only its leakage bench carries it. A cell with no device is the
+        template itself and carries it in every bench.
+        """
+        nodes = self.nodes()
+        junction_line = self.nwell.line(nodes["VNB"], nodes["VPB"]) if self.nwell else None
+        if junction_line and (leakage or not self.decap):
+            return [self.instance(), junction_line]
+        return [self.instance()]
+
     def state_nodes(self):
         return [(f"xdut.{high.lower()}", f"xdut.{low.lower()}") for high, low in self.state]
 
@@ -288,21 +307,39 @@ class Dut:
         return [".nodeset " + " ".join(pairs)] if pairs else []
 
 
+@functools.cache
+def row_template():
+    return template.load()
+
+
+@functools.cache
+def cell_share(cell):
+    plan = cells.PLANS[cell]
+    width = round(plan.sites * rules.SITE_WIDTH, 3)
+    return junction.layout_share(cells.draw(cell, row_template()), width, row_template().height)
+
+
+@functools.cache
+def kit_cell_share(cell):
+    return junction.kit_share(cell, template.kit_gds())
+
+
 def cell_dut(cell, netlist):
     with open(netlist) as handle:
         text = handle.read()
     plan = cells.PLANS.get(cell)
     if plan is None:
         raise BenchError(f"unknown cell {cell}")
-    return Dut(cell, plan.sites, text, subckt_ports(netlist, cell), cells.internal_nets(plan))
+    return Dut(cell, plan.sites, text, subckt_ports(netlist, cell), cells.internal_nets(plan),
+               nwell=cell_share(cell))
 
 
-def netlist_dut(path, name, sites, state=(), inputs=None):
+def netlist_dut(path, name, sites, state=(), inputs=None, nwell=None):
     if not os.path.isfile(path):
         raise BenchError(f"netlist {path} is missing")
     with open(path) as handle:
         text = handle.read()
-    return Dut(name, sites, text, subckt_ports(path, name), list(state), inputs or {})
+    return Dut(name, sites, text, subckt_ports(path, name), list(state), inputs or {}, nwell)
 
 
 def fill_dut(sites, mode, root=ROOT):
@@ -326,7 +363,9 @@ def fill_dut(sites, mode, root=ROOT):
         ports = library[part.lower()][0]
         lines.append(f"X{index} {' '.join(p.upper() for p in ports)} {part}")
     lines.append(f".ends {name}")
-    return Dut(name, sites, text + "\n".join(lines) + "\n", ["VPWR", "VGND", "VPB", "VNB"])
+    shares = [kit_cell_share(part) for part in parts]
+    nwell = sum(shares[1:], shares[0]) if all(shares) else None
+    return Dut(name, sites, text + "\n".join(lines) + "\n", ["VPWR", "VGND", "VPB", "VNB"], nwell=nwell)
 
 
 # ----------------------------------------------------------------------
@@ -416,7 +455,7 @@ def ac_deck(dut, conditions):
                 "let yre = real(-i(vsrc))",
                 "let yim = imag(-i(vsrc))",
                 "wrdata ac.txt yre yim"]
-    lines = [f"Vsrc vpwr 0 DC {conditions.vdd:g} AC 1", dut.instance(), *dut.nodeset(conditions.vdd)]
+    lines = [f"Vsrc vpwr 0 DC {conditions.vdd:g} AC 1", *dut.lines(), *dut.nodeset(conditions.vdd)]
     return deck(f"{dut.name} C_eff and R_eff", conditions, dut, lines, control)
 
 
@@ -463,7 +502,7 @@ def step_deck(dut, conditions):
     control = [f"tran 1p {start + STEP_SPAN:g} 0 2p",
                "let isupply = -i(vsrc)",
                f"wrdata step.txt isupply {probes(dut)}".rstrip()]
-    lines = [f"Vsrc vpwr 0 {source}", dut.instance(), *dut.nodeset(vdd)]
+    lines = [f"Vsrc vpwr 0 {source}", *dut.lines(), *dut.nodeset(vdd)]
     return deck(f"{dut.name} C_eff from a {STEP_V * 1e3:g} mV rail step", conditions, dut, lines, control)
 
 
@@ -498,14 +537,16 @@ def measure_step(dut, conditions, folder):
 # Leakage
 # ----------------------------------------------------------------------
 
-def leakage_deck(dut, conditions, vdd):
+def leakage_deck(dut, conditions, vdd, gmin=LEAK_GMIN):
     control = ["op", "let ileak = -i(vsrc)", f"print ileak {probes(dut)}".rstrip()]
-    lines = [f"Vsrc vpwr 0 {vdd:g}", dut.instance(), *dut.nodeset(vdd)]
+    lines = [f"Vsrc vpwr 0 {vdd:g}", *dut.lines(leakage=True), *dut.nodeset(vdd), f".option gmin={gmin:g}"]
     return deck(f"{dut.name} supply leakage at {vdd:g} V", conditions, dut, lines, control)
 
 
-def measure_leakage(dut, conditions, folder, vdd=LEAK_V):
-    text = simulate(folder, dut, leakage_deck(dut, conditions, vdd))
+def measure_leakage(dut, conditions, folder, vdd=LEAK_V, gmin=LEAK_GMIN):
+    if gmin > LEAK_GMIN:
+        raise BenchError(f"gmin {gmin:g} S is above {LEAK_GMIN:g} S, so it would swamp the nwell junction")
+    text = simulate(folder, dut, leakage_deck(dut, conditions, vdd, gmin))
     names = ["ileak"] + [f"v({n})" for pair in dut.state_nodes() for n in pair]
     values = read_values(text, names)
     check_state(dut, values, vdd, folder)
@@ -521,15 +562,19 @@ def stress_probes(devices):
     return [f"v({net})" for net in nets]
 
 
-def stress_deck(dut, conditions):
-    vdd = conditions.vdd
-    t0, edge, hold = PULSE_AT, PULSE_EDGE, PULSE_HOLD
+def stress_deck(dut, conditions, hold):
+    vdd, t0, edge = conditions.vdd, PULSE_AT, PULSE_EDGE
     source = (f"PWL(0 {vdd:g} {t0:g} {vdd:g} {t0 + edge:g} {PULSE_V:g} "
               f"{t0 + edge + hold:g} {PULSE_V:g} {t0 + 2 * edge + hold:g} {vdd:g})")
     vectors = ["v(vpwr)"] + [p for p in stress_probes(dut.devices()) if p != "v(vpwr)"]
-    control = [f"tran 0.5p {PULSE_STOP:g} 0 1p", f"wrdata stress.txt {' '.join(vectors)}"]
-    lines = [f"Vsrc vpwr 0 {source}", dut.instance(), *dut.nodeset(vdd)]
-    return deck(f"{dut.name} oxide voltage under a {PULSE_V:g} V rail pulse", conditions, dut, lines, control)
+    control = [f"tran 0.5p {pulse_stop(hold):g} 0 1p", f"wrdata stress.txt {' '.join(vectors)}"]
+    lines = [f"Vsrc vpwr 0 {source}", *dut.lines(), *dut.nodeset(vdd)]
+    title = f"{dut.name} oxide voltage under a {PULSE_V:g} V rail pulse held {hold * 1e12:g} ps"
+    return deck(title, conditions, dut, lines, control)
+
+
+def pulse_stop(hold):
+    return PULSE_AT + 2 * PULSE_EDGE + hold + PULSE_AFTER
 
 
 def oxide_peaks(devices, waves):
@@ -555,12 +600,12 @@ def worst_peak(peaks):
     return max(peaks, key=lambda peak: (peak[0], peak[1], peak[2]))
 
 
-def measure_stress(dut, conditions, folder):
-    simulate(folder, dut, stress_deck(dut, conditions))
+def measure_stress(dut, conditions, folder, hold):
+    simulate(folder, dut, stress_deck(dut, conditions, hold))
     header, data = read_table(folder, "stress.txt")
     if header[0] != "time":
         raise BenchError(f"{folder}/stress.txt has no time column")
-    if data[-1, 0] < PULSE_STOP * (1 - 1e-6):
+    if data[-1, 0] < pulse_stop(hold) * (1 - 1e-6):
         raise BenchError(f"the pulse run stopped at {data[-1, 0] * 1e9:.3f} ns")
     check_start(dut, header, data, conditions.vdd, folder)
     waves = {name.lower(): data[:, index] for index, name in enumerate(header)}
@@ -569,6 +614,25 @@ def measure_stress(dut, conditions, folder):
     peaks = oxide_peaks(dut.devices(), waves)
     value, device, terminal = worst_peak(peaks)
     return {"vox_peak_v": value, "vox_device": f"{device} {terminal}"}
+
+
+def worst_hold(by_hold):
+    """The hold of the highest peak; by_hold maps a hold's label to its figures."""
+    if not by_hold:
+        raise BenchError("no pulse run")
+    order = [label for label, _ in PULSE_HOLDS]
+    return max(by_hold, key=lambda label: (by_hold[label]["vox_peak_v"], -order.index(label)))
+
+
+def measure_stress_holds(dut, conditions, folder):
+    """Peak oxide voltage at each hold of the pulse, and the worst of them."""
+    by_hold = {label: measure_stress(dut, conditions, os.path.join(folder, f"hold_{label}"), hold)
+               for label, hold in PULSE_HOLDS}
+    worst = worst_hold(by_hold)
+    figures = {f"vox_{label}_v": by_hold[label]["vox_peak_v"] for label in by_hold}
+    figures.update({"vox_peak_v": by_hold[worst]["vox_peak_v"], "vox_hold": HOLD_NAMES[worst],
+                    "vox_device": by_hold[worst]["vox_device"]})
+    return figures
 
 
 # ----------------------------------------------------------------------
@@ -593,7 +657,7 @@ def driver_lines(vdd, load_ff):
 
 def droop_deck(dut, conditions, load_ff):
     vdd = conditions.vdd
-    lines = [*driver_lines(vdd, load_ff), dut.instance(), f".ic v(vpwr)={vdd:g}", *dut.nodeset(vdd)]
+    lines = [*driver_lines(vdd, load_ff), *dut.lines(), f".ic v(vpwr)={vdd:g}", *dut.nodeset(vdd)]
     control = [f"tran 0.5p {DROOP_STOP:g} 0 1p", f"wrdata droop.txt v(vpwr) v(out) {probes(dut)}".rstrip()]
     return deck(f"{dut.name} droop, no supply, inv_2 switching {load_ff:.3g} fF", conditions, dut, lines, control)
 
@@ -634,13 +698,13 @@ def measure_droop(dut, conditions, folder, load_ff):
 # Start-up after a supply ramp
 # ----------------------------------------------------------------------
 
-def startup_deck(dut, conditions, ramp_ns, stop_ns):
+def startup_deck(dut, conditions, ramp_ns, stop_ns, tmax_ns=STARTUP_TMAX_NS):
     vdd, start, end = conditions.vdd, RAMP_DELAY_NS, RAMP_DELAY_NS + ramp_ns
     lines = [f"Vsrc vsrc 0 PWL(0 0 {start:g}n 0 {end:g}n {vdd:g})",
              "Rsrc vsrc vpwr 1",
-             dut.instance(),
+             *dut.lines(),
              ".ic " + " ".join(f"v({h})=0 v({l})=0" for h, l in dut.state_nodes())]
-    control = [f"tran 0.1n {stop_ns:g}n 0 {STARTUP_TMAX_NS:g}n uic",
+    control = [f"tran {tmax_ns:g}n {stop_ns:g}n 0 {tmax_ns:g}n uic",
                f"wrdata tran.txt v(vpwr) {probes(dut)}"]
     return deck(f"{dut.name} start-up after a {ramp_ns:g} ns ramp", conditions, dut, lines, control)
 
@@ -690,12 +754,12 @@ def startup_ns(data, vdd, stop_ns):
     return max(0.0, (max(settled) - t90) * 1e9), t90
 
 
-def measure_startup(dut, conditions, folder, ramp_ns):
+def measure_startup(dut, conditions, folder, ramp_ns, span_ns=STARTUP_SPAN_NS, tmax_ns=STARTUP_TMAX_NS):
     """Start-up in ns; a cell still off at the end reads as the whole span, a lower bound."""
     if not dut.state:
         raise BenchError(f"{dut.name} has no internal nets to watch")
-    stop_ns = RAMP_DELAY_NS + ramp_ns + STARTUP_SPAN_NS
-    simulate(folder, dut, startup_deck(dut, conditions, ramp_ns, stop_ns))
+    stop_ns = RAMP_DELAY_NS + ramp_ns + span_ns
+    simulate(folder, dut, startup_deck(dut, conditions, ramp_ns, stop_ns, tmax_ns))
     _, data = read_table(folder, "tran.txt")
     value, t90 = startup_ns(data, conditions.vdd, stop_ns)
     if value is None:
@@ -731,9 +795,15 @@ def density_ratio(cell, fill, cell_area, fill_area):
 
 
 def stress_ratio(cell_peak, fill_peak):
+    """Above 1 where the cell stresses its oxide more than the kit fill."""
     if fill_peak <= 0:
         raise BenchError(f"the kit fill's peak oxide voltage is {fill_peak:.4g} V")
     return cell_peak / fill_peak
+
+
+def droop_gain_mv(cell_droop_mv, fill_droop_mv):
+    """Above 0 where the cell droops less than the kit fill."""
+    return fill_droop_mv - cell_droop_mv
 
 
 def basic_figures(dut, conditions, folder):
@@ -747,7 +817,7 @@ def basic_figures(dut, conditions, folder):
 def fill_figures(sites, mode, conditions, folder):
     fill = fill_dut(sites, mode)
     figures = {**basic_figures(fill, conditions, folder),
-               **measure_stress(fill, conditions, os.path.join(folder, "stress"))}
+               **measure_stress_holds(fill, conditions, os.path.join(folder, "stress"))}
     load_ff = DROOP_LOAD * figures["ceff_ac_ff"]
     figures.update(measure_droop(fill, conditions, os.path.join(folder, "droop"), load_ff))
     figures["load_ff"] = load_ff
@@ -755,12 +825,15 @@ def fill_figures(sites, mode, conditions, folder):
     return figures
 
 
+def droop_against(dut, fill, conditions, folder):
+    droop = measure_droop(dut, conditions, folder, fill["load_ff"])
+    return {**droop, "droop_gain_mv": droop_gain_mv(droop["droop_mv"], fill["droop_mv"])}
+
+
 def decap_figures(dut, fill, conditions, folder):
-    stress = measure_stress(dut, conditions, os.path.join(folder, "stress"))
-    droop = measure_droop(dut, conditions, os.path.join(folder, "droop"), fill["load_ff"])
-    return {**stress, **droop,
-            "stress_ratio": stress_ratio(stress["vox_peak_v"], fill["vox_peak_v"]),
-            "droop_gain_mv": fill["droop_mv"] - droop["droop_mv"]}
+    stress = measure_stress_holds(dut, conditions, os.path.join(folder, "stress"))
+    droop = droop_against(dut, fill, conditions, os.path.join(folder, "droop"))
+    return {**stress, **droop, "stress_ratio": stress_ratio(stress["vox_peak_v"], fill["vox_peak_v"])}
 
 
 def cell_figures(dut, mode, conditions, folder, fill=None):
@@ -775,7 +848,8 @@ def cell_figures(dut, mode, conditions, folder, fill=None):
 
 
 TB_FIGURES = ["ceff_ac_ff", "ceff_step_ff", "ceff_agree_pct", "ceff_1g_ff", "leak_na"]
-TB_DECAP_FIGURES = ["reff_ohm", "density_ratio", "vox_peak_v", "stress_ratio", "droop_mv", "droop_gain_mv"]
+TB_DECAP_FIGURES = ["reff_ohm", "density_ratio", "vox_100ps_v", "vox_1ns_v", "vox_10ns_v", "vox_peak_v",
+                    "stress_ratio", "droop_mv", "droop_gain_mv"]
 
 
 # ----------------------------------------------------------------------
@@ -798,7 +872,7 @@ def tb_cell(cell):
     for name in TB_FIGURES + (TB_DECAP_FIGURES if dut.decap else []):
         emit(name, figures[name])
     if dut.decap:
-        print(f"* worst oxide voltage on {figures['vox_device']}")
+        print(f"* worst oxide voltage on {figures['vox_device']}, held {figures['vox_hold']}")
 
 
 def tb_power(cell):
@@ -833,8 +907,8 @@ def droop_gains(duts, mode, conditions, folder):
         if dut.sites not in fills:
             fills[dut.sites] = fill_figures(dut.sites, mode, conditions, os.path.join(folder, f"kitfill_{dut.sites}"))
         fill = fills[dut.sites]
-        droop = measure_droop(dut, conditions, os.path.join(folder, dut.name, "droop"), fill["load_ff"])
-        gains[dut.name] = fill["droop_mv"] - droop["droop_mv"]
+        droop = droop_against(dut, fill, conditions, os.path.join(folder, dut.name, "droop"))
+        gains[dut.name] = droop["droop_gain_mv"]
         rows[dut.name] = (droop["droop_mv"], fill["droop_mv"])
     return gains, rows
 

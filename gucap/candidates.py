@@ -8,7 +8,7 @@ import subprocess
 import tomllib
 from dataclasses import dataclass, field
 
-from gucap import bench, cells, characterise, spice
+from gucap import bench, cells, characterise, junction, spice
 
 
 @dataclass(frozen=True)
@@ -36,8 +36,10 @@ CANDIDATES = (
 
 
 def duts(root=bench.ROOT):
+    """Candidates with the plain template's nwell, because they have no layout yet."""
+    template = bench.row_template()
     return [bench.netlist_dut(os.path.join(root, bench.CANDIDATE_FOLDER, c.name + ".spice"), c.name, c.sites,
-                              c.state, c.inputs) for c in CANDIDATES]
+                              c.state, c.inputs, junction.template_share(c.sites, template)) for c in CANDIDATES]
 
 
 # ----------------------------------------------------------------------

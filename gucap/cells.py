@@ -351,11 +351,15 @@ def internal_nets(plan):
 def draw(name, template=None):
     if name not in PLANS:
         raise KeyError(f"unknown cell {name}; the cells are {', '.join(CELLS)}")
-    plan = PLANS[name]
+    return draw_plan(PLANS[name], template)
+
+
+def draw_plan(plan, template=None):
+    """Any plan under its own name, so that a variant of a library cell can be drawn."""
     template = template or load_template()
     width = snap(plan.sites * rules.SITE_WIDTH)
     height = template.height
-    layout = Layout(name)
+    layout = Layout(plan.name)
     rows = device_rows(template)
     window = pp_window(plan, width) if plan.circuit == "xdecap_pp" else None
     draw_template(layout, template, width, plan.circuit != "fill", window)

@@ -1,37 +1,95 @@
 # ======================================================================
-# sizing.py  start-up aid sizing sweep in ngspice
+# sizing.py  start-up aid sizing sweep on the cell benches
 # ======================================================================
 
+import argparse
 import csv
-import math
+import dataclasses
 import os
 import subprocess
 import sys
 import time
 from concurrent.futures import ProcessPoolExecutor
-from dataclasses import dataclass
-from pathlib import Path
 
-import numpy as np
+import gdstk
 
-from gucap import cells, template
-from gucap.bench import model_section, startup_ns
-from gucap.spice import SimulationError, instance, subckt_ports
+from gucap import bench, cells, junction, rules, template
+from gucap.characterise import source_commit
+from gucap.spice import SimulationError
 
-ROOT      = Path(__file__).resolve().parent.parent
-SCRATCH   = ROOT / "build" / "sizing"
-CSV_PATH  = ROOT / "doc" / "sizing.csv"
-EXTRACTED_CSV = ROOT / "doc" / "sizing_extracted.csv"
-WORKERS   = 6
+ROOT = bench.ROOT
+SCRATCH = os.path.join(ROOT, "build", "sizing")
+VARIANTS = os.path.join("build", "sizing", "variants")
+EXTRACTED = os.path.join(ROOT, "build", "extracted")
+CSV_PATH = os.path.join(ROOT, "doc", "sizing.csv")
+EXTRACTED_CSV = os.path.join(ROOT, "doc", "sizing_extracted.csv")
+WORKERS = 3
+
+
+class SizingError(SimulationError):
+    pass
+
 
 # ----------------------------------------------------------------------
-# Devices and geometry
+# Devices and sweep points
 # ----------------------------------------------------------------------
 
-NFET      = "sky130_fd_pr__nfet_01v8"
-PFET      = "sky130_fd_pr__pfet_01v8_hvt"
-AID_8     = (0.27, 0.31, 0.35, 0.40)
-AID_4     = (0.27, 0.31, 0.35)
+NFET = "sky130_fd_pr__nfet_01v8"
+PFET = "sky130_fd_pr__pfet_01v8_hvt"
+PORTS = ["VPWR", "VGND", "VPB", "VNB"]
+FINGERS = {"xdecap": 2, "xdecap_single": 1, "xdecap_long": 1}
+
+SCHEMATIC_AIDS = {"gu_xdecap_8": (0.27, 0.31, 0.35, 0.40),
+                  "gu_xdecap_4": (0.27, 0.31, 0.35),
+                  "gu_xdecap_lc_8": (0.35, 0.70, 1.00)}
+NO_AID = {"gu_xdecap_8": 0.27, "gu_xdecap_4": 0.27}      # aid length that sets the main length
+
+# aid lengths drawn and extracted beside the library's own
+VARIANT_AIDS = {"gu_xdecap_8": (0.30, 0.40),
+                "gu_xdecap_lc_8": (0.50, 0.60, 0.70, 0.80, 1.00)}
+STRESS_CELLS = ("gu_xdecap_lc_8",)
+KIT_CELL = "sky130_fd_sc_hd__decap_8"
+KIT_SITES = 8
+
+
+@dataclasses.dataclass(frozen=True)
+class Point:
+    plan: cells.CellPlan        # under the point's own name
+    cell: str                   # the library cell it sizes
+    aid: bool = True
+    netlist: str = ""           # extracted netlist, empty for a schematic point
+
+    @property
+    def name(self):
+        return self.plan.name
+
+    @property
+    def library(self):
+        return self.plan == cells.PLANS.get(self.name)
+
+    @property
+    def fingers(self):
+        return FINGERS.get(self.plan.circuit, 1) * self.plan.groups
+
+
+def variant_name(cell, aid_length):
+    if aid_length is None:
+        return f"{cell}_noaid"
+    return f"{cell}_aid{aid_length:.2f}".replace(".", "p")
+
+
+def variant_plan(cell, aid_length):
+    return dataclasses.replace(cells.PLANS[cell], name=variant_name(cell, aid_length), aid_length=aid_length)
+
+
+def schematic_points():
+    points = []
+    for cell, aids in SCHEMATIC_AIDS.items():
+        points += [Point(variant_plan(cell, aid), cell) for aid in aids]
+        if cell in NO_AID:
+            plan = dataclasses.replace(cells.PLANS[cell], name=variant_name(cell, None), aid_length=NO_AID[cell])
+            points.append(Point(plan, cell, aid=False))
+    return points
 
 
 def device_widths():
@@ -39,359 +97,338 @@ def device_widths():
     return round(rows.nfet[1] - rows.nfet[0], 3), round(rows.pfet[1] - rows.pfet[0], 3)
 
 
-NFET_W, PFET_W = device_widths()
+def schematic_text(plan, aid=True):
+    """The cell's subcircuit as in cells/, for a plan of any aid length."""
+    if plan.circuit not in FINGERS:
+        raise SizingError(f"{plan.name}: no schematic for a {plan.circuit} circuit")
+    nfet_w, pfet_w = device_widths()
+    length = cells.main_length(plan)
+
+    # Lengths and widths are bare numbers in um, because the kit's models
+    # set scale=1u and a 'u' suffix would shrink them a millionfold.
+    lines = [f".subckt {plan.name} {' '.join(PORTS)}"]
+    for group, (x, y) in enumerate(cells.internal_nets(plan)):
+        for finger in range(FINGERS[plan.circuit]):
+            tag = f"{group}{finger}"
+            lines.append(f"XMN{tag} {y} {x} VGND VNB {NFET} w={nfet_w:g} l={length:g}")
+            lines.append(f"XMP{tag} {x} {y} VPWR VPB {PFET} w={pfet_w:g} l={length:g}")
+        if aid:
+            lines.append(f"XAN{group} VGND {y} VGND VNB {NFET} w={nfet_w:g} l={plan.aid_length:g}")
+            lines.append(f"XAP{group} VPWR {x} VPWR VPB {PFET} w={pfet_w:g} l={plan.aid_length:g}")
+    lines.append(f".ends {plan.name}")
+    return "\n".join(lines) + "\n"
 
 
-@dataclass(frozen=True)
-class Point:
-    cell:    str
-    aid_l:   float | None
-    main_l:  float
-    fingers: int
-    copies:  int
-    netlist: str | None = None
+# ----------------------------------------------------------------------
+# Devices under test
+# ----------------------------------------------------------------------
 
-    @property
-    def tag(self):
-        if self.netlist:
-            return f"{self.cell}_extracted"
-        aid = "none" if self.aid_l is None else f"{self.aid_l:.2f}".replace(".", "p")
-        return f"{self.cell}_aid_{aid}"
+def schematic_dut(point):
+    """A schematic point, with the plain template's nwell because it has no layout."""
+    plan = point.plan
+    share = junction.template_share(plan.sites, bench.row_template())
+    return bench.Dut(plan.name, plan.sites, schematic_text(plan, point.aid), list(PORTS),
+                     cells.internal_nets(plan), nwell=share)
 
 
-def point_8(aid_l, copies=1, cell="gu_xdecap_8"):
-    plan = cells.CellPlan(cell, 8, "xdecap", aid_length=AID_8[0] if aid_l is None else aid_l)
-    return Point(cell, aid_l, cells.main_length(plan), 2, copies)
+def layout_share(plan):
+    width = round(plan.sites * rules.SITE_WIDTH, 3)
+    return junction.layout_share(cells.draw_plan(plan, bench.row_template()), width, bench.row_template().height)
 
 
-def point_4(aid_l):
-    plan = cells.CellPlan("gu_xdecap_4", 4, "xdecap_single", aid_length=AID_4[0] if aid_l is None else aid_l)
-    return Point("gu_xdecap_4", aid_l, cells.main_length(plan), 1, 1)
+def variant_dut(point):
+    plan = point.plan
+    return bench.netlist_dut(point.netlist, plan.name, plan.sites, cells.internal_nets(plan),
+                             nwell=layout_share(plan))
 
 
-def sweep_points():
-    points = []
-    for aid_l in AID_8 + (None,):
-        points.append(point_8(aid_l))
-    for aid_l in AID_4 + (None,):
-        points.append(point_4(aid_l))
+def library_dut(cell, folder=EXTRACTED):
+    netlist = os.path.join(folder, cell + ".spice")
+    if not os.path.isfile(netlist):
+        raise SizingError(f"{netlist} is missing; run make extract first")
+    return bench.cell_dut(cell, netlist)
+
+
+def kit_dut():
+    return bench.fill_dut(KIT_SITES, "extracted")
+
+
+# ----------------------------------------------------------------------
+# Variant layouts and their extraction
+# ----------------------------------------------------------------------
+
+def write_variant(plan, folder=VARIANTS):
+    """GDS and schematic of one variant; returns their paths."""
+    gds = os.path.join(ROOT, folder, "gds", plan.name + ".gds")
+    schematic = os.path.join(ROOT, folder, "schematic", plan.name + ".spice")
+    os.makedirs(os.path.dirname(gds), exist_ok=True)
+    os.makedirs(os.path.dirname(schematic), exist_ok=True)
+
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    library.add(cells.draw_plan(plan).cell())
+    library.write_gds(gds)
+    with open(schematic, "w") as handle:
+        handle.write(f"* {plan.name}, {plan.aid_length:g} um start-up aid\n\n")
+        handle.write(schematic_text(plan))
+    return gds, schematic
+
+
+def variant_config(plans, folder=VARIANTS):
+    """A sign-off configuration that names the variants only, for signoff extract."""
+    names = ", ".join(f'"{plan.name}"' for plan in plans)
+    lines = ['include = "signoff/gucap.limits.toml"',
+             'name    = "gucap-sizing"',
+             "",
+             "[library]",
+             f"cells     = [{names}]",
+             f'layout    = "{folder}/gds/{{cell}}.gds"',
+             f'schematic = "{folder}/schematic/{{cell}}.spice"']
+    for plan in plans:
+        lines += ["", "[[cell]]", f'name  = "{plan.name}"', f'ports = "{" ".join(PORTS)}"']
+    path = os.path.join(folder, "sizing.toml")
+    with open(os.path.join(ROOT, path), "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    return path
+
+
+def extract_variants(plans):
+    """Draws and extracts the variants; returns their netlists by name."""
+    for plan in plans:
+        write_variant(plan)
+        stale = os.path.join(EXTRACTED, plan.name + ".spice")
+        if os.path.exists(stale):
+            os.remove(stale)
+    config = variant_config(plans)
+    done = subprocess.run(["signoff", "extract", config, *(plan.name for plan in plans)], cwd=ROOT,
+                          capture_output=True, text=True)
+    if done.returncode != 0:
+        raise SizingError(f"signoff extract {config} failed:\n{(done.stdout + done.stderr)[-2000:]}")
+    netlists = {}
+    for plan in plans:
+        netlists[plan.name] = os.path.join(EXTRACTED, plan.name + ".spice")
+        if not os.path.isfile(netlists[plan.name]):
+            raise SizingError(f"signoff extract wrote no {netlists[plan.name]}")
+    return netlists
+
+
+def extracted_points():
+    """The variants first, then every library cell with an aid, from make extract."""
+    variants = [(cell, variant_plan(cell, aid)) for cell, aids in VARIANT_AIDS.items() for aid in aids]
+    netlists = extract_variants([plan for _, plan in variants])
+    points = [Point(plan, cell, netlist=netlists[plan.name]) for cell, plan in variants]
+    for cell in cells.CELLS:
+        plan = cells.PLANS[cell]
+        if plan.aid_length:
+            points.append(Point(plan, cell, netlist=os.path.join(EXTRACTED, cell + ".spice")))
     return points
 
 
 # ----------------------------------------------------------------------
-# Bench conditions
+# Bench runs
 # ----------------------------------------------------------------------
 
-CORNERS   = (("tt", 1.8), ("ss", 1.6))
-TEMPS_C   = (-40, 25, 100)
-RAMPS_NS  = (10.0, 10000.0)
-DELAY_NS  = 10.0
-SPANS_NS  = (3000.0, 40000.0)
-TMAX_NS   = 1.0
-BAND      = 0.1
-SERIES_R  = 1.0
-AC_FREQS  = (("10meg", 1e7), ("1g", 1e9))
-CHECK_FF  = 10.0
+CORNERS = (("tt", 1.8), ("ss", 1.6))
+TEMPS_C = (-40, 25, 100)
+SPANS_NS = (bench.STARTUP_SPAN_NS, 40000.0)
 
 
-# ----------------------------------------------------------------------
-# Netlist
-# ----------------------------------------------------------------------
-
-def mos(name, drain, gate, source, body, model, width, length):
-    return f"X{name} {drain} {gate} {source} {body} {model} w={width:.4g} l={length:.4g}"
-
-
-def extracted_point(cell):
-    plan = cells.PLANS[cell]
-    fingers = 2 if plan.circuit == "xdecap" else 1
-    netlist = str(ROOT / "build" / "extracted" / f"{cell}.spice")
-    if not os.path.isfile(netlist):
-        raise SimulationError(f"{netlist} is missing; run make extract first")
-    return Point(cell, plan.aid_length, cells.main_length(plan), fingers, plan.groups, netlist)
-
-
-def kit_point(cell):
-    netlist = str(ROOT / "build" / "extracted" / f"{cell}.spice")
-    if not os.path.isfile(netlist):
-        raise SimulationError(f"{netlist} is missing; run signoff extract signoff/gucap.toml {cell}")
-    return Point(cell, None, 0.0, 0, 0, netlist)
-
-
-def cell_lines(point):
-    if point.netlist:
-        ports = subckt_ports(point.netlist, point.cell)
-        nodes = {"VPWR": "vpwr", "VGND": "0", "VPB": "vpwr", "VNB": "0"}
-        return [f'.include "{point.netlist}"', instance(point.cell, ports, nodes)]
-    # Lengths and widths are plain numbers in um: the kit's models set
-    # .option scale=1u, so a 'u' suffix would shrink them a millionfold.
-    lines = []
-    for copy in range(point.copies):
-        x, y = f"x{copy}", f"y{copy}"
-        for finger in range(point.fingers):
-            lines.append(mos(f"MN{copy}{finger}", y, x, "0", "0", NFET, NFET_W, point.main_l))
-            lines.append(mos(f"MP{copy}{finger}", x, y, "vpwr", "vpwr", PFET, PFET_W, point.main_l))
-        if point.aid_l is not None:
-            lines.append(mos(f"MAP{copy}", "vpwr", x, "vpwr", "vpwr", PFET, PFET_W, point.aid_l))
-            lines.append(mos(f"MAN{copy}", "0", y, "0", "0", NFET, NFET_W, point.aid_l))
-    return lines
-
-
-def state_nodes(point):
-    if point.netlist:
-        if point.cell not in cells.PLANS:
-            return []
-        return [(f"xdut.{x.lower()}", f"xdut.{y.lower()}") for x, y in cells.internal_nets(cells.PLANS[point.cell])]
-    return [(f"x{c}", f"y{c}") for c in range(point.copies)]
-
-
-def header(corner, temp_c):
-    return [
-        "* gucap sizing bench",
-        *model_section(corner),
-        f".temp {temp_c}",
-        ".option method=gear itl1=500 itl4=100",
-    ]
-
-
-# ----------------------------------------------------------------------
-# ngspice runner
-# ----------------------------------------------------------------------
-
-SPICEINIT = """\
-set ngbehavior=hsa
-set skywaterpdk
-set num_threads=1
-set rndseed=1
-"""
-
-
-def run_ngspice(folder, lines):
-    folder.mkdir(parents=True, exist_ok=True)
-    for stale in folder.glob("*.txt"):
-        stale.unlink()
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / "bench.spice").write_text("\n".join(lines) + "\n.end\n")
-
-    done = subprocess.run(["ngspice", "-b", "bench.spice"], cwd=folder,
-                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    (folder / "ngspice.log").write_text(done.stdout)
-    if done.returncode != 0:
-        raise SimulationError(f"{folder}: ngspice exit {done.returncode}\n{done.stdout[-2000:]}")
-
-
-def read_table(folder, name, columns):
-    path = folder / name
-    if not path.exists():
-        raise SimulationError(f"{folder}: no {name}, see ngspice.log")
-    data = np.loadtxt(path, skiprows=1, ndmin=2)
-    if data.shape[0] == 0 or data.shape[1] != columns or not np.all(np.isfinite(data)):
-        raise SimulationError(f"{folder}: {name} is empty or malformed")
-    return data
-
-
-# ----------------------------------------------------------------------
-# Start-up transient
-# ----------------------------------------------------------------------
-
-def transient_lines(point, corner, vdd, temp_c, ramp_ns, stop_ns):
-    probes = " ".join(f"v({x}) v({y})" for x, y in state_nodes(point))
-    start  = DELAY_NS
-    end    = DELAY_NS + ramp_ns
-    lines  = header(corner, temp_c)
-    lines += [
-        f"VSRC vsrc 0 PWL(0 0 {start}n 0 {end}n {vdd})",
-        f"RSRC vsrc vpwr {SERIES_R}",
-        *cell_lines(point),
-        ".ic " + " ".join(f"v({x})=0 v({y})=0" for x, y in state_nodes(point)),
-        ".control",
-        f"tran 0.1n {stop_ns}n 0 {TMAX_NS}n uic",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"wrdata tran.txt v(vpwr) {probes}",
-        "quit 0",
-        ".endc",
-    ]
-    return lines
-
-
-def keep_worst(worst, key, entry):
-    """Keeps the slowest start-up of each key; entry is (text, ns, where)."""
-    if key not in worst or entry[1] > worst[key][1]:
-        worst[key] = entry
-
-
-def startup_job(point, corner, vdd, temp_c, ramp_ns):
-    runs = 0
+def startup_job(dut, conditions, folder, ramp_ns):
+    """Start-up over the short span, then over the long one while the cell is still off."""
     for span_ns in SPANS_NS:
-        stop_ns = DELAY_NS + ramp_ns + span_ns
-        folder  = SCRATCH / "tran" / f"{point.tag}_{corner}_{temp_c}c_r{ramp_ns:g}ns_s{span_ns:g}ns"
-        run_ngspice(folder, transient_lines(point, corner, vdd, temp_c, ramp_ns, stop_ns))
-        runs += 1
-        columns = 2 + 2 * point.copies
-        value, t90 = startup_ns(read_table(folder, "tran.txt", columns), vdd, stop_ns)
-        if value is not None:
-            return f"{value:.1f}", value, runs
-    limit = stop_ns - t90 * 1e9
-    return f">{limit:.0f}", math.inf, runs
+        ns, settled = bench.measure_startup(dut, conditions, os.path.join(folder, f"span_{span_ns:g}ns"),
+                                            ramp_ns, span_ns=span_ns)
+        if settled:
+            break
+    return float(ns), settled, SPANS_NS.index(span_ns) + 1
+
+
+def ac_job(dut, conditions, folder):
+    figures = bench.measure_ac(dut, conditions, folder)
+    return {"ceff_ac_ff": figures["ceff_ac_ff"], "ceff_1g_ff": figures["ceff_1g_ff"]}, 1
+
+
+def stress_job(dut, conditions, folder):
+    figures = bench.measure_stress_holds(dut, conditions, folder)
+    return {"vox_peak_v": figures["vox_peak_v"], "vox_hold": figures["vox_hold"]}, len(bench.PULSE_HOLDS)
+
+
+def where(conditions, ramp_ns):
+    ramp = f"{ramp_ns / 1000:g} us" if ramp_ns >= 1000 else f"{ramp_ns:g} ns"
+    return f"{conditions.process} {conditions.vdd:g} V {conditions.temp:g} C {ramp} ramp"
+
+
+def worst_run(runs):
+    """The slowest start-up; runs are (ns, settled, where).
+
+    A cell still off is slower than one that settled at the same figure,
+    and of two equal runs the first listed is kept.
+    """
+    if not runs:
+        raise SizingError("no start-up run")
+    worst = runs[0]
+    for run in runs[1:]:
+        if (run[0], not run[1]) > (worst[0], not worst[1]):
+            worst = run
+    return worst
 
 
 # ----------------------------------------------------------------------
-# Effective capacitance
+# Tables
 # ----------------------------------------------------------------------
 
-def ac_lines(load, vdd, nodesets):
-    lines  = header("tt", 25)
-    lines += [
-        f"VSRC vsrc 0 DC {vdd} AC 1",
-        f"RSRC vsrc vpwr {SERIES_R}",
-        *load,
-    ]
-    if nodesets:
-        lines.append(".nodeset " + " ".join(nodesets))
-    lines += [
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "op",
-        "let vsupply = v(vpwr)",
-        "wrdata op.txt vsupply " + " ".join(n.split("=")[0] for n in nodesets),
-    ]
-    for label, freq in AC_FREQS:
-        lines += [
-            f"ac lin 1 {freq:g} {freq:g}",
-            "let admittance = -i(vsrc) / v(vpwr)",
-            "let cap_ff = imag(admittance) / (2 * pi * frequency) * 1e15",
-            f"wrdata ac_{label}.txt real(cap_ff)",
-        ]
-    lines += ["quit 0", ".endc"]
-    return lines
+FIELDS = ["cell", "netlist", "aid_l_um", "main_l_um", "fingers", "corner", "vdd_v", "temp_c", "ramp_ns",
+          "startup_ns", "settled", "ceff_10meg_ff", "ceff_1g_ff", "vox_peak_v", "vox_hold", "stress_ratio"]
 
 
-def read_ceff(folder):
-    values = {}
-    for label, freq in AC_FREQS:
-        data = read_table(folder, f"ac_{label}.txt", 2)
-        if data.shape[0] != 1 or abs(data[0, 0] - freq) > 1e-6 * freq:
-            raise SimulationError(f"{folder}: ac_{label}.txt does not hold {freq:g} Hz")
-        values[label] = float(data[0, 1])
-    return values
+def banner(command, commit):
+    return f"# generated by `{command}` at commit {commit}; edit the script, not this file"
 
 
-def ceff_job(point, vdd=1.8):
-    folder   = SCRATCH / "ac" / point.tag
-    nodesets = []
-    for x, y in state_nodes(point):
-        nodesets += [f"v({x})={vdd}", f"v({y})=0"]
-    run_ngspice(folder, ac_lines(cell_lines(point), vdd, nodesets))
-
-    # The op plot has no scale, so wrdata puts an arbitrary vector first;
-    # the columns are therefore matched by their header names.
-    names  = (folder / "op.txt").read_text().split("\n", 1)[0].split()
-    values = read_table(folder, "op.txt", len(names))[0]
-    state  = dict(zip(names, values))
-    for x, y in state_nodes(point):
-        high, low = state[f"v({x})"], state[f"v({y})"]
-        if not (high > (1 - BAND) * vdd and low < BAND * vdd):
-            raise SimulationError(f"{folder}: not in the on-state, {x}={high:.3f} {y}={low:.3f}")
-    return read_ceff(folder)
+def write_csv(rows, path, command, commit):
+    os.makedirs(os.path.dirname(path), exist_ok=True)
+    with open(path, "w", newline="") as handle:
+        handle.write(banner(command, commit) + "\n")
+        writer = csv.DictWriter(handle, fieldnames=FIELDS, restval="")
+        writer.writeheader()
+        writer.writerows(rows)
 
 
-def check_ceff_sign():
-    folder = SCRATCH / "ac" / "check_capacitor"
-    run_ngspice(folder, ac_lines([f"CCHECK vpwr 0 {CHECK_FF}f"], 1.8, []))
-    values = read_ceff(folder)
-    for label, value in values.items():
-        if abs(value - CHECK_FF) > 1e-3 * CHECK_FF:
-            raise SimulationError(f"{CHECK_FF} fF check reads {value:.4f} fF at {label}")
-    return values
+def base_row(point):
+    netlist = os.path.relpath(point.netlist, ROOT) if point.netlist else "schematic"
+    return {"cell": point.name, "netlist": netlist,
+            "aid_l_um": f"{point.plan.aid_length:.2f}" if point.aid else "none",
+            "main_l_um": f"{cells.main_length(point.plan):.3f}", "fingers": point.fingers}
+
+
+def condition_row(conditions):
+    return {"corner": conditions.process, "vdd_v": f"{conditions.vdd:g}", "temp_c": f"{conditions.temp:g}"}
+
+
+def print_summary(points, worst, figures, kit):
+    print(f"{'cell':<26}{'aid_l':>6}{'main_l':>7}{'worst_ns':>11}  {'where':<28}"
+          f"{'C10M_fF':>9}{'C1G_fF':>9}{'stress':>8}")
+    for point in points:
+        ns, settled, place = worst[point.name]
+        row = base_row(point)
+        text = f"{ns:.1f}" if settled else f">{ns:.0f}"
+        entry = figures[point.name]
+        stress = f"{entry['stress_ratio']:.3f}" if "stress_ratio" in entry else ""
+        print(f"{point.name:<26}{row['aid_l_um']:>6}{row['main_l_um']:>7}{text:>11}  {place:<28}"
+              f"{entry['ceff_ac_ff']:>9.2f}{entry['ceff_1g_ff']:>9.2f}{stress:>8}")
+    if kit:
+        stress = f"{kit['vox_peak_v']:.3f} V" if "vox_peak_v" in kit else ""
+        print(f"{KIT_CELL:<58}{kit['ceff_ac_ff']:>9.2f}{kit['ceff_1g_ff']:>9.2f}  {stress}")
 
 
 # ----------------------------------------------------------------------
 # Sweep
 # ----------------------------------------------------------------------
 
-FIELDS = ["cell", "aid_l_um", "main_l_um", "fingers", "corner", "vdd_v", "temp_c",
-          "ramp_ns", "startup_ns", "ceff_10meg_ff", "ceff_1g_ff"]
-
-
-def base_row(point):
-    if point.copies == 0:
-        return {"cell": point.cell, "aid_l_um": "", "main_l_um": "", "fingers": ""}
-    return {
-        "cell":      point.cell,
-        "aid_l_um":  "none" if point.aid_l is None else f"{point.aid_l:.2f}",
-        "main_l_um": f"{point.main_l:.3f}",
-        "fingers":   point.fingers * point.copies,
-    }
-
-
-def write_csv(rows, path=CSV_PATH, command="python -m gucap.sizing"):
-    path.parent.mkdir(parents=True, exist_ok=True)
-    with open(path, "w", newline="") as handle:
-        handle.write(f"# generated by `{command}`; edit the script, not this file\n")
-        writer = csv.DictWriter(handle, fieldnames=FIELDS, restval="")
-        writer.writeheader()
-        writer.writerows(rows)
-
-
-def print_summary(points, worst, ceff):
-    print(f"{'cell':<14}{'aid_l':>7}{'main_l':>8}{'worst_ns':>11}  {'where':<24}"
-          f"{'C10M_fF':>9}{'C1G_fF':>9}")
-    for point in points:
-        text, _, where = worst[point]
-        row = base_row(point)
-        print(f"{point.cell:<14}{row['aid_l_um']:>7}{row['main_l_um']:>8}{text:>11}  {where:<24}"
-              f"{ceff[point]['10meg']:>9.2f}{ceff[point]['1g']:>9.2f}")
-
-
-def main():
-    if "PDK_ROOT" not in os.environ:
-        sys.exit("PDK_ROOT is not set")
-    started = time.monotonic()
-    extracted = "--extracted" in sys.argv[1:]
-    if extracted:
-        points = [extracted_point(cell) for cell in cells.CELLS if cells.PLANS[cell].aid_length]
-        references = [kit_point("sky130_fd_sc_hd__decap_8")]
-    else:
-        points = sweep_points()
-        references = []
-    target = EXTRACTED_CSV if extracted else CSV_PATH
+def sweep(points, duts, kit, stress_names, mode):
+    headers = os.path.join(SCRATCH, "headers")
+    corners = [bench.own_conditions(process, vdd, temp, headers) for process, vdd in CORNERS for temp in TEMPS_C]
+    typical = bench.own_conditions("tt", 1.8, 25, headers)
+    folder = os.path.join(SCRATCH, mode)
 
     with ProcessPoolExecutor(max_workers=WORKERS) as pool:
-        check   = pool.submit(check_ceff_sign)
-        ac_runs = {point: pool.submit(ceff_job, point) for point in points + references}
-        tran_runs = {}
+        startup = {}
         for point in points:
-            for corner, vdd in CORNERS:
-                for temp_c in TEMPS_C:
-                    for ramp_ns in RAMPS_NS:
-                        key = (point, corner, vdd, temp_c, ramp_ns)
-                        tran_runs[key] = pool.submit(startup_job, *key)
+            for conditions in corners:
+                for ramp_ns in bench.RAMPS_NS:
+                    run_folder = os.path.join(folder, point.name,
+                                              f"{conditions.process}_{conditions.temp:g}c_ramp{ramp_ns:g}ns")
+                    startup[point.name, conditions, ramp_ns] = pool.submit(
+                        startup_job, duts[point.name], conditions, run_folder, ramp_ns)
+        others = {}
+        stressed = set(stress_names) | ({KIT_CELL} if stress_names else set())
+        for name, dut in {**duts, **({KIT_CELL: kit} if kit else {})}.items():
+            others[name, "ac"] = pool.submit(ac_job, dut, typical, os.path.join(folder, name, "ac"))
+            if name in stressed:
+                others[name, "stress"] = pool.submit(stress_job, dut, typical, os.path.join(folder, name, "stress"))
 
-        check.result()
-        ceff  = {point: job.result() for point, job in ac_runs.items()}
-        rows  = []
-        worst = {}
-        count = 1 + len(ac_runs)
-        for (point, corner, vdd, temp_c, ramp_ns), job in tran_runs.items():
-            text, value, runs = job.result()
+        count = 0
+        results = {}
+        for key, job in startup.items():
+            ns, settled, runs = job.result()
+            results[key] = (ns, settled)
             count += runs
-            rows.append({**base_row(point), "corner": corner, "vdd_v": vdd, "temp_c": temp_c,
-                         "ramp_ns": f"{ramp_ns:g}", "startup_ns": text})
-            where = f"{corner} {vdd}V {temp_c}C {ramp_ns:g}ns"
-            keep_worst(worst, point, (text, value, where))
+        figures = {}
+        for (name, _), job in others.items():
+            values, runs = job.result()
+            figures.setdefault(name, {}).update(values)
+            count += runs
 
-    for point in points + references:
-        rows.append({**base_row(point), "corner": "tt", "vdd_v": 1.8, "temp_c": 25,
-                     "ceff_10meg_ff": f"{ceff[point]['10meg']:.3f}",
-                     "ceff_1g_ff":    f"{ceff[point]['1g']:.3f}"})
-    write_csv(rows, target, "python -m gucap.sizing" + (" --extracted" if extracted else ""))
+    kit_figures = figures.pop(KIT_CELL, None)
+    for name in stress_names:
+        if not kit_figures:
+            raise SizingError(f"the stress ratio of {name} needs the kit's {KIT_CELL}")
+        figures[name]["stress_ratio"] = bench.stress_ratio(figures[name]["vox_peak_v"], kit_figures["vox_peak_v"])
+    return corners, results, figures, kit_figures, count
 
-    print_summary(points, worst, ceff)
-    for point in references:
-        print(f"{point.cell:<32}{ceff[point]['10meg']:>9.2f}{ceff[point]['1g']:>9.2f}")
-    print(f"{count} ngspice runs in {time.monotonic() - started:.0f} s, wrote {target.relative_to(ROOT)}")
+
+def table_rows(points, corners, results, figures, kit):
+    rows, worst = [], {}
+    for point in points:
+        runs = []
+        for conditions in corners:
+            for ramp_ns in bench.RAMPS_NS:
+                ns, settled = results[point.name, conditions, ramp_ns]
+                rows.append({**base_row(point), **condition_row(conditions), "ramp_ns": f"{ramp_ns:g}",
+                             "startup_ns": f"{ns:.1f}", "settled": "yes" if settled else "no"})
+                runs.append((ns, settled, where(conditions, ramp_ns)))
+        worst[point.name] = worst_run(runs)
+
+    typical = {"corner": "tt", "vdd_v": "1.8", "temp_c": "25"}
+    for point in points:
+        rows.append({**base_row(point), **typical, **figure_columns(figures[point.name])})
+    if kit:
+        rows.append({"cell": KIT_CELL, "netlist": os.path.relpath(os.path.join(EXTRACTED, KIT_CELL + ".spice"), ROOT),
+                     **typical, **figure_columns(kit)})
+    return rows, worst
+
+
+def figure_columns(entry):
+    columns = {"ceff_10meg_ff": f"{entry['ceff_ac_ff']:.3f}", "ceff_1g_ff": f"{entry['ceff_1g_ff']:.3f}"}
+    if "vox_peak_v" in entry:
+        columns.update(vox_peak_v=f"{entry['vox_peak_v']:.4f}", vox_hold=entry["vox_hold"])
+    if "stress_ratio" in entry:
+        columns["stress_ratio"] = f"{entry['stress_ratio']:.4f}"
+    return columns
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m gucap.sizing")
+    parser.add_argument("--extracted", action="store_true",
+                        help="aid variants and the library cells on their extracted layouts")
+    args = parser.parse_args(argv)
+    if "PDK_ROOT" not in os.environ:
+        sys.exit("sizing: PDK_ROOT is not set")
+
+    # both tables are this command's own output, not a change to its source
+    commit = source_commit((CSV_PATH, EXTRACTED_CSV))
+    command = "python -m gucap.sizing" + (" --extracted" if args.extracted else "")
+    started = time.monotonic()
+    try:
+        if args.extracted:
+            points = extracted_points()
+            duts = {p.name: library_dut(p.name) if p.library else variant_dut(p) for p in points}
+            kit = kit_dut()
+            stress_names = [p.name for p in points if p.cell in STRESS_CELLS]
+            target, mode = EXTRACTED_CSV, "extracted"
+        else:
+            points = schematic_points()
+            duts = {p.name: schematic_dut(p) for p in points}
+            kit, stress_names = None, []
+            target, mode = CSV_PATH, "schematic"
+        corners, results, figures, kit_figures, count = sweep(points, duts, kit, stress_names, mode)
+    except SimulationError as error:
+        sys.exit(f"sizing: {error}")
+
+    rows, worst = table_rows(points, corners, results, figures, kit_figures)
+    write_csv(rows, target, command, commit)
+    print_summary(points, worst, figures, kit_figures)
+    print(f"{count} ngspice runs in {time.monotonic() - started:.0f} s on {WORKERS} workers, "
+          f"wrote {os.path.relpath(target, ROOT)} at commit {commit}")
 
 
 if __name__ == "__main__":

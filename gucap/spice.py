@@ -8,6 +8,7 @@ import re
 import subprocess
 
 LEAKAGE_FLOOR = 1e-15          # A
+LEAKAGE_RESIDUE = 5e-16        # A; rounding residue of a cell with no current path
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset rndseed=1\n"
 
 
@@ -70,7 +71,10 @@ def read_values(text, names):
 
 
 def floored_leakage(amps):
-    """Supply leakage shown at the floor, never negative."""
+    """Supply leakage shown at the floor; a real negative current fails."""
     if math.isnan(amps) or math.isinf(amps):
         raise SimulationError(f"leakage {amps} is not a number")
+    if amps < -LEAKAGE_RESIDUE:
+        raise SimulationError(f"the cell returns {-amps:.3g} A to the supply, beyond the "
+                              f"{LEAKAGE_RESIDUE:g} A residue band")
     return max(amps, LEAKAGE_FLOOR)

@@ -10,7 +10,7 @@ import numpy as np
 import pytest
 
 from conftest import CASES, ROOT
-from gucap import bench
+from gucap import bench, junction
 from gucap.bench import BenchError
 
 EPSILON_0 = 8.854e-12
@@ -103,8 +103,8 @@ def lowpass_peak(vdd, top, tau, edge, hold):
 
 def test_stress_lag_against_hand_rc(tt, tmp_path):
     # 1 kohm and 100 fF: the nfet's gate trails the rail with tau = 100 ps
-    figures = bench.measure_stress(case("gu_case_lag"), tt, str(tmp_path / "lag"))
-    expected = lowpass_peak(tt.vdd, bench.PULSE_V, 100e-12, bench.PULSE_EDGE, bench.PULSE_HOLD)
+    figures = bench.measure_stress(case("gu_case_lag"), tt, str(tmp_path / "lag"), 100e-12)
+    expected = lowpass_peak(tt.vdd, bench.PULSE_V, 100e-12, bench.PULSE_EDGE, 100e-12)
     lag = bench.PULSE_V - figures["vox_peak_v"]
     assert lag == pytest.approx(bench.PULSE_V - expected, rel=0.02)
     assert figures["vox_device"].endswith(" gs")
@@ -112,9 +112,40 @@ def test_stress_lag_against_hand_rc(tt, tmp_path):
 
 def test_kit_fill_stress_ratio_against_itself(tt, tmp_path):
     fill = bench.fill_figures(8, "extracted", tt, str(tmp_path / "fill"))
-    again = bench.measure_stress(bench.fill_dut(8, "extracted"), tt, str(tmp_path / "again"))
+    again = bench.measure_stress_holds(bench.fill_dut(8, "extracted"), tt, str(tmp_path / "again"))
     assert bench.stress_ratio(again["vox_peak_v"], fill["vox_peak_v"]) == 1.0
-    assert fill["vox_peak_v"] == pytest.approx(bench.PULSE_V, abs=1e-3)
+    for label, _ in bench.PULSE_HOLDS:
+        assert fill[f"vox_{label}_v"] == pytest.approx(bench.PULSE_V, abs=1e-3)
+
+
+def test_stress_ratio_sense(tt, tmp_path):
+    # a gate behind 1 Mohm and 100 fF lags even the 10 ns hold, a gate on the rail does not
+    slow = bench.measure_stress_holds(case("gu_case_slow_gate"), tt, str(tmp_path / "slow"))
+    rail = bench.measure_stress_holds(case("gu_case_rail_gate"), tt, str(tmp_path / "rail"))
+    assert slow["vox_hold"] == "10 ns" and slow["vox_peak_v"] < 2.2
+    assert rail["vox_peak_v"] == pytest.approx(bench.PULSE_V, abs=1e-3)
+    assert bench.stress_ratio(slow["vox_peak_v"], rail["vox_peak_v"]) < 1
+    assert bench.stress_ratio(rail["vox_peak_v"], slow["vox_peak_v"]) > 1
+
+
+@pytest.fixture(scope="module")
+def fill_8(tt, tmp_path_factory):
+    return bench.fill_figures(8, "extracted", tt, str(tmp_path_factory.mktemp("fill_8")))
+
+
+@pytest.mark.parametrize("name, sense", [("gu_case_cap_double", 1), ("gu_case_cap_half", -1)])
+def test_droop_gain_sense(tt, tmp_path, fill_8, name, sense):
+    dut = case(name)
+    ratio = bench.measure_ac(dut, tt, str(tmp_path / "ac"))["ceff_ac_ff"] / fill_8["ceff_ac_ff"]
+    assert ratio == pytest.approx(2.0 if sense > 0 else 0.5, rel=0.1)
+    gain = bench.droop_against(dut, fill_8, tt, str(tmp_path / "droop"))["droop_gain_mv"]
+    assert gain * sense > 10
+
+
+def test_density_ratio_sense(tt, tmp_path, fill_8):
+    dut = case("gu_case_cap_double")
+    figures = bench.measure_ac(dut, tt, str(tmp_path / "ac"))
+    assert bench.density_ratio(figures, fill_8, dut.area_um2, fill_8["area_um2"]) == pytest.approx(2.0, rel=0.1)
 
 
 def test_startup_without_aid_is_slow(tt, tmp_path):
@@ -127,6 +158,42 @@ def test_leakage_bench_against_hand_calculation(tt, tmp_path):
     # 1.8 V over 1 Gohm from VPWR and 2 Gohm from VPB: 2.7 nA in all
     dut = bench.netlist_dut(os.path.join(CASES, "gu_case_leak.spice"), "gu_case_leak", 8)
     assert bench.measure_leakage(dut, tt, str(tmp_path / "leak")) == pytest.approx(2.7e-9, rel=1e-3)
+
+
+def test_nwell_junction_against_its_model_card(tmp_path):
+    hot = bench.own_conditions("tt", 1.8, 100, str(tmp_path / "headers"))
+    dut = extracted("gu_xdecap_8")
+    assert dut.nwell == junction.Share(5.2072, 3.68)
+    expected = junction.hand_current(dut.nwell, 100, junction.model_card())
+    assert expected > 1e-13
+    assert bench.measure_leakage(dut, hot, str(tmp_path / "leak")) == pytest.approx(expected, rel=0.1)
+
+
+def test_junction_in_the_leakage_bench_of_a_decap_only(tt):
+    decap, template = extracted("gu_xdecap_8"), extracted("gu_fill_3")
+    assert "Xnwell" not in bench.ac_deck(decap, tt) and "Xnwell" not in bench.step_deck(decap, tt)
+    assert "Xnwell 0 vpwr" in bench.leakage_deck(decap, tt, 1.8)
+    assert "Xnwell 0 vpwr" in bench.ac_deck(template, tt)
+    assert bench.fill_dut(16, "extracted").nwell == junction.Share(10.4144, 7.36)
+
+
+def test_default_gmin_swamps_the_junction_and_is_refused(tt, tmp_path):
+    dut = extracted("gu_xdecap_8")
+    text = bench.simulate(str(tmp_path / "default"), dut, bench.leakage_deck(dut, tt, 1.8, 1e-12))
+    assert bench.read_values(text, ["ileak"])["ileak"] > 1e-12
+    with pytest.raises(BenchError, match="gmin"):
+        bench.measure_leakage(dut, tt, str(tmp_path / "refused"), gmin=1e-12)
+
+
+def test_startup_time_step_halved(tmp_path):
+    # the fastest cell at its slowest point, where the step matters most
+    cold = bench.own_conditions("ss", 1.6, -40, str(tmp_path / "headers"))
+    dut = extracted("gu_xdecap_pp_8")
+    coarse, settled = bench.measure_startup(dut, cold, str(tmp_path / "coarse"), 10.0)
+    fine, _ = bench.measure_startup(dut, cold, str(tmp_path / "fine"), 10.0,
+                                    tmax_ns=bench.STARTUP_TMAX_NS / 2)
+    assert settled and coarse > 0.05
+    assert abs(coarse - fine) < max(0.02 * fine, 0.010)
 
 
 # ----------------------------------------------------------------------
@@ -178,6 +245,16 @@ def test_density_ratio_takes_the_lower_in_both_orders():
     assert bench.density_ratio({"ceff_ac_ff": 30.0, "ceff_1g_ff": 30.0}, fill, 5.0, 10.0) == pytest.approx(2.0)
     with pytest.raises(BenchError, match="kit fill"):
         bench.density_ratio(low_at_1g, {"ceff_ac_ff": 30.0, "ceff_1g_ff": 0.0}, 10.0, 10.0)
+
+
+def test_worst_hold_in_both_orders():
+    low, high = {"vox_peak_v": 3.79}, {"vox_peak_v": 4.30}
+    assert bench.worst_hold({"100ps": low, "10ns": high}) == "10ns"
+    assert bench.worst_hold({"10ns": high, "100ps": low}) == "10ns"
+    assert bench.worst_hold({"1ns": high, "100ps": low}) == "1ns"
+    assert bench.worst_hold({"10ns": dict(high), "1ns": dict(high)}) == "1ns"
+    with pytest.raises(BenchError, match="no pulse"):
+        bench.worst_hold({})
 
 
 def test_worst_oxide_voltage_in_both_orders():

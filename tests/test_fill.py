@@ -132,7 +132,7 @@ def test_a_missing_or_empty_floor_fails(tmp_path):
 
 @pytest.mark.parametrize("old, new, message", [
     ("gu_ceff_1ghz_ff : 3.6;", "", "has no gu_ceff_1ghz_ff"),
-    ("gu_vox_peak_v : 3.80;", "", "has no gu_vox_peak_v"),
+    ("gu_vox_100ps_v : 3.80;", "", "has no gu_vox_100ps_v"),
     ("gu_ceff_ff : 30.4;", "gu_ceff_ff : 30.4x;", "not a number"),
     ("area : 10.0096;", "area : 10.2;", "no whole number of sites"),
     ("pg_pin (VPWR) { pg_type : primary_power; }\n        pg_pin (VGND) { pg_type : primary_ground; }\n    }\n    cell (gu_xdecap_lc_8)",
@@ -159,7 +159,7 @@ def test_kit_table_keeps_single_kit_decaps_of_the_corner():
 
 def test_a_kit_table_without_a_column_or_a_kit_decap_fails(tmp_path):
     text = open(os.path.join(FILL, "cells.csv")).read()
-    (tmp_path / "no_column.csv").write_text(text.replace("vox_peak_v", "vox_v"))
+    (tmp_path / "no_column.csv").write_text(text.replace("vox_100ps_v", "vox_v"))
     with pytest.raises(FillError, match="lacks one of the columns"):
         fill.read_kit_table(str(tmp_path / "no_column.csv"), "tt")
     with pytest.raises(FillError, match="no kit decap at corner ff"):

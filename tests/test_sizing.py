@@ -1,91 +1,102 @@
 # ======================================================================
-# test_sizing.py  start-up and capacitance readers of the sizing sweep
+# test_sizing.py  sweep points, variants and tables of the aid sizing
 # ======================================================================
 
-import math
-
-import numpy as np
 import pytest
 
-from gucap import sizing
-from gucap.sizing import SimulationError
-
-VDD = 1.8
+from gucap import bench, cells, sizing
 
 
-def waves(x_final=1.8, y_final=0.0, x_on=50e-9, y_on=60e-9, stop=100e-9):
-    time = np.linspace(0, stop, 1001)
-    supply = np.clip(time / 20e-9, 0, 1) * VDD
-    x = np.where(time < x_on, 0.2, x_final)
-    y = np.where(time < y_on, 1.7, y_final)
-    return np.column_stack([time, supply, x, y])
+def point(name):
+    return next(p for p in sizing.schematic_points() if p.name == name)
 
 
-def test_startup_counts_from_ninety_percent():
-    value, t90 = sizing.startup_ns(waves(), VDD, 100)
-    assert t90 == pytest.approx(18e-9, rel=1e-3)
-    assert value == pytest.approx(60 - 18, abs=0.2)
+# ----------------------------------------------------------------------
+# Schematic points
+# ----------------------------------------------------------------------
+
+def test_two_finger_point_subcircuit():
+    dut = sizing.schematic_dut(point("gu_xdecap_8_aid0p31"))
+    ports, body = bench.subckts(dut.text)["gu_xdecap_8_aid0p31"]
+    assert ports == ["VPWR", "VGND", "VPB", "VNB"] == dut.ports
+    assert len(body) == 6
+    devices = dut.devices()
+    assert sorted(d.length for d in devices) == [0.31, 0.31, 1.005, 1.005, 1.005, 1.005]
+    assert sorted(d.width for d in devices) == [0.6, 0.6, 0.6, 0.875, 0.875, 0.875]
+    assert dut.state == [("X", "Y")]
 
 
-def test_band_edge_just_past_limit():
-    inside, _ = sizing.startup_ns(waves(x_final=0.9 * VDD + 0.001), VDD, 100)
-    outside, _ = sizing.startup_ns(waves(x_final=0.9 * VDD - 0.001), VDD, 100)
-    assert inside is not None
-    assert outside is None
-    low, _ = sizing.startup_ns(waves(y_final=0.1 * VDD - 0.001), VDD, 100)
-    high, _ = sizing.startup_ns(waves(y_final=0.1 * VDD + 0.001), VDD, 100)
-    assert low is not None and high is None
+def test_long_channel_point_takes_what_the_aid_leaves():
+    for aid in (0.35, 0.70, 1.00):
+        dut = sizing.schematic_dut(point(sizing.variant_name("gu_xdecap_lc_8", aid)))
+        lengths = sorted(d.length for d in dut.devices())
+        assert len(lengths) == 4
+        assert lengths == sorted([aid, aid, round(2.60 - aid, 3), round(2.60 - aid, 3)])
 
 
-def test_later_of_the_two_nets_counts():
-    early_x, _ = sizing.startup_ns(waves(x_on=30e-9, y_on=70e-9), VDD, 100)
-    early_y, _ = sizing.startup_ns(waves(x_on=70e-9, y_on=30e-9), VDD, 100)
-    assert early_x == pytest.approx(early_y, abs=0.2)
-    assert early_x == pytest.approx(70 - 18, abs=0.2)
+def test_point_without_aid_keeps_the_main_length():
+    dut = sizing.schematic_dut(point("gu_xdecap_4_noaid"))
+    assert [d.length for d in dut.devices()] == [0.49, 0.49]
 
 
-def test_short_run_and_missing_ramp_fail():
-    with pytest.raises(SimulationError, match="stopped"):
-        sizing.startup_ns(waves(stop=80e-9), VDD, 100)
-    flat = waves()
-    flat[:, 1] = 0.5
-    with pytest.raises(SimulationError, match="90%"):
-        sizing.startup_ns(flat, VDD, 100)
+def test_aid_gates_sit_on_their_rails():
+    devices = sizing.schematic_dut(point("gu_xdecap_8_aid0p35")).devices()
+    aids = [d for d in devices if d.length == 0.35]
+    assert {(d.drain, d.gate, d.source) for d in aids} == {("0", "xdut.y", "0"), ("vpwr", "xdut.x", "vpwr")}
 
 
-def test_worst_is_kept_in_both_orders():
-    for order in ([("a", 100.0, "tt"), ("b", 200.0, "ss")], [("b", 200.0, "ss"), ("a", 100.0, "tt")]):
-        worst = {}
-        for entry in order:
-            sizing.keep_worst(worst, "cell", entry)
-        assert worst["cell"][1] == 200.0
-    worst = {}
-    sizing.keep_worst(worst, "cell", (">40000", math.inf, "tt"))
-    sizing.keep_worst(worst, "cell", ("5", 5.0, "ss"))
-    assert worst["cell"][0] == ">40000"
+# ----------------------------------------------------------------------
+# Variants and netlists
+# ----------------------------------------------------------------------
+
+def test_variant_draws_under_its_own_name():
+    plan = sizing.variant_plan("gu_xdecap_8", 0.30)
+    layout = cells.draw_plan(plan)
+    assert plan.name == layout.name == "gu_xdecap_8_aid0p30"
+    gates = {round(box[2] - box[0], 3) for box in layout.boxes("poly")}
+    assert 0.30 in gates and 1.01 in gates
+    assert 0.35 not in gates
+    assert cells.PLANS["gu_xdecap_8"].aid_length == 0.35
 
 
-def test_missing_and_garbled_tables_fail(tmp_path):
-    with pytest.raises(SimulationError, match="no tran.txt"):
-        sizing.read_table(tmp_path, "tran.txt", 4)
-    (tmp_path / "tran.txt").write_text("time v(vpwr)\n0 0\n1e-9 nan\n")
-    with pytest.raises(SimulationError, match="malformed"):
-        sizing.read_table(tmp_path, "tran.txt", 2)
-    (tmp_path / "three.txt").write_text("time a b\n0 0 0\n")
-    with pytest.raises(SimulationError, match="malformed"):
-        sizing.read_table(tmp_path, "three.txt", 4)
+def test_variant_schematic_matches_its_plan():
+    plan = sizing.variant_plan("gu_xdecap_lc_8", 0.50)
+    ports, body = bench.subckts(sizing.schematic_text(plan))["gu_xdecap_lc_8_aid0p50"]
+    assert ports == sizing.PORTS
+    assert sorted(line.split()[-1] for line in body) == ["l=0.5", "l=0.5", "l=2.1", "l=2.1"]
 
 
-def test_capacitance_read_at_its_frequency(tmp_path):
-    (tmp_path / "ac_10meg.txt").write_text("frequency cap\n1e7 24.5\n")
-    (tmp_path / "ac_1g.txt").write_text("frequency cap\n1e9 12.1\n")
-    assert sizing.read_ceff(tmp_path) == {"10meg": 24.5, "1g": 12.1}
-    (tmp_path / "ac_1g.txt").write_text("frequency cap\n1e8 12.1\n")
-    with pytest.raises(SimulationError, match="does not hold"):
-        sizing.read_ceff(tmp_path)
+def test_missing_extracted_netlist_fails(tmp_path):
+    with pytest.raises(sizing.SizingError, match="gu_xdecap_8.spice is missing; run make extract"):
+        sizing.library_dut("gu_xdecap_8", str(tmp_path))
 
 
-def test_capacitance_bench_reads_a_plain_capacitor():
-    values = sizing.check_ceff_sign()
-    assert values["10meg"] == pytest.approx(sizing.CHECK_FF, rel=1e-3)
-    assert values["1g"] == pytest.approx(sizing.CHECK_FF, rel=1e-3)
+# ----------------------------------------------------------------------
+# Worst start-up and tables
+# ----------------------------------------------------------------------
+
+def test_worst_start_up_in_both_orders():
+    fast, slow = (28.9, True, "tt"), (239.3, True, "ss")
+    assert sizing.worst_run([fast, slow]) == slow
+    assert sizing.worst_run([slow, fast]) == slow
+    off = (3010.0, False, "ss 10 us")
+    assert sizing.worst_run([off, slow]) == off
+    assert sizing.worst_run([slow, off]) == off
+
+
+def test_worst_start_up_tie():
+    first, second = (239.3, True, "ss -40 C"), (239.3, True, "ss 25 C")
+    assert sizing.worst_run([first, second]) == first
+    assert sizing.worst_run([second, first]) == second
+    off = (239.3, False, "tt")
+    assert sizing.worst_run([first, off]) == off
+    with pytest.raises(sizing.SizingError):
+        sizing.worst_run([])
+
+
+def test_banner_names_the_commit(tmp_path):
+    path = tmp_path / "sizing.csv"
+    sizing.write_csv([], str(path), "python -m gucap.sizing", "0123abcd45+changes")
+    first = path.read_text().splitlines()[0]
+    assert first == ("# generated by `python -m gucap.sizing` at commit 0123abcd45+changes; "
+                     "edit the script, not this file")

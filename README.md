@@ -29,28 +29,28 @@ make block   # the same, then the routed gcd block with the decap fill, in build
 make test    # make lib, then pytest beside the block flow, then the whole sign-off
 ```
 
-`make gds CELL=NAME` rewrites one cell's GDS, `make sizing` reruns the start-up aid sweep of doc/design_review.rst, and `make update` copies the built LEF, Verilog, Liberty and cell table over the committed ones. `make study` reruns the droop study on the schematics (doc/droop_study.csv), and `make datasheet` writes doc/datasheet.rst and its plots from the committed cell table and the curves of the last `make lib`. The datasheet needs matplotlib, which that target installs.
+`make gds CELL=NAME` rewrites one cell's GDS, `make sizing` reruns the start-up aid sweep of doc/design_review.rst, and `make update` copies the built LEF, Verilog, Liberty and cell table over the committed ones. `make study` reruns the droop study on the schematics (doc/droop_study.csv), and `make datasheet` writes doc/datasheet.rst and its plots from the committed cell table and the curves of the last `make lib`, which must come from the same commit as the table. The datasheet needs matplotlib, which that target installs.
 
 ## 3 Characterisation
 
-Every figure is measured by gucap/bench.py with ngspice, on the netlist that `signoff extract` writes and with the kit's combined models. `python -m gucap liberty` runs the benches over both corners and writes the Liberty files, whose cells carry gu_ceff_ff (10 MHz), gu_ceff_1ghz_ff, gu_reff_ohm and gu_vox_peak_v as user attributes, and doc/cells.csv. The same code runs as the sign-off benches of the following table, each a [[bench]] of signoff/gucap.toml.
+Every figure is measured by gucap/bench.py with ngspice, on the netlist that `signoff extract` writes and with the kit's combined models (libs.tech/combined/sky130.lib.spice), which the Liberty files, the cell table and the datasheet name. The extraction leaves out the junction of the nwell to the substrate, so the benches add it from the kit's diode model with the cell's share of the row's nwell. `python -m gucap liberty` runs the benches over both corners and writes the Liberty files, whose cells carry gu_ceff_ff (10 MHz), gu_ceff_1ghz_ff, gu_reff_ohm, gu_vox_peak_v (worst of the three pulse holds) and gu_vox_100ps_v as user attributes, and doc/cells.csv, whose first line names the commit of the run. The same code runs as the sign-off benches of the following table, each a [[bench]] of signoff/gucap.toml.
 
 | bench | figures |
 |---|---|
-| tb_CELL | ceff_ac_ff, ceff_step_ff, ceff_agree_pct, ceff_1g_ff, leak_na, and for decaps reff_ohm, density_ratio, vox_peak_v, stress_ratio, droop_mv, droop_gain_mv |
-| tb_CELL_power | startup_ns, the worse of the 10 ns and 10 us ramps |
+| tb_CELL | ceff_ac_ff, ceff_step_ff, ceff_agree_pct, ceff_1g_ff, leak_na, and for decaps reff_ohm, density_ratio, vox_100ps_v, vox_1ns_v, vox_10ns_v, vox_peak_v, stress_ratio, droop_mv, droop_gain_mv |
+| tb_CELL_power | startup_ns, the worse of the 10 ns and 10 us ramps, sampled at 0.1 ns or finer |
 | tb_droop | improved_cells, and every cell's droop against its equal-width kit fill |
 
 ## 4 Block
 
-The block is the gcd design of OpenROAD-flow-scripts on the sky130hd platform, read where it lies under `$FLOW_HOME` and configured in block/config.mk with the gucap LEF, GDS and Liberty of the same build. The core is drawn at 25% utilisation, because the shipped 40% leaves almost no free site after timing repair at the 1.1 ns clock.
+The block is the gcd design of OpenROAD-flow-scripts on the sky130hd platform, read where it lies under `$FLOW_HOME` and configured in block/config.mk with the gucap LEF, GDS and Liberty of the same build. The core is drawn at 30% utilisation, because the shipped 40% leaves almost no free site after timing repair at the 1.1 ns clock, and a 25% core put the last met4 stripe on the core edge, where Magic and KLayout found met3.2.
 
-The decap fill step (block/fill.tcl, the flow's PRE_GLOBAL_ROUTE_TCL) runs after clock-tree synthesis. It places one instance of every gucap row cell, then fills row gaps with decaps until the capacitance at 1 GHz reaches the target. Cells are ranked by gu_ceff_1ghz_ff per um2, among the gucap decaps and the kit's decaps whose peak oxide voltage is within the stress bound. Its figures come from build/lib and build/doc/cells.csv, never from the committed copies. The placed cells are fixed, and the kit's fill cells close the remaining gaps at the flow's filler step. The options are set in block/config.mk and listed in the following table.
+The decap fill step (block/fill.tcl, the flow's PRE_GLOBAL_ROUTE_TCL) runs after clock-tree synthesis. It places one instance of every gucap row cell, then fills row gaps with decaps until the capacitance at 1 GHz reaches the target. Cells are ranked by gu_ceff_1ghz_ff per um2, among the gucap decaps and the kit's decaps whose peak oxide voltage under the pulse held 100 ps (gu_vox_100ps_v) is within the stress bound. Held 1 ns or longer, the cross-coupled cells pass the kit's 4.2 V, and the report says which hold the bound reads. Its figures come from build/lib and build/doc/cells.csv, never from the committed copies. The placed cells are fixed, and the kit's fill cells close the remaining gaps at the flow's filler step. The options are set in block/config.mk and listed in the following table.
 
 | variable | meaning | block value |
 |---|---|---|
 | GUCAP_FILL_TARGET_FF | capacitance at 1 GHz that the fill must reach, in fF | 1500 |
-| GUCAP_FILL_VOX_MAX_V | largest peak oxide voltage of a fill cell, in V; empty for no bound | 4.0 |
+| GUCAP_FILL_VOX_MAX_V | largest peak oxide voltage of a fill cell under the pulse held 100 ps, in V; empty for no bound | 4.0 |
 
 The step fails when a row cell finds no gap, when the free area can't reach the target (it names the shortfall), when no decap meets the bound, and when a Liberty attribute or a cell table column is missing. Its report, build/block/reports/sky130hd/gcd/base/gucap_fill.rpt, names the files it read and gives the count, capacitance at 10 MHz and 1 GHz, area and worst peak oxide voltage of what it placed.
 
