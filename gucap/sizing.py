@@ -404,8 +404,7 @@ def main(argv=None):
     if "PDK_ROOT" not in os.environ:
         sys.exit("sizing: PDK_ROOT is not set")
 
-    # both tables are this command's own output, not a change to its source
-    commit = source_commit((CSV_PATH, EXTRACTED_CSV))
+    commit = source_commit()
     command = "python -m gucap.sizing" + (" --extracted" if args.extracted else "")
     started = time.monotonic()
     try:
