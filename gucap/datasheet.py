@@ -290,7 +290,10 @@ def figures_section(banner, rows, names=None):
             "Inside a passive cell in its on-state every source and drain junction is at zero bias, and the "
             "kit's models set igcmod and igbmod to 0, so they carry no gate tunnelling current. Each leakage "
             "figure is therefore the nwell junction plus subthreshold current. The junction current rises "
-            f"steeply with temperature, and a figure below the 1 fA floor is shown at it ({FLOOR_NA:g} nA).",
+            f"steeply with temperature, and a figure below the 1 fA floor is shown at it ({FLOOR_NA:g} nA). "
+            "The same junction lies under every cell of a row, so a decap that replaces a filler adds none "
+            "of its capacitance, and the capacitance figures of the decaps and the kit fills leave it out. "
+            "Only gu_fill_3, the bare template, carries it, as the well term of a block.",
             ""]
     for index, spec in enumerate(characterise.corners(), 1):
         corner, label = spec.name, corner_label(spec)
