@@ -40,7 +40,7 @@ Findings R1 to R10 are those of the document "Design review of the gucap plan", 
      - medium
      - A 4.2 V step held for 2 ns lets every gate node settle to the rail, so stress_ratio is 1.000 for every cell.
      - A pulse with 20 ps edges and 100 ps at 4.2 V, returning to VDD, and the peak over the pulse.
-     - tb_CELL prints vox_peak_v and stress_ratio. gu_xdecap_8 peaks at 3.79 V against 4.20 V for decap_8 at tt (ratio 0.902, doc/cells.csv). tests/test_bench.py requires the kit fill against itself to give exactly 1, and compares the pulse bench on tests/cases/gu_case_lag.spice, a gate behind 1 kohm and 100 fF, with the hand low-pass estimate (0.780 V measured against 0.775 V of lag, 2% allowed). On gu_xdecap_8 itself no first-order estimate holds, because the worst device's gate (Y) is coupled up by the pulse and pulled down through the NMOS while X still rises.
+     - tb_CELL prints vox_100ps_v and the worst over holds of 100 ps, 1 ns and 10 ns as vox_peak_v and stress_ratio (T3, section 7). Held 100 ps, gu_xdecap_8 peaks at 3.79 V against 4.20 V for decap_8 at tt. Held 1 ns or longer it passes the kit's peak, so its stress ratio is above 1 (doc/cells.csv). tests/test_bench.py requires the kit fill against itself to give exactly 1 at every hold, compares the 100 ps pulse on tests/cases/gu_case_lag.spice, a gate behind 1 kohm and 100 fF, with the hand low-pass estimate (2% allowed), and checks the sense of the ratio on a gate behind 1 Mohm and 100 fF against a gate on the rail, in both orders. On gu_xdecap_8 itself no first-order estimate holds, because the worst device's gate (Y) is coupled up by the pulse and pulled down through the NMOS while X still rises.
    * - R6
      - medium
      - With the header off nothing discharges the virtual supply, so the Ctrl bench never turns on a discharged supply.
@@ -49,8 +49,8 @@ Findings R1 to R10 are those of the document "Design review of the gucap plan", 
    * - R7
      - medium
      - A passive cell's supply current in its on-state is a residue near 1e-17 A whose sign follows the simulator options.
-     - Leakage is reported at a 1 fA floor and never negative, and the check against a hand estimate moves to the off gating device of a gated cell.
-     - tests/test_characterise.py (a negative value, a value under the floor, a value just past it, garbled and missing output) and tests/test_bench.py (two resistors read as the hand-calculated 2.7 nA). The gated-cell check is unbuilt:cell:gu_gdecap_12.
+     - Leakage carries the junction of the nwell to the substrate and runs at gmin 1e-18 S (T2, section 7). A figure under 1 fA is shown at that floor, and a negative current beyond the 0.5 fA residue band fails the run. The check of a gated cell's off gating device against a hand estimate comes with the gated cells.
+     - tests/test_characterise.py (values just inside and past the residue band, under and just past the floor, garbled and missing output) and tests/test_bench.py (two resistors read as the hand-calculated 2.7 nA, and the junction against its model card at 100 C). The gated-cell check is unbuilt:cell:gu_gdecap_12.
    * - R8
      - medium
      - Exchanging the gate and drain leads of both devices only renames X and Y, so LVS matches it.
@@ -96,9 +96,14 @@ A second reading of the plan raised the three cases below. S2 concerns the gated
 3 Start-up aid sizing
 =====================
 
-The aid is a MOS capacitor on each internal net. Its width is that of the diffusion strip it shares (0.60 um for the nfet, 0.875 um for the pfet), so the sweep varies its length. Its gate carries the contact of its net, so it is at least 0.27 um long. In the 8-site group the main fingers take what is left, L = (2.32 um - L_aid) / 2. The 4-site cell carries one finger a device, L = 0.76 um - L_aid, because two fingers beside the aid would leave fingers of about 0.17 um in 1.84 um.
+The aid is a MOS capacitor on each internal net. Its width is that of the diffusion strip it shares (0.60 um for the nfet, 0.875 um for the pfet), so the sweep varies its length. Its gate carries the contact of its net, so it is at least 0.27 um long. In the 8-site group the main fingers take what is left, L = (2.32 um - L_aid) / 2. The 4-site cell and the long-channel cell carry one finger a device, L = 0.76 um - L_aid and L = 2.60 um - L_aid, because two fingers beside the aid would leave fingers of about 0.17 um in the 4-site cell.
 
-Each figure below is the worst start-up over tt at 1.8 V and ss at 1.6 V, at -40, 25 and 100 C, after 10 ns and 10 us ramps, counted from VPWR passing 90% of VDD. The schematic sweep is `python -m gucap.sizing` (first step of `make sizing`), whose devices carry no diffusion area and so no drain junctions. Its rows are in doc/sizing.csv, and C_eff there is at tt, 25 C and 1.8 V.
+Every start-up figure below comes from the start-up bench of the tb_CELL_power sign-off benches in gucap/bench.py, and every C_eff from its AC bench at tt, 25 C and 1.8 V. Each start-up figure is the worst over tt at 1.8 V and ss at 1.6 V, at -40, 25 and 100 C, after 10 ns and 10 us ramps, counted from VPWR passing 90% of VDD. A run still off after 3000 ns is repeated over 40,000 ns, and one still off then is given as a lower bound. The rows of every run are in doc/sizing.csv and doc/sizing_extracted.csv, whose first line names the command and the commit.
+
+3.1 Schematic sweep
+-------------------
+
+The schematic sweep is `python -m gucap.sizing`, the first step of `make sizing`. Each point is a subcircuit written from the cell plan with the aid length of the point, whose devices carry no diffusion area and so no drain junctions. The following table was made by that command at commit e23e69366a.
 
 .. list-table::
    :header-rows: 1
@@ -112,53 +117,84 @@ Each figure below is the worst start-up over tt at 1.8 V and ss at 1.6 V, at -40
    * - gu_xdecap_8
      - none
      - 1.025
-     - over 40,000
-     - tt, -40 C, 10 ns ramp
+     - over 40,000 (still off)
+     - tt and ss, -40 C, both ramps
      - 23.91
    * - gu_xdecap_8
      - 0.27
      - 1.025
-     - 1703
+     - 1704.7
      - ss, -40 C, 10 us ramp
      - 23.91
    * - gu_xdecap_8
      - 0.31
      - 1.005
-     - 1185
+     - 1187.3
      - ss, -40 C, 10 us ramp
      - 23.46
    * - gu_xdecap_8
      - 0.35
      - 0.985
-     - 845
+     - 846.7
      - ss, -40 C, 10 us ramp
      - 23.01
    * - gu_xdecap_8
      - 0.40
      - 0.960
-     - 452
+     - 452.7
      - ss, -40 C, 10 us ramp
      - 22.44
    * - gu_xdecap_4
      - none
-     - 0.49
-     - 2997
+     - 0.490
+     - 2999.5
      - ss, -40 C, 10 us ramp
      - 5.91
    * - gu_xdecap_4
      - 0.27
-     - 0.49
-     - 1.8
+     - 0.490
+     - 2.1
      - ss, -40 C, 10 ns ramp
      - 5.91
    * - gu_xdecap_4
+     - 0.31
+     - 0.450
+     - 1.2
+     - ss, -40 C, 10 ns ramp
+     - 5.46
+   * - gu_xdecap_4
      - 0.35
-     - 0.41
-     - 0.5
+     - 0.410
+     - 0.6
      - ss, -40 C, 10 ns ramp
      - 5.01
+   * - gu_xdecap_lc_8
+     - 0.35
+     - 2.250
+     - 12241.3
+     - ss, -40 C, 10 us ramp
+     - 25.67
+   * - gu_xdecap_lc_8
+     - 0.70
+     - 1.900
+     - 268.4
+     - ss, -40 C, 10 ns ramp
+     - 21.77
+   * - gu_xdecap_lc_8
+     - 1.00
+     - 1.600
+     - 23.2
+     - ss, -40 C, 10 ns ramp
+     - 18.41
 
-The drain junctions to the wells pull X toward VPWR and Y toward VGND during the ramp, so the extracted cells start faster than their schematics. The aid length was therefore chosen on the extracted layouts, with the same conditions, in `python -m gucap.sizing --extracted`. The rows of the final cells, with the kit's decap_8 as a capacitance reference, are in doc/sizing_extracted.csv. The other aid lengths of the 8-site cell were run the same way on working copies of this change with the aid length edited in gucap/cells.py and in the schematic, and are listed for the record. An earlier layout with gate tabs, at W 0.55 um and 0.87 um, capped the aid at 0.21 um and reached 1284 ns with 0.20 um, which is why the gates are now contacted on the aid stems.
+The long-channel pair of Mod1 has large gates against its aid, so with a 0.35 um aid it needs 12.2 us to reach its on-state at ss and -40 C, against 1000 ns allowed.
+
+3.2 Extracted layouts
+---------------------
+
+The drain junctions to the wells pull X toward VPWR and Y toward VGND during the ramp, so the extracted cells start faster than their schematics, and the aid lengths are chosen on extracted layouts with `python -m gucap.sizing --extracted`, the second step of `make sizing`. The chosen sizes are run on the library's own netlists in build/extracted. Every other aid length is drawn from the cell plan under its own name (gu_xdecap_8_aid0p30, for example) into build/sizing/variants/gds, its schematic is written from the same plan, and it is extracted by `signoff extract` with build/sizing/variants/sizing.toml, a configuration that includes the specification and lists only the variants.
+
+The figures of the 8-site, 16-site, 4-site and pp cells, with the kit's decap_8 as a capacitance reference, are given in the following table, made by `python -m gucap.sizing --extracted` at commit f55aa6a483.
 
 .. list-table::
    :header-rows: 1
@@ -166,42 +202,57 @@ The drain junctions to the wells pull X toward VPWR and Y toward VGND during the
    * - cell
      - aid length (um)
      - worst start-up (ns)
+     - where
      - C_eff at 10 MHz (fF)
      - C_eff at 1 GHz (fF)
-   * - gu_xdecap_8
+   * - gu_xdecap_8_aid0p30
      - 0.30
-     - 569
+     - 570.2
+     - ss, -40 C, 10 us ramp
      - 26.22
      - 12.19
    * - gu_xdecap_8 (chosen)
      - 0.35
-     - 239
+     - 239.9
+     - ss, -40 C, 10 us ramp
      - 25.64
      - 12.39
-   * - gu_xdecap_8
+   * - gu_xdecap_8_aid0p40
      - 0.40
-     - 148
+     - 148.2
+     - ss, -40 C, 10 ns ramp
      - 25.06
      - 12.99
    * - gu_xdecap_16 (chosen)
      - 0.35
-     - 230
+     - 230.9
+     - ss, -40 C, 10 us ramp
      - 51.09
      - 24.58
    * - gu_xdecap_4 (chosen)
      - 0.27
-     - 0.6
+     - 1.5
+     - ss, -40 C, 10 ns ramp
      - 7.17
      - 6.33
+   * - gu_xdecap_pp_8 (chosen)
+     - 0.27
+     - 0.2
+     - ss, -40 C, 10 ns ramp
+     - 17.69
+     - 16.28
    * - sky130_fd_sc_hd__decap_8
      - none
      - none
+     -
      - 34.82
      - 34.81
 
-An aid of 0.35 um keeps the worst start-up of the 8-site group four times under the 1000 ns row, for 2% less capacitance at 10 MHz than 0.30 um. The 4-site cell uses 0.27 um, the shortest aid that carries a gate contact. The binding startup rows are judged by the tb_CELL_power benches in `signoff run` (section 4).
+An aid of 0.35 um keeps the worst start-up of the 8-site group four times under the 1000 ns row, for 2% less capacitance at 10 MHz than 0.30 um, which leaves only 1.75 times the margin. The 4-site cell uses 0.27 um, the shortest aid that carries a gate contact, and starts within 1.5 ns. An earlier layout with gate tabs, at W 0.55 um and 0.87 um, capped the aid at 0.21 um, which is why the gates are now contacted on the aid stems. The binding start-up rows are judged by the tb_CELL_power benches in `signoff run` (section 4).
 
-The long-channel cell gu_xdecap_lc_8 (Mod1) carries one finger a device, L = 2.60 um - L_aid, so its gates are large against its aid, and the candidate with a 0.35 um aid stayed off for 12.1 us at ss and -40 C. Its aid was swept on extracted working copies in the same way, with the figures of `python -m gucap liberty` on each copy, and is given in the following table. C_eff and the stress ratio are at tt, and the start-up figure is the worst of both corners, three temperatures and both ramps, at ss and -40 C in every row.
+The pp cell gu_xdecap_pp_8 (Mod2) starts within 0.2 ns in every run with the shortest aids that carry a gate contact (0.27 um each), because its PMOS aid and drain junctions outweigh the 0.16 um2 of NMOS gate on X. Its main NMOS is also 0.27 um, the shortest that carries the X contact on the stem shared with the PMOS aid.
+
+The long-channel cell gu_xdecap_lc_8 (Mod1) is given in the following table, from the same run of `python -m gucap.sizing --extracted` at commit f55aa6a483. The peak oxide voltage is the worst over 4.2 V rail pulses held 100 ps, 1 ns and 10 ns at tt, and the stress ratio divides it by the 4.2000 V of the kit's decap_8 on its extracted netlist. Every worst start-up is at ss and -40 C, and every peak is reached with the 10 ns hold.
 
 .. list-table::
    :header-rows: 1
@@ -211,58 +262,63 @@ The long-channel cell gu_xdecap_lc_8 (Mod1) carries one finger a device, L = 2.6
      - worst start-up (ns)
      - C_eff at 10 MHz (fF)
      - C_eff at 1 GHz (fF)
+     - peak oxide voltage (V)
      - stress ratio
    * - 0.50
      - 2.10
-     - 1018 (10 us ramp)
+     - 1018.9 (10 us ramp)
      - 26.53
      - 6.68
-     - 0.739
+     - 4.3281
+     - 1.0305
    * - 0.60
      - 2.00
-     - 380 (10 us ramp)
+     - 380.8 (10 us ramp)
      - 25.39
      - 6.83
-     - 0.753
+     - 4.2856
+     - 1.0204
    * - 0.65 (chosen)
      - 1.95
-     - 207 (10 ns ramp)
+     - 205.0 (10 ns ramp)
      - 24.81
      - 6.90
-     - 0.760
+     - 4.2696
+     - 1.0166
    * - 0.70
      - 1.90
-     - 140 (10 ns ramp)
+     - 138.1 (10 ns ramp)
      - 24.24
      - 6.97
-     - 0.767
+     - 4.2608
+     - 1.0145
    * - 0.80
      - 1.80
-     - 67 (10 ns ramp)
+     - 65.9 (10 ns ramp)
      - 23.09
      - 7.12
-     - 0.780
+     - 4.2444
+     - 1.0106
    * - 1.00
      - 1.60
-     - 19 (10 ns ramp)
+     - 18.9 (10 ns ramp)
      - 20.79
      - 6.79
-     - 0.808
+     - 4.2176
+     - 1.0042
 
-An aid of 0.65 um keeps the worst start-up of gu_xdecap_lc_8 about five times under the row, as for the 8-site group, at 2% less capacitance than 0.60 um. A longer aid buys start-up margin with capacitance and with a little oxide stress, because the aid's gate follows its rail.
+An aid of 0.65 um keeps the worst start-up of gu_xdecap_lc_8 about five times under the row, as for the 8-site group, at 2% less capacitance than 0.60 um, whose margin is 2.6 times. Held 10 ns, every aid length peaks above the kit's 4.2 V, so the stress ratio is above 1 throughout. A longer aid lowers the peak slightly, from 4.33 V at 0.50 um to 4.22 V at 1.00 um, but the spread of 3% does not favour any length against the capacitance it costs, so the choice rests on start-up and C_eff.
 
-The pp cell gu_xdecap_pp_8 (Mod2) starts within 0.2 ns in every run with the shortest aids that carry a gate contact (0.27 um each), because its PMOS aid and drain junctions outweigh the 0.16 um2 of NMOS gate on X. Its main NMOS is also 0.27 um, the shortest that carries the X contact on the stem shared with the PMOS aid. doc/sizing_extracted.csv holds the runs of both cells at the chosen sizes.
+The kit's decap_8 keeps its capacitance at 1 GHz, while gu_xdecap_8 falls to half, so case S3 holds. In the same area the 8-site cell has 0.74 of the kit cell's capacitance at 10 MHz and 0.36 at 1 GHz.
 
-The kit's decap_8 keeps its capacitance at 1 GHz, while gu_xdecap_8 falls to half, so case S3 holds: in the same area the 8-site cell has 0.74 of the kit cell's capacitance at 10 MHz and 0.36 at 1 GHz.
-
-The capacitance reader of the sweep reads a plain 10 fF capacitor in the same bench as 10.000 fF at both frequencies (tests/test_sizing.py), and the leakage bench reads two resistors of known value as their hand-calculated 2.7 nA (tests/test_characterise.py).
+The sweep has no readers of its own. Its start-up, C_eff and oxide figures are those of the cell benches, whose readers tests/test_bench.py checks against case netlists with hand values, among them a 1 kohm and 10 fF series RC.
 
 4 Sign-off state
 ================
 
 `signoff run signoff/gucap.toml` in the CI run of commit 2458816 passes lock, drc, abutment, lvs, pex, lef, original, liberty, logic, rebuilt and faults for the six cells, and routed for the gcd block (section 6), and ends SIGNOFF OPEN. The faults check catches both faults, xdecap_8_gate_drain_swap and xdecap_lc_8_no_gate_contact, in lvs of their cells. The ceff_agree rows of the six cells and the startup rows of the five decaps pass at both corners. A decap has no output, so the bench tb_CELL stands in for each cell in logic, and arcs has nothing to judge (N/A). The spec rows of cells not built yet stand on signoff/pending with their reasons, and so does droop_improved (section 5). The run is made by `make test` in every CI run.
 
-The independent checks of tests/test_bench.py compare each kind of figure once with a hand value or a second simulation, at tt on gu_xdecap_8 unless stated. The results below are those of the benches of gucap/bench.py at commit 8db61031fc, run as the tests run them, and are given in the following table.
+The independent checks of tests/test_bench.py compare each kind of figure once with a hand value or a second simulation, at tt on gu_xdecap_8 unless stated. The results below are those of the benches of gucap/bench.py at commit e23e69366a, run as the tests run them, and are given in the following table. The sense checks of the ratios and the gain follow in a second table.
 
 .. list-table::
    :header-rows: 1
@@ -289,24 +345,59 @@ The independent checks of tests/test_bench.py compare each kind of figure once w
      - 0.04% for gu_xdecap_8 and for decap_8
      - 2%
    * - peak oxide voltage
-     - hand low-pass estimate on tests/cases/gu_case_lag.spice, and the kit fill against itself
-     - 0.7%, and exactly 1
+     - hand low-pass estimate on tests/cases/gu_case_lag.spice held 100 ps (0.775 V of lag), and the kit fill against itself at every hold
+     - 0.780 V of lag, 0.7% above, and exactly 1
      - 2%, exact
    * - start-up
      - the bench on the schematic without the aid
-     - still off after 3001 ns
+     - still off after 3001 ns (10 ns ramp) and 4000 ns (10 us ramp)
      - over 1000 ns
+   * - start-up time step
+     - the same bench at half the largest step, on gu_xdecap_pp_8 at ss and -40 C after a 10 ns ramp
+     - 0.2237 ns against 0.2235 ns
+     - 2% or 10 ps
    * - leakage
      - 1 and 2 Gohm from the rails, 2.7 nA
      - 2.700 nA
      - 0.1%
+   * - nwell junction leakage
+     - Js A + Jsw P of the pd2nw card at 100 C, with the card's temperature law (tref 30 C, xti 5.2, eg 1.17 eV, n 1.0791, and 1 for the sidewall, as ngspice takes it when the card gives none), 0.3821 pA
+     - 0.3822 pA at tt and 100 C
+     - 10%
+   * - gmin
+     - the same bench at the default gmin of 1e-12 S
+     - 1.800 pA, refused
+     - gmin at most 1e-18 S
+
+The sense checks of tests/test_bench.py run case netlists of tests/cases/ at tt against the extracted 8-site kit fill, or against each other, and are given in the following table. A copy of gucap/bench.py with the stress ratio and the density ratio inverted and the droop gain's sign flipped fails all of them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 40 22 16
+
+   * - figure
+     - case
+     - result
+     - required
+   * - droop gain
+     - plain capacitors of 2.01 and 0.503 times the kit fill's C_eff (gu_case_cap_double, gu_case_cap_half)
+     - 130.9 mV and -200.5 mV
+     - above 10 mV and below -10 mV
+   * - density ratio
+     - the capacitor of twice the kit fill's C_eff in the same area
+     - 2.01
+     - 2, within 10%
+   * - stress ratio
+     - a gate behind 1 Mohm and 100 fF (2.03 V at worst, held 10 ns) against a gate on the rail (4.20 V)
+     - 0.483, and 2.07 the other way
+     - below 1, and above 1
 
 The step time constant is the first moment of the current that the 10 mV step draws, less half the edge, which equals R C for a series RC and for any RC network equals the low-frequency series resistance times C. The fit of R_eff over 10 MHz to 10 GHz reads 5780 ohm, under the 6849 ohm of the real part of Z at 10 MHz, because the cell's channel resistance is distributed and its C_eff falls above 200 MHz. The miss stays listed and the fit is kept as the plan defines it.
 
 5 Droop study
 =============
 
-The droop row asks for three cells that droop less than their equal-width kit fill in the first transient setup of the thesis (section 4.3). `make study` runs `signoff sim signoff/gucap.toml tb_droop --schematic` at tt and ss over the schematics of the library's cells and of candidates for the cells not drawn yet (cells/candidates/). Its first run, before any cell after the first four was drawn, used candidate schematics for gu_xdecap_lc_8 and gu_xdecap_pp_8 as well, and both are now run on the schematics of the drawn cells. The full table is doc/droop_study.csv and section 4 of doc/datasheet.rst, made at commit a884e96e5d. The gains against the kit's schematic fill are given in the following table, in mV, where a positive gain is a win.
+The droop row asks for three cells that droop less than their equal-width kit fill in the first transient setup of the thesis (section 4.3). `make study` runs `signoff sim signoff/gucap.toml tb_droop --schematic` at tt and ss over the schematics of the library's cells and of candidates for the cells not drawn yet (cells/candidates/). Its first run, before any cell after the first four was drawn, used candidate schematics for gu_xdecap_lc_8 and gu_xdecap_pp_8 as well, and both are now run on the schematics of the drawn cells. The full table is doc/droop_study.csv and section 4 of doc/datasheet.rst, made at commit e23e69366a. The gains against the kit's schematic fill are given in the following table, in mV, where a positive gain is a win.
 
 .. list-table::
    :header-rows: 1
@@ -368,8 +459,8 @@ The droop row asks for three cells that droop less than their equal-width kit fi
 No planned cell and no candidate wins at either corner, so improved_cells is 0 and the row stays binding and open. The kit's quasi-static models give a plain decap no channel resistance, while every cross-coupled cell charges its gates through a channel, and every gated cell through its header. The closest design is the 24-site gated cell whose PMOS half is a plain decap, 21.5 mV short at ss and 24.3 mV at tt. The only design that wins is a reference outside the plan, a plain N+P decap on the gucap rows (gu_pdecap_8_ref), which gains 9.5 mV at tt because the gucap rows are a little wider than the kit's (nfet 0.60 um against 0.55 um). The row therefore can't be met by cross-coupled or gated cells in these models. The cross-coupled cells trade droop for a lower peak oxide voltage, as in the thesis (section 4.6). The candidates' sizes are estimates for layouts not yet drawn, taken from the template rows and the rules, and each cell is measured again once drawn. The sizing gave three findings for the cells to come, and the first two now stand against the drawn cells.
 
 - Mod2 and Mod3 at 8 sites: the widened nwell's step keeps 0.635 um from the cell side (R4), 0.34 um from the NMOS diffusion and 0.18 um from the added P+ diffusion, which leaves a window of 0.90 um. Kept out of the channel band, the added PMOS would be 0.02 um wide, so it is drawn as the lower part of a top-row finger run through the band (W 0.795 um). The candidates then carry about 2.5 um2 of gate against 3.42 um2 for gu_xdecap_8 and 4.10 um2 for decap_8, so the same-area premise of the thesis (section 4.6) does not hold in this template. The drawn gu_xdecap_pp_8 runs one PMOS finger (W 1.67 um, L 0.33 um) from the top row down through the window, and joins the window's gates by a poly bar under the window to the long finger beside it. It carries 2.27 um2 of gate, aids included, and measures 17.7 fF at 10 MHz and 16.3 fF at 1 GHz at tt, with 2.3 kohm of R_eff against 5.8 kohm for gu_xdecap_8 (doc/cells.csv).
-- Mod1: with a 0.35 um aid the long-channel pair reaches its on-state in 12.1 us at ss and -40 C, against 1000 ns allowed. An aid of 0.7 um gave 0.28 us and 1.0 um gave 23 ns in the same schematic run. The drawn cell carries a 0.65 um aid and starts in 207 ns at worst on its extracted netlist (section 3).
-- Gated cells: one pfet_01v8_hvt header finger (W 0.875 um, L 0.15 um) measured 4.82 kohm, so a header of 16% to 31% of the cell width leaves 0.6 to 2.4 kohm in series with the gated half. An inverter of L 1.0 um slows the header gate's fall to 93 to 302 ps after a 50 ps Ctrl edge, against 23 to 69 ps at L 0.15 um.
+- Mod1: with a 0.35 um aid the long-channel pair reaches its on-state in 12.2 us at ss and -40 C, against 1000 ns allowed. An aid of 0.7 um gives 0.27 us and 1.0 um gives 23 ns in the same schematic sweep (doc/sizing.csv, `python -m gucap.sizing` at commit e23e69366a). The drawn cell carries a 0.65 um aid and starts in 205 ns at worst on its extracted netlist (section 3).
+- Gated cells: the header sits in series with the gated half, so its on-resistance adds to the cell's R_eff, and the long-channel inverter that limits the Ctrl slew also slows the header gate. The header and the inverter are sized with the gated cells, and their figures come from those runs. The figures of a single header finger that an earlier draft of this section gave came from a run that no committed command makes, so they are left out.
 
 6 Routed block
 ==============
@@ -480,3 +571,88 @@ CI was timed on commit 95313c1, on a fresh clone with an empty HOME, once with e
      - 646
 
 Global placement took 65 s on eight threads beside pytest and 5 s on two, which makes the block flow about as long on both machines. Timing repair at the 1.1 ns clock takes most of the flow.
+
+7 Cases of the third review
+===========================
+
+The third review of the plan worked cases through its characterisation and fill sections. T2, T3 and T4 concern the figures and are given in the following table. T1 and T5 concern the fill step's candidates and its corners, and are taken with the repair of the fill step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - case
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - T2
+     - high
+     - The extraction leaves out the junction of the nwell to the substrate, which VDD reverse biases, and the leakage operating point ran at the default gmin of 1e-12 S. Every leakage row of doc/cells.csv was the 1 fA floor, and with the junction added gu_xdecap_8 reads 1.800 pA at 25 C whatever its size, all of it gmin.
+     - The leakage bench adds the kit's sky130_fd_pr__model__parasitic__diode_pd2nw with the cell's in-row share of the nwell, drawn nwell inside the cell outline with only its lower boundary as perimeter, because the sides and top meet the neighbours' and the next row's nwell (gu_xdecap_8 5.207 um2 and 3.68 um, gu_xdecap_pp_8 6.025 um2 and 5.02 um with its step). The operating point runs at gmin 1e-18 S, and the bench refuses a larger one. The junction lies under every cell of a row, so a decap that replaces a filler adds none of its capacitance, and only a decap's leakage bench carries it. gu_fill_3, the bare template, carries it in every bench, so its C_eff holds the well junction that the symbiotic study needs.
+     - tests/test_bench.py: the junction of gu_xdecap_8 at tt and 100 C against Js A + Jsw P under the card's temperature law (10% allowed), the default gmin read over 1 pA and refused, and the decks that carry the junction. Section 4 gives the figures.
+   * - T3
+     - high
+     - Held 1 ns or 10 ns, the 4.2 V pulse takes gu_xdecap_8 to 4.30 V at tt and 4.32 V at ss, above the kit's 4.2 V, because its gate nodes follow the rail after about 1 ns and on the falling edge the NMOS sees X less Y beyond the rail. The 100 ps figure alone let a 4.0 V fill bound pass the cell.
+     - The pulse runs held 100 ps, 1 ns and 10 ns for every decap and its kit fill at both corners. vox_peak_v, gu_vox_peak_v and stress_ratio are the worst of the three holds, and vox_100ps_v and gu_vox_100ps_v stand beside them. Until the fill's bound names its hold, the fill reads gu_vox_100ps_v and its report says so.
+     - tb_CELL printing every hold, tests/test_bench.py (the worst hold in both orders and with a tie, the kit fill against itself at every hold, the sense of the ratio), and the peak oxide table and plot of doc/datasheet.rst.
+   * - T4
+     - medium
+     - An off header leaves a gated cell's virtual supply floating, so its save-mode current follows gmin and never meets the hand estimate of the off header.
+     - The header is checked with its virtual supply held at VGND, and the virtual supply's nwell is joined to the virtual supply.
+     - Comes with the gated cells, unbuilt:cell:gu_gdecap_12 on signoff/pending.
+
+8 Cases of the published-figures review
+=======================================
+
+A review of the landed figures found that two of them could flip sense with no test noticing, that the datasheet left two of the five decaps out of its figure tables, and that the peak oxide voltage held for one pulse length only. The cases are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - case
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - 1
+     - high
+     - With stress_ratio inverted (fill peak over cell peak) and the droop gain's sign flipped on a copy of gucap/bench.py, every test passed, and improved_cells read 5, which passes the binding droop row. The only stress_ratio test divided a run by an identical run.
+     - stress_ratio and the droop gain each have one function, used by tb_CELL, tb_droop and the characterisation.
+     - tests/test_bench.py on case netlists of tests/cases/: a plain capacitor of twice the 8-site kit fill's C_eff gains 130.9 mV and one of half loses 200.5 mV, its density ratio is 2.01, and a gate behind 1 Mohm gives 0.483 against a gate on the rail and its inverse the other way. On a copy with the three figures inverted, those four tests and the density test on hand figures fail.
+   * - 2
+     - medium
+     - The datasheet held the cells of its figure tables in a constant of three cells, so gu_xdecap_lc_8 and gu_xdecap_pp_8 were in no figure table, and a missing figure printed a blank.
+     - The tables take every decap of the library's cell list and its equal-width kit fill, at both corners, and a missing or garbled figure stops the datasheet with the cell, corner and figure named.
+     - tests/test_datasheet.py.
+   * - 3
+     - medium
+     - The curves under build/doc/curves, doc/sizing.csv and doc/sizing_extracted.csv named no commit, and section 3 quoted aid sweeps of working copies.
+     - Every generated table and curve names its command and commit, the datasheet refuses curves of another commit than doc/cells.csv, and the aid sweeps of section 3 are rerun by `python -m gucap.sizing` at a named commit.
+     - tests/test_datasheet.py (a curve of another commit, of the same commit with changes, and of none), tests/test_characterise.py and tests/test_sizing.py (the banners).
+   * - 4
+     - high
+     - Case T3 of section 7.
+     - As for T3.
+     - As for T3.
+   * - 5
+     - high
+     - Case T2 of section 7, and a negative supply current was floored (1e-15 A returned for -3e-9 A).
+     - As for T2, and a negative current beyond the 0.5 fA residue band fails the run.
+     - As for T2, and tests/test_characterise.py on both sides of the band.
+   * - 6
+     - medium
+     - Start-up was sampled with a 1 ns largest step, so the sub-ns figures were interpolation between samples, and gucap/sizing.py ran its own start-up bench with other simulator options (gu_xdecap_4, ss, -40 C, 10 ns ramp: 1.12 ns against 0.6 ns).
+     - The start-up bench runs with a 0.1 ns largest step, and the sizing sweep calls the same bench.
+     - tests/test_bench.py halves the step on gu_xdecap_pp_8 at ss, -40 C, after a 10 ns ramp, where the figure is smallest, and requires a change under 2% or 10 ps (0.2237 ns against 0.2235 ns).
+   * - 7
+     - low
+     - The Liberty files did not name the model set, which moves C_eff at ss by 6% to 8% against the kit's older set.
+     - The Liberty header, the cell table's first line and the datasheet name the kit's combined models.
+     - tests/test_characterise.py and tests/test_datasheet.py.
+   * - 8
+     - low
+     - The README said that the block's core is drawn at 25% utilisation, and block/config.mk draws it at 30%.
+     - The README gives 30% and the reason.
+     - README.md section 4.
