@@ -257,21 +257,6 @@ def where(conditions, ramp_ns):
     return f"{conditions.process} {conditions.vdd:g} V {conditions.temp:g} C {ramp} ramp"
 
 
-def worst_run(runs):
-    """The slowest start-up; runs are (ns, settled, where).
-
-    A cell still off is slower than one that settled at the same figure,
-    and of two equal runs the first listed is kept.
-    """
-    if not runs:
-        raise SizingError("no start-up run")
-    worst = runs[0]
-    for run in runs[1:]:
-        if (run[0], not run[1]) > (worst[0], not worst[1]):
-            worst = run
-    return worst
-
-
 # ----------------------------------------------------------------------
 # Tables
 # ----------------------------------------------------------------------
@@ -376,7 +361,7 @@ def table_rows(points, corners, results, figures, kit):
                 rows.append({**base_row(point), **condition_row(conditions), "ramp_ns": f"{ramp_ns:g}",
                              "startup_ns": f"{ns:.1f}", "settled": "yes" if settled else "no"})
                 runs.append((ns, settled, where(conditions, ramp_ns)))
-        worst[point.name] = worst_run(runs)
+        worst[point.name] = bench.worst_startup(runs)
 
     typical = {"corner": "tt", "vdd_v": "1.8", "temp_c": "25"}
     for point in points:

@@ -75,23 +75,17 @@ def test_missing_extracted_netlist_fails(tmp_path):
 # Worst start-up and tables
 # ----------------------------------------------------------------------
 
-def test_worst_start_up_in_both_orders():
+def test_worst_start_up_in_both_orders_and_a_tie():
+    # the sweep's runs carry their place as a third field
     fast, slow = (28.9, True, "tt"), (239.3, True, "ss")
-    assert sizing.worst_run([fast, slow]) == slow
-    assert sizing.worst_run([slow, fast]) == slow
-    off = (3010.0, False, "ss 10 us")
-    assert sizing.worst_run([off, slow]) == off
-    assert sizing.worst_run([slow, off]) == off
-
-
-def test_worst_start_up_tie():
+    assert bench.worst_startup([fast, slow]) == slow
+    assert bench.worst_startup([slow, fast]) == slow
+    off = (239.3, False, "ss 10 us")
+    assert bench.worst_startup([off, slow]) == off
+    assert bench.worst_startup([slow, off]) == off
     first, second = (239.3, True, "ss -40 C"), (239.3, True, "ss 25 C")
-    assert sizing.worst_run([first, second]) == first
-    assert sizing.worst_run([second, first]) == second
-    off = (239.3, False, "tt")
-    assert sizing.worst_run([first, off]) == off
-    with pytest.raises(sizing.SizingError):
-        sizing.worst_run([])
+    assert bench.worst_startup([first, second]) == first
+    assert bench.worst_startup([second, first]) == second
 
 
 def test_banner_names_the_commit(tmp_path):
