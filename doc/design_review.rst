@@ -316,7 +316,7 @@ The sweep has no readers of its own. Its start-up, C_eff and oxide figures are t
 4 Sign-off state
 ================
 
-`signoff run signoff/gucap.toml` in the CI run of commit 2458816 passes lock, drc, abutment, lvs, pex, lef, original, liberty, logic, rebuilt and faults for the six cells, and routed for the gcd block (section 6), and ends SIGNOFF OPEN. The faults check catches both faults, xdecap_8_gate_drain_swap and xdecap_lc_8_no_gate_contact, in lvs of their cells. The ceff_agree rows of the six cells and the startup rows of the five decaps pass at both corners. A decap has no output, so the bench tb_CELL stands in for each cell in logic, and arcs has nothing to judge (N/A). The spec rows of cells not built yet stand on signoff/pending with their reasons, and so does droop_improved (section 5). The run is made by `make test` in every CI run.
+`signoff run signoff/gucap.toml` in the CI run of commit dd447cd, on a clean clone limited to two cores, passes lock, drc, abutment, lvs, pex, lef, original, liberty, logic, rebuilt and faults for the six cells, and routed for the gcd block (section 6), and ends SIGNOFF OPEN. The faults check catches both faults, xdecap_8_gate_drain_swap and xdecap_lc_8_no_gate_contact, in lvs of their cells. The ceff_agree rows of the six cells and the startup rows of the five decaps pass at both corners. A decap has no output, so the bench tb_CELL stands in for each cell in logic, and arcs has nothing to judge (N/A). The spec rows of cells not built yet stand on signoff/pending with their reasons, and so does droop_improved (section 5). The run is made by `make test` in every CI run.
 
 The independent checks of tests/test_bench.py compare each kind of figure once with a hand value or a second simulation, at tt on gu_xdecap_8 unless stated. The results below are those of the benches of gucap/bench.py at commit e23e69366a, run as the tests run them, and are given in the following table. The sense checks of the ratios and the gain follow in a second table.
 
@@ -465,7 +465,7 @@ No planned cell and no candidate wins at either corner, so improved_cells is 0 a
 6 Routed block
 ==============
 
-The block is the gcd design of OpenROAD-flow-scripts on the sky130hd platform, configured in block/config.mk and built into build/block by `make block` and by every `make test`. The figures of this section are those of the CI run of commit 2458816 on a fresh clone with eight cores, unless stated.
+The block is the gcd design of OpenROAD-flow-scripts on the sky130hd platform, configured in block/config.mk and built into build/block by `make block` and by every `make test`. The fill report and the routed check below are those of the CI run of commit dd447cd on a clean clone limited to two cores. The other figures name their runs.
 
 The shipped configuration draws the core at 40% utilisation. In a trial flow of that configuration with the cells of commit 18cc794, timing repair at the 1.1 ns clock grew the cell area from 2750 um2 to 4902 um2, 88% of the core, and the fill step's reader found 510 free sites in its 4_cts.odb, mostly in gaps of one to three sites. That is too little for a fill, so the core is drawn at 30%. A trial at 25%, with the same cells, placed the last met4 VSS stripe at the core's right edge, where the stripe's via pads on met3 came within 0.3 um of four input wires on met3. The detailed router reported no violation at its end, but Magic and KLayout both found met3.2 there, so that floorplan was not kept. The shipped constraints leave the block's worst setup slack at -1.53 ns. The routed check does not judge timing.
 
@@ -482,11 +482,11 @@ The fill step ran with a target of 1500 fF at 1 GHz and a stress bound of 4.0 V,
      - C at 10 MHz (fF)
      - C at 1 GHz (fF)
      - area (um2)
-     - vox_peak (V)
+     - vox_100ps (V)
    * - gu_fill_3
      - 1
-     - 0.2
-     - 0.2
+     - 0.8
+     - 0.8
      - 3.75
      - none
    * - gu_xdecap_4
@@ -521,14 +521,16 @@ The fill step ran with a target of 1500 fF at 1 GHz and a stress bound of 4.0 V,
      - 4.132
    * - total
      - 122
-     - 3101.2
-     - 1503.8
+     - 3101.8
+     - 1504.4
      - 1219.92
      - 4.138
 
-`python -m gucap.fill`, run again on the same run's floor dump (gucap_floor.txt) with a target it can't reach, gives the free area's capacity at the fill step: 1937 fF at 1 GHz of the cells within the 4.0 V bound, and 6632 fF with no bound, where the kit's decap_8 ranks first at 3.48 fF/um2. The target takes 78% of what the bound allows. The final DEF of the same run holds the same 122 instances, all fixed, with 117 of gu_xdecap_8 (117 times 12.39 fF is 1449.5 fF). The kit's filler step added no decap. tests/test_fill.py compares the report's totals once with a hand sum (two gu_xdecap_8 of the R10 case).
+The stress bound reads the pulse held 100 ps (T3, section 7), so the fill is the one the block had before the longer holds were measured. gu_fill_3 now carries the nwell junction of the bare template (T2), which raises its figure from 0.2 fF to 0.8 fF.
 
-`signoff run` of the same run passes routed: each of the six row cells is used as now drawn, Magic and KLayout find no violation in 6_final.gds, and LVS matches 6620 devices. The check does not judge the block's timing, antennas or density.
+`python -m gucap.fill`, run again on the floor dump (gucap_floor.txt) of the CI run of commit 2458816 with a target it can't reach, gives the free area's capacity at the fill step: 1937 fF at 1 GHz of the cells within the 4.0 V bound, and 6632 fF with no bound, where the kit's decap_8 ranks first at 3.48 fF/um2. The target takes 78% of what the bound allows. The final DEF of that run holds the same 122 instances, all fixed, with 117 of gu_xdecap_8 (117 times 12.39 fF is 1449.5 fF). The kit's filler step added no decap. tests/test_fill.py compares the report's totals once with a hand sum (two gu_xdecap_8 of the R10 case).
+
+`signoff run` of the CI run of commit dd447cd passes routed: each of the six row cells is used as now drawn, Magic and KLayout find no violation in 6_final.gds, and LVS matches 6620 devices. The check does not judge the block's timing, antennas or density.
 
 CI was timed on commit 95313c1, on a fresh clone with an empty HOME, once with eight cores and once limited to two (`taskset -c 0,1`). Both runs ended SIGNOFF OPEN with the routed check passing on the same 6620 devices and the same fill. The stages are given in the following table, in seconds, as `make test` and the flow print them.
 
@@ -571,6 +573,33 @@ CI was timed on commit 95313c1, on a fresh clone with an empty HOME, once with e
      - 646
 
 Global placement took 65 s on eight threads beside pytest and 5 s on two, which makes the block flow about as long on both machines. Timing repair at the 1.1 ns clock takes most of the flow.
+
+The characterisation grew with the three pulse holds, the leakage junction and the 0.1 ns start-up step. CI of commit dd447cd, on a clean clone with an empty HOME and limited to two cores, took the times of the following table, in seconds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 24
+
+   * - stage
+     - 2 cores
+   * - make lib: cells, views, extraction, characterisation
+     - 214
+   * - pytest, as pytest reports it
+     - 34
+   * - block flow, sum of its stages
+     - 198
+   * - of which global routing with timing repair
+     - 107
+   * - of which detailed routing
+     - 55
+   * - pytest beside the block flow, wall time
+     - 236
+   * - signoff run
+     - 233
+   * - make test
+     - 683
+   * - .ci/run, wall time
+     - 683
 
 7 Cases of the third review
 ===========================
