@@ -3,14 +3,13 @@
 # ======================================================================
 
 import argparse
+import functools
 import math
 import os
 import re
 import sys
 import tomllib
 from dataclasses import dataclass, field
-
-import functools
 
 import numpy as np
 
@@ -313,10 +312,10 @@ def row_template():
 
 
 @functools.cache
-def cell_share(cell):
-    plan = cells.PLANS[cell]
+def plan_share(plan):
+    """In-row nwell share of a cell plan, from its drawn layout."""
     width = round(plan.sites * rules.SITE_WIDTH, 3)
-    return junction.layout_share(cells.draw(cell, row_template()), width, row_template().height)
+    return junction.layout_share(cells.draw_plan(plan, row_template()), width, row_template().height)
 
 
 @functools.cache
@@ -331,7 +330,7 @@ def cell_dut(cell, netlist):
     if plan is None:
         raise BenchError(f"unknown cell {cell}")
     return Dut(cell, plan.sites, text, subckt_ports(netlist, cell), cells.internal_nets(plan),
-               nwell=cell_share(cell))
+               nwell=plan_share(plan))
 
 
 def netlist_dut(path, name, sites, state=(), inputs=None, nwell=None):

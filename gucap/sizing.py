@@ -13,7 +13,7 @@ from concurrent.futures import ProcessPoolExecutor
 
 import gdstk
 
-from gucap import bench, cells, junction, rules, template
+from gucap import bench, cells, junction, template
 from gucap.characterise import source_commit
 from gucap.spice import SimulationError
 
@@ -131,15 +131,10 @@ def schematic_dut(point):
                      cells.internal_nets(plan), nwell=share)
 
 
-def layout_share(plan):
-    width = round(plan.sites * rules.SITE_WIDTH, 3)
-    return junction.layout_share(cells.draw_plan(plan, bench.row_template()), width, bench.row_template().height)
-
-
 def variant_dut(point):
     plan = point.plan
     return bench.netlist_dut(point.netlist, plan.name, plan.sites, cells.internal_nets(plan),
-                             nwell=layout_share(plan))
+                             nwell=bench.plan_share(plan))
 
 
 def library_dut(cell, folder=EXTRACTED):
