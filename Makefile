@@ -3,7 +3,7 @@
 # ======================================================================
 
 PYTHON  := build/venv/bin/python
-CELLS   := gu_fill_3 gu_xdecap_4 gu_xdecap_8 gu_xdecap_16 gu_xdecap_lc_8 gu_xdecap_pp_8
+CELLS   := gu_fill_3 gu_xdecap_4 gu_xdecap_8 gu_xdecap_16 gu_xdecap_lc_8 gu_xdecap_pp_8 gu_xdecap_pps_8
 CONFIG  := signoff/gucap.toml
 KIT     := $(addprefix sky130_fd_sc_hd__,decap_3 decap_4 decap_6 decap_8 decap_12)
 

@@ -21,12 +21,10 @@ class Candidate:
     inputs: dict = field(default_factory=dict)
 
 
-CROSS = (("X", "Y"),)
 GATED = (("VV", "SLEEP"),)
 ENABLED = {"Ctrl": "vpwr"}
 
 CANDIDATES = (
-    Candidate("gu_xdecap_pps_8", 8, CROSS, "Mod3: as Mod2, NMOS W 0.42 um, L 0.15 um"),
     Candidate("gu_xdecap_pps_16", 16, (("X0", "Y0"), ("X1", "Y1")), "two Mod3 groups"),
     Candidate("gu_gdecap_12_a", 12, GATED, "header, both decap halves on the virtual supply", ENABLED),
     Candidate("gu_gdecap_12_b", 12, GATED, "header, gated NMOS half, plain PMOS half on VPWR", ENABLED),

@@ -65,16 +65,20 @@ class CellPlan:
     circuit: str            # a key of CIRCUITS
     aid_length: float = 0.0
     groups: int = 1
-    nmos_length: float = 0.0    # xdecap_pp: main NMOS, and the PMOS aid above it
+    nmos_length: float = 0.0    # pp and pps: main NMOS
+    nmos_width: float = 0.0     # pp and pps: 0 for the template's full row
+    window_trim: float = 0.0    # pp and pps: widened nwell pulled in from the NMOS side
 
 
 PLANS = {
-    "gu_fill_3":      CellPlan("gu_fill_3",      3,  "fill"),
-    "gu_xdecap_4":    CellPlan("gu_xdecap_4",    4,  "xdecap_single", aid_length=0.27),
-    "gu_xdecap_8":    CellPlan("gu_xdecap_8",    8,  "xdecap",        aid_length=0.35),
-    "gu_xdecap_16":   CellPlan("gu_xdecap_16",   16, "xdecap",        aid_length=0.35, groups=2),
-    "gu_xdecap_lc_8": CellPlan("gu_xdecap_lc_8", 8,  "xdecap_long",   aid_length=0.65),
-    "gu_xdecap_pp_8": CellPlan("gu_xdecap_pp_8", 8,  "xdecap_pp",     aid_length=0.27, nmos_length=0.27),
+    "gu_fill_3":       CellPlan("gu_fill_3",       3,  "fill"),
+    "gu_xdecap_4":     CellPlan("gu_xdecap_4",     4,  "xdecap_single", aid_length=0.27),
+    "gu_xdecap_8":     CellPlan("gu_xdecap_8",     8,  "xdecap",        aid_length=0.35),
+    "gu_xdecap_16":    CellPlan("gu_xdecap_16",    16, "xdecap",        aid_length=0.35, groups=2),
+    "gu_xdecap_lc_8":  CellPlan("gu_xdecap_lc_8",  8,  "xdecap_long",   aid_length=0.65),
+    "gu_xdecap_pp_8":  CellPlan("gu_xdecap_pp_8",  8,  "xdecap_pp",     aid_length=0.27, nmos_length=0.27),
+    "gu_xdecap_pps_8": CellPlan("gu_xdecap_pps_8", 8,  "xdecap_pps",    aid_length=0.27, nmos_length=0.15,
+                                nmos_width=0.42),
 }
 
 CELLS = list(PLANS)
@@ -84,9 +88,12 @@ CIRCUITS = {"fill": "bare row template: rails, wells and implants",
             "xdecap": "cross-coupled N+P decap, two fingers a device, start-up aid",
             "xdecap_long": "long-channel cross-coupled N+P decap, one finger a device, start-up aid (Mod1)",
             "xdecap_pp": "cross-coupled decap, one NMOS replaced by a PMOS in a widened nwell, "
-                         "short NMOS, start-up aid (Mod2)"}
+                         "short NMOS, start-up aid (Mod2)",
+            "xdecap_pps": "cross-coupled decap, one NMOS replaced by a PMOS in a widened nwell, "
+                          "smallest NMOS, start-up aid (Mod3)"}
 
 SINGLE = ("xdecap_single", "xdecap_long")
+WIDENED = ("xdecap_pp", "xdecap_pps")
 
 
 def main_length(plan):
@@ -97,7 +104,7 @@ def main_length(plan):
     if plan.circuit in SINGLE:
         fixed = rule("difftap.3") + sum(region_widths(3))
         return snap(plan.sites * rules.SITE_WIDTH - fixed - plan.aid_length)
-    if plan.circuit == "xdecap_pp":
+    if plan.circuit in WIDENED:
         return plan.nmos_length
     return 0.0
 
@@ -251,6 +258,16 @@ def draw_xdecap_single(layout, rows, plan, x_net, y_net, height, obstacles):
 # PMOS in a widened nwell, short NMOS (pp)
 # ----------------------------------------------------------------------
 
+def nmos_row(rows, plan):
+    low, high = rows.nfet
+    if not plan.nmos_width:
+        return low, high
+    if plan.nmos_width < rule("difftap.2") - 1e-6 or plan.nmos_width > high - low + 1e-6:
+        raise ValueError(f"{plan.name}: NMOS width {plan.nmos_width} is outside {rule('difftap.2')} to "
+                         f"{high - low:.3f} um")
+    return low, snap(low + plan.nmos_width)
+
+
 def nmos_extent(plan, width):
     """x extent of the short NMOS strip, which sits against the right side."""
     right = width - rule("difftap.3") / 2
@@ -265,7 +282,7 @@ def pp_window(plan, width):
     VGND rail leave no nwell notch under nwell.2a.
     """
     step = snap(rule("nwell.2a") / 2)
-    right = snap(nmos_extent(plan, width)[0] - rule("difftap.9"))
+    right = snap(nmos_extent(plan, width)[0] - rule("difftap.9") - plan.window_trim)
     low_x, _, high_x = Window(step, right, step, ()).diffusion
     if high_x - low_x < 2 * region_widths(3)[0] + rule("poly.1a") - 1e-6:
         raise ValueError(f"{plan.name}: the widened nwell leaves no room for its PMOS")
@@ -273,21 +290,80 @@ def pp_window(plan, width):
     return Window(step, right, step, gap)
 
 
-def draw_xdecap_pp(layout, rows, plan, window, width, x_net, y_net, height, obstacles):
+@dataclass(frozen=True)
+class WidenedRow:
+    """Gate x extents of the pp and pps PMOS row and of the NMOS strip."""
+    left: tuple             # Y finger left of the window
+    deep: tuple             # Y finger down through the window
+    long: tuple             # Y finger over the NMOS aid
+    stem: tuple             # main NMOS, and the PMOS aid above it, X
+    nmos_x0: float
+
+    @property
+    def lengths(self):
+        return [snap(gate[1] - gate[0]) for gate in (self.left, self.deep, self.long, self.stem)]
+
+    @property
+    def regions(self):
+        stack, inner, _ = region_widths(3)
+        edge = rule("difftap.3") / 2
+        return [snap(self.left[0] - edge), snap(self.deep[0] - self.left[1]), snap(self.long[0] - self.deep[1]),
+                inner, stack]
+
+
+def widened_row(plan, window, width):
+    """The stem continues the main NMOS gate as the PMOS aid, and the long
+    finger ends one source region before it."""
     edge = rule("difftap.3") / 2
     stack, inner, _ = region_widths(3)
-    low_x, low_y, high_x = window.diffusion
+    low_x, _, high_x = window.diffusion
     nmos_x0, _ = nmos_extent(plan, width)
+    stem_x0 = snap(nmos_x0 + stack + inner + plan.aid_length)
+    stem = (stem_x0, snap(stem_x0 + plan.nmos_length))
+    return WidenedRow(left=(snap(edge + stack), snap(low_x - rule("poly.4"))),
+                      deep=(snap(low_x + stack), snap(high_x - stack)),
+                      long=(snap(high_x + rule("poly.4")), snap(stem[0] - inner)),
+                      stem=stem, nmos_x0=nmos_x0)
 
-    # PMOS row: a finger left of the window, one finger down through the
-    # window, one finger over the NMOS aid and the aid over the main NMOS
-    left_gate = (snap(edge + stack), snap(low_x - rule("poly.4")))
-    deep_gate = (snap(low_x + stack), snap(high_x - stack))
-    long_gate_x0 = snap(high_x + rule("poly.4"))
-    aid_x0 = snap(nmos_x0 + stack + plan.aid_length + inner)
-    lengths = [left_gate[1] - left_gate[0], deep_gate[1] - deep_gate[0],
-               aid_x0 - inner - long_gate_x0, plan.nmos_length]
-    regions = [stack, deep_gate[0] - left_gate[1], long_gate_x0 - deep_gate[1], inner, stack]
+
+def widened_sizes(plan, rows=None):
+    """(W, L) of each device of a pp or pps plan, as its schematic names them."""
+    rows = rows or device_rows(load_template())
+    width = snap(plan.sites * rules.SITE_WIDTH)
+    window = pp_window(plan, width)
+    row = widened_row(plan, window, width)
+    nmos_low, nmos_high = nmos_row(rows, plan)
+    nmos_width, pmos_width = snap(nmos_high - nmos_low), snap(rows.pfet[1] - rows.pfet[0])
+    left, deep, long, stem = row.lengths
+    return {"XMN": (nmos_width, plan.nmos_length),
+            "XMP0": (pmos_width, left),
+            "XMP1": (snap(rows.pfet[1] - window.diffusion[1]), deep),
+            "XMP2": (pmos_width, long),
+            "XAN": (nmos_width, plan.aid_length),
+            "XAP": (pmos_width, stem)}
+
+
+def stem_pad(layout, stem, cut_y):
+    """x extent that carries the stem's contact.
+
+    A stem under a contact's width gets a poly pad that widens it to the
+    right, towards the NMOS drain, only around the contact, because a
+    wider stem would crowd the aid stem on its left.
+    """
+    needed = snap(rule("licon.1") + 2 * rule("licon.8"))
+    if stem[1] - stem[0] >= needed - 1e-6:
+        return stem
+    half = rule("licon.1") / 2 + rule("licon.8a")
+    layout.rect("poly", stem[0], cut_y - half, stem[0] + needed, cut_y + half)
+    return stem[0], snap(stem[0] + needed)
+
+
+def draw_xdecap_pp(layout, rows, plan, window, width, x_net, y_net, height, obstacles):
+    edge = rule("difftap.3") / 2
+    low_x, low_y, high_x = window.diffusion
+    nmos_low, nmos_high = nmos_row(rows, plan)
+    row = widened_row(plan, window, width)
+    deep_gate = row.deep
 
     # contact columns of the two deep regions run the full height
     pfet_top = rows.pfet[1]
@@ -295,10 +371,10 @@ def draw_xdecap_pp(layout, rows, plan, window, width, x_net, y_net, height, obst
                    low_y + rule("licon.5c"), pfet_top - rule("licon.5c")),
                2: (deep_gate[1] + rule("licon.11") + rule("licon.1") / 2,
                    low_y + rule("licon.5c"), pfet_top - NARROW_MARGIN)}
-    pmos = mosfet(layout, "pfet_01v8_hvt", edge, rows.pfet[0], rows.pfet[1] - rows.pfet[0], lengths,
-                  narrow=(1, 2), margins=(rows.pfet_margin, rule("licon.5c")), regions=regions,
+    pmos = mosfet(layout, "pfet_01v8_hvt", edge, rows.pfet[0], rows.pfet[1] - rows.pfet[0], row.lengths,
+                  narrow=(1, 2), margins=(rows.pfet_margin, rule("licon.5c")), regions=row.regions,
                   columns=columns)
-    nmos = mosfet(layout, "nfet_01v8", nmos_x0, rows.nfet[0], rows.nfet[1] - rows.nfet[0],
+    nmos = mosfet(layout, "nfet_01v8", row.nmos_x0, nmos_low, nmos_high - nmos_low,
                   [plan.aid_length, plan.nmos_length], narrow=(2,))
     layout.rect("diff", low_x, low_y, high_x, pmos.y0)
 
@@ -307,17 +383,17 @@ def draw_xdecap_pp(layout, rows, plan, window, width, x_net, y_net, height, obst
     # finger
     bar_high = snap(low_y - rule("poly.4"))
     bar_low = snap(bar_high - rule("poly.1a"))
-    stem = (long_gate_x0, snap(long_gate_x0 + rule("poly.1a")))
+    bar_stem = (row.long[0], snap(row.long[0] + rule("poly.1a")))
     layout.rect("poly", pmos.gates[1][0], bar_low, pmos.gates[1][1], pmos.y0)
-    layout.rect("poly", pmos.gates[0][0], bar_low, left_gate[1], pmos.y0)
-    layout.rect("poly", stem[0], bar_low, stem[1], pmos.y0)
-    layout.rect("poly", pmos.gates[0][0], bar_low, stem[1], bar_high)
+    layout.rect("poly", pmos.gates[0][0], bar_low, row.left[1], pmos.y0)
+    layout.rect("poly", bar_stem[0], bar_low, bar_stem[1], pmos.y0)
+    layout.rect("poly", pmos.gates[0][0], bar_low, bar_stem[1], bar_high)
 
     # aid gates run across the channel into the opposite finger
     layout.rect("poly", nmos.gates[0][0], nmos.y1, nmos.gates[0][1], pmos.y0)
     layout.rect("poly", pmos.gates[3][0], nmos.y1, pmos.gates[3][1], pmos.y0)
     y_pad = stem_contact(layout, nmos.gates[0], sum(rows.low_contact) / 2)
-    x_pad = stem_contact(layout, pmos.gates[3], sum(rows.high_contact) / 2)
+    x_pad = stem_contact(layout, stem_pad(layout, row.stem, sum(rows.high_contact) / 2), sum(rows.high_contact) / 2)
 
     # the left drain reaches the deep drain on li1 under the window
     under_high = snap(pmos.wires[1][1] - rule("li.3"))
@@ -326,6 +402,11 @@ def draw_xdecap_pp(layout, rows, plan, window, width, x_net, y_net, height, obst
     for box in ((left[0], under_low, left[2], left[3]), (left[0], under_low, deep[2], under_high),
                 (deep[0], under_low, deep[2], deep[3])):
         obstacles.append(router.Obstacle(x_net, "li1", layout.rect("li1", *box)))
+
+    # source columns either side of a short PMOS aid merge into one
+    first, second = pmos.wires[3:5]
+    if second[0] - first[2] < rule("li.3"):
+        layout.rect("li1", first[0], first[1], second[2], height)
 
     for index in (0, 1):
         tie_to_rail(layout, nmos.wires[index], "VGND", height, obstacles)
@@ -361,7 +442,7 @@ def draw_plan(plan, template=None):
     height = template.height
     layout = Layout(plan.name)
     rows = device_rows(template)
-    window = pp_window(plan, width) if plan.circuit == "xdecap_pp" else None
+    window = pp_window(plan, width) if plan.circuit in WIDENED else None
     draw_template(layout, template, width, plan.circuit != "fill", window)
 
     nets = internal_nets(plan)
@@ -370,7 +451,7 @@ def draw_plan(plan, template=None):
         if plan.circuit == "xdecap":
             group_width = GROUP_SITES * rules.SITE_WIDTH
             pins = draw_xdecap_group(layout, rows, group * group_width, plan, x_net, y_net, height, obstacles)
-        elif plan.circuit == "xdecap_pp":
+        elif plan.circuit in WIDENED:
             pins = draw_xdecap_pp(layout, rows, plan, window, width, x_net, y_net, height, obstacles)
         else:
             pins = draw_xdecap_single(layout, rows, plan, x_net, y_net, height, obstacles)

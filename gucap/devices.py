@@ -128,8 +128,8 @@ def mosfet(layout, kind, x0, y0, width, lengths, narrow=(), margins=None, region
     """
     if kind not in MOS_KINDS:
         raise ValueError(f"unknown device {kind}")
-    if width < rule("difftap.1"):
-        raise ValueError(f"{kind} width {width} is under difftap.1")
+    if width < rule("difftap.2") - 1e-6:
+        raise ValueError(f"{kind} width {width} is under difftap.2")
     for length in lengths:
         if length < rule("poly.1a"):
             raise ValueError(f"{kind} length {length} is under poly.1a")

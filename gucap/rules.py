@@ -52,6 +52,7 @@ _TABLE = [
     Rule("poly.7",     0.250, "diff",   "diffusion extension past gate"),
     Rule("poly.8",     0.130, "poly",   "poly extension past diffusion"),
     Rule("difftap.1",  0.150, "diff",   "diffusion width"),
+    Rule("difftap.2",  0.420, "diff",   "diffusion width of a transistor"),
     Rule("difftap.3",  0.270, "diff",   "diffusion spacing"),
     Rule("licon.1",    0.170, "licon1", "contact size"),
     Rule("licon.2",    0.170, "licon1", "contact spacing"),

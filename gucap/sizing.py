@@ -41,17 +41,19 @@ class SizingError(SimulationError):
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8_hvt"
 PORTS = ["VPWR", "VGND", "VPB", "VNB"]
-FINGERS = {"xdecap": 2, "xdecap_single": 1, "xdecap_long": 1}
+FINGERS = {"xdecap": 2, "xdecap_single": 1, "xdecap_long": 1, "xdecap_pp": 1, "xdecap_pps": 1}
 
 SCHEMATIC_AIDS = {"gu_xdecap_8": (0.27, 0.31, 0.35, 0.40),
                   "gu_xdecap_4": (0.27, 0.31, 0.35),
                   "gu_xdecap_lc_8": (0.35, 0.70, 1.00)}
 NO_AID = {"gu_xdecap_8": 0.27, "gu_xdecap_4": 0.27}      # aid length that sets the main length
 
-# aid lengths drawn and extracted beside the library's own
+# aid lengths and window trims drawn and extracted beside the library's own
 VARIANT_AIDS = {"gu_xdecap_8": (0.30, 0.40),
-                "gu_xdecap_lc_8": (0.50, 0.60, 0.70, 0.80, 1.00)}
-STRESS_CELLS = ("gu_xdecap_lc_8",)
+                "gu_xdecap_lc_8": (0.50, 0.60, 0.70, 0.80, 1.00),
+                "gu_xdecap_pps_8": (0.35,)}
+VARIANT_TRIMS = {"gu_xdecap_pps_8": (0.10, 0.20)}
+STRESS_CELLS = ("gu_xdecap_lc_8", "gu_xdecap_pps_8")
 KIT_CELL = "sky130_fd_sc_hd__decap_8"
 KIT_SITES = 8
 
@@ -86,6 +88,11 @@ def variant_plan(cell, aid_length):
     return dataclasses.replace(cells.PLANS[cell], name=variant_name(cell, aid_length), aid_length=aid_length)
 
 
+def trim_plan(cell, trim):
+    name = f"{cell}_trim{trim:.2f}".replace(".", "p")
+    return dataclasses.replace(cells.PLANS[cell], name=name, window_trim=trim)
+
+
 def schematic_points():
     points = []
     for cell, aids in SCHEMATIC_AIDS.items():
@@ -105,6 +112,8 @@ def schematic_text(plan, aid=True):
     """The cell's subcircuit as in cells/, for a plan of any aid length."""
     if plan.circuit not in FINGERS:
         raise SizingError(f"{plan.name}: no schematic for a {plan.circuit} circuit")
+    if plan.circuit in cells.WIDENED:
+        return widened_text(plan)
     nfet_w, pfet_w = device_widths()
     length = cells.main_length(plan)
 
@@ -119,6 +128,20 @@ def schematic_text(plan, aid=True):
         if aid:
             lines.append(f"XAN{group} VGND {y} VGND VNB {NFET} w={nfet_w:g} l={plan.aid_length:g}")
             lines.append(f"XAP{group} VPWR {x} VPWR VPB {PFET} w={pfet_w:g} l={plan.aid_length:g}")
+    lines.append(f".ends {plan.name}")
+    return "\n".join(lines) + "\n"
+
+
+WIDENED_NETS = {"XMN": ("Y", "X", "VGND", "VNB", NFET), "XMP0": ("X", "Y", "VPWR", "VPB", PFET),
+                "XMP1": ("X", "Y", "VPWR", "VPB", PFET), "XMP2": ("X", "Y", "VPWR", "VPB", PFET),
+                "XAN": ("VGND", "Y", "VGND", "VNB", NFET), "XAP": ("VPWR", "X", "VPWR", "VPB", PFET)}
+
+
+def widened_text(plan):
+    """A pp or pps plan's subcircuit, with the sizes that its layout draws."""
+    lines = [f".subckt {plan.name} {' '.join(PORTS)}"]
+    for name, (width, length) in cells.widened_sizes(plan).items():
+        lines.append(f"{name} {' '.join(WIDENED_NETS[name])} w={width:g} l={length:g}")
     lines.append(f".ends {plan.name}")
     return "\n".join(lines) + "\n"
 
@@ -166,7 +189,8 @@ def write_variant(plan, folder=VARIANTS):
     library.add(cells.draw_plan(plan).cell())
     library.write_gds(gds)
     with open(schematic, "w") as handle:
-        handle.write(f"* {plan.name}, {plan.aid_length:g} um start-up aid\n\n")
+        trim = f", window trimmed {plan.window_trim:g} um" if plan.window_trim else ""
+        handle.write(f"* {plan.name}, {plan.aid_length:g} um start-up aid{trim}\n\n")
         handle.write(schematic_text(plan))
     return gds, schematic
 
@@ -212,6 +236,7 @@ def extract_variants(plans):
 def extracted_points():
     """The variants first, then every library cell with an aid, from make extract."""
     variants = [(cell, variant_plan(cell, aid)) for cell, aids in VARIANT_AIDS.items() for aid in aids]
+    variants += [(cell, trim_plan(cell, trim)) for cell, trims in VARIANT_TRIMS.items() for trim in trims]
     netlists = extract_variants([plan for _, plan in variants])
     points = [Point(plan, cell, netlist=netlists[plan.name]) for cell, plan in variants]
     for cell in cells.CELLS:
@@ -259,7 +284,7 @@ def where(conditions, ramp_ns):
 # Tables
 # ----------------------------------------------------------------------
 
-FIELDS = ["cell", "netlist", "aid_l_um", "main_l_um", "fingers", "corner", "vdd_v", "temp_c", "ramp_ns",
+FIELDS = ["cell", "netlist", "aid_l_um", "main_l_um", "window_trim_um", "fingers", "corner", "vdd_v", "temp_c", "ramp_ns",
           "startup_ns", "settled", "ceff_10meg_ff", "ceff_1g_ff", "vox_peak_v", "vox_hold", "stress_ratio"]
 
 
@@ -280,7 +305,9 @@ def base_row(point):
     netlist = os.path.relpath(point.netlist, ROOT) if point.netlist else "schematic"
     return {"cell": point.name, "netlist": netlist,
             "aid_l_um": f"{point.plan.aid_length:.2f}" if point.aid else "none",
-            "main_l_um": f"{cells.main_length(point.plan):.3f}", "fingers": point.fingers}
+            "main_l_um": f"{cells.main_length(point.plan):.3f}",
+            "window_trim_um": f"{point.plan.window_trim:.2f}" if point.plan.circuit in cells.WIDENED else "",
+            "fingers": point.fingers}
 
 
 def condition_row(conditions):

@@ -110,3 +110,81 @@ def test_deep_finger_runs_through_the_window(layouts):
     assert len(deep) == 1
     rows = cells.device_rows(template.load())
     assert rows.pfet[1] - deep[0][1] == pytest.approx(1.67)
+
+
+def window_box(layout):
+    band_low = template.load().band("nwell")[0]
+    boxes = [b for b in layout.boxes("nwell") if b[1] < band_low - 1e-6]
+    assert len(boxes) == 1
+    return boxes[0]
+
+
+@pytest.mark.parametrize("name", ["gu_xdecap_pp_8", "gu_xdecap_pps_8"])
+def test_widened_nwell_steps_keep_half_of_nwell_spacing(layouts, name):
+    half = rules.rule("nwell.2a") / 2
+    width = cells.PLANS[name].sites * rules.SITE_WIDTH
+    x0, y0, x1, _ = window_box(layouts[name])
+    assert x0 >= half - 1e-6
+    assert width - x1 >= half - 1e-6
+    assert y0 >= half - 1e-6
+
+
+def test_mod3_nmos_is_the_smallest_of_rules_and_bins(layouts):
+    plan = cells.PLANS["gu_xdecap_pps_8"]
+    assert (plan.nmos_width, plan.nmos_length) == (rules.rule("difftap.2"), rules.rule("poly.1a"))
+    strip = [b for b in layouts["gu_xdecap_pps_8"].boxes("diff") if b[3] < 1.0]
+    assert len(strip) == 1
+    assert strip[0][3] - strip[0][1] == pytest.approx(0.42)
+    main = [b for b in layouts["gu_xdecap_pps_8"].boxes("poly")
+            if b[2] - b[0] == pytest.approx(0.15) and b[1] < strip[0][1] and b[3] > strip[0][3]]
+    assert main
+
+
+def test_narrow_stem_carries_its_contact_on_a_pad(layouts):
+    layout = layouts["gu_xdecap_pps_8"]
+    rows = cells.device_rows(template.load())
+    cut_y = sum(rows.high_contact) / 2
+    cuts = [b for b in layout.boxes("licon1") if b[1] < cut_y < b[3] and b[0] > 2.5]
+    assert len(cuts) == 1
+    pads = [b for b in layout.boxes("poly") if b[0] <= cuts[0][0] - 0.05 + 1e-6 and b[2] >= cuts[0][2] + 0.05 - 1e-6
+            and b[1] < cuts[0][1] and b[3] > cuts[0][3]]
+    assert pads
+    assert min(p[2] - p[0] for p in pads) == pytest.approx(0.27)
+
+
+def test_nmos_width_just_past_limits():
+    rows = cells.device_rows(template.load())
+    plan = cells.PLANS["gu_xdecap_pps_8"]
+    assert cells.nmos_row(rows, plan) == (0.235, 0.655)
+    for width in (0.415, 0.605):
+        with pytest.raises(ValueError, match="NMOS width"):
+            cells.nmos_row(rows, dataclasses.replace(plan, nmos_width=width))
+    assert cells.nmos_row(rows, dataclasses.replace(plan, nmos_width=0.6)) == (0.235, 0.835)
+
+
+def schematic_sizes(name):
+    sizes = {}
+    with open(f"cells/{name}.spice") as handle:
+        for line in handle:
+            words = line.split()
+            if words and words[0].startswith("X"):
+                params = dict(word.split("=") for word in words if "=" in word)
+                sizes[words[0]] = (float(params["w"]), float(params["l"]))
+    return sizes
+
+
+@pytest.mark.parametrize("name", ["gu_xdecap_pp_8", "gu_xdecap_pps_8"])
+def test_widened_sizes_are_those_of_the_schematic(name):
+    drawn = cells.widened_sizes(cells.PLANS[name])
+    drawn_in_schematic = schematic_sizes(name)
+    assert drawn.keys() == drawn_in_schematic.keys()
+    for device, size in drawn.items():
+        assert size == pytest.approx(drawn_in_schematic[device]), device
+
+
+def test_window_trim_moves_length_from_the_deep_finger_to_the_long_one():
+    plan = cells.PLANS["gu_xdecap_pps_8"]
+    base = cells.widened_sizes(plan)
+    trimmed = cells.widened_sizes(dataclasses.replace(plan, window_trim=0.1))
+    assert base["XMP1"][1] - trimmed["XMP1"][1] == pytest.approx(0.1)
+    assert trimmed["XMP2"][1] - base["XMP2"][1] == pytest.approx(0.1)
