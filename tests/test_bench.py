@@ -198,6 +198,76 @@ def test_startup_time_step_halved(tmp_path):
     assert abs(coarse - fine) < max(0.02 * fine, 0.010)
 
 
+def test_ramp_plain_capacitor_reads_its_value(tt, tmp_path):
+    # 50 fF behind 10 ohm: the 0.5 ps lag costs 0.05% of the average
+    ramp = transient.measure_ramp(case("gu_case_ramp_cap"), tt, str(tmp_path / "cap"))
+    assert ramp["ramp_cavg_ff"] == pytest.approx(50.0, rel=0.02)
+
+
+def test_ramp_series_rc_slope_against_hand_value(tt, tmp_path):
+    # 100 ohm and 30 fF, tau 3 ps as in the kit's decaps: 0.364 s / R
+    resistance, capacitance, tau = 100.0, 30e-15, 3e-12
+    slope = transient.FALL_SHARE * tt.vdd / transient.FALL_TIME
+    ramp = transient.measure_ramp(case("gu_case_ramp_rc"), tt, str(tmp_path / "rc"))
+    hand = 0.8 * capacitance * slope / (tau * math.log(9))
+    assert hand == pytest.approx(0.364 * slope / resistance, rel=1e-3)
+    assert ramp["ramp_slope_a_per_s"] == pytest.approx(hand, rel=0.01)
+    assert ramp["ramp_cavg_ff"] == pytest.approx(30.0 * (1 - tau / transient.FALL_TIME), rel=1e-3)
+
+
+def test_ramp_of_a_constant_current_fails(tt, tmp_path):
+    with pytest.raises(BenchError, match="never rises"):
+        transient.measure_ramp(case("gu_case_ramp_flat"), tt, str(tmp_path / "flat"))
+
+
+def test_ramp_time_step_halved(tt, tmp_path):
+    # the narrowest kit fill moves most, because its wiring capacitance
+    # draws a tenth of the peak within the first step
+    fill = netlist.fill_dut(3, "extracted")
+    coarse = transient.measure_ramp(fill, tt, str(tmp_path / "coarse"))
+    fine = transient.measure_ramp(fill, tt, str(tmp_path / "fine"), tmax=transient.FALL_TMAX / 2)
+    for key in ("ramp_cavg_ff", "ramp_slope_a_per_s"):
+        assert fine[key] == pytest.approx(coarse[key], rel=2e-3)
+
+
+def test_oxide_split_against_the_peak_of_each_hold(tt, tmp_path):
+    # X2 and X5 of gu_xdecap_8 list their supply terminal as the drain
+    dut = extracted("gu_xdecap_8")
+    stress = transient.measure_stress_holds(dut, tt, str(tmp_path / "stress"))
+    for label, _ in transient.PULSE_HOLDS:
+        held = [stress[f"{key[:-2]}_{label}_v"] for key in transient.OXIDE_SPLIT]
+        assert max(held) == stress[f"vox_{label}_v"]
+    assert max(stress[key] for key in transient.OXIDE_SPLIT) == stress["vox_peak_v"]
+    assert stress["vox_gs_p_v"] == pytest.approx(transient.PULSE_V, abs=1e-3)
+    assert stress["vox_gd_p_v"] > transient.PULSE_V + 0.05
+
+
+def test_oxide_split_of_an_nfet_only_case(tt, tmp_path):
+    stress = transient.measure_stress(case("gu_case_lag"), tt, str(tmp_path / "lag"), 100e-12)
+    assert stress["vox_gs_n_v"] == stress["vox_gd_n_v"] == stress["vox_peak_v"]
+    assert "vox_gs_p_v" not in stress and "vox_gd_p_v" not in stress
+
+
+def test_kit_fill_and_decap_carry_the_ramp(tt, tmp_path, fill_8, monkeypatch, capsys):
+    # the bench prints the kit fill's own run, so its figures match the fixture's
+    for key in figures.RAMP_FIGURES + transient.OXIDE_SPLIT:
+        assert fill_8[key] > 0
+    assert fill_8["ramp_slope_a_per_s"] > 1e5
+    monkeypatch.setenv("SIGNOFF_HEADER", tt.header)
+    monkeypatch.setenv("SIGNOFF_VDD", f"{tt.vdd:g}")
+    monkeypatch.setenv("SIGNOFF_TEMP", f"{tt.temp:g}")
+    monkeypatch.setenv("SIGNOFF_PROCESS", tt.process)
+    monkeypatch.setenv("SIGNOFF_NETLIST", os.path.join(ROOT, "build", "extracted", "gu_xdecap_8.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert entry.main(["cell", "gu_xdecap_8"]) == 0
+    printed = dict(re.findall(r"^(\w+) = (\S+)$", capsys.readouterr().out, re.MULTILINE))
+    assert list(printed) == figures.TB_FIGURES + figures.TB_DECAP_FIGURES
+    for key in figures.RAMP_FIGURES:
+        assert float(printed[f"fill_{key}"]) == pytest.approx(fill_8[key], rel=1e-5)
+    assert 0 < float(printed["ramp_slope_a_per_s"]) < fill_8["ramp_slope_a_per_s"]
+    assert 0 < float(printed["ramp_cavg_ff"]) < fill_8["ramp_cavg_ff"]
+
+
 # ----------------------------------------------------------------------
 # Readers and the worst, least and greatest
 # ----------------------------------------------------------------------
@@ -387,6 +457,194 @@ def test_missing_measure_fails(tt, tmp_path):
     text = netlist.simulate(str(tmp_path), dut, deck)
     with pytest.raises(SimulationError, match="no cap_1g"):
         smallsignal.read_ac(dut, str(tmp_path), text, tt.vdd)
+
+
+def ramp_wave(rise, fall, peak=6e-6, baseline=2e-9, step=0.1e-12):
+    """Supply current of a discharge rising with tau rise over the ramp and falling with tau fall after it."""
+    start, end = transient.FALL_AT, transient.FALL_AT + transient.FALL_TIME
+    time = np.concatenate([np.linspace(0, start, 11)[:-1], np.arange(start, transient.fall_stop() + step / 2, step)])
+    during = peak * (1 - np.exp(-np.clip(time - start, 0, None) / rise))
+    after = peak * (1 - math.exp(-(end - start) / rise)) * np.exp(-np.clip(time - end, 0, None) / fall)
+    return time, baseline - np.where(time <= end, during, after)
+
+
+def test_ramp_figures_of_a_series_rc():
+    time, current = ramp_wave(3e-12, 3e-12)
+    capacitance, slope = transient.ramp_figures(time, current, 1.8)
+    assert capacitance == pytest.approx(6e-6 * (1 - 3e-12 / 1e-9) / 0.18e9, rel=1e-4)
+    assert slope == pytest.approx(0.8 * 6e-6 / (3e-12 * math.log(9)), rel=1e-3)
+
+
+@pytest.mark.parametrize("rise, fall", [(3e-12, 60e-12), (60e-12, 3e-12)])
+def test_ramp_slope_on_the_rising_edge_in_both_orders(rise, fall):
+    time, current = ramp_wave(rise, fall)
+    _, slope = transient.ramp_figures(time, current, 1.8)
+    assert slope == pytest.approx(0.8 * 6e-6 / (rise * math.log(9)), rel=2e-3)
+
+
+def test_ramp_rise_within_one_time_step_just_past_limit():
+    start = transient.FALL_AT
+    time = np.concatenate([[0.0], start + np.arange(0, 3e-9 + 1e-15, 10e-12)])
+    current = np.zeros_like(time)
+    current[2:] = -1e-6
+
+    # 89% of the peak at the first step after the start: 90% falls in the second
+    current[2] = -0.89e-6
+    low, high = 0.1 / 0.89 * 10e-12, 10e-12 + 0.01 / 0.11 * 10e-12
+    _, slope = transient.ramp_figures(time, current, 1.8)
+    assert slope == pytest.approx(0.8e-6 / (high - low), rel=1e-6)
+    current[2] = -0.91e-6
+    with pytest.raises(BenchError, match="within one time step"):
+        transient.ramp_figures(time, current, 1.8)
+
+
+def test_ramp_current_that_never_rises_fails():
+    time, current = ramp_wave(3e-12, 3e-12)
+    with pytest.raises(BenchError, match="never rises"):
+        transient.ramp_figures(time, np.full_like(current, 2e-9), 1.8)
+    with pytest.raises(BenchError, match="never rises"):
+        transient.ramp_figures(time, 4e-9 - current, 1.8)
+    transient.ramp_figures(*ramp_wave(3e-12, 3e-12, peak=transient.RISE_FLOOR * 1.01), 1.8)
+    with pytest.raises(BenchError, match="never rises"):
+        transient.ramp_figures(*ramp_wave(3e-12, 3e-12, peak=transient.RISE_FLOOR * 0.99), 1.8)
+    with pytest.raises(BenchError, match="does not rise to"):
+        transient.first_rise(time, np.zeros_like(time), 1e-9)
+    with pytest.raises(BenchError, match="does not rise to"):
+        transient.first_rise(time, np.ones_like(time), 0.5)
+
+
+def test_ramp_average_below_zero_fails():
+    # a short rise, then the cell draws more than its baseline for the rest of the ramp
+    time, current = ramp_wave(3e-12, 3e-12)
+    current = np.where(time > transient.FALL_AT + 20e-12, 2e-9 + 1e-6, current)
+    with pytest.raises(BenchError, match="average"):
+        transient.ramp_figures(time, current, 1.8)
+
+
+def write_ramp(folder, time, columns, names=("isupply",)):
+    rows = [" ".join(f"{value:.9e}" for value in row) for row in np.column_stack([time, *columns])]
+    (folder / "ramp.txt").write_text(" ".join(("time",) + tuple(names)) + "\n" + "\n".join(rows) + "\n")
+
+
+def test_ramp_tables_missing_garbled_and_short_fail(tmp_path):
+    dut = netlist.Dut("gu_case", 8, "", [])
+    time, current = ramp_wave(3e-12, 3e-12)
+    with pytest.raises(BenchError, match="no ramp.txt"):
+        transient.read_ramp(dut, str(tmp_path), 1.8)
+    write_ramp(tmp_path, time, [current])
+    assert transient.read_ramp(dut, str(tmp_path), 1.8)["ramp_cavg_ff"] == pytest.approx(33.23, rel=1e-3)
+    text = (tmp_path / "ramp.txt").read_text().splitlines()
+    (tmp_path / "ramp.txt").write_text("\n".join(text[:5000] + [text[5000].replace("e", "x", 1)] + text[5001:]))
+    with pytest.raises(BenchError, match="garbled"):
+        transient.read_ramp(dut, str(tmp_path), 1.8)
+    short = time < transient.fall_stop() - 0.5e-9
+    write_ramp(tmp_path, time[short], [current[short]])
+    with pytest.raises(BenchError, match="stopped at 2.500 ns"):
+        transient.read_ramp(dut, str(tmp_path), 1.8)
+    late = time > transient.FALL_AT + 1e-12
+    write_ramp(tmp_path, time[late], [current[late]])
+    with pytest.raises(BenchError, match="before the ramp"):
+        transient.read_ramp(dut, str(tmp_path), 1.8)
+    repeated = np.concatenate([time[:3000], time[2999:]])
+    write_ramp(tmp_path, repeated, [np.concatenate([current[:3000], current[2999:]])])
+    with pytest.raises(BenchError, match="time does not rise"):
+        transient.read_ramp(dut, str(tmp_path), 1.8)
+
+
+def test_ramp_points_over_the_ramp_just_past_limit():
+    start, end = transient.FALL_AT, transient.FALL_AT + transient.FALL_TIME
+    time, current = ramp_wave(300e-12, 300e-12)
+    for points in (10, 9):
+        sparse = np.concatenate([[0.0], start + np.linspace(0, transient.FALL_TIME, points + 2),
+                                 end + np.linspace(0, transient.FALL_AFTER, 5)[1:]])
+        if points == 10:
+            transient.ramp_figures(sparse, np.interp(sparse, time, current), 1.8)
+        else:
+            with pytest.raises(BenchError, match="only 9 points"):
+                transient.ramp_figures(sparse, np.interp(sparse, time, current), 1.8)
+
+
+def test_ramp_tables_with_other_columns_fail(tmp_path):
+    dut = netlist.Dut("gu_case", 8, "", [])
+    time, current = ramp_wave(3e-12, 3e-12)
+    write_ramp(tmp_path, time, [current], ["v(vpwr)"])
+    with pytest.raises(BenchError, match="columns"):
+        transient.read_ramp(dut, str(tmp_path), 1.8)
+    write_ramp(tmp_path, time, [current])
+    with pytest.raises(BenchError, match="no waveform of xdut.x"):
+        transient.read_ramp(netlist.Dut("gu_case", 8, "", [], [("X", "Y")]), str(tmp_path), 1.8)
+
+
+SPLIT_WAVES = {"v(vpwr)": np.array([1.8, 4.2, 1.8]),
+               "v(xdut.x)": np.array([1.8, 3.1, 1.8]),
+               "v(xdut.y)": np.array([0.0, 0.9, 0.0]),
+               "v(xdut.z)": np.array([0.9, 0.2, 1.5])}
+SUPPLIES = {"vpwr", "0"}
+
+
+def split(devices):
+    peaks = transient.oxide_peaks(devices, SPLIT_WAVES)
+    found = transient.split_peaks(devices, peaks, SUPPLIES)
+    assert max(found.values()) == transient.worst_peak(peaks)[0]
+    return found
+
+
+def fet(name, kind, drain, gate, source):
+    return netlist.Device(name, f"sky130_fd_pr__{kind}_01v8", drain, gate, source, "0", 1, 1)
+
+
+def test_oxide_split_with_known_values():
+    # the pfet lists its supply as the source, the nfet lists it as the drain
+    pfet = fet("p", "pfet", "xdut.z", "xdut.y", "vpwr")
+    nfet = fet("n", "nfet", "0", "xdut.x", "xdut.y")
+    expected = {"vox_gs_p_v": 3.3, "vox_gd_p_v": 1.5, "vox_gs_n_v": 3.1, "vox_gd_n_v": 2.2}
+    for devices in ([pfet, nfet], [nfet, pfet]):
+        found = split(devices)
+        assert found.keys() == expected.keys()
+        for key, value in expected.items():
+            assert found[key] == pytest.approx(value)
+
+
+def test_oxide_split_takes_the_higher_device_in_both_orders():
+    low = fet("low", "pfet", "xdut.z", "xdut.y", "vpwr")
+    high = fet("high", "pfet", "xdut.x", "xdut.z", "vpwr")
+    for devices in ([low, high], [high, low]):
+        found = split(devices)
+        assert found["vox_gs_p_v"] == pytest.approx(4.0)
+        assert found["vox_gd_p_v"] == pytest.approx(2.9)
+        assert "vox_gs_n_v" not in found and "vox_gd_n_v" not in found
+
+
+def test_oxide_split_off_and_on_both_supplies():
+    # neither terminal on a supply keeps the netlist's order
+    found = split([fet("q", "nfet", "xdut.y", "xdut.x", "xdut.z")])
+    assert found == {"vox_gd_n_v": pytest.approx(2.2), "vox_gs_n_v": pytest.approx(2.9)}
+    found = split([fet("q", "nfet", "xdut.z", "xdut.x", "xdut.y")])
+    assert found == {"vox_gd_n_v": pytest.approx(2.9), "vox_gs_n_v": pytest.approx(2.2)}
+    found = split([fet("r", "pfet", "vpwr", "xdut.y", "vpwr")])
+    assert found == {"vox_gd_p_v": pytest.approx(3.3), "vox_gs_p_v": pytest.approx(3.3)}
+    found = split([fet("s", "nfet", "0", "xdut.x", "vpwr")])
+    assert found == {"vox_gd_n_v": pytest.approx(3.1), "vox_gs_n_v": pytest.approx(1.1)}
+
+
+def test_oxide_split_faults():
+    with pytest.raises(BenchError, match="not one of pfet and nfet"):
+        transient.split_peaks([netlist.Device("c", "sky130_fd_pr__cap_mim", "vpwr", "xdut.x", "0", "0", 1, 1)],
+                              [(1.0, "c", "gs"), (1.0, "c", "gd")], SUPPLIES)
+    with pytest.raises(BenchError, match="no oxide peak of n gd"):
+        transient.split_peaks([fet("n", "nfet", "xdut.y", "xdut.x", "0")], [(1.0, "n", "gs")], SUPPLIES)
+
+
+def test_oxide_split_worst_hold_in_both_orders(monkeypatch):
+    runs = {100e-12: {"vox_peak_v": 3.8, "vox_device": "a gs", "vox_gd_p_v": 3.8, "vox_gs_n_v": 2.0},
+            1e-9: {"vox_peak_v": 3.9, "vox_device": "b gd", "vox_gd_p_v": 3.1, "vox_gs_n_v": 3.9},
+            10e-9: {"vox_peak_v": 3.5, "vox_device": "b gd", "vox_gd_p_v": 3.5, "vox_gs_n_v": 3.0}}
+    for order in (runs, dict(reversed(runs.items()))):
+        monkeypatch.setattr(transient, "measure_stress", lambda dut, conditions, folder, hold: order[hold])
+        found = transient.measure_stress_holds(None, None, "unused")
+        assert found["vox_gd_p_v"] == 3.8 and found["vox_gs_n_v"] == 3.9
+        assert found["vox_gd_p_10ns_v"] == 3.5 and found["vox_gs_n_100ps_v"] == 2.0
+        assert "vox_gs_p_v" not in found and "vox_gd_n_v" not in found
 
 
 # ----------------------------------------------------------------------

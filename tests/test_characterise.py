@@ -2,6 +2,7 @@
 # test_characterise.py  ngspice helpers, corners and Liberty
 # ======================================================================
 
+import csv
 import os
 import subprocess
 
@@ -181,3 +182,44 @@ def test_generated_files_by_their_head(tmp_path):
     found = {name: characterise.generated(str(tmp_path / name)) for name in cases}
     assert found == {"table.csv": True, "source.py": False, "plot.png": True, "other.png": False}
     assert not characterise.generated(str(tmp_path / "none.csv"))
+
+
+# ----------------------------------------------------------------------
+# Cell table rows of the ramp and the oxide split
+# ----------------------------------------------------------------------
+
+def test_ramp_and_split_reach_the_rows_of_cells_and_kit_fills(tmp_path, monkeypatch):
+    # benches stubbed: a decap with nfets only, and kit fills with both types
+    def fill_figures(sites, mode, conditions, folder):
+        return {"ramp_slope_a_per_s": 1e5 * sites, "ramp_cavg_ff": 4.0 * sites, "vox_peak_v": 4.2,
+                "vox_gd_p_v": 4.2, "vox_gs_p_v": 4.2, "vox_gd_n_v": 4.2, "vox_gs_n_v": 4.2}
+
+    def cell_figures(dut, mode, conditions, folder, fill):
+        if not dut.decap:
+            return {"ceff_ac_ff": 0.16, "ceff_1g_ff": 0.16}
+        return {"ceff_ac_ff": 25.0, "ceff_1g_ff": 12.0, "ramp_slope_a_per_s": 8684.3, "ramp_cavg_ff": 20.65,
+                "fill_ramp_cavg_ff": fill["ramp_cavg_ff"], "vox_peak_v": 3.9, "vox_gd_n_v": 3.9, "vox_gs_n_v": 0.0}
+
+    monkeypatch.setattr(characterise, "fill_figures", fill_figures)
+    monkeypatch.setattr(characterise, "cell_figures", cell_figures)
+    monkeypatch.setattr(characterise, "fill_dut", lambda sites, mode: None)
+    monkeypatch.setattr(characterise, "measure_leakage", lambda dut, conditions, folder, vdd: 1e-12)
+    monkeypatch.setattr(characterise, "measure_startup", lambda dut, conditions, folder, ramp: (30.0, True))
+    monkeypatch.setattr(characterise, "source_commit", lambda: "0123abcd45")
+    table = tmp_path / "doc" / "cells.csv"
+    characterise.characterise(["gu_fill_3", "gu_xdecap_8"], str(tmp_path / "lib"), str(table), 2,
+                              sim_folder=str(tmp_path / "sim"))
+
+    lines = table.read_text().splitlines()
+    rows = {(row["cell"], row["corner"]): row for row in csv.DictReader(lines[1:])}
+    for corner in ("tt", "ss"):
+        cell = rows["gu_xdecap_8", corner]
+        assert (cell["ramp_slope_a_per_s"], cell["ramp_cavg_ff"]) == ("8684.3", "20.65")
+        assert (cell["vox_gd_n_v"], cell["vox_gs_n_v"], cell["vox_gd_p_v"], cell["vox_gs_p_v"]) == ("3.9", "0", "", "")
+        for sites in characterise.KIT_WIDTHS:
+            kit = rows[f"sky130_fd_sc_hd__decap_{sites}", corner]
+            assert (kit["ramp_slope_a_per_s"], kit["ramp_cavg_ff"]) == (f"{1e5 * sites:g}", f"{4.0 * sites:g}")
+            assert all(kit[key] == "4.2" for key in ("vox_gd_p_v", "vox_gs_p_v", "vox_gd_n_v", "vox_gs_n_v"))
+        empty = rows["gu_fill_3", corner]
+        assert all(empty[key] == "" for key in ("ramp_slope_a_per_s", "ramp_cavg_ff", "vox_gd_p_v", "vox_gs_n_v"))
+    assert "fill_ramp_cavg_ff" not in lines[1]

@@ -6,9 +6,10 @@ import os
 
 from gucap.bench.netlist import BenchError, fill_dut
 from gucap.bench.smallsignal import measure_ac, measure_leakage, measure_step
-from gucap.bench.transient import measure_droop, measure_stress_holds
+from gucap.bench.transient import measure_droop, measure_ramp, measure_stress_holds
 
 DROOP_LOAD = 0.1                # share of the kit fill's C_eff
+RAMP_FIGURES = ("ramp_slope_a_per_s", "ramp_cavg_ff")
 
 
 def agree_pct(step_ff, ac_ff):
@@ -50,7 +51,8 @@ def basic_figures(dut, conditions, folder):
 def fill_figures(sites, mode, conditions, folder):
     fill = fill_dut(sites, mode)
     figures = {**basic_figures(fill, conditions, folder),
-               **measure_stress_holds(fill, conditions, os.path.join(folder, "stress"))}
+               **measure_stress_holds(fill, conditions, os.path.join(folder, "stress")),
+               **measure_ramp(fill, conditions, os.path.join(folder, "ramp"))}
     load_ff = DROOP_LOAD * figures["ceff_ac_ff"]
     figures.update(measure_droop(fill, conditions, os.path.join(folder, "droop"), load_ff))
     figures["load_ff"] = load_ff
@@ -66,7 +68,9 @@ def droop_against(dut, fill, conditions, folder):
 def decap_figures(dut, fill, conditions, folder):
     stress = measure_stress_holds(dut, conditions, os.path.join(folder, "stress"))
     droop = droop_against(dut, fill, conditions, os.path.join(folder, "droop"))
-    return {**stress, **droop, "stress_ratio": stress_ratio(stress["vox_peak_v"], fill["vox_peak_v"])}
+    ramp = measure_ramp(dut, conditions, os.path.join(folder, "ramp"))
+    return {**stress, **droop, **ramp, "stress_ratio": stress_ratio(stress["vox_peak_v"], fill["vox_peak_v"]),
+            **{f"fill_{key}": fill[key] for key in RAMP_FIGURES}}
 
 
 def cell_figures(dut, mode, conditions, folder, fill=None):
@@ -82,4 +86,5 @@ def cell_figures(dut, mode, conditions, folder, fill=None):
 
 TB_FIGURES = ["ceff_ac_ff", "ceff_step_ff", "ceff_agree_pct", "ceff_1g_ff", "leak_na"]
 TB_DECAP_FIGURES = ["reff_ohm", "density_ratio", "vox_100ps_v", "vox_1ns_v", "vox_10ns_v", "vox_peak_v",
-                    "stress_ratio", "droop_mv", "droop_gain_mv"]
+                    "stress_ratio", "droop_mv", "droop_gain_mv", *RAMP_FIGURES,
+                    *(f"fill_{key}" for key in RAMP_FIGURES)]

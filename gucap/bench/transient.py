@@ -16,6 +16,7 @@ PULSE_HOLDS = (("100ps", 100e-12), ("1ns", 1e-9), ("10ns", 10e-9))
 HOLD_NAMES = {"100ps": "100 ps", "1ns": "1 ns", "10ns": "10 ns"}
 PULSE_AT = 100e-12
 PULSE_AFTER = 2e-9
+OXIDE_SPLIT = ("vox_gd_p_v", "vox_gs_p_v", "vox_gd_n_v", "vox_gs_n_v")
 
 DROOP_STOP = 2e-9
 DROOP_EDGE = (30e-12, 60e-12)
@@ -24,6 +25,13 @@ RAMPS_NS = (10.0, 10000.0)
 RAMP_DELAY_NS = 10.0
 STARTUP_SPAN_NS = 3000.0
 STARTUP_TMAX_NS = 0.1           # halving it moves no figure by 2% or 10 ps
+
+FALL_AT = 1e-9
+FALL_TIME = 1e-9
+FALL_SHARE = 0.1                # of VDD
+FALL_AFTER = 1e-9
+FALL_TMAX = 0.1e-12             # halving it moves no figure by 0.2%
+RISE_FLOOR = 1e-9               # A, the discharge of 5.6 aF at 1.8 V
 
 
 # ----------------------------------------------------------------------
@@ -73,6 +81,32 @@ def worst_peak(peaks):
     return max(peaks, key=lambda peak: (peak[0], peak[1], peak[2]))
 
 
+def fet_kind(model):
+    kinds = [kind for kind in ("pfet", "nfet") if kind in model]
+    if len(kinds) != 1:
+        raise BenchError(f"model {model} is not one of pfet and nfet")
+    return kinds[0][0]
+
+
+def split_peaks(devices, peaks, supplies):
+    """The peaks of oxide_peaks by device type and terminal, as vox_gd_p_v and the like.
+
+    Extraction may list drain and source either way round, so the source is
+    taken as the terminal on a supply node where exactly one of them is, and
+    the netlist's order is kept otherwise. A type with no device gets no key.
+    """
+    listed = {(name, terminal): value for value, name, terminal in peaks}
+    found = {}
+    for device in devices:
+        kind = fet_kind(device.model)
+        swapped = device.drain in supplies and device.source not in supplies
+        for terminal, own in (("gs", "gd" if swapped else "gs"), ("gd", "gs" if swapped else "gd")):
+            if (device.name, own) not in listed:
+                raise BenchError(f"no oxide peak of {device.name} {own}")
+            found.setdefault(f"vox_{terminal}_{kind}_v", []).append(listed[device.name, own])
+    return {key: max(found[key]) for key in OXIDE_SPLIT if key in found}
+
+
 def check_pulse_top(wave):
     if np.max(wave) < PULSE_V - 1e-6:
         raise BenchError("the rail pulse never reached its top")
@@ -88,9 +122,11 @@ def measure_stress(dut, conditions, folder, hold):
     check_start(dut, header, data, conditions.vdd, folder)
     waves = {name.lower(): data[:, index] for index, name in enumerate(header)}
     check_pulse_top(waves["v(vpwr)"])
-    peaks = oxide_peaks(dut.devices(), waves)
+    devices = dut.devices()
+    peaks = oxide_peaks(devices, waves)
     value, device, terminal = worst_peak(peaks)
-    return {"vox_peak_v": value, "vox_device": f"{device} {terminal}"}
+    supplies = {dut.nodes()["VPWR"], dut.nodes()["VGND"]}
+    return {"vox_peak_v": value, "vox_device": f"{device} {terminal}", **split_peaks(devices, peaks, supplies)}
 
 
 def worst_hold(by_hold):
@@ -109,6 +145,13 @@ def measure_stress_holds(dut, conditions, folder):
     figures = {f"vox_{label}_v": by_hold[label]["vox_peak_v"] for label in by_hold}
     figures.update({"vox_peak_v": by_hold[worst]["vox_peak_v"], "vox_hold": HOLD_NAMES[worst],
                     "vox_device": by_hold[worst]["vox_device"]})
+
+    # by type and terminal, each hold and the worst of them
+    for key in OXIDE_SPLIT:
+        held = {label: by_hold[label][key] for label in by_hold if key in by_hold[label]}
+        if held:
+            figures.update({f"{key[:-2]}_{label}_v": value for label, value in held.items()})
+            figures[key] = max(held.values())
     return figures
 
 
@@ -169,6 +212,82 @@ def measure_droop(dut, conditions, folder, load_ff):
     check_start(dut, header, data, conditions.vdd, folder)
     droop_mv, final_v = droop_figures(data[:, 0], data[:, 1], conditions.vdd)
     return {"droop_mv": droop_mv, "droop_final_v": final_v, "wave": (data[:, 0], data[:, 1])}
+
+
+# ----------------------------------------------------------------------
+# Supply ramp, thesis second setup
+# ----------------------------------------------------------------------
+
+def fall_stop():
+    return FALL_AT + FALL_TIME + FALL_AFTER
+
+
+def ramp_deck(dut, conditions, tmax=FALL_TMAX):
+    vdd, start, end = conditions.vdd, FALL_AT, FALL_AT + FALL_TIME
+    source = f"PWL(0 {vdd:g} {start:g} {vdd:g} {end:g} {vdd * (1 - FALL_SHARE):.6g})"
+    control = [f"tran {tmax:g} {fall_stop():g} 0 {tmax:g}",
+               "let isupply = -i(vsrc)",
+               f"wrdata ramp.txt isupply {probes(dut)}".rstrip()]
+    lines = [f"Vsrc vpwr 0 {source}", *dut.lines(), *dut.nodeset(vdd)]
+    title = f"{dut.name} supply current, VPWR falling {FALL_SHARE * 100:g}% in {FALL_TIME * 1e9:g} ns"
+    return deck(title, conditions, dut, lines, control)
+
+
+def first_rise(time, wave, level):
+    """First time that wave reaches level, interpolated, and the index of the point that does."""
+    above = np.flatnonzero(wave >= level)
+    if above.size == 0 or above[0] == 0:
+        raise BenchError(f"the supply current does not rise to {level:.4g} A over the ramp")
+    return crossing(time, wave, level, above[0] - 1), above[0]
+
+
+def ramp_figures(time, current, vdd):
+    """Average capacitance over the ramp (equation 4.7) and the rise slope of the discharge current.
+
+    current is drawn from the supply, so it turns negative while the falling
+    rail discharges the cell.
+    """
+    start, end = FALL_AT, FALL_AT + FALL_TIME
+    if np.any(np.diff(time) <= 0):
+        raise BenchError("the ramp run's time does not rise")
+    if time[-1] < fall_stop() * (1 - 1e-6):
+        raise BenchError(f"the ramp run stopped at {time[-1] * 1e9:.3f} ns")
+    if time[0] > start:
+        raise BenchError("the ramp run has no point before the ramp")
+    inside = (time > start) & (time < end)
+    if inside.sum() < 10:
+        raise BenchError(f"only {inside.sum()} points over the ramp")
+
+    # window edges interpolated, baseline at the start of the ramp
+    moment = np.concatenate([[start], time[inside], [end]])
+    drawn = np.interp(moment, time, current)
+    discharge = drawn[0] - drawn
+    peak = float(np.max(discharge))
+    if peak < RISE_FLOOR:
+        raise BenchError(f"the supply current never rises over the ramp (peak {peak:.3g} A)")
+    average = float(np.trapezoid(discharge, moment)) / FALL_TIME
+    if average <= 0:
+        raise BenchError(f"the ramp draws an average of {average:.3g} A out of the cell")
+
+    low, low_index = first_rise(moment, discharge, 0.1 * peak)
+    high, high_index = first_rise(moment, discharge, 0.9 * peak)
+    if high_index == low_index:
+        raise BenchError(f"the supply current rises from 10% to 90% within one time step at {low * 1e9:.4f} ns")
+    return average * FALL_TIME / (FALL_SHARE * vdd), 0.8 * peak / (high - low)
+
+
+def read_ramp(dut, folder, vdd):
+    header, data = read_table(folder, "ramp.txt")
+    if header[:2] != ["time", "isupply"]:
+        raise BenchError(f"{folder}/ramp.txt: columns {' '.join(header)}")
+    check_start(dut, header, data, vdd, folder)
+    capacitance, slope = ramp_figures(data[:, 0], data[:, 1], vdd)
+    return {"ramp_cavg_ff": float(capacitance * 1e15), "ramp_slope_a_per_s": float(slope)}
+
+
+def measure_ramp(dut, conditions, folder, tmax=FALL_TMAX):
+    simulate(folder, dut, ramp_deck(dut, conditions, tmax))
+    return read_ramp(dut, folder, conditions.vdd)
 
 
 # ----------------------------------------------------------------------
