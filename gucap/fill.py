@@ -38,6 +38,12 @@ SITE_TOLERANCE = 1e-3
 # A fill cell counts against the worst drop of the instances within this
 # distance in its own row and the rows above and below.
 NEIGHBOURHOOD_UM = 10.0
+
+# Both cells widen their nwell down towards the VGND rail, so the block
+# carries one of each stacked across a shared VGND rail for the routed DRC
+# to cover. The upper cell sits in an R0 row, the lower in the MX row below.
+STACKED = ("gu_xdecap_pp_8", "gu_xdecap_pps_8")
+
 VOLTAGE_HEADER = ["Instance", "Terminal", "Layer", "X location", "Y location", "Voltage"]
 
 
@@ -424,6 +430,49 @@ def slots(gaps, ranked, drops):
     return found
 
 
+def _take(gaps, index, site, sites):
+    """Split the gap at INDEX around SITES sites from SITE, keeping the pieces in order."""
+    row, start, end = gaps[index]
+    gaps[index:index + 1] = [(row, low, high) for low, high in ((start, site), (site + sites, end)) if high > low]
+
+
+def shares_vgnd(above, below):
+    """True when ABOVE is an R0 row on the top edge of the MX row BELOW, where both have VGND."""
+    return above.orient == "R0" and below.orient == "MX" and above.y == below.y + below.height
+
+
+def _stacked_positions(gaps, upper, lower, drops):
+    """Every x where UPPER fits a gap directly above LOWER across a shared VGND rail.
+
+    Each position is (order, (gap, site, drop) of UPPER, (gap, site, drop)
+    of LOWER), and its drop is the worse of the two cells' drops.
+    """
+    found = []
+    for lower_index, (below, start, end) in enumerate(gaps):
+        for upper_index, (above, above_start, above_end) in enumerate(gaps):
+            if not shares_vgnd(above, below):
+                continue
+            for site in range(start, end - lower.sites + 1):
+                above_site, remainder = divmod(below.x + site * below.site_width - above.x, above.site_width)
+                if remainder or above_site < above_start or above_site + upper.sites > above_end:
+                    continue
+                upper_drop = drops.drop_mv(above, above_site, upper.sites) if drops else None
+                lower_drop = drops.drop_mv(below, site, lower.sites) if drops else None
+                worst = max((drop for drop in (upper_drop, lower_drop) if drop is not None), default=None)
+                found.append(((_order(worst, lower_index, site), upper_index),
+                              (upper_index, above_site, upper_drop), (lower_index, site, lower_drop)))
+    return found
+
+
+def stacked_pair(placements):
+    """The (upper, lower) placements of STACKED when both sit across a shared VGND rail at one x, else None."""
+    found = {placement.cell.name: placement for placement in placements}
+    if not all(name in found for name in STACKED):
+        return None
+    upper, lower = (found[name] for name in STACKED)
+    return (upper, lower) if shares_vgnd(upper.row, lower.row) and upper.x == lower.x else None
+
+
 def plan(floor, row_cells, candidates, target_ff, vox_max=None, hold=DEFAULT_HOLD, drops=None):
     """Row cells, then ranked decaps nearest the worst drop, up to TARGET_FF at 1 GHz.
 
@@ -431,9 +480,26 @@ def plan(floor, row_cells, candidates, target_ff, vox_max=None, hold=DEFAULT_HOL
     """
     gaps = [(row, start, end) for row in floor.rows for start, end in row.free]
     rows, fill = [], []
+    single = list(row_cells)
+
+    # stacked pair at the worst drop where both rows are free
+    named = {cell.name: cell for cell in row_cells}
+    if all(name in named for name in STACKED):
+        upper, lower = (named[name] for name in STACKED)
+        positions = _stacked_positions(gaps, upper, lower, drops)
+        if not positions:
+            raise FillError(f"no MX row and the R0 row above it have free sites at the same x for {upper.name} "
+                            f"above {lower.name} across their VGND rail; a lower fill target does not help, "
+                            "a larger core (lower CORE_UTILIZATION) does")
+        _, *pair = min(positions, key=lambda position: position[0])
+        for cell, (index, site, drop) in zip((upper, lower), pair):
+            rows.append(Placement(f"gucap_row_{len(rows)}", cell, gaps[index][0], site, drop))
+            single.remove(cell)
+        for cell, (index, site, _) in sorted(zip((upper, lower), pair), key=lambda item: -item[1][0]):
+            _take(gaps, index, site, cell.sites)
 
     # row cells, widest first, each in the gap of worst drop that holds it
-    for cell in sorted(row_cells, key=lambda cell: (-cell.sites, cell.name)):
+    for cell in sorted(single, key=lambda cell: (-cell.sites, cell.name)):
         fits = [(_order(drops.drop_mv(row, start, cell.sites) if drops else None, index, start), index)
                 for index, (row, start, end) in enumerate(gaps) if end - start >= cell.sites]
         if not fits:
@@ -443,7 +509,7 @@ def plan(floor, row_cells, candidates, target_ff, vox_max=None, hold=DEFAULT_HOL
         row, start, end = gaps[index]
         drop = drops.drop_mv(row, start, cell.sites) if drops else None
         rows.append(Placement(f"gucap_row_{len(rows)}", cell, row, start, drop))
-        gaps[index] = (row, start + cell.sites, end)
+        _take(gaps, index, start, cell.sites)
 
     total = sum(placement.cell.ceff_1g_ff for placement in rows)
     if total >= target_ff:
@@ -552,7 +618,13 @@ def write_report(path, floor, row_placements, fill, sources, target_ff, vox_max,
               f"stress bound  {bound}",
               f"placement     worst static drop on {floor.power} within {NEIGHBOURHOOD_UM:g} um, "
               "same and adjacent rows", ""]
-    lines += _section("row cells, one of each, placed whatever the bound", row_placements, corners, hold) + [""]
+    lines += _section("row cells, one of each, placed whatever the bound", row_placements, corners, hold)
+    pair = stacked_pair(row_placements)
+    if pair:
+        upper, lower = pair
+        lines.append(f"{upper.cell.name} above {lower.cell.name} across the VGND rail of "
+                     f"{upper.row.name}/{lower.row.name} ({upper.name}, {lower.name})")
+    lines += [""]
     lines += _section("fill under the bound", fill, corners, hold) + [""]
     lines += ["block"]
     for corner in corners:

@@ -18,6 +18,7 @@ SS_LIB = os.path.join(FILL, "gucap_ss.lib")
 TABLE = os.path.join(FILL, "cells.csv")
 NAMES = ["gu_fill_3", "gu_xdecap_4", "gu_xdecap_8", "gu_xdecap_lc_8"]
 DECAPS = NAMES[1:]
+UPPER, LOWER = fill.STACKED
 CONDITIONS = {"tt": (1.8, 25.0), "ss": (1.6, 100.0)}
 
 
@@ -25,10 +26,11 @@ def case(name):
     return os.path.join(FILL, name)
 
 
-def gucap_cells(tt=TT_LIB, ss=SS_LIB):
+def gucap_cells(tt=TT_LIB, ss=SS_LIB, names=NAMES):
     found = {}
     for corner, path in (("tt", tt), ("ss", ss)):
-        for name, entry in fill.read_liberty(path, NAMES, DECAPS, CONDITIONS[corner]).items():
+        for name, entry in fill.read_liberty(path, names, names[1:] if names is NAMES else names,
+                                             CONDITIONS[corner]).items():
             found.setdefault(name, {})[corner] = entry
     return {name: fill.candidate(name, entry, "case") for name, entry in found.items()}
 
@@ -36,6 +38,11 @@ def gucap_cells(tt=TT_LIB, ss=SS_LIB):
 @pytest.fixture
 def r10():
     return gucap_cells()
+
+
+@pytest.fixture
+def pair():
+    return gucap_cells(names=[UPPER, LOWER])
 
 
 def floor(name="floor.txt", voltages="voltages.csv"):
@@ -187,6 +194,108 @@ def test_summary_takes_the_greatest_oxide_voltage_in_either_order(r10):
     for first, second in ((low, high), (high, low)):
         placements = [fill.Placement("a", first, row, 0), fill.Placement("b", second, row, 8)]
         assert fill.summary(placements, ["tt", "ss"], "100ps")["vox_peak_v"] == 3.80
+
+
+# ----------------------------------------------------------------------
+# Stacked pair
+# ----------------------------------------------------------------------
+
+def assert_stacked(upper, lower):
+    assert (upper.cell.name, lower.cell.name) == (UPPER, LOWER)
+    assert (upper.row.orient, lower.row.orient) == ("R0", "MX")
+    assert upper.row.y == lower.row.y + lower.row.height
+    assert upper.x == lower.x
+
+
+def test_pair_lands_in_an_mx_row_and_the_r0_row_above_before_the_other_row_cells(r10, pair):
+    rows, drops = floor("floor_pair.txt", "voltages_pair.csv")
+    free = {(row.name, site) for row in rows.rows for start, end in row.free for site in range(start, end)}
+    row_cells, _ = fill.plan(rows, [r10["gu_xdecap_8"], pair[LOWER], r10["gu_xdecap_4"], pair[UPPER]], [], 0.0,
+                             drops=drops)
+
+    upper, lower = row_cells[:2]
+    assert_stacked(upper, lower)
+    assert (upper.row.name, upper.site, lower.row.name, lower.site) == ("ROW_2", 32, "ROW_1", 32)
+    assert upper.drop_mv == pytest.approx(1.0) and lower.drop_mv == pytest.approx(1.0)
+    assert sorted(placement.cell.name for placement in row_cells) == sorted([UPPER, LOWER, "gu_xdecap_8",
+                                                                              "gu_xdecap_4"])
+    used = set()
+    for placement in row_cells:
+        sites = {(placement.row.name, placement.site + index) for index in range(placement.cell.sites)}
+        assert sites <= free and not sites & used
+        used |= sites
+
+
+@pytest.mark.parametrize("voltages, near", [("voltages_left.csv", "left"), ("voltages_right.csv", "right")])
+def test_pair_takes_the_worst_drop_in_both_orders(pair, voltages, near):
+    rows, drops = floor("floor_drop.txt", voltages)
+    row_cells, _ = fill.plan(rows, [pair[UPPER], pair[LOWER]], [], 0.0, drops=drops)
+    upper, lower = row_cells
+    assert_stacked(upper, lower)
+    assert (upper.row.name, lower.row.name) == ("ROW_2", "ROW_1")
+    # the hot instance's centre is at 0.23 um (left) or 45.77 um (right)
+    centre_um = (lower.x + lower.cell.sites * 460 / 2) / 1000
+    if near == "left":
+        assert centre_um <= 0.23 + fill.NEIGHBOURHOOD_UM
+    else:
+        assert centre_um >= 45.77 - fill.NEIGHBOURHOOD_UM
+    assert max(drop for drop in (upper.drop_mv, lower.drop_mv) if drop is not None) == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("voltages, near", [("voltages_top.csv", "right"), ("voltages_bottom.csv", "left")])
+def test_pair_counts_the_worse_of_its_two_cells_in_both_orders(pair, voltages, near):
+    # the top instance is seen from the upper row only, the bottom one from the lower row only
+    rows, drops = floor("floor_pair_drop.txt", voltages)
+    upper, lower = fill.plan(rows, [pair[UPPER], pair[LOWER]], [], 0.0, drops=drops)[0]
+    assert_stacked(upper, lower)
+    assert (upper.row.name, lower.row.name) == ("ROW_2", "ROW_1")
+    if near == "right":
+        assert (upper.drop_mv, lower.drop_mv) == (pytest.approx(2.0), None)
+    else:
+        assert (upper.drop_mv, lower.drop_mv) == (None, pytest.approx(2.0))
+
+
+def test_pair_never_takes_an_r0_row_below_an_mx_row(pair):
+    # ROW_0 and ROW_1 share VPWR and sit at ten times the drop of ROW_1 and ROW_2
+    rows, drops = floor("floor_pair.txt", "voltages_pair.csv")
+    assert drops.drop_mv(rows.rows[0], 1, 8) == pytest.approx(10.0)
+    row_cells, _ = fill.plan(rows, [pair[UPPER], pair[LOWER]], [], 0.0, drops=drops)
+    assert [placement.row.name for placement in row_cells] == ["ROW_2", "ROW_1"]
+
+
+@pytest.mark.parametrize("wall_end, fails", [(14720, False), (15180, True)])
+def test_pair_fails_when_the_row_above_lacks_one_free_site(tmp_path, pair, wall_end, fails):
+    path = edited(tmp_path, case("floor_pair.txt"), "inst wall 0 5440 14720", f"inst wall 0 5440 {wall_end}")
+    rows = fill.read_floor(path)
+    assert rows.rows[2].free == [(wall_end // 460, 40)]
+    if fails:
+        with pytest.raises(FillError, match=rf"{UPPER} above {LOWER} .*a larger core \(lower CORE_UTILIZATION\)"):
+            fill.plan(rows, [pair[UPPER], pair[LOWER]], [], 0.0)
+    else:
+        assert_stacked(*fill.plan(rows, [pair[UPPER], pair[LOWER]], [], 0.0)[0])
+
+
+@pytest.mark.parametrize("origin, fails", [("460", False), ("230", True)])
+def test_pair_compares_x_across_rows_of_other_origins(tmp_path, pair, origin, fails):
+    # the R0 row starts one site, or half a site, right of the MX row below
+    rows = fill.read_floor(edited(tmp_path, case("floor_flipped.txt"), "ROW_1 460", f"ROW_1 {origin}"))
+    if fails:
+        with pytest.raises(FillError, match=f"{UPPER} above {LOWER}"):
+            fill.plan(rows, [pair[UPPER], pair[LOWER]], [], 0.0)
+        return
+    upper, lower = fill.plan(rows, [pair[UPPER], pair[LOWER]], [], 0.0)[0]
+    assert_stacked(upper, lower)
+    assert (upper.row.name, upper.site, lower.row.name, lower.site) == ("ROW_1", 0, "ROW_0", 1)
+
+
+@pytest.mark.parametrize("alone", [UPPER, LOWER])
+def test_one_cell_of_the_pair_alone_is_an_ordinary_row_cell(pair, alone):
+    # the gap of worst drop starts at site 1 of ROW_0, an R0 row
+    rows, drops = floor("floor_drop.txt", "voltages_left.csv")
+    row_cells, _ = fill.plan(rows, [pair[alone]], [], 0.0, drops=drops)
+    assert [(placement.cell.name, placement.row.name, placement.site) for placement in row_cells] == \
+        [(alone, "ROW_0", 1)]
+    assert fill.stacked_pair(row_cells) is None
 
 
 # ----------------------------------------------------------------------
@@ -388,9 +497,9 @@ def test_a_table_row_at_other_conditions_than_its_corner_fails(tmp_path):
 # Command
 # ----------------------------------------------------------------------
 
-def arguments(tmp_path, target, *extra):
-    return ["--floor", case("floor.txt"), "--voltages", case("voltages.csv"),
-            "--liberty", f"tt={TT_LIB}", f"ss={SS_LIB}", "--table", TABLE, "--cells", *NAMES,
+def arguments(tmp_path, target, *extra, floor_name="floor.txt", voltages="voltages.csv", names=NAMES):
+    return ["--floor", case(floor_name), "--voltages", case(voltages),
+            "--liberty", f"tt={TT_LIB}", f"ss={SS_LIB}", "--table", TABLE, "--cells", *names,
             "--target-ff", str(target), "--vox-max", "4.15", "--vox-hold", "100ps",
             "--placements", str(tmp_path / "places.txt"), "--report", str(tmp_path / "fill.rpt"), *extra]
 
@@ -438,3 +547,33 @@ def test_report_totals_equal_a_hand_sum(tmp_path, r10):
     section = text.split("fill under the bound")[1].split("\n\n")[0].splitlines()
     assert section[-1].split() == ["total", "2", "60.8", "21.6", "60.0", "15.6", "15.6", "20.02", "4.320"]
     assert "C 1 GHz tt                        21.6 fF" in text and "C 1 GHz ss                        15.6 fF" in text
+
+
+def test_command_places_the_pair_and_names_its_rows_in_the_row_cells(tmp_path):
+    names = NAMES + [LOWER, UPPER]
+    assert fill.main(arguments(tmp_path, 60.0, floor_name="floor_drop.txt", voltages="voltages_left.csv",
+                               names=names)) == 0
+    report = (tmp_path / "fill.rpt").read_text()
+    rows = report.split("row cells")[1].split("fill under the bound")[0]
+    assert UPPER in rows and LOWER in rows
+    assert f"{UPPER} above {LOWER} across the VGND rail of ROW_2/ROW_1 (gucap_row_0, gucap_row_1)" in rows
+    lines = [line.split() for line in (tmp_path / "places.txt").read_text().splitlines()]
+    assert all(len(line) == 6 and line[0] == "place" for line in lines)
+    assert lines[0][1:] == ["gucap_row_0", UPPER, lines[1][3], "5440", "R0"]
+    assert lines[1][1:] == ["gucap_row_1", LOWER, lines[0][3], "2720", "MX"]
+
+
+def test_command_fails_naming_the_pair_where_no_vgnd_rail_is_shared(tmp_path, capsys):
+    # floor.txt holds an MX row above an R0 row, which share VPWR only
+    assert fill.main(arguments(tmp_path, 10.0, names=NAMES + [UPPER, LOWER])) == 1
+    last = capsys.readouterr().err.splitlines()[-1]
+    assert last.startswith(f"gucap fill: no MX row and the R0 row above it have free sites at the same x for {UPPER}")
+    assert "larger core (lower CORE_UTILIZATION)" in last
+
+
+def test_command_fails_when_a_liberty_file_lacks_the_lower_cell(tmp_path, capsys):
+    args = arguments(tmp_path, 10.0, floor_name="floor_drop.txt", voltages="voltages_left.csv",
+                     names=NAMES + [UPPER, LOWER])
+    args[args.index(f"ss={SS_LIB}")] = "ss=" + edited(tmp_path, SS_LIB, f"cell ({LOWER})", "cell (gu_case_other)")
+    assert fill.main(args) == 1
+    assert f"no cell {LOWER}" in capsys.readouterr().err

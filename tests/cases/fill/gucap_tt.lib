@@ -48,4 +48,27 @@ library (gucap_case_tt) {
         pg_pin (VPWR) { pg_type : primary_power; }
         pg_pin (VGND) { pg_type : primary_ground; }
     }
+    /* gu_xdecap_pp_8 and gu_xdecap_pps_8: case figures for the stacked pair */
+    cell (gu_xdecap_pp_8) {
+        area : 10.0096;
+        gu_ceff_ff : 17.7;
+        gu_ceff_1ghz_ff : 16.3;
+        gu_vox_100ps_v : 4.13;
+        gu_vox_1ns_v : 4.20;
+        gu_vox_10ns_v : 4.20;
+        gu_vox_peak_v : 4.20;
+        pg_pin (VPWR) { pg_type : primary_power; }
+        pg_pin (VGND) { pg_type : primary_ground; }
+    }
+    cell (gu_xdecap_pps_8) {
+        area : 10.0096;
+        gu_ceff_ff : 14.9;
+        gu_ceff_1ghz_ff : 14.2;
+        gu_vox_100ps_v : 3.95;
+        gu_vox_1ns_v : 4.20;
+        gu_vox_10ns_v : 4.20;
+        gu_vox_peak_v : 4.20;
+        pg_pin (VPWR) { pg_type : primary_power; }
+        pg_pin (VGND) { pg_type : primary_ground; }
+    }
 }

@@ -14,8 +14,9 @@ The library holds the cells in the following table. Widths are in 0.46 um sites.
 | gu_xdecap_16 | 16 | two groups of the 8-site circuit |
 | gu_xdecap_lc_8 | 8 | long-channel cross-coupled N+P decap, one finger a device, start-up aid (Mod1) |
 | gu_xdecap_pp_8 | 8 | cross-coupled decap, one NMOS replaced by a PMOS in a widened nwell, short NMOS, start-up aid (Mod2) |
+| gu_xdecap_pps_8 | 8 | cross-coupled decap, one NMOS replaced by a PMOS in a widened nwell, smallest NMOS (W 0.42 um, L 0.15 um), start-up aid (Mod3) |
 
-Mod1 and Mod2 are the modifications of section 4.6 of "Decoupling Capacitor Design Issues in 90nm CMOS". The widened nwell of gu_xdecap_pp_8 steps down only inside the cell, at least 0.635 um (half of nwell.2a) from each side and from the VGND rail centre, so the cell abuts itself and the kit's cells in every flip and in rows that share a VGND rail.
+Mod1, Mod2 and Mod3 are the modifications of section 4.6 of "Decoupling Capacitor Design Issues in 90nm CMOS". The widened nwell of gu_xdecap_pp_8 and gu_xdecap_pps_8 steps down only inside the cell, at least 0.635 um (half of nwell.2a) from each side and from the VGND rail centre, so each cell abuts itself, the other and the kit's cells in every flip and in rows that share a VGND rail.
 
 The ports are VPWR, VGND, VPB and VNB, in that order, in the schematic, the LEF and the Verilog. The figures of every cell at each corner, with plots and the droop study, are in doc/datasheet.rst. The design review and its record of findings are in doc/design_review.rst.
 
@@ -45,7 +46,7 @@ Every figure is measured by the package gucap/bench/ with ngspice, on the netlis
 
 The block is the gcd design of OpenROAD-flow-scripts on the sky130hd platform, read where it lies under `$FLOW_HOME` and configured in block/config.mk with the gucap LEF, GDS and Liberty of the same build. The core is drawn at 27% utilisation, because the shipped 40% leaves almost no free site after timing repair at the 1.1 ns clock, the free area of a 30% core holds 73.7 fF less than the fill's target at the lower corner, and a 25% core put the last met4 stripe on the core edge, where Magic and KLayout found met3.2.
 
-The decap fill step (block/fill.tcl, the flow's PRE_GLOBAL_ROUTE_TCL) runs after clock-tree synthesis. It places one instance of every gucap row cell, whatever the stress bound, and then fills row gaps with decaps until the capacitance at 1 GHz reaches the target. The candidates are the gucap decaps, read from the Liberty files of both corners, and every width of the kit's decaps, read from the cell table. Each is ranked and counted by the lower of its 1 GHz figures at tt and ss, among those whose peak oxide voltage at the bound's hold is within the bound at both corners. The figures come from build/lib and build/doc/cells.csv, never from the committed copies.
+The decap fill step (block/fill.tcl, the flow's PRE_GLOBAL_ROUTE_TCL) runs after clock-tree synthesis. It places one instance of every gucap row cell, whatever the stress bound, with gu_xdecap_pp_8 in an R0 row directly above gu_xdecap_pps_8 in the MX row below, across their shared VGND rail, so that the routed check covers the two widened nwells facing each other. It then fills row gaps with decaps until the capacitance at 1 GHz reaches the target. The candidates are the gucap decaps, read from the Liberty files of both corners, and every width of the kit's decaps, read from the cell table. Each is ranked and counted by the lower of its 1 GHz figures at tt and ss, among those whose peak oxide voltage at the bound's hold is within the bound at both corners. The figures come from build/lib and build/doc/cells.csv, never from the committed copies.
 
 The gaps are filled nearest the supply drop. The step joins every instance's supply pins, checks that the block's power net has straps above met1, and runs `analyze_power_grid -voltage_file` on that net. Each gap is tiled left to right with the best-ranked decap that fits, and the tiles are taken in order of the worst static drop among the instances of the same and the adjacent rows within 10 um, until the target is reached. The placed cells are fixed, and the kit's fill cells close the remaining gaps at the flow's filler step. The options are set in block/config.mk and listed in the following table.
 
@@ -55,7 +56,7 @@ The gaps are filled nearest the supply drop. The step joins every instance's sup
 | GUCAP_FILL_VOX_MAX_V | largest peak oxide voltage of a fill cell under the 4.2 V pulse, in V; empty for no bound | 4.0 |
 | GUCAP_FILL_VOX_HOLD | hold of the pulse that the bound reads: 100ps, 1ns, 10ns or worst (the default) | 100ps |
 
-The step fails when a row cell finds no gap (a larger core helps, a lower target does not), when the free area can't reach the target (it names the shortfall), when no decap meets the bound and the row cells fall short, and when the power net has no straps above met1. A missing or garbled Liberty attribute, cell table row or voltage, a repeated cell group or table row, a kit cell in a gucap Liberty file, and a Liberty file of another corner than its table rows also fail the step, with the file and line named. The reason is the error that the flow stops on. The report, build/block/reports/sky130hd/gcd/base/gucap_fill.rpt, names the files it read and gives the row cells and the fill under the bound in separate sections, with the capacitance at 10 MHz and 1 GHz at each corner, the area and the worst peak oxide voltage at the bound's hold, then the free area and each row's worst drop beside the fill cells it received. The step runs as the package's script build/venv/bin/gucap-fill, so it works from any folder.
+The step fails when a row cell or the stacked pair finds no gap (a larger core helps, a lower target does not), when the free area can't reach the target (it names the shortfall), when no decap meets the bound and the row cells fall short, and when the power net has no straps above met1. A missing or garbled Liberty attribute, cell table row or voltage, a repeated cell group or table row, a kit cell in a gucap Liberty file, and a Liberty file of another corner than its table rows also fail the step, with the file and line named. The reason is the error that the flow stops on. The report, build/block/reports/sky130hd/gcd/base/gucap_fill.rpt, names the files it read and gives the row cells and the fill under the bound in separate sections, with the capacitance at 10 MHz and 1 GHz at each corner, the area and the worst peak oxide voltage at the bound's hold, then the free area and each row's worst drop beside the fill cells it received. The step runs as the package's script build/venv/bin/gucap-fill, so it works from any folder.
 
 ## 5 Sign-off
 
