@@ -2,6 +2,7 @@
 # test_datasheet.py  datasheet tables, run checks and plots
 # ======================================================================
 
+import csv
 import os
 import re
 import shutil
@@ -14,6 +15,7 @@ from gucap.datasheet import DatasheetError
 
 CASE = os.path.join(CASES, "datasheet")
 TABLE = os.path.join(CASE, "cells.csv")
+THESIS = os.path.join(CASE, "cells_thesis.csv")
 STUDY = os.path.join(CASE, "droop_study.csv")
 CURVES = os.path.join(CASE, "curves")
 NAMES = ["gu_fill_3", "gu_xdecap_8", "gu_xdecap_16", "gu_xdecap_lc_8"]
@@ -113,7 +115,8 @@ def test_every_decap_is_in_every_table_at_both_corners():
 
 
 def test_decaps_and_fills_come_from_the_cell_list():
-    assert datasheet.listed() == (["gu_xdecap_4", "gu_xdecap_8", "gu_xdecap_16", "gu_xdecap_lc_8", "gu_xdecap_pp_8"],
+    assert datasheet.listed() == (["gu_xdecap_4", "gu_xdecap_8", "gu_xdecap_16", "gu_xdecap_lc_8", "gu_xdecap_pp_8",
+                                   "gu_xdecap_pps_8"],
                                   ["sky130_fd_sc_hd__decap_4", "sky130_fd_sc_hd__decap_8",
                                    "sky130_fd_sc_hd__decap_12+decap_4"])
     with pytest.raises(DatasheetError, match="no decap"):
@@ -196,11 +199,13 @@ def test_worst_hold_follows_the_values_not_the_order():
 
 def test_write_makes_text_and_plots(tmp_path):
     out = tmp_path / "datasheet.rst"
-    assert datasheet.write(TABLE, STUDY, CURVES, str(out), NAMES) == str(out)
+    assert datasheet.write(THESIS, STUDY, CURVES, str(out), NAMES) == str(out)
     text = out.read_text()
     assert text.count("made by `python -m gucap liberty` at commit 0123abcd45, with the kit's combined models "
                       "(libs.tech/combined/sky130.lib.spice), on the netlists") == 1
-    assert text.count("0123abcd45") == 1
+    assert text.count("0123abcd45") == 2
+    assert re.findall(r"^(\d \w.*)\n=+$", text, flags=re.M) == \
+        ["1 Cells", "2 Figures", "3 Designs of the thesis", "4 Plots", "5 Droop study"]
     for name in ("ceff_tt.png", "droop_tt.png", "vox_tt.png"):
         assert f".. figure:: figures/{name}" in text
         assert (tmp_path / "figures" / name).stat().st_size > 10000
@@ -225,3 +230,216 @@ def test_relief_text_names_the_holds_where_a_cell_stays_under_its_kit():
     assert sentence(text, "gu_xdecap_8").startswith(
         "gu_xdecap_8 stays under its kit fill held 100 ps and 10 ns (3.788 V and 4.120 V against 4.200 V and "
         "4.200 V), and gives no relief when held 1 ns")
+
+
+# ----------------------------------------------------------------------
+# Designs of the thesis
+# ----------------------------------------------------------------------
+
+DESIGNS = [["standard decap", "sky130_fd_sc_hd__decap_8"], ["cross-coupled", "gu_xdecap_8"],
+           ["Mod1", "gu_xdecap_lc_8"], ["Mod2", "gu_xdecap_pp_8"], ["Mod3", "gu_xdecap_pps_8"]]
+
+
+def thesis_case():
+    return datasheet.read_generated(THESIS)
+
+
+def tables_of(lines):
+    """Every list-table of a section as rows of cells, header first."""
+    tables = []
+    for block in "\n".join(lines).split(".. list-table::")[1:]:
+        rows = []
+        for line in block.split("\n"):
+            if line.startswith("   * - "):
+                rows.append([line[7:]])
+            elif line.startswith("     - "):
+                rows[-1].append(line[7:])
+            elif line and not line.startswith("   "):
+                break
+        tables.append(rows)
+    return tables
+
+
+def results(rows):
+    """The generated sentences of the section."""
+    lines = datasheet.thesis_section(THESIS, thesis_case()[0], rows)
+    return next(line for line in lines if line.startswith("At tt"))
+
+
+def test_thesis_table_holds_each_design_in_the_order_of_the_thesis():
+    banner, rows = thesis_case()
+    for order in (rows, rows[::-1]):
+        ours, theirs = tables_of(datasheet.thesis_section(THESIS, banner, order))
+        assert ours[0] == ["design", "cell", "V_GD PMOS (V)", "V_GS NMOS (V)", "V_GS PMOS (V)", "droop (mV)",
+                           "rise slope (A/s)", "average C (fF)", "leakage 1.8 V (nA)", "C_eff 10 MHz (fF)",
+                           "C_eff 1 GHz (fF)", "area (um2)"]
+        assert [row[:2] for row in ours[1:]] == DESIGNS
+        assert ours[1][2:] == ["4.200", "4.200", "4.200", "283.1", "1.15e6", "34.6", "1e-06", "34.82", "34.81",
+                               "10.0096"]
+        assert ours[2][2:] == ["4.020", "4.310", "3.050", "583.5", "1.32e4", "21.9", "1e-06", "25.64", "12.39",
+                               "10.0096"]
+        assert ours[4][2:] == ["3.980", "3.720", "3.440", "538.5", "3.1e4", "17.1", "1e-06", "17.69", "16.28",
+                               "10.0096"]
+        assert [row[0] for row in theirs[1:]] == [design for design, _ in DESIGNS]
+        assert theirs[5] == ["Mod3", "4.1", "3.9", "3.8", "-7.0", "1.1e5", "47.5", "31.8"]
+
+
+def test_thesis_section_names_the_run_and_cites_the_thesis():
+    banner, rows = thesis_case()
+    text = "\n".join(datasheet.thesis_section(THESIS, banner, rows))
+    assert "Every figure was made by `python -m gucap liberty` at commit 0123abcd45, with the kit's combined " \
+           "models (libs.tech/combined/sky130.lib.spice), on the extracted layouts" in text
+    assert 'Table 4.1 of "Decoupling Capacitor Design Issues in 90nm CMOS" (section 4.6)' in text
+    assert "decoupling-capacitor-design-issues" not in text
+    for reason in ("no pass marks", "90 nm", "gate tunnelling", "human-body-model", "V/ns"):
+        assert reason in text
+    with pytest.raises(DatasheetError, match="the cell table names no commit"):
+        datasheet.thesis_section(THESIS, banner.replace(" at commit 0123abcd45", ""), rows)
+    with pytest.raises(DatasheetError, match="combined models"):
+        datasheet.thesis_section(THESIS, banner.replace("combined/", "ngspice/"), rows)
+
+
+@pytest.mark.parametrize("cell, corner", [("gu_xdecap_pps_8", "tt"), ("sky130_fd_sc_hd__decap_8", "tt")])
+def test_a_design_without_a_row_fails_naming_file_and_cell(cell, corner):
+    banner, rows = thesis_case()
+    kept = [row for row in rows if not (row["cell"] == cell and row["corner"] == corner)]
+    with pytest.raises(DatasheetError, match=re.escape(f"{THESIS}: {cell} has no row at tt")):
+        datasheet.thesis_section(THESIS, banner, kept)
+    moved = [dict(row, corner="ss") if row["cell"] == cell and row["corner"] == corner else row for row in rows]
+    with pytest.raises(DatasheetError, match=re.escape(f"{THESIS}: {cell} has no row at tt")):
+        datasheet.thesis_section(THESIS, banner, moved)
+
+
+@pytest.mark.parametrize("key", ["vox_gd_p_v", "vox_gs_p_v", "ramp_slope_a_per_s", "ramp_cavg_ff"])
+def test_a_missing_column_fails_naming_file_cell_and_column(tmp_path, key):
+    banner, rows = thesis_case()
+    path = tmp_path / "cells.csv"
+    with open(path, "w", newline="") as handle:
+        handle.write(f"# {banner}; do not edit\n")
+        writer = csv.DictWriter(handle, fieldnames=[name for name in rows[0] if name != key], extrasaction="ignore")
+        writer.writeheader()
+        writer.writerows(rows)
+    banner, rows = datasheet.read_generated(str(path))
+    assert key not in rows[0]
+    with pytest.raises(DatasheetError, match=re.escape(f"{path}: sky130_fd_sc_hd__decap_8 at tt has no {key}, "
+                                                       "because the table has no such column")):
+        datasheet.thesis_section(str(path), banner, rows)
+
+
+def test_a_table_of_the_older_columns_fails_the_run(tmp_path):
+    out = tmp_path / "datasheet.rst"
+    with pytest.raises(DatasheetError, match=re.escape(f"{TABLE}: sky130_fd_sc_hd__decap_8 at tt has no "
+                                                       "vox_gd_p_v, because the table has no such column")):
+        datasheet.write(TABLE, STUDY, CURVES, str(out), NAMES)
+    assert not out.exists()
+    assert not (tmp_path / "figures").exists()
+
+
+@pytest.mark.parametrize("cell, key", [
+    ("sky130_fd_sc_hd__decap_8", "vox_gd_p_v"),
+    ("gu_xdecap_8", "ceff_1g_ff"),
+    ("gu_xdecap_lc_8", "leak_na"),
+    ("gu_xdecap_pp_8", "area_um2"),
+    ("gu_xdecap_pps_8", "ramp_slope_a_per_s"),
+    ("gu_xdecap_pps_8", "vox_gs_n_v")])
+def test_an_empty_figure_of_a_design_fails_naming_file_cell_and_column(cell, key):
+    banner, rows = thesis_case()
+    with pytest.raises(DatasheetError, match=re.escape(f"{THESIS}: {cell} at tt has no {key}")):
+        datasheet.thesis_section(THESIS, banner, edited(rows, cell, "tt", **{key: ""}))
+    with pytest.raises(DatasheetError, match=re.escape(f"{THESIS}: {cell} at tt has no {key}")):
+        datasheet.thesis_section(THESIS, banner, edited(rows, cell, "tt", **{key: None}))
+
+
+@pytest.mark.parametrize("cell, values, match", [
+    ("gu_xdecap_pp_8", {"ramp_cavg_ff": "17.1x"}, "gu_xdecap_pp_8 at tt: ramp_cavg_ff is 17.1x"),
+    ("gu_xdecap_8", {"vox_gs_n_v": "inf"}, "gu_xdecap_8 at tt: vox_gs_n_v is inf"),
+    ("gu_xdecap_pps_8", {"droop_mv": "0"}, "gu_xdecap_pps_8 at tt: droop_mv is 0, which is not positive"),
+    ("gu_xdecap_lc_8", {"ramp_slope_a_per_s": "-4410"},
+     "gu_xdecap_lc_8 at tt: ramp_slope_a_per_s is -4410, which is not positive"),
+    ("gu_xdecap_pps_8", {"vox_gs_p_v": "4.125"},
+     "gu_xdecap_pps_8 at tt: vox_gs_p_v 4.125 V is over its peak oxide voltage 4.12 V"),
+    ("sky130_fd_sc_hd__decap_8", {"vox_gd_p_v": "4.21"},
+     "sky130_fd_sc_hd__decap_8 at tt: vox_gd_p_v 4.21 V is over its peak oxide voltage 4.2 V"),
+    ("gu_xdecap_pps_8", {"vox_hold": "1 ns"}, "gu_xdecap_pps_8 at tt: vox_peak_v 4.12 V held 1 ns")])
+def test_a_garbled_figure_of_a_design_fails(cell, values, match):
+    banner, rows = thesis_case()
+    with pytest.raises(DatasheetError, match=re.escape(f"{THESIS}: {match}")):
+        datasheet.thesis_section(THESIS, banner, edited(rows, cell, "tt", **values))
+
+
+def test_an_oxide_voltage_at_the_peak_passes():
+    banner, rows = thesis_case()
+    rows = edited(rows, "gu_xdecap_pps_8", "tt", vox_gs_p_v="4.124")
+    ours, _ = tables_of(datasheet.thesis_section(THESIS, banner, rows))
+    assert ours[5][4] == "4.124"
+
+
+def test_results_name_the_leader_of_each_column():
+    _, rows = thesis_case()
+    assert results(rows) == (
+        "At tt, 1.80 V, 25 C, the lowest worst-case oxide voltage is that of Mod1 (3.600 V), the least droop is "
+        "that of the standard decap (283.1 mV), the steepest rise slope is that of the standard decap "
+        "(1.15e6 A/s), the largest average capacitance is that of the standard decap (34.6 fF) and the leakage "
+        "is 1e-06 nA for every design. Mod1, Mod2 and Mod3 keep all three oxide voltages under those of the "
+        "standard decap, and the cross-coupled decap does not.")
+
+
+@pytest.mark.parametrize("key, low, high, leader", [
+    ("leak_na", "0.0318", "0.0336", "the least leakage is that of {low} (0.0318 nA)"),
+    ("droop_mv", "283.1", "512.4", "the least droop is that of {low} (283.1 mV)"),
+    ("ramp_cavg_ff", "40.2", "41.7", "the largest average capacitance is that of {high} (41.7 fF)"),
+    ("ramp_slope_a_per_s", "2.4e6", "2.5e6", "the steepest rise slope is that of {high} (2.5e6 A/s)")])
+def test_a_leader_follows_the_values_in_both_orders(key, low, high, leader):
+    _, rows = thesis_case()
+    middle = f"{(float(low) + float(high)) / 2:g}"
+    for name in ("sky130_fd_sc_hd__decap_8", "gu_xdecap_8", "gu_xdecap_lc_8"):
+        rows = edited(rows, name, "tt", **{key: middle})
+    cells = {"Mod2": "gu_xdecap_pp_8", "Mod3": "gu_xdecap_pps_8"}
+    for first, second in (("Mod2", "Mod3"), ("Mod3", "Mod2")):
+        case = edited(edited(rows, cells[first], "tt", **{key: low}), cells[second], "tt", **{key: high})
+        assert leader.format(low=first, high=second) in results(case)
+
+
+def test_worst_case_oxide_voltage_is_the_highest_of_the_three():
+    _, rows = thesis_case()
+    lower_gd = edited(rows, "gu_xdecap_pp_8", "tt", vox_gd_p_v="3.5", vox_gs_n_v="3.72", vox_gs_p_v="3.44")
+    assert "the lowest worst-case oxide voltage is that of Mod1 (3.600 V)" in results(lower_gd)
+    higher_least = edited(rows, "gu_xdecap_pp_8", "tt", vox_gd_p_v="3.59", vox_gs_n_v="3.58", vox_gs_p_v="3.5")
+    assert "the lowest worst-case oxide voltage is that of Mod2 (3.590 V)" in results(higher_least)
+
+
+def test_designs_equal_as_printed_share_the_lead():
+    _, rows = thesis_case()
+    rows = edited(rows, "gu_xdecap_pp_8", "tt", leak_na="0.03181")
+    rows = edited(rows, "gu_xdecap_pps_8", "tt", leak_na="0.03184")
+    text = results(rows)
+    assert "the least leakage is that of the standard decap, the cross-coupled decap and Mod1 (1e-06 nA)" in text
+    rows = edited(rows, "sky130_fd_sc_hd__decap_8", "tt", leak_na="0.05")
+    rows = edited(rows, "gu_xdecap_8", "tt", leak_na="0.05")
+    rows = edited(rows, "gu_xdecap_lc_8", "tt", leak_na="0.05")
+    assert "the least leakage is that of Mod2 and Mod3 (0.0318 nA)" in results(rows)
+    rows = edited(rows, "gu_xdecap_lc_8", "tt", ramp_cavg_ff="34.6")
+    assert "the largest average capacitance is that of the standard decap and Mod1 (34.6 fF)" in results(rows)
+
+
+def test_oxide_text_compares_as_printed_with_the_standard_decap():
+    _, rows = thesis_case()
+    under = edited(rows, "gu_xdecap_8", "tt", vox_gs_n_v="4.1994")
+    assert results(under).endswith("Every cross-coupled design keeps its three oxide voltages under those of "
+                                   "the standard decap.")
+    level = edited(under, "gu_xdecap_8", "tt", vox_gs_n_v="4.1996")
+    assert results(level).endswith("Mod1, Mod2 and Mod3 keep all three oxide voltages under those of the "
+                                   "standard decap, and the cross-coupled decap does not.")
+    low = edited(rows, "sky130_fd_sc_hd__decap_8", "tt", vox_gs_p_v="2.5")
+    assert results(low).endswith("No cross-coupled design keeps all three of its oxide voltages under those of "
+                                 "the standard decap.")
+
+
+def test_oxide_text_starts_a_sentence_with_a_capital():
+    def design(said, *volts):
+        return (said, said, said, dict(zip(datasheet.OXIDE, volts)))
+    figures = [design("the standard decap", 4.2, 4.2, 4.2), design("the cross-coupled decap", 4.0, 3.2, 3.0),
+               design("Mod1", 4.2, 2.9, 2.8), design("Mod2", 4.0, 4.3, 3.4), design("Mod3", 4.1, 3.9, 4.2)]
+    assert datasheet.oxide_text(figures) == (
+        "The cross-coupled decap keeps all three oxide voltages under those of the standard decap, and Mod1, "
+        "Mod2 and Mod3 do not.")
