@@ -121,6 +121,7 @@ TABLE_FIELDS = ["cell", "corner", "vdd_v", "temp_c", "area_um2", "leak_na", "lea
                 "ceff_ac_ff", "ceff_step_ff", "ceff_agree_pct", "ceff_1g_ff", "reff_ohm", "step_tau_ps",
                 "density_ratio", "vox_100ps_v", "vox_1ns_v", "vox_10ns_v", "vox_peak_v", "vox_hold",
                 "vox_gd_p_v", "vox_gs_p_v", "vox_gd_n_v", "vox_gs_n_v",
+                "vox_gd_p_100ps_v", "vox_gs_p_100ps_v", "vox_gd_n_100ps_v", "vox_gs_n_100ps_v",
                 "stress_ratio", "droop_mv", "droop_final_v", "droop_gain_mv", "ramp_slope_a_per_s", "ramp_cavg_ff",
                 "startup_ns", "startup_where"]
 

@@ -440,23 +440,29 @@ def digits(count):
 
 
 # column, header and format of each figure of a design
-THESIS_COLUMNS = (("vox_gd_p_v",     "V_GD PMOS (V)",      volts),
-                  ("vox_gs_n_v",     "V_GS NMOS (V)",      volts),
-                  ("vox_gs_p_v",     "V_GS PMOS (V)",      volts),
-                  ("droop_mv",       "droop (mV)",         digits(4)),
+THESIS_COLUMNS = (("vox_gd_p_v",         "V_GD PMOS (V)",      volts),
+                  ("vox_gs_n_v",         "V_GS NMOS (V)",      volts),
+                  ("vox_gs_p_v",         "V_GS PMOS (V)",      volts),
+                  ("droop_mv",           "droop (mV)",         digits(4)),
                   ("ramp_slope_a_per_s", "rise slope (A/s)",   exponent),
-                  ("ramp_cavg_ff",   "average C (fF)",     digits(4)),
-                  ("leak_na",        "leakage 1.8 V (nA)", number),
-                  ("ceff_ac_ff",     "C_eff 10 MHz (fF)",  digits(4)),
-                  ("ceff_1g_ff",     "C_eff 1 GHz (fF)",   digits(4)),
-                  ("area_um2",       "area (um2)",         digits(6)))
+                  ("ramp_cavg_ff",       "average C (fF)",     digits(4)),
+                  ("leak_na",            "leakage 1.8 V (nA)", number),
+                  ("ceff_ac_ff",         "C_eff 10 MHz (fF)",  digits(4)),
+                  ("ceff_1g_ff",         "C_eff 1 GHz (fF)",   digits(4)),
+                  ("area_um2",           "area (um2)",         digits(6)))
+
+# the same oxide voltages held 100 ps, where the gate nodes still lag the rail
+SHORT_OXIDE = (("vox_gd_p_100ps_v", "V_GD PMOS (V)"),
+               ("vox_gs_n_100ps_v", "V_GS NMOS (V)"),
+               ("vox_gs_p_100ps_v", "V_GS PMOS (V)"),
+               ("vox_gd_n_100ps_v", "V_GD NMOS (V)"))
 
 # superlative, noun, pick, figure, format and unit of each ranking in the text
-RANKINGS = (("lowest",   "worst-case oxide voltage", min, "oxide",          volts,     "V"),
-            ("least",    "droop",                    min, "droop_mv",       digits(4), "mV"),
+RANKINGS = (("lowest",   "worst-case oxide voltage", min, "oxide",              volts,     "V"),
+            ("least",    "droop",                    min, "droop_mv",           digits(4), "mV"),
             ("steepest", "rise slope",               max, "ramp_slope_a_per_s", exponent,  "A/s"),
-            ("largest",  "average capacitance",      max, "ramp_cavg_ff",   digits(4), "fF"),
-            ("least",    "leakage",                  min, "leak_na",        number,    "nA"))
+            ("largest",  "average capacitance",      max, "ramp_cavg_ff",       digits(4), "fF"),
+            ("least",    "leakage",                  min, "leak_na",            number,    "nA"))
 
 
 def design_row(row):
@@ -469,10 +475,18 @@ def design_row(row):
         values[key] = figure(row, key)
         if values[key] <= 0:
             raise DatasheetError(f"{where}: {key} is {row[key]}, which is not positive")
+    for key, _ in SHORT_OXIDE:
+        if key not in row:
+            raise DatasheetError(f"{where} has no {key}, because the table has no such column")
+        values[key] = figure(row, key)
     _, peak, _ = hold_figures(row)
     for key in OXIDE:
         if values[key] > peak * (1 + AGREE):
             raise DatasheetError(f"{where}: {key} {values[key]:g} V is over its peak oxide voltage {peak:g} V")
+    short = figure(row, "vox_100ps_v")
+    if abs(max(values[key] for key, _ in SHORT_OXIDE) - short) > short * AGREE:
+        raise DatasheetError(f"{where}: the highest of its oxide voltages held 100 ps is not its vox_100ps_v "
+                             f"{short:g} V")
     values["oxide"] = max(values[key] for key in OXIDE)
     return values
 
@@ -540,6 +554,12 @@ def thesis_section(path, banner, rows):
     out += list_table(["design", "cell", *(header for _, header, _ in THESIS_COLUMNS)],
                       body, [10, 18, 7, 7, 7, 7, 8, 7, 7, 7, 7, 7])
     out += [f"{ranking_text(figures, label)} {oxide_text(figures)}", ""]
+    out += ["Over the longest hold the gate nodes of every cross-coupled design follow the rail, so the worst "
+            "figures above stay close to the pulse. Held 100 ps, the peaks are those of the following table, "
+            "in which V_GD NMOS is given as well, because the thesis puts it beside V_GS PMOS.", ""]
+    out += list_table(["design", "cell", *(header for _, header in SHORT_OXIDE)],
+                      [[design, name, *(volts(values[key]) for key, _ in SHORT_OXIDE)]
+                       for design, _, name, values in figures], [14, 20, 11, 11, 11, 11])
     out += [f"The figures of Table 4.1 of \"{THESIS_TITLE}\" (section 4.6) are given in the following table "
             "for orientation.", ""]
     out += list_table(["design", "V_GD_p (V)", "V_GS_n (V)", "V_GS_p = V_GD_n (V)", "drop rate (V/ns)",

@@ -269,7 +269,7 @@ def results(rows):
 def test_thesis_table_holds_each_design_in_the_order_of_the_thesis():
     banner, rows = thesis_case()
     for order in (rows, rows[::-1]):
-        ours, theirs = tables_of(datasheet.thesis_section(THESIS, banner, order))
+        ours, short, theirs = tables_of(datasheet.thesis_section(THESIS, banner, order))
         assert ours[0] == ["design", "cell", "V_GD PMOS (V)", "V_GS NMOS (V)", "V_GS PMOS (V)", "droop (mV)",
                            "rise slope (A/s)", "average C (fF)", "leakage 1.8 V (nA)", "C_eff 10 MHz (fF)",
                            "C_eff 1 GHz (fF)", "area (um2)"]
@@ -282,6 +282,9 @@ def test_thesis_table_holds_each_design_in_the_order_of_the_thesis():
                                "10.0096"]
         assert [row[0] for row in theirs[1:]] == [design for design, _ in DESIGNS]
         assert theirs[5] == ["Mod3", "4.1", "3.9", "3.8", "-7.0", "1.1e5", "47.5", "31.8"]
+        assert short[0] == ["design", "cell", "V_GD PMOS (V)", "V_GS NMOS (V)", "V_GS PMOS (V)", "V_GD NMOS (V)"]
+        assert [row[:2] for row in short[1:]] == DESIGNS
+        assert short[2][2:] == ["3.488", "3.588", "3.788", "3.688"]
 
 
 def test_thesis_section_names_the_run_and_cites_the_thesis():
@@ -310,7 +313,8 @@ def test_a_design_without_a_row_fails_naming_file_and_cell(cell, corner):
         datasheet.thesis_section(THESIS, banner, moved)
 
 
-@pytest.mark.parametrize("key", ["vox_gd_p_v", "vox_gs_p_v", "ramp_slope_a_per_s", "ramp_cavg_ff"])
+@pytest.mark.parametrize("key", ["vox_gd_p_v", "vox_gs_p_v", "ramp_slope_a_per_s", "ramp_cavg_ff",
+                                 "vox_gd_n_100ps_v"])
 def test_a_missing_column_fails_naming_file_cell_and_column(tmp_path, key):
     banner, rows = thesis_case()
     path = tmp_path / "cells.csv"
@@ -367,10 +371,21 @@ def test_a_garbled_figure_of_a_design_fails(cell, values, match):
         datasheet.thesis_section(THESIS, banner, edited(rows, cell, "tt", **values))
 
 
+def test_short_hold_peaks_must_reach_the_cells_100ps_figure():
+    banner, rows = thesis_case()
+    for value, fails in (("3.7840", False), ("3.7910", False), ("3.7834", True), ("3.7917", True)):
+        changed = edited(rows, "gu_xdecap_8", "tt", vox_gs_p_100ps_v=value)
+        if fails:
+            with pytest.raises(DatasheetError, match="gu_xdecap_8 at tt: the highest of its oxide voltages held 100 ps"):
+                datasheet.thesis_section(THESIS, banner, changed)
+        else:
+            datasheet.thesis_section(THESIS, banner, changed)
+
+
 def test_an_oxide_voltage_at_the_peak_passes():
     banner, rows = thesis_case()
     rows = edited(rows, "gu_xdecap_pps_8", "tt", vox_gs_p_v="4.124")
-    ours, _ = tables_of(datasheet.thesis_section(THESIS, banner, rows))
+    ours, _, _ = tables_of(datasheet.thesis_section(THESIS, banner, rows))
     assert ours[5][4] == "4.124"
 
 
