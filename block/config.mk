@@ -50,7 +50,8 @@ override export GDS_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky
 # block's own switching, where the cross-coupled cells' gate lag gives
 # relief. Held 10 ns every gucap decap passes the kit's 4.2 V, so under
 # the default worst hold a bound below 4.2 V admits no decap. At 100 ps,
-# 4.0 V keeps out the kit's decaps (4.2 V), gu_xdecap_4 and gu_xdecap_pp_8.
+# 4.0 V keeps out the kit's decaps (4.2 V), gu_xdecap_4, gu_xdecap_pp_8
+# and gu_xdecap_pps_8.
 export PRE_GLOBAL_ROUTE_TCL  = $(GUCAP_ROOT)/block/fill.tcl
 export GUCAP_FILL_TARGET_FF  = 1500
 export GUCAP_FILL_VOX_MAX_V  = 4.0
