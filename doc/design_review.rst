@@ -35,7 +35,7 @@ Findings R1 to R10 are those of the document "Design review of the gucap plan", 
      - high
      - A widened nwell that steps 0.205 um in from each side leaves notches under nwell.2a (1.27 um) between neighbours and between rows that share a VGND rail.
      - Every step stays at least 0.635 um from each cell side and from the VGND rail centre.
-     - gu_xdecap_pp_8 steps its nwell 0.635 um from the left side and from the VGND rail centre, and 1.825 um from the right side, and tests/test_cells.py checks each distance on the drawn cell. signoff abutment placed it beside itself in every flip, beside the other cells and the kit's sample cells, and above and below itself across shared rails, with no violation on 150 side-by-side junctions in 17 rows, in the run of section 4. An earlier drawing cut the nsdm down to the VGND rail under the widened nwell, and abutment found a 0.19 um nsdm gap (nsdm.1, 0.38 um) between offset rows that share a VGND rail, so the nsdm is now kept whole below the window's P+ implant. The routed block places one gu_xdecap_pp_8 among the kit's cells and passes DRC (section 6). The pp above pps case waits for unbuilt:cell:gu_xdecap_pps_8.
+     - gu_xdecap_pp_8 steps its nwell 0.635 um from the left side and from the VGND rail centre, and 1.825 um from the right side, and tests/test_cells.py checks each distance on the drawn cell. signoff abutment placed it beside itself in every flip, beside the other cells and the kit's sample cells, and above and below itself across shared rails, with no violation on 150 side-by-side junctions in 17 rows, in the run of section 4. An earlier drawing cut the nsdm down to the VGND rail under the widened nwell, and abutment found a 0.19 um nsdm gap (nsdm.1, 0.38 um) between offset rows that share a VGND rail, so the nsdm is now kept whole below the window's P+ implant. gu_xdecap_pps_8 steps the same way, 1.705 um from the right side, and the same test covers it. The routed block places a gu_xdecap_pp_8 in an R0 row directly above a gu_xdecap_pps_8 in the MX row below, so that their windows face each other 1.27 um apart across the shared VGND rail, and passes DRC (section 10).
    * - R5
      - medium
      - A 4.2 V step held for 2 ns lets every gate node settle to the rail, so stress_ratio is 1.000 for every cell.
@@ -397,7 +397,7 @@ The step time constant is the first moment of the current that the 10 mV step dr
 5 Droop study
 =============
 
-The droop row asks for three cells that droop less than their equal-width kit fill in the first transient setup of the thesis (section 4.3). `make study` runs `signoff sim signoff/gucap.toml tb_droop --schematic` at tt and ss over the schematics of the library's cells and of candidates for the cells not drawn yet (cells/candidates/). Its first run, before any cell after the first four was drawn, used candidate schematics for gu_xdecap_lc_8 and gu_xdecap_pp_8 as well, and both are now run on the schematics of the drawn cells. The full table is doc/droop_study.csv and section 4 of doc/datasheet.rst, made at commit e23e69366a. The gains against the kit's schematic fill are given in the following table, in mV, where a positive gain is a win.
+The droop row asks for three cells that droop less than their equal-width kit fill in the first transient setup of the thesis (section 4.3). `make study` runs `signoff sim signoff/gucap.toml tb_droop --schematic` at tt and ss over the schematics of the library's cells and of candidates for the cells not drawn yet (cells/candidates/). Its first run, before any cell after the first four was drawn, used candidate schematics for gu_xdecap_lc_8, gu_xdecap_pp_8 and gu_xdecap_pps_8 as well, and all three are now run on the schematics of the drawn cells. The full table is doc/droop_study.csv and section 5 of doc/datasheet.rst, made at commit 8c77dc91ae, whose other rows equal those of the run at commit e23e69366a. The gains against the kit's schematic fill are given in the following table, in mV, where a positive gain is a win.
 
 .. list-table::
    :header-rows: 1
@@ -428,9 +428,9 @@ The droop row asks for three cells that droop less than their equal-width kit fi
      - -257.2
      - cross-coupled decap, one NMOS replaced by a PMOS in a widened nwell, short NMOS, start-up aid (Mod2)
    * - gu_xdecap_pps_8
-     - -280.8
-     - -258.1
-     - Mod3: as Mod2, NMOS W 0.42 um, L 0.15 um
+     - -272.6
+     - -253.8
+     - cross-coupled decap, one NMOS replaced by a PMOS in a widened nwell, smallest NMOS, start-up aid (Mod3)
    * - gu_xdecap_pps_16
      - -202.4
      - -186.6
@@ -458,7 +458,7 @@ The droop row asks for three cells that droop less than their equal-width kit fi
 
 No planned cell and no candidate wins at either corner, so improved_cells is 0 and the row stays binding and open. The kit's quasi-static models give a plain decap no channel resistance, while every cross-coupled cell charges its gates through a channel, and every gated cell through its header. The closest design is the 24-site gated cell whose PMOS half is a plain decap, 21.5 mV short at ss and 24.3 mV at tt. The only design that wins is a reference outside the plan, a plain N+P decap on the gucap rows (gu_pdecap_8_ref), which gains 9.5 mV at tt because the gucap rows are a little wider than the kit's (nfet 0.60 um against 0.55 um). The row therefore can't be met by cross-coupled or gated cells in these models. The cross-coupled cells trade droop for a lower peak oxide voltage, as in the thesis (section 4.6). The candidates' sizes are estimates for layouts not yet drawn, taken from the template rows and the rules, and each cell is measured again once drawn. The sizing gave three findings for the cells to come, and the first two now stand against the drawn cells.
 
-- Mod2 and Mod3 at 8 sites: the widened nwell's step keeps 0.635 um from the cell side (R4), 0.34 um from the NMOS diffusion and 0.18 um from the added P+ diffusion, which leaves a window of 0.90 um. Kept out of the channel band, the added PMOS would be 0.02 um wide, so it is drawn as the lower part of a top-row finger run through the band (W 0.795 um). The candidates then carry about 2.5 um2 of gate against 3.42 um2 for gu_xdecap_8 and 4.10 um2 for decap_8, so the same-area premise of the thesis (section 4.6) does not hold in this template. The drawn gu_xdecap_pp_8 runs one PMOS finger (W 1.67 um, L 0.33 um) from the top row down through the window, and joins the window's gates by a poly bar under the window to the long finger beside it. It carries 2.27 um2 of gate, aids included, and measures 17.7 fF at 10 MHz and 16.3 fF at 1 GHz at tt, with 2.3 kohm of R_eff against 5.8 kohm for gu_xdecap_8 (doc/cells.csv).
+- Mod2 and Mod3 at 8 sites: the widened nwell's step keeps 0.635 um from the cell side (R4), 0.34 um from the NMOS diffusion and 0.18 um from the added P+ diffusion, which leaves a window of 0.90 um. Kept out of the channel band, the added PMOS would be 0.02 um wide, so it is drawn as the lower part of a top-row finger run through the band (W 0.795 um). The candidates then carry about 2.5 um2 of gate against 3.42 um2 for gu_xdecap_8 and 4.10 um2 for decap_8, so the same-area premise of the thesis (section 4.6) does not hold in this template. The drawn gu_xdecap_pp_8 runs one PMOS finger (W 1.67 um, L 0.33 um) from the top row down through the window, and joins the window's gates by a poly bar under the window to the long finger beside it. It carries 2.27 um2 of gate, aids included, and measures 17.7 fF at 10 MHz and 16.3 fF at 1 GHz at tt, with 2.3 kohm of R_eff against 5.8 kohm for gu_xdecap_8 (doc/cells.csv). The drawn gu_xdecap_pps_8 is given in section 10.
 - Mod1: with a 0.35 um aid the long-channel pair reaches its on-state in 12.2 us at ss and -40 C, against 1000 ns allowed. An aid of 0.7 um gives 0.27 us and 1.0 um gives 23 ns in the same schematic sweep (doc/sizing.csv, `python -m gucap.sizing` at commit e23e69366a). The drawn cell carries a 0.65 um aid and starts in 205 ns at worst on its extracted netlist (section 3).
 - Gated cells: the header sits in series with the gated half, so its on-resistance adds to the cell's R_eff, and the long-channel inverter that limits the Ctrl slew also slows the header gate. The header and the inverter are sized with the gated cells, and their figures come from those runs. The figures of a single header finger that an earlier draft of this section gave came from a run that no committed command makes, so they are left out.
 
@@ -797,3 +797,99 @@ The worst setup slack of the block is -1.543 ns with the fill and -1.509 ns with
 The first flow at 27% stopped with "Error: global_route.tcl, 121 gucap fill: PWR_NETS_VOLTAGES gives no voltage for the power net VDD", because the flow clears the platform's PWR_NETS_VOLTAGES before global routing. That line was the flow's last error, which case 2 asks for. The step now reads the platform's value as GUCAP_PWR_NETS_VOLTAGES, which block/config.mk sets. The same step run in OpenROAD on the 30% core's post-CTS database stopped with "gucap fill: the target of 1500.0 fF at 1 GHz is 73.7 fF short: the free area holds 1426.3 fF of the ranked decaps" as its error.
 
 The characterisation was rerun after the bench split with the cells of commit b3a8da5. Its 20 rows equal those of doc/cells.csv at commit e23e69366a figure for figure, and its Liberty files equal the committed ones byte for byte. The characterisation with the kit widths added (commit a394b5a) adds the rows of decap_3, decap_6 and decap_12 at both corners and leaves the other 20 rows unchanged.
+
+10 Mod3 cell
+============
+
+gu_xdecap_pps_8 is the circuit of gu_xdecap_pp_8 with the smallest NMOS that the rule table and the kit's model bins allow, W 0.42 um (difftap.2) and L 0.15 um (poly.1a). The nfet_01v8 model of the combined set has no bin below L 0.15 um or W 0.42 um. The NMOS strip keeps the order of the pp cell (aid, VGND source, main gate, Y drain at the right side) and sits at the bottom of the nfet row, from 0.235 um to 0.655 um. Its sizes and the choices behind them are listed below.
+
+- The main gate runs up through the channel as the PMOS aid (XAP), so the aid is 0.15 um long, and a 0.15 um stem can't hold the X contact (licon.1 and licon.8 need 0.27 um). A poly pad 0.27 um wide widens the stem to the right, towards the Y drain, around the contact only. A first drawing widened the whole stem to 0.27 um towards the NMOS aid and kept a 0.27 um PMOS aid. signoff drc found li.3 between the two gate pads, 0.15 um apart, and poly.4 where the NMOS aid stem passed the end of the long PMOS finger. Mending both needs a 0.40 um VGND source region, which takes 0.12 um from the window.
+- The two VPWR contact columns beside the 0.15 um PMOS aid are 0.10 um apart on li1, so they are merged, as beside the aid of the two-finger group.
+- The shorter NMOS moves the widened nwell's right step 0.12 um further from the cell's right side than in gu_xdecap_pp_8. The finger through the window grows from L 0.33 um to 0.45 um, and the PMOS gates on Y carry 1.91 um2 against 1.71 um2 (12% more), while the main NMOS gate falls from 0.162 um2 to 0.063 um2.
+- The router completes X and Y on met1 in the channel, as it does Y in gu_xdecap_pp_8, and the LEF covers both with OBS.
+
+The PMOS side was sized in `python -m gucap.sizing --extracted` at commit c9d5097654 (doc/sizing_extracted.csv), on drawn and extracted variants. A window trimmed from the NMOS side moves length from the finger through the window (W 1.67 um) to the long finger (W 0.875 um), and a 0.35 um NMOS aid narrows the window by 0.08 um. The results at tt, with the worst start-up over both ramps, both corners and three temperatures, are given in the following table. The stress ratio is the worst of the three holds against the kit's decap_8.
+
+.. list-table::
+   :header-rows: 1
+
+   * - variant
+     - aid length (um)
+     - window trim (um)
+     - deep finger L (um)
+     - long finger L (um)
+     - worst start-up (ns)
+     - C_eff at 10 MHz (fF)
+     - C_eff at 1 GHz (fF)
+     - stress ratio
+   * - gu_xdecap_pps_8 (chosen)
+     - 0.27
+     - 0
+     - 0.45
+     - 0.98
+     - 0.9
+     - 18.41
+     - 16.68
+     - 1.0009
+   * - gu_xdecap_pps_8_trim0p10
+     - 0.27
+     - 0.10
+     - 0.35
+     - 1.08
+     - 0.7
+     - 17.79
+     - 16.30
+     - 1.0007
+   * - gu_xdecap_pps_8_trim0p20
+     - 0.27
+     - 0.20
+     - 0.25
+     - 1.18
+     - 0.5
+     - 17.16
+     - 15.92
+     - 1.0006
+   * - gu_xdecap_pps_8_aid0p35
+     - 0.35
+     - 0
+     - 0.37
+     - 1.06
+     - 0.8
+     - 17.92
+     - 16.37
+     - 1.0007
+
+The capacitance at 1 GHz follows the PMOS gate area on Y, because the kit's quasi-static models give the PMOS channel no resistance and the small NMOS that charges those gates keeps the roll-off to 9% at 1 GHz. The widest window with the shortest aid that carries a contact gives the most, 16.68 fF at 1 GHz in 10.01 um2, and starts within 1 ns at worst (ss, -40 C, 10 ns ramp), so no longer aid is needed. Every variant peaks at 4.20 V to 4.21 V held 1 ns or 10 ns, so the sweep does not trade stress against capacitance.
+
+The characterisation at commit 8c77dc91ae (doc/cells.csv) sets the cell beside gu_xdecap_pp_8 at tt as follows: 18.41 fF against 17.69 fF at 10 MHz, 16.68 fF against 16.28 fF at 1 GHz, R_eff 2482 ohm against 2316 ohm, and a 100 ps peak of 4.102 V against 4.132 V. At ss both give 14.4 fF at 1 GHz, so the fill counts them alike. The thesis's Mod3 (section 4.6) lowers R_eff greatly against Mod2. Here the fit reads 7% more R_eff for Mod3, although its NMOS has 26% more W/L, and the cause was not isolated. The second setup gives the two cells nearly the same response (2.23e4 A/s against 2.36e4 A/s, 17.38 fF against 16.79 fF), and section 3 of doc/datasheet.rst sets both beside the thesis's five designs.
+
+The block's fill step places the pair of finding R4 before the other row cells: gu_xdecap_pp_8 in an R0 row directly above gu_xdecap_pps_8 in the MX row below, at the same x and at the worst drop where both rows have the sites, and fails with the pair named when no such place is free. tests/test_fill.py covers the pair (the worst drop at each of two places in both orders, an R0 row below an MX row never taken, one site short failing, one of the two alone placed as an ordinary row cell). In the flow of commit 8c77dc91ae (`make flow`), the step put gu_xdecap_pp_8 in ROW_12 above gu_xdecap_pps_8 in ROW_11 and then 109 fill cells (48 gu_xdecap_16 and 61 gu_xdecap_8), 1500.7 fF counted at 1 GHz. `signoff run signoff/gucap.toml` on that block passed routed, with no violation from Magic or KLayout and 7147 devices matched in LVS. With the 4.0 V bound held 100 ps, gu_xdecap_pps_8 (4.102 V) is placed only as a row cell.
+
+The second transient setup of the thesis (section 4.3) is measured on every decap and its kit fill. VPWR falls by a tenth of VDD in 1 ns from an ideal source. The rise slope is 0.8 times the peak discharge current over the time between its 10% and 90% crossings, and the average capacitance is the charge over the ramp divided by the voltage step. The checks of tests/test_bench.py are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 40 22 16
+
+   * - figure
+     - compared with
+     - result
+     - allowed
+   * - average capacitance
+     - a plain 50 fF capacitor behind 10 ohm (tests/cases/gu_case_ramp_cap.spice)
+     - 49.97 fF
+     - 2%
+   * - rise slope
+     - 100 ohm in series with 30 fF (tests/cases/gu_case_ramp_rc.spice) against 0.8 C s / (R C ln 9), s being the ramp's slope, 6.554e5 A/s
+     - 6.554e5 A/s, within 0.01%
+     - 1%
+   * - time step
+     - the same bench at half the 0.1 ps step, on the extracted 3-site kit fill at tt, whose wiring draws a tenth of the peak within the first step
+     - 0.15% (slope), under 0.001% (average capacitance)
+     - 0.2%
+   * - oxide voltage by device and terminal
+     - vox_peak_v of the same run, at each hold on gu_xdecap_8, and case netlists with known gate voltages
+     - the worst of the four equals vox_peak_v
+     - exact
+
+The peak oxide voltage is also given by device type and terminal, the source of a device being its terminal on a rail. On gu_xdecap_8 the PMOS's V_GD and the NMOS's V_GD are the same node pair, X against Y, so they are equal.
