@@ -255,7 +255,7 @@ def draw_xdecap_single(layout, rows, plan, x_net, y_net, height, obstacles):
 
 
 # ----------------------------------------------------------------------
-# PMOS in a widened nwell, short NMOS (pp)
+# PMOS in a widened nwell, short or smallest NMOS (pp and pps)
 # ----------------------------------------------------------------------
 
 def nmos_row(rows, plan):
