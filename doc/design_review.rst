@@ -316,7 +316,7 @@ The sweep has no readers of its own. Its start-up, C_eff and oxide figures are t
 4 Sign-off state
 ================
 
-`signoff run signoff/gucap.toml` in the CI run of commit 0927503, on a clean clone limited to two cores, passes lock, drc, abutment, lvs, pex, lef, original, liberty, logic, rebuilt and faults for the six cells, and routed for the gcd block (section 9.1), and ends SIGNOFF OPEN. The faults check catches both faults, xdecap_8_gate_drain_swap and xdecap_lc_8_no_gate_contact, in lvs of their cells. The ceff_agree rows of the six cells and the startup rows of the five decaps pass at both corners. A decap has no output, so the bench tb_CELL stands in for each cell in logic, and arcs has nothing to judge (N/A). The spec rows of cells not built yet stand on signoff/pending with their reasons, and so does droop_improved (section 5). The run is made by `make test` in every CI run.
+`signoff run signoff/gucap.toml` in the CI run of commit c2b7223, on a clean clone limited to two cores, passes lock, drc, abutment, lvs, pex, lef, original, liberty, logic, rebuilt and faults for the seven cells, and routed for the gcd block with the pp above pps pair (section 10, LVS matching 7147 devices), and ends SIGNOFF OPEN. The faults check catches both faults, xdecap_8_gate_drain_swap and xdecap_lc_8_no_gate_contact, in lvs of their cells. The ceff_agree rows of the seven cells and the startup rows of the six decaps pass at both corners. A decap has no output, so the bench tb_CELL stands in for each cell in logic, and arcs has nothing to judge (N/A). The spec rows of cells not built yet stand on signoff/pending with their reasons, and so does droop_improved (section 5). The run is made by `make test` in every CI run.
 
 The independent checks of tests/test_bench.py compare each kind of figure once with a hand value or a second simulation, at tt on gu_xdecap_8 unless stated. The results below are those of the benches of gucap/bench.py at commit e23e69366a, run as the tests run them, and are given in the following table. The sense checks of the ratios and the gain follow in a second table.
 
@@ -515,42 +515,52 @@ CI was timed on commit 95313c1, on a fresh clone with an empty HOME, once with e
 
 Global placement took 65 s on eight threads beside pytest and 5 s on two, which makes the block flow about as long on both machines. Timing repair at the 1.1 ns clock takes most of the flow.
 
-The characterisation grew with the three pulse holds, the leakage junction and the 0.1 ns start-up step. CI of commit dd447cd, on a clean clone with an empty HOME and limited to two cores, took the times of the following table, in seconds. CI of commit 0927503, with the kit widths as rows of the cell table and the fill of section 9.1, is given beside it.
+The characterisation grew with the three pulse holds, the leakage junction and the 0.1 ns start-up step. CI of commit dd447cd, on a clean clone with an empty HOME and limited to two cores, took the times of the following table, in seconds. CI of commit 0927503, with the kit widths as rows of the cell table and the fill of section 9.1, is given beside it, and CI of commit c2b7223, with gu_xdecap_pps_8 and the second transient setup on every decap and kit fill (section 10), beside that. The block flow of c2b7223 routed beside the longer pytest run, so its routing stages took longer on the same two cores.
 
 .. list-table::
    :header-rows: 1
-   :widths: 52 24 24
+   :widths: 46 18 18 18
 
    * - stage
      - dd447cd, 2 cores
      - 0927503, 2 cores
+     - c2b7223, 2 cores
    * - make lib: cells, views, extraction, characterisation
      - 214
      - 214
+     - 337
    * - pytest, as pytest reports it
      - 34
      - 38
+     - 73
    * - block flow, sum of its stages
      - 198
      - 170
+     - 308
    * - of which global routing with timing repair
      - 107
      - 64
+     - 108
    * - of which detailed routing
      - 55
      - 67
+     - 101
    * - pytest beside the block flow, wall time
      - 236
      - 207
+     - 346
    * - signoff run
      - 233
      - 245
+     - 338
    * - make test
      - 683
      - 666
+     - 1021
    * - .ci/run, wall time
      - 683
      - 666
+     - 1021
 
 7 Cases of the third review
 ===========================
