@@ -240,6 +240,7 @@ def test_oxide_split_against_the_peak_of_each_hold(tt, tmp_path):
     assert max(stress[key] for key in transient.OXIDE_SPLIT) == stress["vox_peak_v"]
     assert stress["vox_gs_p_v"] == pytest.approx(transient.PULSE_V, abs=1e-3)
     assert stress["vox_gd_p_v"] > transient.PULSE_V + 0.05
+    assert stress["vox_device"].endswith(" gd")
 
 
 def test_oxide_split_of_an_nfet_only_case(tt, tmp_path):

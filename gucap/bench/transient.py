@@ -88,19 +88,29 @@ def fet_kind(model):
     return kinds[0][0]
 
 
+def rail_terminal(device, terminal, supplies):
+    """gs or gd of the netlist's order, with the source taken as the terminal on a supply node.
+
+    Extraction may list drain and source either way round, so the two swap
+    where only the drain is on a supply, and the netlist's order is kept
+    otherwise.
+    """
+    if device.drain in supplies and device.source not in supplies:
+        return {"gs": "gd", "gd": "gs"}[terminal]
+    return terminal
+
+
 def split_peaks(devices, peaks, supplies):
     """The peaks of oxide_peaks by device type and terminal, as vox_gd_p_v and the like.
 
-    Extraction may list drain and source either way round, so the source is
-    taken as the terminal on a supply node where exactly one of them is, and
-    the netlist's order is kept otherwise. A type with no device gets no key.
+    A type with no device gets no key.
     """
     listed = {(name, terminal): value for value, name, terminal in peaks}
     found = {}
     for device in devices:
         kind = fet_kind(device.model)
-        swapped = device.drain in supplies and device.source not in supplies
-        for terminal, own in (("gs", "gd" if swapped else "gs"), ("gd", "gs" if swapped else "gd")):
+        for terminal in ("gs", "gd"):
+            own = rail_terminal(device, terminal, supplies)
             if (device.name, own) not in listed:
                 raise BenchError(f"no oxide peak of {device.name} {own}")
             found.setdefault(f"vox_{terminal}_{kind}_v", []).append(listed[device.name, own])
@@ -124,9 +134,11 @@ def measure_stress(dut, conditions, folder, hold):
     check_pulse_top(waves["v(vpwr)"])
     devices = dut.devices()
     peaks = oxide_peaks(devices, waves)
-    value, device, terminal = worst_peak(peaks)
+    value, name, terminal = worst_peak(peaks)
     supplies = {dut.nodes()["VPWR"], dut.nodes()["VGND"]}
-    return {"vox_peak_v": value, "vox_device": f"{device} {terminal}", **split_peaks(devices, peaks, supplies)}
+    worst = next(device for device in devices if device.name == name)
+    return {"vox_peak_v": value, "vox_device": f"{name} {rail_terminal(worst, terminal, supplies)}",
+            **split_peaks(devices, peaks, supplies)}
 
 
 def worst_hold(by_hold):
