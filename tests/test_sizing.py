@@ -67,6 +67,18 @@ def test_variant_schematic_matches_its_plan():
     assert sorted(line.split()[-1] for line in body) == ["l=0.5", "l=0.5", "l=2.1", "l=2.1"]
 
 
+def test_widened_variant_schematic_carries_the_library_circuit():
+    library = netlist.subckts(open("cells/gu_xdecap_pps_8.spice").read())["gu_xdecap_pps_8"][1]
+    for plan, deep, long in ((cells.PLANS["gu_xdecap_pps_8"], 0.45, 0.98),
+                             (sizing.trim_plan("gu_xdecap_pps_8", 0.10), 0.35, 1.08)):
+        ports, body = netlist.subckts(sizing.schematic_text(plan))[plan.name.lower()]
+        assert ports == sizing.PORTS
+        assert [line.split()[:6] for line in body] == [line.split()[:6] for line in library]
+        lengths = {line.split()[0]: float(line.split()[-1][2:]) for line in body}
+        assert (lengths["XMP1"], lengths["XMP2"]) == (pytest.approx(deep), pytest.approx(long))
+    assert sizing.trim_plan("gu_xdecap_pps_8", 0.10).name == "gu_xdecap_pps_8_trim0p10"
+
+
 def test_missing_extracted_netlist_fails(tmp_path):
     with pytest.raises(sizing.SizingError, match="gu_xdecap_8.spice is missing; run make extract"):
         sizing.library_dut("gu_xdecap_8", str(tmp_path))
