@@ -62,9 +62,23 @@ def row_share(polygons, width, height):
     return Share(round(area, 6), round(perimeter, 6))
 
 
+def drawn_share(name, polygons, width, height, where):
+    """Share of a cell's nwell, or None where the cell draws no nwell at all.
+
+    An nwell that misses the cell box would leave the leakage bench without
+    its junction and read low, so it fails with the cell named.
+    """
+    if not polygons:
+        return None
+    share = row_share(polygons, width, height)
+    if share is None:
+        raise JunctionError(f"{name} draws nwell, but none of it lies inside {where}")
+    return share
+
+
 def layout_share(layout, width, height):
     polygons = [gdstk.rectangle((b[0], b[1]), (b[2], b[3])) for b in layout.boxes("nwell")]
-    return row_share(polygons, width, height) if polygons else None
+    return drawn_share(layout.name, polygons, width, height, f"its {width:g} x {height:g} um box")
 
 
 def kit_share(cell, gds):
@@ -82,7 +96,7 @@ def kit_share(cell, gds):
         raise JunctionError(f"{cell} has no areaid.sc outline in {gds}")
     (x0, y0), (x1, y1) = outline[0].bounding_box()
     nwell = [p.copy().translate(-x0, -y0) for p in polygons if (p.layer, p.datatype) == rules.LAYERS["nwell"]]
-    return row_share(nwell, x1 - x0, y1 - y0) if nwell else None
+    return drawn_share(cell, nwell, x1 - x0, y1 - y0, f"its areaid.sc outline in {gds}")
 
 
 def template_share(sites, template):

@@ -13,7 +13,7 @@ from concurrent.futures import ProcessPoolExecutor
 
 import gdstk
 
-from gucap import cells, junction, template
+from gucap import cells, characterise, junction, template
 from gucap.bench.figures import stress_ratio
 from gucap.bench.netlist import ROOT, Dut, cell_dut, fill_dut, netlist_dut, own_conditions, plan_share, row_template
 from gucap.bench.smallsignal import measure_ac
@@ -250,9 +250,20 @@ def extracted_points():
 # Bench runs
 # ----------------------------------------------------------------------
 
-CORNERS = (("tt", 1.8), ("ss", 1.6))
-TEMPS_C = (-40, 25, 100)
+TYPICAL = "tt"
 SPANS_NS = (STARTUP_SPAN_NS, 40000.0)
+
+
+def spec_conditions(headers, path=os.path.join(ROOT, characterise.LIMITS_FILE)):
+    """Every corner of the specification at each power-up temperature, and the typical corner."""
+    found = characterise.corners(path)
+    sweep_conditions = [own_conditions(corner.process, corner.vdd, temp, headers)
+                        for corner in found for temp in characterise.POWER_TEMPS]
+    typical = [own_conditions(corner.process, corner.vdd, corner.temp, headers)
+               for corner in found if corner.name == TYPICAL]
+    if not typical:
+        raise SizingError(f"{path} names no {TYPICAL} corner")
+    return sweep_conditions, typical[0]
 
 
 def startup_job(dut, conditions, folder, ramp_ns):
@@ -335,9 +346,7 @@ def print_summary(points, worst, figures, kit):
 # ----------------------------------------------------------------------
 
 def sweep(points, duts, kit, stress_names, mode):
-    headers = os.path.join(SCRATCH, "headers")
-    corners = [own_conditions(process, vdd, temp, headers) for process, vdd in CORNERS for temp in TEMPS_C]
-    typical = own_conditions("tt", 1.8, 25, headers)
+    corners, typical = spec_conditions(os.path.join(SCRATCH, "headers"))
     folder = os.path.join(SCRATCH, mode)
 
     with ProcessPoolExecutor(max_workers=WORKERS) as pool:
@@ -373,10 +382,10 @@ def sweep(points, duts, kit, stress_names, mode):
         if not kit_figures:
             raise SizingError(f"the stress ratio of {name} needs the kit's {KIT_CELL}")
         figures[name]["stress_ratio"] = stress_ratio(figures[name]["vox_peak_v"], kit_figures["vox_peak_v"])
-    return corners, results, figures, kit_figures, count
+    return corners, typical, results, figures, kit_figures, count
 
 
-def table_rows(points, corners, results, figures, kit):
+def table_rows(points, corners, typical, results, figures, kit):
     rows, worst = [], {}
     for point in points:
         runs = []
@@ -388,12 +397,11 @@ def table_rows(points, corners, results, figures, kit):
                 runs.append((ns, settled, where(conditions, ramp_ns)))
         worst[point.name] = worst_startup(runs)
 
-    typical = {"corner": "tt", "vdd_v": "1.8", "temp_c": "25"}
     for point in points:
-        rows.append({**base_row(point), **typical, **figure_columns(figures[point.name])})
+        rows.append({**base_row(point), **condition_row(typical), **figure_columns(figures[point.name])})
     if kit:
         rows.append({"cell": KIT_CELL, "netlist": os.path.relpath(os.path.join(EXTRACTED, KIT_CELL + ".spice"), ROOT),
-                     **typical, **figure_columns(kit)})
+                     **condition_row(typical), **figure_columns(kit)})
     return rows, worst
 
 
@@ -429,11 +437,11 @@ def main(argv=None):
             duts = {p.name: schematic_dut(p) for p in points}
             kit, stress_names = None, []
             target, mode = CSV_PATH, "schematic"
-        corners, results, figures, kit_figures, count = sweep(points, duts, kit, stress_names, mode)
+        corners, typical, results, figures, kit_figures, count = sweep(points, duts, kit, stress_names, mode)
     except SimulationError as error:
         sys.exit(f"sizing: {error}")
 
-    rows, worst = table_rows(points, corners, results, figures, kit_figures)
+    rows, worst = table_rows(points, corners, typical, results, figures, kit_figures)
     write_csv(rows, target, command, commit)
     print_summary(points, worst, figures, kit_figures)
     print(f"{count} ngspice runs in {time.monotonic() - started:.0f} s on {WORKERS} workers, "

@@ -2,15 +2,18 @@
 # test_bench.py  cell measurements against hand values and readers
 # ======================================================================
 
+import dataclasses
 import math
 import os
 import re
 
+import gdstk
 import numpy as np
 import pytest
 
 from conftest import CASES, ROOT
-from gucap import junction
+from gucap import cells, junction, rules
+from gucap.devices import Layout
 from gucap.bench import entry, figures, netlist, smallsignal, transient
 from gucap.bench.netlist import BenchError
 from gucap.spice import SimulationError, read_values
@@ -142,6 +145,13 @@ def test_droop_gain_sense(tt, tmp_path, fill_8, name, sense):
     assert ratio == pytest.approx(2.0 if sense > 0 else 0.5, rel=0.1)
     gain = figures.droop_against(dut, fill_8, tt, str(tmp_path / "droop"))["droop_gain_mv"]
     assert gain * sense > 10
+
+
+def test_kit_fill_publishes_its_switched_capacitance(tt, tmp_path, fill_8):
+    switched = transient.switched_capacitance(tt, str(tmp_path / "supply"), fill_8["load_ff"])
+    assert fill_8["droop_csw_ff"] == pytest.approx(switched, rel=1e-9)
+    assert fill_8["droop_csw_ratio"] == pytest.approx(switched / fill_8["ceff_ac_ff"], rel=1e-9)
+    assert fill_8["droop_csw_ratio"] > figures.DROOP_LOAD
 
 
 def test_density_ratio_sense(tt, tmp_path, fill_8):
@@ -320,6 +330,26 @@ def test_density_ratio_takes_the_lower_in_both_orders():
         figures.density_ratio(low_at_1g, {"ceff_ac_ff": 30.0, "ceff_1g_ff": 0.0}, 10.0, 10.0)
 
 
+def test_switched_ratio_over_the_kit_fill_ceff():
+    # 6.48 fF switched against a kit fill of 34.8 fF
+    assert figures.switched_ratio(6.48, 34.8) == pytest.approx(0.186207, rel=1e-5)
+    with pytest.raises(BenchError, match="kit fill's C_eff"):
+        figures.switched_ratio(6.48, 0.0)
+
+
+def test_decap_carries_the_switched_capacitance_of_its_kit_fill(monkeypatch):
+    fill = {"vox_peak_v": 4.2, "droop_mv": 300.0, "load_ff": 3.48, "ceff_ac_ff": 34.8, "droop_csw_ff": 6.48,
+            "droop_csw_ratio": 6.48 / 34.8, "ramp_slope_a_per_s": 2e5, "ramp_cavg_ff": 33.0}
+    monkeypatch.setattr(figures, "measure_stress_holds", lambda dut, conditions, folder: {"vox_peak_v": 3.9})
+    monkeypatch.setattr(figures, "measure_droop", lambda dut, conditions, folder, load_ff: {"droop_mv": 250.0})
+    monkeypatch.setattr(figures, "measure_ramp", lambda dut, conditions, folder: {"ramp_cavg_ff": 20.0})
+    found = figures.decap_figures(None, fill, None, "unused")
+    assert (found["droop_csw_ff"], found["droop_csw_ratio"]) == (6.48, pytest.approx(0.186207, rel=1e-5))
+    del fill["droop_csw_ratio"]
+    with pytest.raises(KeyError, match="droop_csw_ratio"):
+        figures.decap_figures(None, fill, None, "unused")
+
+
 def test_worst_hold_in_both_orders():
     low, high = {"vox_peak_v": 3.79}, {"vox_peak_v": 4.30}
     assert transient.worst_hold({"100ps": low, "10ns": high}) == "10ns"
@@ -395,6 +425,26 @@ def test_startup_band_edge_just_past_limit():
     assert transient.startup_ns(startup_waves(y_final=0.181), 1.8, 100)[0] is None
     with pytest.raises(BenchError, match="pairs"):
         transient.startup_ns(startup_waves()[:, :3], 1.8, 100)
+
+
+def residue_waves(settle_ns):
+    """VPWR passing 90% at 18 ns, Y low from 5 ns and X crossing its band edge at settle_ns."""
+    time = np.linspace(0, 100e-9, 1001)
+    supply = np.clip(time / 20e-9, 0, 1) * 1.8
+    x = np.clip((time - (settle_ns - 9.0) * 1e-9) / 10e-9, 0, 1) * 1.8
+    y = np.where(time < 5e-9, 1.7, 0.0)
+    return np.column_stack([time, supply, x, y])
+
+
+def test_startup_below_zero_just_past_one_time_step():
+    step = transient.STARTUP_TMAX_NS
+    value, t90 = transient.startup_ns(residue_waves(18.0 + 0.5), 1.8, 100)
+    assert value == pytest.approx(0.5, abs=1e-6) and t90 == pytest.approx(18e-9)
+    assert transient.startup_ns(residue_waves(18.0 - 0.99 * step), 1.8, 100)[0] == 0.0
+    with pytest.raises(BenchError, match="more than one 0.1 ns time step"):
+        transient.startup_ns(residue_waves(18.0 - 1.01 * step), 1.8, 100)
+    with pytest.raises(BenchError, match="wrong net pair or probe order"):
+        transient.startup_ns(residue_waves(18.0 - 0.99 * step), 1.8, 100, tmax_ns=step / 2)
 
 
 def test_improved_cells_count_just_past_zero():
@@ -660,6 +710,59 @@ def test_spice_numbers():
     assert netlist.spice_number("10meg") == pytest.approx(1e7)
     with pytest.raises(BenchError, match="not a SPICE number"):
         netlist.spice_number("0.6um2")
+
+
+def made_up_kit(path, nwell):
+    """Kit cells of 3.68 x 2.72 um areaid.sc outlines, each with its own nwell boxes."""
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    for name, boxes in nwell.items():
+        cell = library.new_cell(name)
+        cell.add(gdstk.rectangle((0.0, 0.0), (3.68, 2.72), *rules.LAYERS["areaid.sc"]))
+        for corner, opposite in boxes:
+            cell.add(gdstk.rectangle(corner, opposite, *rules.LAYERS["nwell"]))
+    library.write_gds(str(path))
+    return str(path)
+
+
+BAND_NWELL = ((-0.19, 1.305), (3.87, 2.91))
+OFF_NWELL = ((0.0, 3.0), (3.68, 4.0))
+
+
+@pytest.mark.parametrize("small, expected", [([BAND_NWELL], 2), ([], 1)])
+def test_kit_fill_sums_the_junction_of_every_part_with_nwell(monkeypatch, tmp_path, small, expected):
+    # a part that draws no nwell adds nothing, and the other part keeps its junction
+    gds = made_up_kit(tmp_path / "kit.gds", {netlist.KIT + "decap_12": [BAND_NWELL], netlist.KIT + "decap_4": small})
+    monkeypatch.setattr(netlist, "kit_cell_share", lambda part: junction.kit_share(part, gds))
+    share = netlist.fill_dut(16, "schematic").nwell
+    assert share == junction.Share(round(expected * 3.68 * 1.415, 6), round(expected * 3.68, 6))
+
+
+def test_kit_fill_with_nwell_off_its_outline_fails_with_the_part_named(monkeypatch, tmp_path):
+    for first, second in ((OFF_NWELL, BAND_NWELL), (BAND_NWELL, OFF_NWELL)):
+        gds = made_up_kit(tmp_path / "kit.gds", {netlist.KIT + "decap_12": [first], netlist.KIT + "decap_4": [second]})
+        off = "decap_12" if first == OFF_NWELL else "decap_4"
+        monkeypatch.setattr(netlist, "kit_cell_share", lambda part: junction.kit_share(part, gds))
+        with pytest.raises(junction.JunctionError, match=f"{netlist.KIT}{off} draws nwell"):
+            netlist.fill_dut(16, "schematic")
+
+
+def test_cell_with_nwell_off_its_box_fails_with_the_cell_named(monkeypatch, tmp_path):
+    plan = dataclasses.replace(cells.PLANS["gu_xdecap_8"], name="gu_case_far")
+    layout = Layout("gu_case_far")
+    layout.rect("nwell", 0.0, 3.0, 3.68, 4.0)
+    monkeypatch.setitem(cells.PLANS, "gu_case_far", plan)
+    monkeypatch.setattr(cells, "draw_plan", lambda plan, template: layout)
+    path = tmp_path / "gu_case_far.spice"
+    path.write_text(".subckt gu_case_far VPWR VGND VPB VNB\n.ends gu_case_far\n")
+    with pytest.raises(junction.JunctionError, match="gu_case_far draws nwell"):
+        netlist.cell_dut("gu_case_far", str(path))
+
+
+def test_every_cell_and_kit_fill_carries_its_junction():
+    for cell in cells.CELLS:
+        assert netlist.plan_share(cells.PLANS[cell]).area_um2 > 0, cell
+    for sites in netlist.KIT_FILLS:
+        assert netlist.fill_dut(sites, "schematic").nwell.area_um2 > 0, sites
 
 
 def test_kit_fill_of_sixteen_sites_is_flattened():

@@ -10,6 +10,7 @@ import pytest
 
 from conftest import CASES
 from gucap import characterise, spice
+from gucap.bench import transient
 from gucap.characterise import Corner
 from gucap.spice import SimulationError, floored_leakage, read_values
 
@@ -112,6 +113,22 @@ def test_liberty_cell_entry():
     assert "gu_ceff_1ghz_ff : 12.3888;" in text and "gu_vox_peak_v : 3.78758;" in text
     fill = text[text.index("cell (gu_fill_3)"):text.index("cell (gu_xdecap_8)")]
     assert "gu_ceff_ff : 0.162745;" in fill and "gu_reff_ohm" not in fill
+
+
+def test_hold_attributes_and_comment_follow_the_pulse(monkeypatch):
+    attributes = dict(characterise.USER_ATTRIBUTES)
+    for label in [label for label, _ in transient.PULSE_HOLDS] + [transient.WORST_HOLD]:
+        column = transient.VOX_KEYS[label]
+        assert attributes[f"gu_{column}"] == column and column in characterise.TABLE_FIELDS
+    assert {name for name in attributes if name.startswith("gu_vox_")} == \
+        {"gu_vox_100ps_v", "gu_vox_1ns_v", "gu_vox_10ns_v", "gu_vox_peak_v"}
+    corner = Corner("tt", "tt", 1.8, 25)
+    assert characterise.liberty(corner, {}).splitlines()[1] == \
+        "/* gu_vox_peak_v is the worst over pulses to 4.2 V held 100 ps, 1 ns and 10 ns */"
+    monkeypatch.setattr(characterise, "PULSE_V", 3.3)
+    monkeypatch.setattr(transient, "PULSE_HOLDS", (("1ns", 1e-9), ("10ns", 10e-9)))
+    assert characterise.liberty(corner, {}).splitlines()[1] == \
+        "/* gu_vox_peak_v is the worst over pulses to 3.3 V held 1 ns and 10 ns */"
 
 
 def test_worst_startup_run_in_both_orders():
@@ -223,3 +240,38 @@ def test_ramp_and_split_reach_the_rows_of_cells_and_kit_fills(tmp_path, monkeypa
         empty = rows["gu_fill_3", corner]
         assert all(empty[key] == "" for key in ("ramp_slope_a_per_s", "ramp_cavg_ff", "vox_gd_p_v", "vox_gs_n_v"))
     assert "fill_ramp_cavg_ff" not in lines[1]
+
+
+def test_switched_capacitance_reaches_the_rows_of_decaps_and_kit_fills(tmp_path, monkeypatch):
+    # every decap row carries the figures of its own kit fill
+    def fill_figures(sites, mode, conditions, folder):
+        switched = 6.48 + sites
+        return {"ceff_ac_ff": 4.35 * sites, "droop_csw_ff": switched, "droop_csw_ratio": switched / (4.35 * sites)}
+
+    def cell_figures(dut, mode, conditions, folder, fill):
+        if not dut.decap:
+            return {"ceff_ac_ff": 0.16}
+        return {"ceff_ac_ff": 25.0, "droop_csw_ff": fill["droop_csw_ff"], "droop_csw_ratio": fill["droop_csw_ratio"]}
+
+    monkeypatch.setattr(characterise, "fill_figures", fill_figures)
+    monkeypatch.setattr(characterise, "cell_figures", cell_figures)
+    monkeypatch.setattr(characterise, "fill_dut", lambda sites, mode: None)
+    monkeypatch.setattr(characterise, "measure_leakage", lambda dut, conditions, folder, vdd: 1e-12)
+    monkeypatch.setattr(characterise, "measure_startup", lambda dut, conditions, folder, ramp: (30.0, True))
+    monkeypatch.setattr(characterise, "source_commit", lambda: "0123abcd45")
+    table = tmp_path / "doc" / "cells.csv"
+    characterise.characterise(["gu_fill_3", "gu_xdecap_4", "gu_xdecap_8"], str(tmp_path / "lib"), str(table), 2,
+                              sim_folder=str(tmp_path / "sim"))
+
+    lines = table.read_text().splitlines()
+    header = lines[1].split(",")
+    at = header.index("droop_final_v")
+    assert header[at - 1:at + 3] == ["droop_mv", "droop_final_v", "droop_csw_ff", "droop_csw_ratio"]
+    rows = {(row["cell"], row["corner"]): row for row in csv.DictReader(lines[1:])}
+    for corner in ("tt", "ss"):
+        for cell, sites in (("gu_xdecap_4", 4), ("gu_xdecap_8", 8), ("sky130_fd_sc_hd__decap_8", 8),
+                            ("sky130_fd_sc_hd__decap_3", 3)):
+            row = rows[cell, corner]
+            assert row["droop_csw_ff"] == f"{6.48 + sites:.6g}"
+            assert row["droop_csw_ratio"] == f"{(6.48 + sites) / (4.35 * sites):.6g}"
+        assert rows["gu_fill_3", corner]["droop_csw_ff"] == rows["gu_fill_3", corner]["droop_csw_ratio"] == ""

@@ -7,7 +7,8 @@ import os
 import gdstk
 import pytest
 
-from gucap import junction, template
+from gucap import junction, rules, template
+from gucap.devices import Layout
 from gucap.junction import JunctionError, Share
 
 CARD = {"js": 4.21e-18, "jsw": 4.94e-18, "n": 1.0791, "xti": 5.2, "eg": 1.17, "tref": 30.0}
@@ -44,6 +45,47 @@ def test_kit_decap_share_and_missing_cell():
         junction.kit_share("sky130_fd_sc_hd__nocell", gds)
     with pytest.raises(JunctionError, match="missing"):
         junction.kit_share("sky130_fd_sc_hd__decap_8", "/nonexistent/kit.gds")
+
+
+def test_layout_share_of_a_cell_box():
+    layout = Layout("gu_case_plain")
+    layout.rect("nwell", -0.19, 1.305, 3.87, 2.91)
+    assert junction.layout_share(layout, 3.68, 2.72) == Share(round(3.68 * 1.415, 6), 3.68)
+
+
+def test_layout_without_nwell_has_no_share():
+    layout = Layout("gu_case_bare")
+    layout.rect("li1", 0.0, 0.0, 3.68, 0.48)
+    assert junction.layout_share(layout, 3.68, 2.72) is None
+
+
+def test_layout_nwell_outside_the_cell_box_is_named():
+    layout = Layout("gu_case_far")
+    layout.rect("nwell", 0.0, 3.0, 3.68, 4.0)
+    with pytest.raises(JunctionError, match="gu_case_far draws nwell"):
+        junction.layout_share(layout, 3.68, 2.72)
+
+
+def made_up_kit(path, nwell):
+    """A GDS with one cell per entry, each with an areaid.sc outline of 3.68 x 2.72 um and its nwell boxes."""
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    for name, boxes in nwell.items():
+        cell = library.new_cell(name)
+        cell.add(gdstk.rectangle((10.0, 20.0), (13.68, 22.72), *rules.LAYERS["areaid.sc"]))
+        for (x0, y0), (x1, y1) in boxes:
+            cell.add(gdstk.rectangle((10.0 + x0, 20.0 + y0), (10.0 + x1, 20.0 + y1), *rules.LAYERS["nwell"]))
+    library.write_gds(str(path))
+    return str(path)
+
+
+def test_kit_share_inside_off_and_without_nwell(tmp_path):
+    gds = made_up_kit(tmp_path / "kit.gds", {"gu_case_kit": [((-0.19, 1.305), (3.87, 2.91))],
+                                             "gu_case_off": [((0.0, 3.0), (3.68, 4.0))],
+                                             "gu_case_bare": []})
+    assert junction.kit_share("gu_case_kit", gds) == Share(round(3.68 * 1.415, 6), 3.68)
+    assert junction.kit_share("gu_case_bare", gds) is None
+    with pytest.raises(JunctionError, match="gu_case_off draws nwell.*areaid.sc outline"):
+        junction.kit_share("gu_case_off", gds)
 
 
 def test_shares_add_and_write_the_kit_diode():

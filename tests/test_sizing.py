@@ -4,7 +4,7 @@
 
 import pytest
 
-from gucap import cells, sizing
+from gucap import cells, characterise, sizing
 from gucap.bench import netlist, transient
 
 
@@ -99,6 +99,27 @@ def test_worst_start_up_in_both_orders_and_a_tie():
     first, second = (239.3, True, "ss -40 C"), (239.3, True, "ss 25 C")
     assert transient.worst_startup([first, second]) == first
     assert transient.worst_startup([second, first]) == second
+
+
+def test_sweep_conditions_follow_the_specification(tmp_path):
+    sweep, typical = sizing.spec_conditions(str(tmp_path / "headers"))
+    assert [(c.process, c.vdd, c.temp) for c in sweep] == [("tt", 1.8, -40), ("tt", 1.8, 25), ("tt", 1.8, 100),
+                                                          ("ss", 1.6, -40), ("ss", 1.6, 25), ("ss", 1.6, 100)]
+    assert (typical.process, typical.vdd, typical.temp) == ("tt", 1.8, 25)
+    assert sizing.condition_row(typical) == {"corner": "tt", "vdd_v": "1.8", "temp_c": "25"}
+    assert [sizing.where(c, 10000.0) for c in sweep[:2]] == ["tt 1.8 V -40 C 10 us ramp", "tt 1.8 V 25 C 10 us ramp"]
+
+
+def test_sweep_conditions_without_corners_fail(tmp_path):
+    spec = tmp_path / "limits.toml"
+    spec.write_text('[[corner]]\nname = "ss"\nprocess = "ss"\nvdd = 1.6\ntemp = 100\n')
+    with pytest.raises(sizing.SizingError, match="no tt corner"):
+        sizing.spec_conditions(str(tmp_path / "headers"), str(spec))
+    spec.write_text('name = "gucap"\n')
+    with pytest.raises(characterise.CharacteriseError, match="names no corner"):
+        sizing.spec_conditions(str(tmp_path / "headers"), str(spec))
+    with pytest.raises(FileNotFoundError):
+        sizing.spec_conditions(str(tmp_path / "headers"), str(tmp_path / "none.toml"))
 
 
 def test_banner_names_the_commit(tmp_path):

@@ -6,10 +6,12 @@ import os
 
 from gucap.bench.netlist import BenchError, fill_dut
 from gucap.bench.smallsignal import measure_ac, measure_leakage, measure_step
-from gucap.bench.transient import measure_droop, measure_ramp, measure_stress_holds
+from gucap.bench.transient import (PULSE_HOLDS, VOX_KEYS, WORST_HOLD, measure_droop, measure_ramp,
+                                   measure_stress_holds, switched_capacitance)
 
 DROOP_LOAD = 0.1                # share of the kit fill's C_eff
 RAMP_FIGURES = ("ramp_slope_a_per_s", "ramp_cavg_ff")
+SWITCHED_FIGURES = ("droop_csw_ff", "droop_csw_ratio")
 
 
 def agree_pct(step_ff, ac_ff):
@@ -35,6 +37,13 @@ def stress_ratio(cell_peak, fill_peak):
     return cell_peak / fill_peak
 
 
+def switched_ratio(switched_ff, fill_ceff_ff):
+    """Switched capacitance of the droop bench over the kit fill's C_eff at 10 MHz."""
+    if fill_ceff_ff <= 0:
+        raise BenchError(f"the kit fill's C_eff at 10 MHz is {fill_ceff_ff:.4g} fF")
+    return switched_ff / fill_ceff_ff
+
+
 def droop_gain_mv(cell_droop_mv, fill_droop_mv):
     """Above 0 where the cell droops less than the kit fill."""
     return fill_droop_mv - cell_droop_mv
@@ -57,6 +66,12 @@ def fill_figures(sites, mode, conditions, folder):
     figures.update(measure_droop(fill, conditions, os.path.join(folder, "droop"), load_ff))
     figures["load_ff"] = load_ff
     figures["area_um2"] = fill.area_um2
+
+    # The switched capacitance holds inv_2's own charge beside the load, so it
+    # is measured on an ideal supply rather than taken as load_ff.
+    switched = switched_capacitance(conditions, os.path.join(folder, "supply"), load_ff)
+    figures["droop_csw_ff"] = switched
+    figures["droop_csw_ratio"] = switched_ratio(switched, figures["ceff_ac_ff"])
     return figures
 
 
@@ -70,7 +85,8 @@ def decap_figures(dut, fill, conditions, folder):
     droop = droop_against(dut, fill, conditions, os.path.join(folder, "droop"))
     ramp = measure_ramp(dut, conditions, os.path.join(folder, "ramp"))
     return {**stress, **droop, **ramp, "stress_ratio": stress_ratio(stress["vox_peak_v"], fill["vox_peak_v"]),
-            **{f"fill_{key}": fill[key] for key in RAMP_FIGURES}}
+            **{f"fill_{key}": fill[key] for key in RAMP_FIGURES},
+            **{key: fill[key] for key in SWITCHED_FIGURES}}
 
 
 def cell_figures(dut, mode, conditions, folder, fill=None):
@@ -85,6 +101,6 @@ def cell_figures(dut, mode, conditions, folder, fill=None):
 
 
 TB_FIGURES = ["ceff_ac_ff", "ceff_step_ff", "ceff_agree_pct", "ceff_1g_ff", "leak_na"]
-TB_DECAP_FIGURES = ["reff_ohm", "density_ratio", "vox_100ps_v", "vox_1ns_v", "vox_10ns_v", "vox_peak_v",
-                    "stress_ratio", "droop_mv", "droop_gain_mv", *RAMP_FIGURES,
+TB_DECAP_FIGURES = ["reff_ohm", "density_ratio", *(VOX_KEYS[label] for label, _ in PULSE_HOLDS),
+                    VOX_KEYS[WORST_HOLD], "stress_ratio", "droop_mv", "droop_gain_mv", *RAMP_FIGURES,
                     *(f"fill_{key}" for key in RAMP_FIGURES)]

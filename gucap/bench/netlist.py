@@ -335,9 +335,13 @@ def fill_dut(sites, mode, root=ROOT):
         ports = library[part.lower()][0]
         lines.append(f"X{index} {' '.join(p.upper() for p in ports)} {part}")
     lines.append(f".ends {name}")
-    shares = [kit_cell_share(part) for part in parts]
-    nwell = sum(shares[1:], shares[0]) if all(shares) else None
-    return Dut(name, sites, text + "\n".join(lines) + "\n", ["VPWR", "VGND", "VPB", "VNB"], nwell=nwell)
+    return Dut(name, sites, text + "\n".join(lines) + "\n", ["VPWR", "VGND", "VPB", "VNB"], nwell=fill_share(parts))
+
+
+def fill_share(parts):
+    """Sum of the parts' shares, where a part with no nwell adds nothing."""
+    shares = [share for share in (kit_cell_share(part) for part in parts) if share is not None]
+    return sum(shares[1:], shares[0]) if shares else None
 
 
 # ----------------------------------------------------------------------

@@ -14,6 +14,8 @@ PULSE_V = 4.2
 PULSE_EDGE = 20e-12
 PULSE_HOLDS = (("100ps", 100e-12), ("1ns", 1e-9), ("10ns", 10e-9))
 HOLD_NAMES = {"100ps": "100 ps", "1ns": "1 ns", "10ns": "10 ns"}
+WORST_HOLD = "worst"
+VOX_KEYS = {**{label: f"vox_{label}_v" for label, _ in PULSE_HOLDS}, WORST_HOLD: "vox_peak_v"}
 PULSE_AT = 100e-12
 PULSE_AFTER = 2e-9
 OXIDE_SPLIT = ("vox_gd_p_v", "vox_gs_p_v", "vox_gd_n_v", "vox_gs_n_v")
@@ -37,6 +39,20 @@ RISE_FLOOR = 1e-9               # A, the discharge of 5.6 aF at 1.8 V
 # ----------------------------------------------------------------------
 # Oxide stress under a rail pulse
 # ----------------------------------------------------------------------
+
+def series(words, last="and"):
+    words = list(words)
+    return words[0] if len(words) == 1 else f"{', '.join(words[:-1])} {last} {words[-1]}"
+
+
+def holds_text():
+    """The holds in words, as in "100 ps, 1 ns and 10 ns"."""
+    return series(HOLD_NAMES[label] for label, _ in PULSE_HOLDS)
+
+
+def pulse_text():
+    return f"a {PULSE_V:g} V rail pulse"
+
 
 def stress_probes(devices):
     nets = sorted({n for d in devices for n in (d.drain, d.gate, d.source)} - {"0"})
@@ -154,8 +170,8 @@ def measure_stress_holds(dut, conditions, folder):
     by_hold = {label: measure_stress(dut, conditions, os.path.join(folder, f"hold_{label}"), hold)
                for label, hold in PULSE_HOLDS}
     worst = worst_hold(by_hold)
-    figures = {f"vox_{label}_v": by_hold[label]["vox_peak_v"] for label in by_hold}
-    figures.update({"vox_peak_v": by_hold[worst]["vox_peak_v"], "vox_hold": HOLD_NAMES[worst],
+    figures = {VOX_KEYS[label]: by_hold[label]["vox_peak_v"] for label in by_hold}
+    figures.update({VOX_KEYS[WORST_HOLD]: by_hold[worst]["vox_peak_v"], "vox_hold": HOLD_NAMES[worst],
                     "vox_device": by_hold[worst]["vox_device"]})
 
     # by type and terminal, each hold and the worst of them
@@ -335,7 +351,7 @@ def settle_time(time, wave, level, above):
     return crossing(time, wave, level, outside[-1])
 
 
-def startup_ns(data, vdd, stop_ns):
+def startup_ns(data, vdd, stop_ns, tmax_ns=STARTUP_TMAX_NS):
     """Time from VPWR passing 90% of VDD until every internal net stays in its band; None if never."""
     time = data[:, 0]
     if abs(time[-1] * 1e9 - stop_ns) > 1e-3 * stop_ns:
@@ -357,9 +373,14 @@ def startup_ns(data, vdd, stop_ns):
             return None, t90
         settled += [high, low]
 
-    # an internal net can't pass 90% before VPWR does; a slightly negative
-    # figure is interpolation noise
-    return max(0.0, (max(settled) - t90) * 1e9), t90
+    # An internal net can't settle before VPWR passes 90%, so a residue
+    # within one time step is interpolation and reads 0. Anything earlier
+    # points at a wrong net pair or probe order.
+    value = (max(settled) - t90) * 1e9
+    if value < -tmax_ns:
+        raise BenchError(f"the internal nets settle {-value:.4g} ns before VPWR passes 90% of VDD, more than "
+                         f"one {tmax_ns:g} ns time step, which points at a wrong net pair or probe order")
+    return max(0.0, value), t90
 
 
 def measure_startup(dut, conditions, folder, ramp_ns, span_ns=STARTUP_SPAN_NS, tmax_ns=STARTUP_TMAX_NS):
@@ -369,7 +390,7 @@ def measure_startup(dut, conditions, folder, ramp_ns, span_ns=STARTUP_SPAN_NS, t
     stop_ns = RAMP_DELAY_NS + ramp_ns + span_ns
     simulate(folder, dut, startup_deck(dut, conditions, ramp_ns, stop_ns, tmax_ns))
     _, data = read_table(folder, "tran.txt")
-    value, t90 = startup_ns(data, conditions.vdd, stop_ns)
+    value, t90 = startup_ns(data, conditions.vdd, stop_ns, tmax_ns)
     if value is None:
         return stop_ns - t90 * 1e9, False
     return value, True
