@@ -10,7 +10,7 @@ KIT     := $(addprefix sky130_fd_sc_hd__,decap_3 decap_4 decap_6 decap_8 decap_1
 # worker pool of the characterisation and NUM_CORES of the block flow
 JOBS    ?= $(shell nproc)
 
-.PHONY: lib test pytest block flow gds views extract liberty sizing study datasheet update venv clean
+.PHONY: lib test pytest block flow bench gds views extract liberty sizing study datasheet update venv clean
 
 # ----------------------------------------------------------------------
 # Set-up
@@ -83,6 +83,10 @@ flow: venv
 	    || { tail -n 40 build/block/flow.log; exit 1; }
 	cat build/block/reports/sky130hd/gcd/base/gucap_fill.rpt
 	python3 $(FLOW_HOME)/util/genElapsedTime.py -d $(FLOW_LOGS)
+
+# fill planning time on the committed gcd floor tiled 1 x 1 to 8 x 8
+bench: venv
+	$(PYTHON) -m gucap.fillbench
 
 # ----------------------------------------------------------------------
 # Tests and sign-off

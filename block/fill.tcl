@@ -59,24 +59,33 @@ proc gucap_fill {} {
     set_pdnsim_net_voltage -net $power_name -voltage $supply
     analyze_power_grid -net $power_name -voltage_file $voltages
 
-    # power net, rows and placed instances
-    set handle [open $floor w]
-    puts $handle "power $power_name $supply"
-    foreach row [$block getRows] {
-        set site [$row getSite]
-        lassign [$row getOrigin] x y
-        puts $handle "row [$row getName] $x $y [$row getOrient] [$row getSpacing]\
-            [$site getHeight] [$row getSiteCount]"
-    }
+    # power net with its pin names, rows and placed instances
+    set pins {}
+    set lines {}
     foreach inst [$block getInsts] {
         set box [$inst getBBox]
         set net -
         foreach iterm [$inst getITerms] {
             if {[[$iterm getMTerm] getSigType] eq "POWER" && [$iterm getNet] ne "NULL"} {
                 set net [[$iterm getNet] getName]
+                if {$net eq $power_name} {
+                    dict set pins [[$iterm getMTerm] getName] 1
+                }
             }
         }
-        puts $handle "inst [$inst getName] [$box xMin] [$box yMin] [$box xMax] [$box yMax] $net"
+        lappend lines "inst [$inst getName] [$box xMin] [$box yMin] [$box xMax] [$box yMax] $net"
+    }
+    set handle [open $floor w]
+    puts $handle "# written by block/fill.tcl in the flow's fill step (make flow)"
+    puts $handle "power $power_name $supply [lsort [dict keys $pins]]"
+    foreach row [$block getRows] {
+        set site [$row getSite]
+        lassign [$row getOrigin] x y
+        puts $handle "row [$row getName] $x $y [$row getOrient] [$row getSpacing]\
+            [$site getHeight] [$row getSiteCount]"
+    }
+    foreach line $lines {
+        puts $handle $line
     }
     close $handle
 

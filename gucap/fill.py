@@ -3,6 +3,7 @@
 # ======================================================================
 
 import argparse
+import bisect
 import csv
 import heapq
 import math
@@ -13,27 +14,32 @@ from dataclasses import dataclass, field
 
 from gucap import cells, rules
 from gucap.bench.netlist import KIT
-from gucap.bench.transient import HOLD_NAMES as PULSE_HOLD_NAMES, PULSE_HOLDS
-from gucap.characterise import KIT_WIDTHS
+from gucap.bench.transient import (HOLD_NAMES as PULSE_HOLD_NAMES, PULSE_HOLDS, VOX_KEYS, WORST_HOLD, holds_text,
+                                   pulse_text)
+from gucap.characterise import KIT_WIDTHS, USER_ATTRIBUTES
 
 # ----------------------------------------------------------------------
 # Figures read
 # ----------------------------------------------------------------------
 
-HOLDS = tuple(label for label, _ in PULSE_HOLDS) + ("worst",)
+HOLDS = tuple(label for label, _ in PULSE_HOLDS) + (WORST_HOLD,)
 HOLD_NAMES = {**{label: f"held {PULSE_HOLD_NAMES[label]}" for label, _ in PULSE_HOLDS},
-              "worst": "at the worst of the 100 ps, 1 ns and 10 ns holds"}
-DEFAULT_HOLD = "worst"
-LIBERTY_STRESS = {"100ps": "gu_vox_100ps_v", "1ns": "gu_vox_1ns_v", "10ns": "gu_vox_10ns_v",
-                  "worst": "gu_vox_peak_v"}
-TABLE_STRESS = {"100ps": "vox_100ps_v", "1ns": "vox_1ns_v", "10ns": "vox_10ns_v", "worst": "vox_peak_v"}
-LIBERTY_CEFF = ("gu_ceff_ff", "gu_ceff_1ghz_ff")
+              WORST_HOLD: f"at the worst of the {holds_text()} holds"}
+DEFAULT_HOLD = WORST_HOLD
+ATTRIBUTE = {key: name for name, key in USER_ATTRIBUTES}
 TABLE_CEFF = ("ceff_ac_ff", "ceff_1g_ff")
+TABLE_STRESS = {hold: VOX_KEYS[hold] for hold in HOLDS}
+LIBERTY_CEFF = tuple(ATTRIBUTE[key] for key in TABLE_CEFF)
+LIBERTY_STRESS = {hold: ATTRIBUTE[key] for hold, key in TABLE_STRESS.items()}
 WORST_TOLERANCE_V = 1e-3        # Liberty and table round to six digits
 
 KIT_DECAPS = tuple(f"{KIT}decap_{sites}" for sites in KIT_WIDTHS)
 SITE_AREA = rules.SITE_WIDTH * rules.CELL_HEIGHT
 SITE_TOLERANCE = 1e-3
+
+# The stacked pair's search merges the gaps along each VGND rail, so it
+# tests fewer gap pairs than there are gaps.
+PAIR_TESTS_PER_GAP = 1
 
 # A fill cell counts against the worst drop of the instances within this
 # distance in its own row and the rows above and below.
@@ -101,6 +107,7 @@ class Row:
     height: int
     sites: int
     free: list = field(default_factory=list)
+    line: int = 0
 
 
 @dataclass(frozen=True)
@@ -108,6 +115,7 @@ class Instance:
     name: str
     box: tuple
     net: str
+    line: int = 0
 
 
 @dataclass
@@ -116,6 +124,7 @@ class Floor:
     supply_v: float
     rows: list
     instances: list
+    pins: tuple = ()            # power pin names on the power net
 
 
 @dataclass(frozen=True)
@@ -133,7 +142,8 @@ class Placement:
 
 def _sites(name, area, source):
     sites = area / SITE_AREA
-    if sites < 0.5 or abs(sites - round(sites)) > SITE_TOLERANCE:
+    whole = round(sites)
+    if whole < 1 or abs(sites - whole) > SITE_TOLERANCE:
         raise FillError(f"{source}: {name} has an area of {area} um2, which is no whole number of sites")
     return round(sites)
 
@@ -229,7 +239,7 @@ def read_liberty(path, names, decaps, conditions=None):
         if name in decaps:
             vox = _stress({hold: values[key] for hold, key in LIBERTY_STRESS.items()}, name, where)
         result[name] = (_sites(name, values["area"], where), values["area"],
-                        Figures(values["gu_ceff_ff"], values["gu_ceff_1ghz_ff"], vox))
+                        Figures(*(values[key] for key in LIBERTY_CEFF), vox))
     return result
 
 
@@ -247,6 +257,11 @@ def read_table(path, corners):
             numbered = [(number, line) for number, line in enumerate(handle, 1) if not line.startswith("#")]
     except OSError as error:
         raise FillError(f"can't read {path}: {error.strerror}") from None
+
+    # the reader skips blank lines, which would shift every later line number
+    for number, line in numbered:
+        if not line.strip():
+            raise FillError(f"{path}:{number}: blank line in the cell table")
     reader = csv.DictReader(line for _, line in numbered)
     columns = ("cell", "corner", "vdd_v", "temp_c", "area_um2") + TABLE_CEFF + tuple(TABLE_STRESS.values())
     if reader.fieldnames is None or any(column not in reader.fieldnames for column in columns):
@@ -306,66 +321,110 @@ def read_floor(path):
     power, rows, instances = None, [], []
     for number, line in enumerate(lines, 1):
         words = line.split()
+        if line.startswith("#"):
+            continue
         try:
-            if words and words[0] == "power" and len(words) == 3 and power is None:
-                power = (words[1], float(words[2]))
+            if words and words[0] == "power" and len(words) >= 4 and power is None:
+                power = (words[1], float(words[2]), tuple(words[3:]), number)
             elif words and words[0] == "row" and len(words) == 8:
                 rows.append(Row(words[1], *(int(word) for word in words[2:4]), words[4],
-                                *(int(word) for word in words[5:])))
+                                *(int(word) for word in words[5:]), line=number))
             elif words and words[0] == "inst" and len(words) == 7:
-                instances.append(Instance(words[1], tuple(int(word) for word in words[2:6]), words[6]))
+                instances.append(Instance(words[1], tuple(int(word) for word in words[2:6]), words[6], number))
             else:
                 raise ValueError
         except ValueError:
             raise FillError(f"{path}:{number}: can't read {line!r}") from None
     if power is None:
         raise FillError(f"{path}: no power line")
+    name, supply, pins, number = power
+    if not supply > 0:
+        raise FillError(f"{path}:{number}: the supply of {name} is {supply:g} V")
     if not rows:
         raise FillError(f"{path}: no rows")
     for row in rows:
         if row.orient not in ("R0", "MX") or min(row.site_width, row.height, row.sites) <= 0:
-            raise FillError(f"{path}: row {row.name} has orientation {row.orient} or no sites")
-        taken = [False] * row.sites
-        top = row.y + row.height
-        for instance in instances:
-            x0, y0, x1, y1 = instance.box
-            if y1 <= row.y or y0 >= top:
-                continue
+            raise FillError(f"{path}:{row.line}: row {row.name} has orientation {row.orient} or no sites")
+    for instance in instances:
+        x0, y0, x1, y1 = instance.box
+        if x1 <= x0 or y1 <= y0:
+            raise FillError(f"{path}:{instance.line}: instance {instance.name} has the empty box "
+                            f"{x0} {y0} {x1} {y1}")
+    return build_floor(name, supply, rows, instances, pins)
+
+
+class RowIndex:
+    """Rows sorted by y, to find the rows an instance crosses without scanning them all."""
+
+    def __init__(self, rows):
+        self.rows = rows
+        self.order = sorted(range(len(rows)), key=lambda number: rows[number].y)
+        self.bottoms = [rows[number].y for number in self.order]
+        self.tallest = max((row.height for row in rows), default=0)
+
+    def across(self, low, high):
+        """Numbers of the rows that overlap the span from LOW to HIGH in y."""
+        first = bisect.bisect_left(self.bottoms, low - self.tallest)
+        last = bisect.bisect_left(self.bottoms, high)
+        return [number for number in self.order[first:last]
+                if self.rows[number].y + self.rows[number].height > low]
+
+
+def build_floor(power, supply_v, rows, instances, pins=()):
+    """A floor whose rows carry the free site ranges that the instances leave."""
+    rows = sorted(rows, key=lambda row: (row.y, row.x))
+    for row in rows:
+        row.free = []
+    taken = [bytearray(row.sites) for row in rows]
+    index = RowIndex(rows)
+    for instance in instances:
+        x0, y0, x1, y1 = instance.box
+        for number in index.across(y0, y1):
+            row = rows[number]
             first = max(0, (x0 - row.x) // row.site_width)
             last = min(row.sites, -(-(x1 - row.x) // row.site_width))
-            for site in range(first, last):
-                taken[site] = True
+            if last > first:
+                taken[number][first:last] = b"\x01" * (last - first)
+    for row, sites in zip(rows, taken):
         site = 0
         while site < row.sites:
-            if taken[site]:
-                site += 1
-                continue
-            start = site
-            while site < row.sites and not taken[site]:
-                site += 1
-            row.free.append((start, site))
-    rows.sort(key=lambda row: (row.y, row.x))
-    return Floor(power[0], power[1], rows, instances)
+            start = sites.find(0, site)
+            if start < 0:
+                break
+            end = sites.find(1, start)
+            end = row.sites if end < 0 else end
+            row.free.append((start, end))
+            site = end
+    return Floor(power, supply_v, rows, instances, tuple(pins))
 
 
 def read_voltages(path, floor):
     """The lowest power-pin voltage of each instance on the floor's power net."""
     try:
         with open(path, newline="") as handle:
-            records = list(csv.reader(handle))
+            records = [(number, record) for number, record in enumerate(csv.reader(handle), 1)
+                       if not (record and record[0].startswith("#"))]
     except OSError as error:
         raise FillError(f"can't read {path}: {error.strerror}") from None
-    if not records or records[0] != VOLTAGE_HEADER:
-        raise FillError(f"{path}:1: the header is not that of analyze_power_grid -voltage_file")
+    if not records or records[0][1] != VOLTAGE_HEADER:
+        raise FillError(f"{path}:{records[0][0] if records else 1}: the header is not that of "
+                        "analyze_power_grid -voltage_file")
     known = {instance.name for instance in floor.instances}
     voltages = {}
-    for number, record in enumerate(records[1:], 2):
+    for number, record in records[1:]:
         if len(record) != len(VOLTAGE_HEADER):
             raise FillError(f"{path}:{number}: can't read {','.join(record)!r}")
-        name = record[0]
+        name, terminal = record[0], record[1]
         if name not in known:
             raise FillError(f"{path}:{number}: {name} is not an instance of the floor")
+        # a file of the ground net reads as a drop of the whole supply everywhere
+        if terminal not in floor.pins:
+            raise FillError(f"{path}:{number}: {terminal} of {name} is not a power pin on {floor.power} "
+                            f"({', '.join(floor.pins) or 'none named'}), so the file is of another net")
         value = _number(record[5], f"the voltage of {name}", f"{path}:{number}")
+        if not 0 <= value <= floor.supply_v:
+            raise FillError(f"{path}:{number}: {name} is at {value:g} V, outside 0 V to the "
+                            f"{floor.supply_v:g} V supply of {floor.power}")
         voltages[name] = min(value, voltages.get(name, value))
     missing = [instance.name for instance in floor.instances
                if instance.net == floor.power and instance.name not in voltages]
@@ -382,22 +441,34 @@ class DropMap:
         self.reach = reach_um * dbu_per_um
         self.rows = floor.rows
         self.index = {id(row): number for number, row in enumerate(floor.rows)}
-        self.members = [[] for _ in floor.rows]
+        members = [[] for _ in floor.rows]
+        rows = RowIndex(floor.rows)
         for instance in floor.instances:
             if instance.name not in voltages:
                 continue
             x0, y0, x1, y1 = instance.box
             drop = (floor.supply_v - voltages[instance.name]) * 1e3
-            for number, row in enumerate(floor.rows):
-                if y0 < row.y + row.height and y1 > row.y:
-                    self.members[number].append(((x0 + x1) / 2, drop))
+            for number in rows.across(y0, y1):
+                members[number].append(((x0 + x1) / 2, drop))
+        self.members = [sorted(found) for found in members]
+        self.centres = [[x for x, _ in found] for found in self.members]
+
+    def near(self, number, centre):
+        """Drops of the instances of row NUMBER within reach of CENTRE."""
+        first = bisect.bisect_left(self.centres[number], centre - self.reach)
+        last = bisect.bisect_right(self.centres[number], centre + self.reach)
+        return [drop for _, drop in self.members[number][first:last]]
 
     def drop_mv(self, row, site, sites):
         number = self.index[id(row)]
         centre = row.x + (site + sites / 2) * row.site_width
         near = [drop for neighbour in range(max(0, number - 1), min(len(self.rows), number + 2))
-                for x, drop in self.members[neighbour] if abs(x - centre) <= self.reach]
+                for drop in self.near(neighbour, centre)]
         return max(near) if near else None
+
+    def row_worst(self, row):
+        """The worst drop among the instances of ROW, None with none."""
+        return max((drop for _, drop in self.members[self.index[id(row)]]), default=None)
 
 
 # ----------------------------------------------------------------------
@@ -441,27 +512,88 @@ def shares_vgnd(above, below):
     return above.orient == "R0" and below.orient == "MX" and above.y == below.y + below.height
 
 
+def _edges(gaps):
+    """Gaps by the VGND rail that an MX row shares with the R0 row on its top edge.
+
+    Each rail maps to (gaps above, gaps below), each a list of (x0, x1, gap
+    index) sorted by x.
+    """
+    edges = {}
+    for index, (row, start, end) in enumerate(gaps):
+        if row.orient not in ("R0", "MX"):
+            continue
+        rail, side = (row.y, 0) if row.orient == "R0" else (row.y + row.height, 1)
+        span = (row.x + start * row.site_width, row.x + end * row.site_width, index)
+        edges.setdefault(rail, ([], []))[side].append(span)
+    for above, below in edges.values():
+        above.sort()
+        below.sort()
+    return edges
+
+
+def overlapping_gaps(gaps):
+    """Pairs (upper, lower) of gap indices that overlap in x across a shared VGND rail.
+
+    Returns the pairs and the number of gap pairs tested. The gaps on each
+    side of a rail are merged in x order, so a pair is tested only as the
+    merge passes it, and the tests stay under the number of gaps.
+    """
+    pairs, tests = [], 0
+    for above, below in _edges(gaps).values():
+        first = second = 0
+        while first < len(above) and second < len(below):
+            tests += 1
+            above_x0, above_x1, upper_index = above[first]
+            below_x0, below_x1, lower_index = below[second]
+            if min(above_x1, below_x1) > max(above_x0, below_x0):
+                pairs.append((upper_index, lower_index))
+            if above_x1 <= below_x1:
+                first += 1
+            else:
+                second += 1
+    return pairs, tests
+
+
+def pair_tests(floor):
+    """Gap pairs that the stacked pair's search tests on the free gaps of FLOOR."""
+    return overlapping_gaps([(row, start, end) for row in floor.rows for start, end in row.free])[1]
+
+
 def _stacked_positions(gaps, upper, lower, drops):
     """Every x where UPPER fits a gap directly above LOWER across a shared VGND rail.
 
-    Each position is (order, (gap, site, drop) of UPPER, (gap, site, drop)
-    of LOWER), and its drop is the worse of the two cells' drops.
+    Returns the positions and the number of gap pairs tested. Each position
+    is (order, (gap, site, drop) of UPPER, (gap, site, drop) of LOWER), and
+    its drop is the worse of the two cells' drops.
     """
+    pairs, tests = overlapping_gaps(gaps)
     found = []
-    for lower_index, (below, start, end) in enumerate(gaps):
-        for upper_index, (above, above_start, above_end) in enumerate(gaps):
-            if not shares_vgnd(above, below):
-                continue
-            for site in range(start, end - lower.sites + 1):
-                above_site, remainder = divmod(below.x + site * below.site_width - above.x, above.site_width)
-                if remainder or above_site < above_start or above_site + upper.sites > above_end:
-                    continue
-                upper_drop = drops.drop_mv(above, above_site, upper.sites) if drops else None
-                lower_drop = drops.drop_mv(below, site, lower.sites) if drops else None
-                worst = max((drop for drop in (upper_drop, lower_drop) if drop is not None), default=None)
-                found.append(((_order(worst, lower_index, site), upper_index),
-                              (upper_index, above_site, upper_drop), (lower_index, site, lower_drop)))
+    for upper_index, lower_index in pairs:
+        found += _overlap_positions(gaps, upper_index, lower_index, upper, lower, drops)
+    return found, tests
+
+
+def _overlap_positions(gaps, upper_index, lower_index, upper, lower, drops):
+    above, above_start, above_end = gaps[upper_index]
+    below, start, end = gaps[lower_index]
+    found = []
+    for site in range(start, end - lower.sites + 1):
+        above_site, remainder = divmod(below.x + site * below.site_width - above.x, above.site_width)
+        if remainder or above_site < above_start or above_site + upper.sites > above_end:
+            continue
+        upper_drop = drops.drop_mv(above, above_site, upper.sites) if drops else None
+        lower_drop = drops.drop_mv(below, site, lower.sites) if drops else None
+        worst = max((drop for drop in (upper_drop, lower_drop) if drop is not None), default=None)
+        found.append(((_order(worst, lower_index, site), upper_index),
+                      (upper_index, above_site, upper_drop), (lower_index, site, lower_drop)))
     return found
+
+
+def check_pair_tests(tests, gaps):
+    """The stacked pair's search must stay linear in the gaps."""
+    if tests > PAIR_TESTS_PER_GAP * gaps:
+        raise FillError(f"the stacked pair's search tested {tests} gap pairs for {gaps} gaps, more than "
+                        f"{PAIR_TESTS_PER_GAP} a gap")
 
 
 def stacked_pair(placements):
@@ -486,7 +618,8 @@ def plan(floor, row_cells, candidates, target_ff, vox_max=None, hold=DEFAULT_HOL
     named = {cell.name: cell for cell in row_cells}
     if all(name in named for name in STACKED):
         upper, lower = (named[name] for name in STACKED)
-        positions = _stacked_positions(gaps, upper, lower, drops)
+        positions, tests = _stacked_positions(gaps, upper, lower, drops)
+        check_pair_tests(tests, len(gaps))
         if not positions:
             raise FillError(f"no MX row and the R0 row above it have free sites at the same x for {upper.name} "
                             f"above {lower.name} across their VGND rail; a lower fill target does not help, "
@@ -600,7 +733,7 @@ def drop_table(floor, row_placements, fill, drops):
 
     rows, placed = counts(row_placements), counts(fill)
     for row in floor.rows:
-        worst = max((drop for _, drop in drops.members[drops.index[id(row)]]), default=None) if drops else None
+        worst = drops.row_worst(row) if drops else None
         shown = "-" if worst is None else f"{worst:.4f}"
         lines.append(f"{row.name:<14}{shown:>14}{rows.get(row.name, 0):>10}{placed.get(row.name, 0):>11}")
     return lines
@@ -610,7 +743,7 @@ def write_report(path, floor, row_placements, fill, sources, target_ff, vox_max,
     corners = [corner for corner, _ in (row_placements + fill)[0].cell.corners] if row_placements + fill else []
     free_um2 = sum(end - start for row in floor.rows for start, end in row.free) * SITE_AREA
     used = summary(row_placements + fill, corners, hold)
-    bound = "none" if vox_max is None else f"{vox_max:.3f} V, peak oxide voltage under a 4.2 V pulse " \
+    bound = "none" if vox_max is None else f"{vox_max:.3f} V, peak oxide voltage under {pulse_text()} " \
                                            f"{HOLD_NAMES[hold]}, the higher of the corners"
     lines = ["# generated by `gucap-fill` in the block's fill step; do not edit", ""]
     lines += [f"read          {_shown(source)}" for source in sources]

@@ -9,7 +9,8 @@ import sys
 import pytest
 
 from conftest import CASES
-from gucap import characterise, fill
+from gucap import characterise, fill, fillbench
+from gucap.bench.transient import HOLD_NAMES as PULSE_HOLD_NAMES, pulse_text
 from gucap.fill import Candidate, FillError, Figures
 
 FILL = os.path.join(CASES, "fill")
@@ -156,6 +157,27 @@ def test_fill_takes_the_next_worst_drop_once_the_worst_is_full(r10):
     assert [round(placement.drop_mv, 3) for placement in placed] == [2.0] * 6 + [1.0] * 2
 
 
+@pytest.mark.parametrize("voltages", ["voltages_near_a.csv", "voltages_near_b.csv"])
+def test_drop_map_takes_the_worst_of_two_instances_in_reach_in_both_orders(r10, voltages):
+    # a and b are both within reach of the left tiles, at 2.0 and 0.5 mV in
+    # either order; c at the right end stands at 1.0 mV
+    rows, drops = floor("floor_near.txt", voltages)
+    assert drops.drop_mv(rows.rows[1], 0, 8) == pytest.approx(2.0)
+    _, placed = fill.plan(rows, [], [r10["gu_xdecap_8"]], 7.0, drops=drops)
+    assert [(placement.row.name, placement.site) for placement in placed] == [("ROW_0", 5)]
+    assert placed[0].drop_mv == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("voltages", ["voltages_near_a.csv", "voltages_near_b.csv"])
+def test_report_gives_each_row_its_worst_drop_in_both_orders(tmp_path, r10, voltages):
+    rows, drops = floor("floor_near.txt", voltages)
+    row_cells, placed = fill.plan(rows, [], [r10["gu_xdecap_8"]], 7.0, drops=drops)
+    fill.write_report(str(tmp_path / "fill.rpt"), rows, row_cells, placed, [TT_LIB], 7.0, None, "worst", drops)
+    section = (tmp_path / "fill.rpt").read_text().split("placement against the drop\n")[1].splitlines()
+    assert section[1].split() == ["ROW_0", "2.0000", "0", "1"]
+    assert section[2].split() == ["ROW_1", "-", "0", "0"]
+
+
 def test_target_just_reached_passes_and_just_past_fails_with_the_shortfall(r10):
     cells = [r10["gu_xdecap_8"]]       # counted at its ss 7.8 fF
     rows, drops = floor("floor_16.txt", "voltages_none.csv")
@@ -255,6 +277,17 @@ def test_pair_counts_the_worse_of_its_two_cells_in_both_orders(pair, voltages, n
         assert (upper.drop_mv, lower.drop_mv) == (None, pytest.approx(2.0))
 
 
+@pytest.mark.parametrize("voltages", ["voltages_pair_up.csv", "voltages_pair_down.csv"])
+def test_pair_ranks_by_the_worse_of_two_unequal_drops_in_both_orders(pair, voltages):
+    # at the left end one cell of the pair sees 2.0 mV and the other 0.5 mV,
+    # at the right end both see 1.0 mV
+    rows, drops = floor("floor_pair_both.txt", voltages)
+    upper, lower = fill.plan(rows, [pair[UPPER], pair[LOWER]], [], 0.0, drops=drops)[0]
+    assert_stacked(upper, lower)
+    assert (upper.row.name, lower.row.name, lower.site) == ("ROW_2", "ROW_1", 0)
+    assert sorted([upper.drop_mv, lower.drop_mv]) == [pytest.approx(0.5), pytest.approx(2.0)]
+
+
 def test_pair_never_takes_an_r0_row_below_an_mx_row(pair):
     # ROW_0 and ROW_1 share VPWR and sit at ten times the drop of ROW_1 and ROW_2
     rows, drops = floor("floor_pair.txt", "voltages_pair.csv")
@@ -317,10 +350,43 @@ def test_a_garbled_floor_line_fails(tmp_path, line):
         fill.read_floor(str(path))
 
 
+@pytest.mark.parametrize("x1, fails", [(460, True), (900, True), (901, False)])
+def test_an_instance_box_with_x1_not_past_x0_fails_with_its_line(tmp_path, x1, fails):
+    path = tmp_path / "floor.txt"
+    text = open(case("floor.txt")).read() + f"inst _4_ 900 0 {x1} 2720 VDD\n"
+    path.write_text(text)
+    if fails:
+        with pytest.raises(FillError, match=rf"floor\.txt:{len(text.splitlines())}: instance _4_ has the empty box"):
+            fill.read_floor(str(path))
+    else:
+        assert fill.read_floor(str(path)).instances[-1].box == (900, 0, 901, 2720)
+
+
+@pytest.mark.parametrize("supply, fails", [("0", True), ("-1.8", True), ("0.001", False)])
+def test_a_supply_of_zero_or_below_fails_with_its_line(tmp_path, supply, fails):
+    path = edited(tmp_path, case("floor.txt"), "power VDD 1.8", f"power VDD {supply}")
+    if fails:
+        with pytest.raises(FillError, match=r"floor\.txt:1: the supply of VDD is"):
+            fill.read_floor(path)
+    else:
+        assert fill.read_floor(path).supply_v == 0.001
+
+
+def test_a_bad_row_names_its_line(tmp_path):
+    path = edited(tmp_path, case("floor.txt"), "ROW_1 1380 5440 MX", "ROW_1 1380 5440 R90")
+    with pytest.raises(FillError, match=r"floor\.txt:3: row ROW_1 has orientation R90"):
+        fill.read_floor(path)
+
+
+def test_a_power_line_without_pin_names_fails(tmp_path):
+    with pytest.raises(FillError, match=r"floor\.txt:1: can't read 'power VDD 1.8'"):
+        fill.read_floor(edited(tmp_path, case("floor.txt"), "power VDD 1.8 VPB VPWR", "power VDD 1.8"))
+
+
 def test_a_missing_or_empty_floor_or_power_line_fails(tmp_path):
     with pytest.raises(FillError):
         fill.read_floor(str(tmp_path / "none.txt"))
-    (tmp_path / "empty.txt").write_text("power VDD 1.8\n")
+    (tmp_path / "empty.txt").write_text("power VDD 1.8 VPWR\n")
     with pytest.raises(FillError, match="no rows"):
         fill.read_floor(str(tmp_path / "empty.txt"))
     (tmp_path / "unpowered.txt").write_text("row ROW_0 0 0 R0 460 2720 16\n")
@@ -332,7 +398,7 @@ def test_a_missing_or_empty_floor_or_power_line_fails(tmp_path):
                                                   ("MY", 1, True), ("R0", 0, True)])
 def test_row_orientation_and_site_count_just_past_their_limits(tmp_path, orient, sites, fails):
     path = tmp_path / "floor.txt"
-    path.write_text(f"power VDD 1.8\nrow ROW_0 0 0 {orient} 460 2720 {sites}\n")
+    path.write_text(f"power VDD 1.8 VPWR\nrow ROW_0 0 0 {orient} 460 2720 {sites}\n")
     if fails:
         with pytest.raises(FillError, match="orientation"):
             fill.read_floor(str(path))
@@ -361,6 +427,28 @@ def test_a_garbled_or_incomplete_voltage_file_fails(tmp_path, old, new, message)
     found = fill.read_floor(case("floor.txt"))
     with pytest.raises(FillError, match=message):
         fill.read_voltages(edited(tmp_path, case("voltages.csv"), old, new), found)
+
+
+@pytest.mark.parametrize("voltage, fails", [("-0.000001", True), ("0.000000", False), ("1.800000", False),
+                                             ("1.800001", True)])
+def test_a_voltage_outside_ground_and_the_supply_fails_with_its_line(tmp_path, voltage, fails):
+    path = edited(tmp_path, case("voltages.csv"), "_2_,VPWR,li1,5.3300,4.0800,1.799500",
+                  f"_2_,VPWR,li1,5.3300,4.0800,{voltage}")
+    found = fill.read_floor(case("floor.txt"))
+    if fails:
+        with pytest.raises(FillError, match=rf"voltages\.csv:3: _2_ is at {float(voltage):g} V, outside 0 V"):
+            fill.read_voltages(path, found)
+    else:
+        assert fill.read_voltages(path, found)["_2_"] == float(voltage)
+
+
+def test_a_voltage_file_of_the_ground_net_fails_with_its_line(tmp_path):
+    lines = open(case("voltages.csv")).read().splitlines()
+    ground = [lines[0]] + [line.replace(",VPWR,", ",VGND,").replace(",1.79", ",0.00").replace(",1.80", ",0.00")
+                           for line in lines[1:]]
+    (tmp_path / "ground.csv").write_text("\n".join(ground) + "\n")
+    with pytest.raises(FillError, match=r"ground\.csv:2: VGND of _1_ is not a power pin on VDD \(VPB, VPWR\)"):
+        fill.read_voltages(str(tmp_path / "ground.csv"), fill.read_floor(case("floor.txt")))
 
 
 def test_a_missing_voltage_file_fails(tmp_path):
@@ -397,6 +485,15 @@ def test_sites_tolerance_just_past_its_limit(tmp_path):
                              NAMES, DECAPS)["gu_xdecap_8"][0] == 8
     with pytest.raises(FillError, match="no whole number of sites"):
         fill.read_liberty(edited(tmp_path, TT_LIB, "area : 10.0096;", f"area : {outside};"), NAMES, DECAPS)
+
+
+@pytest.mark.parametrize("sites, fails", [(0.0, True), (0.9e-3, True), (1 - 0.9e-3, False), (1.0, False)])
+def test_sites_just_past_the_least_whole_site(sites, fails):
+    if fails:
+        with pytest.raises(FillError, match="no whole number of sites"):
+            fill._sites("gu_case", sites * fill.SITE_AREA, "case")
+    else:
+        assert fill._sites("gu_case", sites * fill.SITE_AREA, "case") == 1
 
 
 def test_a_repeated_liberty_cell_group_fails_with_both_lines(tmp_path):
@@ -482,6 +579,13 @@ def test_a_table_without_a_column_or_with_a_ragged_row_fails(tmp_path):
         fill.read_table(str(tmp_path / "ragged.csv"), ["tt"])
 
 
+def test_a_blank_line_in_the_table_fails_with_its_line(tmp_path):
+    lines = open(TABLE).read().splitlines()
+    (tmp_path / "cells.csv").write_text("\n".join(lines[:4] + [""] + lines[4:]) + "\n")
+    with pytest.raises(FillError, match=r"cells\.csv:5: blank line in the cell table"):
+        fill.read_table(str(tmp_path / "cells.csv"), ["tt", "ss"])
+
+
 def test_a_table_with_no_row_at_a_corner_fails():
     with pytest.raises(FillError, match="no row of the kit candidate .* at corner ff"):
         fill.read_table(TABLE, ["tt", "ff"])
@@ -508,7 +612,7 @@ def test_command_writes_placements_and_a_report_in_sections(tmp_path):
     assert fill.main(arguments(tmp_path, 40.0)) == 0
     report = (tmp_path / "fill.rpt").read_text()
     assert os.path.relpath(TT_LIB) in report and os.path.relpath(TABLE) in report
-    assert "4.150 V, peak oxide voltage under a 4.2 V pulse held 100 ps" in report
+    assert f"4.150 V, peak oxide voltage under {pulse_text()} held {PULSE_HOLD_NAMES['100ps']}" in report
     rows, placed = report.split("row cells")[1].split("fill under the bound")
     assert "gu_fill_3" in rows and "gu_fill_3" not in placed.split("block")[0]
     assert "sky130" not in placed
@@ -577,3 +681,93 @@ def test_command_fails_when_a_liberty_file_lacks_the_lower_cell(tmp_path, capsys
     args[args.index(f"ss={SS_LIB}")] = "ss=" + edited(tmp_path, SS_LIB, f"cell ({LOWER})", "cell (gu_case_other)")
     assert fill.main(args) == 1
     assert f"no cell {LOWER}" in capsys.readouterr().err
+
+
+# ----------------------------------------------------------------------
+# Scale
+# ----------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def gcd():
+    found = fill.read_floor(case("gcd_floor.txt"))
+    return found, fill.read_voltages(case("gcd_voltages.csv"), found)
+
+
+def tiled(floor_and_voltages, count):
+    floor_, voltages = floor_and_voltages
+    rows, instances, tiled_voltages = fillbench.tile(floor_, voltages, count, count)
+    return fill.build_floor(floor_.power, floor_.supply_v, rows, instances, floor_.pins), tiled_voltages
+
+
+def all_pairs(gaps):
+    """Every pair of gaps across a shared VGND rail that overlaps in x, tested one against another."""
+    found = set()
+    for lower_index, (below, start, end) in enumerate(gaps):
+        for upper_index, (above, above_start, above_end) in enumerate(gaps):
+            if fill.shares_vgnd(above, below) and \
+                    min(above.x + above_end * above.site_width, below.x + end * below.site_width) > \
+                    max(above.x + above_start * above.site_width, below.x + start * below.site_width):
+                found.add((upper_index, lower_index))
+    return found
+
+
+def test_tile_joins_the_rows_of_copies_side_by_side_and_stacks_them():
+    floor_ = fill.read_floor(case("floor_near.txt"))
+    voltages = fill.read_voltages(case("voltages_near_a.csv"), floor_)
+    rows, instances, tiled_voltages = fillbench.tile(floor_, voltages, 2, 3)
+    assert len(rows) == 6 and {row.sites for row in rows} == {200}
+    assert [row.orient for row in sorted(rows, key=lambda row: row.y)] == ["R0", "MX"] * 3
+    assert len(instances) == 18 and len(tiled_voltages) == 18
+    moved = next(instance for instance in instances if instance.name == "c_1_2")
+    assert moved.box == (45540 + 46000, 2 * 5440, 46000 + 46000, 2720 + 2 * 5440)
+    assert tiled_voltages["c_1_2"] == voltages["c"]
+    built = fill.build_floor("VDD", 1.8, rows, instances, ("VPWR",))
+    assert built.rows[0].free == [(1, 4), (5, 99), (101, 104), (105, 199)]
+
+
+@pytest.mark.parametrize("name, across, up, message", [("floor_flipped.txt", 2, 2, "differ in origin"),
+                                                        ("floor_near.txt", 0, 1, "0 x 1")])
+def test_tile_of_rows_that_can_not_be_joined_or_of_no_copy_fails(name, across, up, message):
+    floor_ = fill.read_floor(case(name))
+    with pytest.raises(FillError, match=message):
+        fillbench.tile(floor_, {}, across, up)
+
+
+@pytest.mark.parametrize("count", [1, 2])
+def test_merged_pair_search_finds_every_overlap_of_the_all_pairs_search(gcd, count):
+    found, _ = tiled(gcd, count)
+    gaps = [(row, start, end) for row in found.rows for start, end in row.free]
+    pairs, tests = fill.overlapping_gaps(gaps)
+    assert set(pairs) == all_pairs(gaps) and len(pairs) == len(set(pairs))
+    assert tests <= len(gaps)
+
+
+def test_pair_tests_on_the_8_by_8_tile_stay_within_one_a_gap(gcd):
+    found, voltages = tiled(gcd, 8)
+    gaps = sum(len(row.free) for row in found.rows)
+    assert len(found.instances) == 64 * len(gcd[0].instances)
+    assert fill.pair_tests(found) <= fill.PAIR_TESTS_PER_GAP * gaps
+    row_cells, candidates = fillbench.candidates()
+    rows, placed = fill.plan(found, row_cells, candidates, 64 * fillbench.TARGET_FF, fillbench.VOX_MAX_V,
+                             fillbench.VOX_HOLD, fill.DropMap(found, voltages))
+    assert fill.stacked_pair(rows) and len(placed) > 64 * 100
+
+
+@pytest.mark.parametrize("extra, fails", [(0, False), (1, True)])
+def test_pair_tests_just_past_the_bound_fail(extra, fails):
+    tests = fill.PAIR_TESTS_PER_GAP * 100 + extra
+    if fails:
+        with pytest.raises(FillError, match=f"tested {tests} gap pairs for 100 gaps"):
+            fill.check_pair_tests(tests, 100)
+    else:
+        fill.check_pair_tests(tests, 100)
+
+
+def test_bench_prints_each_tile_over_one_copy(monkeypatch, capsys):
+    monkeypatch.setattr(fillbench, "TILES", (1, 2))
+    monkeypatch.setattr(fillbench, "REPEATS", 1)
+    assert fillbench.main([]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0].split()[-5:] == ["seconds", "over", "1", "x", "1"]
+    assert [line.split()[:3] for line in lines[1:]] == [["1", "x", "1"], ["2", "x", "2"]]
+    assert lines[1].split()[-1] == "1.0"
