@@ -19,8 +19,8 @@ Findings R1 to R10 are those of the document "Design review of the gucap plan", 
    * - R1
      - high
      - A cross-coupled cell powers up in its off-state, because the PMOS gate capacitance lifts Y with the nwell and the NMOS gate capacitance holds X at VGND. Only leakage turns it on, in microseconds.
-     - Every cross-coupled cell carries a start-up aid: a pfet_01v8_hvt with its gate on X and the rest on VPWR, and an nfet_01v8 with its gate on Y and the rest on VGND. Its length was chosen in a schematic sweep of both ramps, both corners and three temperatures (section 3).
-     - `python -m gucap.sizing` (doc/sizing.csv) chose the aid. tb_CELL_power measures startup_ns on the extracted netlists in `signoff run`, and the startup rows of the three cells pass (section 4). tests/test_bench.py runs the same bench on tests/cases/gu_xdecap_8_noaid.spice, the schematic without the aid, at tt and 25 C, and requires over 1000 ns. That copy is still off at the end of both runs, 3001 ns after VPWR passed 90% of VDD on the 10 ns ramp and 4000 ns on the 10 us ramp.
+     - Every cross-coupled cell carries a start-up aid: a pfet_01v8_hvt with its gate on X and the rest on VPWR, and an nfet_01v8 with its gate on Y and the rest on VGND. Its length was chosen in sweeps of both ramps, both corners and three temperatures, first on schematics and then on extracted layouts (section 3).
+     - `python -m gucap.sizing --extracted` (doc/sizing_extracted.csv) chose the aid on extracted layouts, after the schematic sweep of `python -m gucap.sizing` (doc/sizing.csv). tb_CELL_power measures startup_ns on the extracted netlists in `signoff run`, and the startup rows of the six cross-coupled decaps (gu_xdecap_4, gu_xdecap_8, gu_xdecap_16, gu_xdecap_lc_8, gu_xdecap_pp_8 and gu_xdecap_pps_8) pass (section 4). tests/test_bench.py runs the same bench on tests/cases/gu_xdecap_8_noaid.spice, the schematic without the aid, at tt and 25 C, and requires over 1000 ns. That copy is still off at the end of both runs, 3001 ns after VPWR passed 90% of VDD on the 10 ns ramp and 4000 ns on the 10 us ramp.
    * - R2
      - high
      - In the thesis's first droop setup no cross-coupled cell of the first sizing droops less than the equal-width kit fill, so improved_cells would be 0 against a minimum of 3.
@@ -60,7 +60,7 @@ Findings R1 to R10 are those of the document "Design review of the gucap plan", 
      - high
      - A fault that patches the generator keeps the clean GDS unless the copy is rebuilt, and a whole `make lib` per fault breaks the CI budget.
      - `make gds CELL=NAME` rewrites one cell's GDS in about a second, and every fault uses it as its build.
-     - The faults check of the run of section 4 (4 s for the one fault).
+     - The faults check of the run of section 4, which catches both faults of signoff/gucap.toml (xdecap_8_gate_drain_swap and xdecap_lc_8_no_gate_contact), each built with `make gds CELL=NAME` from its patch in tests/faults/.
    * - R10
      - medium
      - Ranked by 10 MHz capacitance, the fill prefers the long-channel cell, which gives a tenth of the charge at the block's clock.
@@ -83,7 +83,7 @@ A second reading of the plan raised the three cases below. S2 concerns the gated
    * - S1
      - The fill step reads gu_ceff_1ghz_ff from the Liberty files while characterisation rewrites them. A layout change that halves a cell's capacitance leaves the block filled from the old figure, reported as meeting its target, and a file may be read half written.
      - The block's fill step runs only after characterisation of the same build has finished, and reads the figures of the layout being signed off.
-     - The fill reads build/lib/gucap__tt_025C_1v80.lib and build/doc/cells.csv, and its report names both. `make test` starts the block flow only after `make lib` has characterised the cells. tests/test_fill.py fails the step on a missing or garbled Liberty attribute and on a cell table without a column.
+     - The fill reads the Liberty files of both corners (build/lib/gucap__tt_025C_1v80.lib and build/lib/gucap__ss_100C_1v60.lib) and build/doc/cells.csv, ranks and counts each decap by the lower of its tt and ss figures, and its report names every file it read. `make test` starts the block flow only after `make lib` has characterised the cells. tests/test_fill.py fails the step on a missing or garbled Liberty attribute and on a cell table without a column.
    * - S2
      - The fill joins every gated cell to the one input decap_en with no limit, while the Ctrl rail rows are characterised for 64 cells. Two hundred cells switching together from discharged virtual supplies draw about three times the charge through the same feed.
      - At most 64 gated cells share one simultaneously switched Ctrl group. Further cells go on separate, staggered enables or are not placed, and the fill step fails if a group would exceed 64.
@@ -98,7 +98,7 @@ A second reading of the plan raised the three cases below. S2 concerns the gated
 
 The aid is a MOS capacitor on each internal net. Its width is that of the diffusion strip it shares (0.60 um for the nfet, 0.875 um for the pfet), so the sweep varies its length. Its gate carries the contact of its net, so it is at least 0.27 um long. In the 8-site group the main fingers take what is left, L = (2.32 um - L_aid) / 2. The 4-site cell and the long-channel cell carry one finger a device, L = 0.76 um - L_aid and L = 2.60 um - L_aid, because two fingers beside the aid would leave fingers of about 0.17 um in the 4-site cell.
 
-Every start-up figure below comes from the start-up bench of the tb_CELL_power sign-off benches in gucap/bench.py, and every C_eff from its AC bench at tt, 25 C and 1.8 V. Each start-up figure is the worst over tt at 1.8 V and ss at 1.6 V, at -40, 25 and 100 C, after 10 ns and 10 us ramps, counted from VPWR passing 90% of VDD. A run still off after 3000 ns is repeated over 40,000 ns, and one still off then is given as a lower bound. The rows of every run are in doc/sizing.csv and doc/sizing_extracted.csv, whose first line names the command and the commit.
+Every start-up figure below comes from the start-up bench of the tb_CELL_power sign-off benches (gucap/bench/transient.py), and every C_eff from the AC bench (gucap/bench/smallsignal.py) at tt, 25 C and 1.8 V. Each start-up figure is the worst over tt at 1.8 V and ss at 1.6 V, at -40, 25 and 100 C, after 10 ns and 10 us ramps, counted from VPWR passing 90% of VDD. A run still off after 3000 ns is repeated over 40,000 ns, and one still off then is given as a lower bound. The rows of every run are in doc/sizing.csv and doc/sizing_extracted.csv, whose first line names the command and the commit.
 
 3.1 Schematic sweep
 -------------------
@@ -318,7 +318,7 @@ The sweep has no readers of its own. Its start-up, C_eff and oxide figures are t
 
 `signoff run signoff/gucap.toml` in the CI run of commit c2b7223, on a clean clone limited to two cores, passes lock, drc, abutment, lvs, pex, lef, original, liberty, logic, rebuilt and faults for the seven cells, and routed for the gcd block with the pp above pps pair (section 10, LVS matching 7147 devices), and ends SIGNOFF OPEN. The faults check catches both faults, xdecap_8_gate_drain_swap and xdecap_lc_8_no_gate_contact, in lvs of their cells. The ceff_agree rows of the seven cells and the startup rows of the six decaps pass at both corners. A decap has no output, so the bench tb_CELL stands in for each cell in logic, and arcs has nothing to judge (N/A). The spec rows of cells not built yet stand on signoff/pending with their reasons, and so does droop_improved (section 5). The run is made by `make test` in every CI run.
 
-The independent checks of tests/test_bench.py compare each kind of figure once with a hand value or a second simulation, at tt on gu_xdecap_8 unless stated. The results below are those of the benches of gucap/bench.py at commit e23e69366a, run as the tests run them, and are given in the following table. The sense checks of the ratios and the gain follow in a second table.
+The independent checks of tests/test_bench.py compare each kind of figure once with a hand value or a second simulation, at tt on gu_xdecap_8 unless stated. The results below are those of the benches at commit e23e69366a, when they were one module (gucap/bench.py), run as the tests run them, and are given in the following table. The AC, step and leakage benches are now in gucap/bench/smallsignal.py, and the pulse, droop, ramp and start-up benches in gucap/bench/transient.py. The sense checks of the ratios and the gain follow in a second table.
 
 .. list-table::
    :header-rows: 1
@@ -369,7 +369,7 @@ The independent checks of tests/test_bench.py compare each kind of figure once w
      - 1.800 pA, refused
      - gmin at most 1e-18 S
 
-The sense checks of tests/test_bench.py run case netlists of tests/cases/ at tt against the extracted 8-site kit fill, or against each other, and are given in the following table. A copy of gucap/bench.py with the stress ratio and the density ratio inverted and the droop gain's sign flipped fails all of them.
+The sense checks of tests/test_bench.py run case netlists of tests/cases/ at tt against the extracted 8-site kit fill, or against each other, and are given in the following table. A copy of the benches (then gucap/bench.py) with the stress ratio and the density ratio inverted and the droop gain's sign flipped fails all of them. The three functions are now in gucap/bench/figures.py.
 
 .. list-table::
    :header-rows: 1
@@ -465,7 +465,7 @@ No planned cell and no candidate wins at either corner, so improved_cells is 0 a
 6 Routed block
 ==============
 
-The block is the gcd design of OpenROAD-flow-scripts on the sky130hd platform, configured in block/config.mk and built into build/block by `make block` and by every `make test`. The fill report and the routed check of the current block are given in section 9.1. The other figures name their runs.
+The block is the gcd design of OpenROAD-flow-scripts on the sky130hd platform, configured in block/config.mk and built into build/block by `make block` and by every `make test`. Section 9.1 gives the fill report and the routed check of the repaired fill step in the CI run of commit 0927503, and section 10 gives the flow of commit 8c77dc91ae, which adds the pair of finding R4. The other figures name their runs.
 
 The shipped configuration draws the core at 40% utilisation. In a trial flow of that configuration with the cells of commit 18cc794, timing repair at the 1.1 ns clock grew the cell area from 2750 um2 to 4902 um2, 88% of the core, and the fill step's reader found 510 free sites in its 4_cts.odb, mostly in gaps of one to three sites. That is too little for a fill, so the core is drawn at 30%. A trial at 25%, with the same cells, placed the last met4 VSS stripe at the core's right edge, where the stripe's via pads on met3 came within 0.3 um of four input wires on met3. The detailed router reported no violation at its end, but Magic and KLayout both found met3.2 there, so that floorplan was not kept. Since the fill is counted at the lower of its tt and ss figures (T5, section 9), the free area of the 30% core holds 1426.3 fF within the block's bound, 73.7 fF short of the target, so the core is now drawn at 27%. The shipped constraints leave the block's worst setup slack at -1.53 ns. The routed check does not judge timing.
 
@@ -608,8 +608,8 @@ A review of the landed figures found that two of them could flip sense with no t
      - covered by
    * - 1
      - high
-     - With stress_ratio inverted (fill peak over cell peak) and the droop gain's sign flipped on a copy of gucap/bench.py, every test passed, and improved_cells read 5, which passes the binding droop row. The only stress_ratio test divided a run by an identical run.
-     - stress_ratio and the droop gain each have one function, used by tb_CELL, tb_droop and the characterisation.
+     - With stress_ratio inverted (fill peak over cell peak) and the droop gain's sign flipped on a copy of the benches (then gucap/bench.py), every test passed, and improved_cells read 5, which passes the binding droop row. The only stress_ratio test divided a run by an identical run.
+     - stress_ratio and the droop gain each have one function in gucap/bench/figures.py, used by tb_CELL, tb_droop and the characterisation.
      - tests/test_bench.py on case netlists of tests/cases/: a plain capacitor of twice the 8-site kit fill's C_eff gains 130.9 mV and one of half loses 200.5 mV, its density ratio is 2.01, and a gate behind 1 Mohm gives 0.483 against a gate on the rail and its inverse the other way. On a copy with the three figures inverted, those four tests and the density test on hand figures fail.
    * - 2
      - medium
@@ -644,7 +644,7 @@ A review of the landed figures found that two of them could flip sense with no t
    * - 8
      - low
      - The README said that the block's core is drawn at 25% utilisation, and block/config.mk draws it at 30%.
-     - The README gives 30% and the reason.
+     - The README gives the utilisation of block/config.mk and the reason, 27% in both since the repair of the fill step (section 6).
      - README.md section 4.
 
 9 Cases of the fill step repair
@@ -815,7 +815,7 @@ gu_xdecap_pps_8 is the circuit of gu_xdecap_pp_8 with the smallest NMOS that the
 
 - The main gate runs up through the channel as the PMOS aid (XAP), so the aid is 0.15 um long, and a 0.15 um stem can't hold the X contact (licon.1 and licon.8 need 0.27 um). A poly pad 0.27 um wide widens the stem to the right, towards the Y drain, around the contact only. A first drawing widened the whole stem to 0.27 um towards the NMOS aid and kept a 0.27 um PMOS aid. signoff drc found li.3 between the two gate pads, 0.15 um apart, and poly.4 where the NMOS aid stem passed the end of the long PMOS finger. Mending both needs a 0.40 um VGND source region, which takes 0.12 um from the window.
 - The two VPWR contact columns beside the 0.15 um PMOS aid are 0.10 um apart on li1, so they are merged, as beside the aid of the two-finger group.
-- The shorter NMOS moves the widened nwell's right step 0.12 um further from the cell's right side than in gu_xdecap_pp_8. The finger through the window grows from L 0.33 um to 0.45 um, and the PMOS gates on Y carry 1.91 um2 against 1.71 um2 (12% more), while the main NMOS gate falls from 0.162 um2 to 0.063 um2.
+- The shorter NMOS moves the widened nwell's right step 0.12 um nearer the cell's right side than in gu_xdecap_pp_8 (1.705 um against 1.825 um, finding R4), so the window is 0.12 um wider. The finger through the window grows from L 0.33 um to 0.45 um, and the PMOS gates on Y carry 1.91 um2 against 1.71 um2 (12% more), while the main NMOS gate falls from 0.162 um2 to 0.063 um2.
 - The router completes X and Y on met1 in the channel, as it does Y in gu_xdecap_pp_8, and the LEF covers both with OBS.
 
 The PMOS side was sized in `python -m gucap.sizing --extracted` at commit c9d5097654 (doc/sizing_extracted.csv), on drawn and extracted variants. A window trimmed from the NMOS side moves length from the finger through the window (W 1.67 um) to the long finger (W 0.875 um), and a 0.35 um NMOS aid narrows the window by 0.08 um. The results at tt, with the worst start-up over both ramps, both corners and three temperatures, are given in the following table. The stress ratio is the worst of the three holds against the kit's decap_8.

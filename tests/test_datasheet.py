@@ -10,7 +10,8 @@ import shutil
 import pytest
 
 from conftest import CASES
-from gucap import datasheet
+from gucap import characterise, datasheet
+from gucap.bench import transient
 from gucap.datasheet import DatasheetError
 
 CASE = os.path.join(CASES, "datasheet")
@@ -21,6 +22,7 @@ CURVES = os.path.join(CASE, "curves")
 NAMES = ["gu_fill_3", "gu_xdecap_8", "gu_xdecap_16", "gu_xdecap_lc_8"]
 DECAPS = NAMES[1:]
 FILLS = ["sky130_fd_sc_hd__decap_8", "sky130_fd_sc_hd__decap_12+decap_4"]
+KIT_DECAPS = [f"sky130_fd_sc_hd__decap_{width}" for width in (3, 4, 6, 8, 12)]
 
 
 def case():
@@ -108,10 +110,11 @@ def test_every_decap_is_in_every_table_at_both_corners():
     banner, rows = case()
     tables = corner_tables(datasheet.figures_section(banner, rows, NAMES))
     assert list(tables) == ["tt", "ss"]
-    for corner, (capacitance, comparison, oxide) in tables.items():
+    for corner, (capacitance, comparison, oxide, kit) in tables.items():
         assert capacitance == NAMES + FILLS
         assert comparison == DECAPS
         assert oxide == DECAPS + FILLS
+        assert kit == KIT_DECAPS
 
 
 def test_decaps_and_fills_come_from_the_cell_list():
@@ -172,12 +175,12 @@ def test_worst_hold_text_names_the_hold_of_each_cell():
     text = " ".join(datasheet.relief_text(datasheet.by_cell(rows, "tt"), "tt", "tt", NAMES))
     assert "At tt, gu_xdecap_lc_8 gives relief at every hold" in text
     assert sentence(text, "gu_xdecap_8").endswith("gives no relief when held 1 ns, and its worst is "
-                                                  "4.310 V held 1 ns, against 4.200 V for its kit fill.")
+                                                  "4.3100 V held 1 ns, against 4.2000 V for its kit fill.")
     assert sentence(text, "gu_xdecap_16").endswith("gives no relief when held 10 ns, and its worst is "
-                                                   "4.280 V held 10 ns, against 4.200 V for its kit fill.")
+                                                   "4.2800 V held 10 ns, against 4.2000 V for its kit fill.")
     text = " ".join(datasheet.relief_text(datasheet.by_cell(rows, "ss"), "ss", "ss", NAMES))
     assert "At ss, gu_xdecap_8 and gu_xdecap_lc_8 give relief at every hold" in text
-    assert "gives no relief when held 1 ns, and its worst is 4.250 V held 1 ns" in sentence(text, "gu_xdecap_16")
+    assert "gives no relief when held 1 ns, and its worst is 4.2500 V held 1 ns" in sentence(text, "gu_xdecap_16")
 
 
 def test_worst_hold_follows_the_values_not_the_order():
@@ -189,8 +192,255 @@ def test_worst_hold_follows_the_values_not_the_order():
     assert datasheet.exposed(table, "gu_xdecap_16", "tt") == ["1 ns"]
     assert datasheet.exposed(table, "gu_xdecap_lc_8", "tt") == []
     text = " ".join(datasheet.relief_text(table, "tt", "tt", NAMES))
-    assert "held 10 ns, and its worst is 4.310 V held 10 ns" in sentence(text, "gu_xdecap_8")
-    assert "held 1 ns, and its worst is 4.280 V held 1 ns" in sentence(text, "gu_xdecap_16")
+    assert "held 10 ns, and its worst is 4.3100 V held 10 ns" in sentence(text, "gu_xdecap_8")
+    assert "held 1 ns, and its worst is 4.2800 V held 1 ns" in sentence(text, "gu_xdecap_16")
+
+
+# ----------------------------------------------------------------------
+# Kit decaps and printed digits
+# ----------------------------------------------------------------------
+
+KIT_HEADER = ["cell", "C_eff 10 MHz (fF)", "C_eff 1 GHz (fF)", "R_eff (ohm)", "worst peak oxide over holds (V)",
+              "leakage VDD (nA)", "area (um2)", "C per um2 (fF/um2)", "droop (mV)", "switched C (fF)",
+              "switched C over C_eff"]
+
+
+def kit_rows(rows, corner):
+    [table] = tables_of(datasheet.kit_table(datasheet.by_cell(rows, corner), corner))
+    return table
+
+
+def test_kit_decaps_table_holds_every_width_with_its_figures():
+    _, rows = case()
+    tt, ss = kit_rows(rows, "tt"), kit_rows(rows, "ss")
+    assert tt[0] == ss[0] == KIT_HEADER
+    assert [row[0] for row in tt[1:]] == [row[0] for row in ss[1:]] == KIT_DECAPS
+    assert tt[1][1:] == ["7.943", "7.943", "49.32", "4.2000", "1e-06", "3.7536", "2.12", "557.3", "3.79", "0.4771"]
+    assert ss[5][1:] == ["55.4", "55.36", "58", "4.2000", "0.000573", "15.0144", "3.69", "219", "8.33", "0.1504"]
+
+
+def test_every_row_of_the_cell_table_is_in_a_datasheet_table():
+    banner, rows = case()
+    tables = corner_tables(datasheet.figures_section(banner, rows, NAMES))
+    for corner, found in tables.items():
+        shown = {name for table in found for name in table}
+        assert shown == {row["cell"] for row in rows if row["corner"] == corner}
+
+
+@pytest.mark.parametrize("cell, corner", [(KIT_DECAPS[0], "tt"), (KIT_DECAPS[2], "ss"), (KIT_DECAPS[4], "ss")])
+def test_a_missing_kit_decap_row_fails_naming_it(cell, corner):
+    banner, rows = case()
+    kept = [row for row in rows if not (row["cell"] == cell and row["corner"] == corner)]
+    with pytest.raises(DatasheetError, match=re.escape(f"{cell} has no row at {corner}")):
+        datasheet.figures_section(banner, kept, NAMES)
+
+
+@pytest.mark.parametrize("cell, corner, key", [
+    (KIT_DECAPS[1], "tt", "ceff_1g_ff"),
+    (KIT_DECAPS[4], "ss", "reff_ohm"),
+    (KIT_DECAPS[2], "tt", "vox_10ns_v"),
+    (KIT_DECAPS[0], "ss", "leak_vdd_na"),
+    (KIT_DECAPS[2], "ss", "droop_mv")])
+def test_a_missing_or_garbled_figure_of_a_kit_decap_fails(cell, corner, key):
+    banner, rows = case()
+    with pytest.raises(DatasheetError, match=re.escape(f"{cell} at {corner} has no {key}")):
+        datasheet.figures_section(banner, edited(rows, cell, corner, **{key: ""}), NAMES)
+    with pytest.raises(DatasheetError, match=re.escape(f"{cell} at {corner}: {key} is 5x")):
+        datasheet.figures_section(banner, edited(rows, cell, corner, **{key: "5x"}), NAMES)
+
+
+def test_a_kit_row_gets_no_stress_ratio():
+    _, rows = case()
+    [oxide] = tables_of(datasheet.oxide_table(datasheet.by_cell(rows, "tt"), "tt", NAMES))
+    ratios = {row[0]: row[-1] for row in oxide[1:]}
+    assert ratios == {"gu_xdecap_8": "1.0262", "gu_xdecap_16": "1.0191", "gu_xdecap_lc_8": "0.8571",
+                      FILLS[0]: "\\-", FILLS[1]: "\\-"}
+
+
+def test_a_difference_of_a_tenth_of_a_percent_shows():
+    _, rows = case()
+    rows = edited(rows, "gu_xdecap_lc_8", "tt", vox_10ns_v="4.20487", vox_peak_v="4.20487", stress_ratio="1.00116")
+    table = datasheet.by_cell(rows, "tt")
+    [oxide] = tables_of(datasheet.oxide_table(table, "tt", NAMES))
+    assert oxide[3] == ["gu_xdecap_lc_8", "3.1913", "3.4000", "4.2049", "4.2049", "10 ns", "1.0012"]
+    assert oxide[4][1:5] == ["4.2000"] * 4
+    [comparison] = tables_of(datasheet.comparison_table(table, "tt", NAMES))
+    assert comparison[3][1:4] == ["0.1982", "4.2049", "1.0012"]
+    text = " ".join(datasheet.relief_text(table, "tt", "tt", NAMES))
+    assert sentence(text, "gu_xdecap_lc_8").endswith("its worst is 4.2049 V held 10 ns, against 4.2000 V for its "
+                                                     "kit fill.")
+
+
+def test_worst_peak_of_a_kit_decap_follows_the_values_in_both_orders():
+    _, rows = case()
+    for short, long, hold in (("4.2049", "4.2", "1 ns"), ("4.2", "4.2049", "10 ns")):
+        changed = edited(rows, KIT_DECAPS[1], "tt", vox_1ns_v=short, vox_10ns_v=long, vox_peak_v="4.2049",
+                         vox_hold=hold)
+        assert kit_rows(changed, "tt")[2][4] == "4.2049"
+        other = "10 ns" if hold == "1 ns" else "1 ns"
+        with pytest.raises(DatasheetError, match=re.escape(f"{KIT_DECAPS[1]} at tt: vox_peak_v 4.2049 V held "
+                                                           f"{other} is not the worst")):
+            kit_rows(edited(changed, KIT_DECAPS[1], "tt", vox_hold=other), "tt")
+
+
+# ----------------------------------------------------------------------
+# Droop setup
+# ----------------------------------------------------------------------
+
+def test_switched_capacitance_sits_beside_each_droop():
+    _, rows = case()
+    for corner, sixteen in (("tt", ["471", "228.4", "9.97", "0.1430"]), ("ss", ["423.9", "206.2", "9.64", "0.1406"])):
+        [comparison] = tables_of(datasheet.comparison_table(datasheet.by_cell(rows, corner), corner, NAMES))
+        assert comparison[0][4:8] == ["droop (mV)", "kit fill droop (mV)", "switched C (fF)",
+                                      "switched C over kit fill C_eff"]
+        assert comparison[2][4:8] == sixteen
+    [comparison] = tables_of(datasheet.comparison_table(datasheet.by_cell(rows, "tt"), "tt", NAMES))
+    assert comparison[1][4:8] == ["583.5", "283.1", "6.48", "0.1861"]
+
+
+def test_droop_text_states_the_departure_from_the_thesis():
+    banner, rows = case()
+    text = "\n".join(datasheet.figures_section(banner, rows, NAMES))
+    assert 'The droop comes from the first transient setup of "Decoupling Capacitor Design Issues in 90nm CMOS" ' \
+           "(section 4.3)." in text
+    for said in ("switches a load of 0.1 times the C_eff of the equal-width kit fill",
+                 "about a tenth of the decap's, and counts the inverter's own output capacitance",
+                 "so every ratio is above 0.1",
+                 "kept because the specification's droop rows are measured with it",
+                 "so that every cell of a width switches the same load"):
+        assert said in text
+
+
+@pytest.mark.parametrize("cell, corner, key", [
+    ("gu_xdecap_8", "tt", "droop_csw_ff"),
+    ("gu_xdecap_16", "ss", "droop_csw_ratio"),
+    (FILLS[1], "tt", "droop_csw_ff"),
+    (KIT_DECAPS[0], "ss", "droop_csw_ratio"),
+    (KIT_DECAPS[4], "tt", "droop_csw_ff")])
+def test_a_missing_or_garbled_switched_capacitance_fails(cell, corner, key):
+    banner, rows = case()
+    with pytest.raises(DatasheetError, match=re.escape(f"{cell} at {corner} has no {key}")):
+        datasheet.figures_section(banner, edited(rows, cell, corner, **{key: ""}), NAMES)
+    with pytest.raises(DatasheetError, match=re.escape(f"{cell} at {corner}: {key} is 6.4x8")):
+        datasheet.figures_section(banner, edited(rows, cell, corner, **{key: "6.4x8"}), NAMES)
+    with pytest.raises(DatasheetError, match=re.escape(f"{cell} at {corner}: {key} is nan")):
+        datasheet.figures_section(banner, edited(rows, cell, corner, **{key: "nan"}), NAMES)
+
+
+@pytest.mark.parametrize("cell, key", [("gu_xdecap_pps_8", "droop_csw_ratio"), ("gu_xdecap_pp_8", "droop_csw_ff")])
+def test_a_missing_switched_capacitance_of_a_design_fails(cell, key):
+    banner, rows = thesis_case()
+    with pytest.raises(DatasheetError, match=re.escape(f"{THESIS}: {cell} at tt has no {key}")):
+        datasheet.thesis_section(THESIS, banner, edited(rows, cell, "tt", **{key: ""}))
+
+
+def test_a_design_whose_switched_ratio_disagrees_fails():
+    banner, rows = thesis_case()
+    with pytest.raises(DatasheetError, match=re.escape(f"{THESIS}: gu_xdecap_pps_8 at tt: droop_csw_ratio is 0.2, "
+                                                       "but droop_csw_ff over the C_eff of its kit fill is 0.186105")):
+        datasheet.thesis_section(THESIS, banner, edited(rows, "gu_xdecap_pps_8", "tt", droop_csw_ratio="0.2"))
+
+
+def test_switched_ratio_must_agree_with_the_kit_fill_ceff():
+    banner, rows = case()
+    exact = 6.48 / 34.819
+    for factor, fails in ((1.0009, False), (1.0011, True), (0.9991, False), (0.9989, True)):
+        changed = edited(rows, "gu_xdecap_8", "tt", droop_csw_ratio=f"{exact * factor:.6g}")
+        if fails:
+            with pytest.raises(DatasheetError, match="gu_xdecap_8 at tt: droop_csw_ratio is .* but droop_csw_ff "
+                                                     "over the C_eff of its kit fill is 0.186105"):
+                datasheet.figures_section(banner, changed, NAMES)
+        else:
+            datasheet.figures_section(banner, changed, NAMES)
+
+
+def test_a_cell_must_switch_the_same_capacitance_as_its_kit_fill():
+    banner, rows = case()
+    for factor, fails in ((1.0009, False), (1.0011, True), (0.9991, False), (0.9989, True)):
+        value = 6.48 * factor
+        ratio = f"{value / 34.819:.6g}"
+        cell = edited(rows, "gu_xdecap_lc_8", "tt", droop_csw_ff=f"{value:.6g}", droop_csw_ratio=ratio)
+        fill = edited(rows, FILLS[0], "tt", droop_csw_ff=f"{value:.6g}", droop_csw_ratio=ratio)
+        if fails:
+            with pytest.raises(DatasheetError, match=re.escape(f"gu_xdecap_lc_8 at tt: droop_csw_ff is {value:.6g} "
+                                                               "fF, but its kit fill switches 6.48 fF")):
+                datasheet.figures_section(banner, cell, NAMES)
+            with pytest.raises(DatasheetError, match=re.escape("gu_xdecap_8 at tt: droop_csw_ff is 6.48 fF, but its "
+                                                               f"kit fill switches {value:.6g} fF")):
+                datasheet.figures_section(banner, fill, NAMES)
+        else:
+            datasheet.figures_section(banner, cell, NAMES)
+            datasheet.figures_section(banner, fill, NAMES)
+
+
+def test_switched_capacitance_must_exceed_its_load():
+    banner, rows = case()
+    for value, fails in (("0.7944", False), ("0.7943", True)):
+        changed = edited(rows, KIT_DECAPS[0], "tt", droop_csw_ff=value,
+                         droop_csw_ratio=f"{float(value) / 7.94301:.6g}")
+        if fails:
+            with pytest.raises(DatasheetError, match=re.escape(f"{KIT_DECAPS[0]} at tt: droop_csw_ff is 0.7943 fF, "
+                                                               "not above its load of 0.794301 fF")):
+                datasheet.figures_section(banner, changed, NAMES)
+        else:
+            datasheet.figures_section(banner, changed, NAMES)
+
+
+def driver_share(rows, corner="tt"):
+    return datasheet.driver_text(datasheet.by_cell(rows, corner), corner, corner)[0]
+
+
+def test_driver_share_names_each_kit_decap_over_the_load_share():
+    _, rows = case()
+    three = f"{KIT_DECAPS[0]}, {KIT_DECAPS[1]} and {KIT_DECAPS[2]}."
+    assert driver_share(rows).endswith(f"more than 0.1 times the C_eff of {three}")
+    for value, named in (("11.2677", True), ("11.2676", False)):
+        changed = edited(rows, KIT_DECAPS[4], "tt", droop_csw_ff=value,
+                         droop_csw_ratio=f"{float(value) / 56.3383:.6g}")
+        text = driver_share(changed)
+        assert (KIT_DECAPS[4] in text) == named
+        assert text.endswith(f"{KIT_DECAPS[2]} and {KIT_DECAPS[4]}." if named else three)
+    for name in KIT_DECAPS:
+        ceff = float(next(row for row in rows if row["cell"] == name and row["corner"] == "tt")["ceff_ac_ff"])
+        rows = edited(rows, name, "tt", droop_csw_ff=f"{ceff * 0.15:.6g}", droop_csw_ratio="0.15")
+    assert driver_share(rows).endswith("more than 0.1 times the C_eff of no kit decap.")
+
+
+# ----------------------------------------------------------------------
+# One source for the pulse, corners and ramps
+# ----------------------------------------------------------------------
+
+def test_series_is_that_of_the_pulse_bench():
+    assert datasheet.series is transient.series
+
+
+def test_a_change_of_the_pulse_reaches_the_datasheet(monkeypatch):
+    monkeypatch.setattr(transient, "PULSE_V", 3.9)
+    monkeypatch.setattr(transient, "PULSE_EDGE", 50e-12)
+    monkeypatch.setitem(transient.HOLD_NAMES, "100ps", "0.1 ns")
+    banner, rows = thesis_case()
+    rows = [dict(row, vox_hold="0.1 ns") if row["vox_hold"] == "100 ps" else row for row in rows]
+    text = "\n".join(datasheet.figures_section(banner, rows, NAMES) + datasheet.thesis_section(THESIS, banner, rows)
+                     + datasheet.plots_section(rows, NAMES))
+    assert "4.2 V" not in text and "100 ps" not in text
+    for said in ("VPWR is pulsed from VDD to 3.9 V with 50 ps edges, held there for 0.1 ns, 1 ns or 10 ns",
+                 "   * - cell\n     - held 0.1 ns (V)\n     - held 1 ns (V)\n     - held 10 ns (V)\n",
+                 "under the rail pulse to 3.9 V of section 2",
+                 "Held 0.1 ns, the peaks",
+                 "a rail pulse to 3.9 V held 0.1 ns, 1 ns and 10 ns",
+                 "Figure 3: peak oxide voltage against the hold at 3.9 V"):
+        assert said in text
+
+
+def test_start_up_sentence_follows_the_corners_temperatures_and_ramps(monkeypatch):
+    monkeypatch.setattr(characterise, "POWER_TEMPS", (-55, 125))
+    monkeypatch.setattr(transient, "RAMPS_NS", (100.0, 2500.0))
+    monkeypatch.setattr(characterise, "corners", lambda: [characterise.Corner("tt", "tt", 1.8, 27.0)])
+    banner, rows = case()
+    text = "\n".join(datasheet.figures_section(banner, rows, NAMES))
+    assert re.findall(r"^2\.\d Corner .*$", text, flags=re.M) == ["2.1 Corner tt, 1.80 V, 27 C"]
+    assert "The start-up is the worst over 100 ns and 2.5 us ramps at -55 and 125 C, at the process and VDD of " \
+           "the corner" in text
 
 
 # ----------------------------------------------------------------------
@@ -228,8 +478,8 @@ def test_relief_text_names_the_holds_where_a_cell_stays_under_its_kit():
     _, rows = case()
     text = " ".join(datasheet.relief_text(datasheet.by_cell(rows, "tt"), "tt", "tt", NAMES))
     assert sentence(text, "gu_xdecap_8").startswith(
-        "gu_xdecap_8 stays under its kit fill held 100 ps and 10 ns (3.788 V and 4.120 V against 4.200 V and "
-        "4.200 V), and gives no relief when held 1 ns")
+        "gu_xdecap_8 stays under its kit fill held 100 ps and 10 ns (3.7876 V and 4.1200 V against 4.2000 V and "
+        "4.2000 V), and gives no relief when held 1 ns")
 
 
 # ----------------------------------------------------------------------
@@ -271,20 +521,21 @@ def test_thesis_table_holds_each_design_in_the_order_of_the_thesis():
     for order in (rows, rows[::-1]):
         ours, short, theirs = tables_of(datasheet.thesis_section(THESIS, banner, order))
         assert ours[0] == ["design", "cell", "V_GD PMOS (V)", "V_GS NMOS (V)", "V_GS PMOS (V)", "droop (mV)",
-                           "rise slope (A/s)", "average C (fF)", "leakage 1.8 V (nA)", "C_eff 10 MHz (fF)",
-                           "C_eff 1 GHz (fF)", "area (um2)"]
+                           "switched C (fF)", "switched C over kit fill C_eff", "rise slope (A/s)",
+                           "average C (fF)", "leakage 1.8 V (nA)", "C_eff 10 MHz (fF)", "C_eff 1 GHz (fF)",
+                           "area (um2)"]
         assert [row[:2] for row in ours[1:]] == DESIGNS
-        assert ours[1][2:] == ["4.200", "4.200", "4.200", "283.1", "1.15e6", "34.6", "1e-06", "34.82", "34.81",
-                               "10.0096"]
-        assert ours[2][2:] == ["4.020", "4.310", "3.050", "583.5", "1.32e4", "21.9", "1e-06", "25.64", "12.39",
-                               "10.0096"]
-        assert ours[4][2:] == ["3.980", "3.720", "3.440", "538.5", "3.1e4", "17.1", "1e-06", "17.69", "16.28",
-                               "10.0096"]
+        assert ours[1][2:] == ["4.2000", "4.2000", "4.2000", "283.1", "6.48", "0.1861", "1.15e6", "34.6", "1e-06",
+                               "34.82", "34.81", "10.0096"]
+        assert ours[2][2:] == ["4.0200", "4.3100", "3.0500", "583.5", "6.48", "0.1861", "1.32e4", "21.9", "1e-06",
+                               "25.64", "12.39", "10.0096"]
+        assert ours[4][2:] == ["3.9800", "3.7200", "3.4400", "538.5", "6.48", "0.1861", "3.1e4", "17.1", "1e-06",
+                               "17.69", "16.28", "10.0096"]
         assert [row[0] for row in theirs[1:]] == [design for design, _ in DESIGNS]
         assert theirs[5] == ["Mod3", "4.1", "3.9", "3.8", "-7.0", "1.1e5", "47.5", "31.8"]
-        assert short[0] == ["design", "cell", "V_GD PMOS (V)", "V_GS NMOS (V)", "V_GS PMOS (V)", "V_GD NMOS (V)"]
+        assert short[0] == ["design", "cell", "V_GD PMOS (V)", "V_GD NMOS (V)", "V_GS NMOS (V)", "V_GS PMOS (V)"]
         assert [row[:2] for row in short[1:]] == DESIGNS
-        assert short[2][2:] == ["3.488", "3.588", "3.788", "3.688"]
+        assert short[2][2:] == ["3.4876", "3.4876", "3.5876", "3.7876"]
 
 
 def test_thesis_section_names_the_run_and_cites_the_thesis():
@@ -386,13 +637,13 @@ def test_an_oxide_voltage_at_the_peak_passes():
     banner, rows = thesis_case()
     rows = edited(rows, "gu_xdecap_pps_8", "tt", vox_gs_p_v="4.124")
     ours, _, _ = tables_of(datasheet.thesis_section(THESIS, banner, rows))
-    assert ours[5][4] == "4.124"
+    assert ours[5][4] == "4.1240"
 
 
 def test_results_name_the_leader_of_each_column():
     _, rows = thesis_case()
     assert results(rows) == (
-        "At tt, 1.80 V, 25 C, the lowest worst-case oxide voltage is that of Mod1 (3.600 V), the least droop is "
+        "At tt, 1.80 V, 25 C, the lowest worst-case oxide voltage is that of Mod1 (3.6000 V), the least droop is "
         "that of the standard decap (283.1 mV), the steepest rise slope is that of the standard decap "
         "(1.15e6 A/s), the largest average capacitance is that of the standard decap (34.6 fF) and the leakage "
         "is 1e-06 nA for every design. Mod1, Mod2 and Mod3 keep all three oxide voltages under those of the "
@@ -418,9 +669,9 @@ def test_a_leader_follows_the_values_in_both_orders(key, low, high, leader):
 def test_worst_case_oxide_voltage_is_the_highest_of_the_three():
     _, rows = thesis_case()
     lower_gd = edited(rows, "gu_xdecap_pp_8", "tt", vox_gd_p_v="3.5", vox_gs_n_v="3.72", vox_gs_p_v="3.44")
-    assert "the lowest worst-case oxide voltage is that of Mod1 (3.600 V)" in results(lower_gd)
+    assert "the lowest worst-case oxide voltage is that of Mod1 (3.6000 V)" in results(lower_gd)
     higher_least = edited(rows, "gu_xdecap_pp_8", "tt", vox_gd_p_v="3.59", vox_gs_n_v="3.58", vox_gs_p_v="3.5")
-    assert "the lowest worst-case oxide voltage is that of Mod2 (3.590 V)" in results(higher_least)
+    assert "the lowest worst-case oxide voltage is that of Mod2 (3.5900 V)" in results(higher_least)
 
 
 def test_designs_equal_as_printed_share_the_lead():
@@ -439,10 +690,10 @@ def test_designs_equal_as_printed_share_the_lead():
 
 def test_oxide_text_compares_as_printed_with_the_standard_decap():
     _, rows = thesis_case()
-    under = edited(rows, "gu_xdecap_8", "tt", vox_gs_n_v="4.1994")
+    under = edited(rows, "gu_xdecap_8", "tt", vox_gs_n_v="4.19994")
     assert results(under).endswith("Every cross-coupled design keeps its three oxide voltages under those of "
                                    "the standard decap.")
-    level = edited(under, "gu_xdecap_8", "tt", vox_gs_n_v="4.1996")
+    level = edited(under, "gu_xdecap_8", "tt", vox_gs_n_v="4.19996")
     assert results(level).endswith("Mod1, Mod2 and Mod3 keep all three oxide voltages under those of the "
                                    "standard decap, and the cross-coupled decap does not.")
     low = edited(rows, "sky130_fd_sc_hd__decap_8", "tt", vox_gs_p_v="2.5")
@@ -458,3 +709,30 @@ def test_oxide_text_starts_a_sentence_with_a_capital():
     assert datasheet.oxide_text(figures) == (
         "The cross-coupled decap keeps all three oxide voltages under those of the standard decap, and Mod1, "
         "Mod2 and Mod3 do not.")
+
+
+def test_thesis_section_defines_the_rise_slope_and_pairs_the_drain_voltages():
+    banner, rows = thesis_case()
+    text = " ".join(datasheet.thesis_section(THESIS, banner, rows))
+    assert "The thesis names only the unit of the rise slope (A/s), so this datasheet uses its own definition, " \
+           "0.8 times the peak discharge current over its rise time from 10% to 90% of that peak." in text
+    assert "For gu_xdecap_lc_8 (Mod1) the discharge current still rises when the ramp ends, so its peak falls at " \
+           "the end of the 1 ns window." in text
+    assert "the NMOS drain of a cross-coupled pair is the PMOS gate and the PMOS drain is the NMOS gate, so " \
+           "V_GD NMOS equals V_GD PMOS by circuit" in text
+    assert "because the thesis puts it beside V_GS PMOS" not in text
+
+
+def test_drain_voltages_of_a_cross_coupled_pair_must_agree():
+    banner, rows = thesis_case()
+    for key in ("vox_gd_n_100ps_v", "vox_gd_p_100ps_v"):
+        for factor, fails in ((1.0009, False), (1.0011, True), (0.9991, False), (0.9989, True)):
+            changed = edited(rows, "gu_xdecap_pp_8", "tt", **{key: f"{3.41 * factor:.6g}"})
+            if fails:
+                with pytest.raises(DatasheetError, match=re.escape(f"{THESIS}: gu_xdecap_pp_8 at tt: vox_gd_n_100ps_v")
+                                   + ".*" + re.escape("the cross-coupled pair makes the two equal")):
+                    datasheet.thesis_section(THESIS, banner, changed)
+            else:
+                datasheet.thesis_section(THESIS, banner, changed)
+    kit = edited(rows, "sky130_fd_sc_hd__decap_8", "tt", vox_gd_n_100ps_v="3.5")
+    datasheet.thesis_section(THESIS, banner, kit)

@@ -34,7 +34,7 @@ make test    # make lib, then pytest beside the block flow, then the whole sign-
 
 ## 3 Characterisation
 
-Every figure is measured by the package gucap/bench/ with ngspice, on the netlist that `signoff extract` writes and with the kit's combined models (libs.tech/combined/sky130.lib.spice), which the Liberty files, the cell table and the datasheet name. The extraction leaves out the junction of the nwell to the substrate, so the benches add it from the kit's diode model with the cell's share of the row's nwell. `python -m gucap liberty` runs the benches over both corners and writes the Liberty files, whose cells carry gu_ceff_ff (10 MHz), gu_ceff_1ghz_ff, gu_reff_ohm, gu_vox_peak_v (worst of the three pulse holds), gu_vox_100ps_v, gu_vox_1ns_v and gu_vox_10ns_v as user attributes, and doc/cells.csv, whose first line names the commit of the run. The cell table also holds every width of the kit's decaps (decap_3, decap_4, decap_6, decap_8 and decap_12) as its own row, measured with the same benches on its extracted netlist, and the equal-width kit fills of the wider cells (decap_12+decap_4). The table also gives, for every decap and kit row, the peak oxide voltage by device type and terminal (vox_gd_p_v, vox_gs_p_v, vox_gd_n_v and vox_gs_n_v, the worst of the three holds, and the same four held 100 ps), where the source of a device is its terminal on a rail, and the figures of the thesis's second transient setup, in which VPWR falls by a tenth of VDD in 1 ns: the rise slope of the supply current (ramp_slope_a_per_s, 0.8 times the peak current over its 10% to 90% rise time) and the average capacitance over the ramp (ramp_cavg_ff). The same code runs as the sign-off benches of the following table, each a [[bench]] of signoff/gucap.toml.
+Every figure is measured by the package gucap/bench/ with ngspice, on the netlist that `signoff extract` writes and with the kit's combined models (libs.tech/combined/sky130.lib.spice), which the Liberty files, the cell table and the datasheet name. The extraction leaves out the junction of the nwell to the substrate, so the benches add it from the kit's diode model with the cell's share of the row's nwell. `python -m gucap liberty` runs the benches over both corners and writes the Liberty files, whose cells carry gu_ceff_ff (10 MHz), gu_ceff_1ghz_ff, gu_reff_ohm, gu_vox_peak_v (worst of the three pulse holds), gu_vox_100ps_v, gu_vox_1ns_v and gu_vox_10ns_v as user attributes, and build/doc/cells.csv, whose first line names the commit of the run and which `make update` copies to doc/cells.csv. The cell table also holds every width of the kit's decaps (decap_3, decap_4, decap_6, decap_8 and decap_12) as its own row, measured with the same benches on its extracted netlist, and the equal-width kit fills of the wider cells (decap_12+decap_4). The table also gives, for every decap and kit row, the peak oxide voltage by device type and terminal (vox_gd_p_v, vox_gs_p_v, vox_gd_n_v and vox_gs_n_v, the worst of the three holds, and the same four held 100 ps), where the source of a device is its terminal on a rail, and the figures of the thesis's second transient setup, in which VPWR falls by a tenth of VDD in 1 ns: the rise slope of the supply current (ramp_slope_a_per_s, 0.8 times the peak current over its 10% to 90% rise time) and the average capacitance over the ramp (ramp_cavg_ff). The same code runs as the sign-off benches of the following table, each a [[bench]] of signoff/gucap.toml.
 
 | bench | figures |
 |---|---|
