@@ -3,6 +3,7 @@
 # ======================================================================
 
 import argparse
+import gc
 import os
 import sys
 import time
@@ -13,7 +14,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 FLOOR = os.path.join(ROOT, "tests", "cases", "fill", "gcd_floor.txt")
 VOLTAGES = os.path.join(ROOT, "tests", "cases", "fill", "gcd_voltages.csv")
 TILES = (1, 2, 4, 8)
-REPEATS = 3
+REPEATS = 5
 
 # the block's own fill options (block/config.mk)
 TARGET_FF = 1500.0
@@ -97,10 +98,18 @@ def main(argv=None):
             best = None
             for _ in range(REPEATS):
                 copy = tile(floor, voltages, count, count)
-                start = time.perf_counter()
-                (_, placed), planned = plan_tile(floor.power, floor.supply_v, floor.pins, copy, row_cells, found,
-                                                 count * count)
-                spent = time.perf_counter() - start
+
+                # the collector is held off while timing, as timeit does, because
+                # its passes over the tile's objects come at random
+                gc.collect()
+                gc.disable()
+                try:
+                    start = time.perf_counter()
+                    (_, placed), planned = plan_tile(floor.power, floor.supply_v, floor.pins, copy, row_cells,
+                                                     found, count * count)
+                    spent = time.perf_counter() - start
+                finally:
+                    gc.enable()
                 best = spent if best is None else min(best, spent)
             base = base or best
             gaps = sum(len(row.free) for row in planned.rows)
