@@ -903,3 +903,106 @@ The second transient setup of the thesis (section 4.3) is measured on every deca
      - exact
 
 The peak oxide voltage is also given by device type and terminal, the source of a device being its terminal on a rail. On gu_xdecap_8 the PMOS's V_GD and the NMOS's V_GD are the same node pair, X against Y, so they are equal.
+
+11 Cases of the fill and bench repair
+=====================================
+
+A review of the landed fill step and benches found that three drop picks of the fill step could turn into least-drop picks with no test failing, that several garbled inputs were accepted, that the stacked pair's search grew with the square of the block, and that the pulse, its holds, the corners and the start-up pick were written in several places. The cases are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - case
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - 1
+     - high
+     - On a copy of gucap/fill.py with max turned into min in the drop map's worst drop of the instances in reach, in the stacked pair's worse of its two drops, or in the report's worst drop of a row, every test passed, because no case floor had two instances in reach, or two pair cells, with unequal drops.
+     - Case floors with unequal drops in reach of one position, each run in both orders.
+     - tests/test_fill.py: test_drop_map_takes_the_worst_of_two_instances_in_reach_in_both_orders (tests/cases/fill/floor_near.txt), test_pair_ranks_by_the_worse_of_two_unequal_drops_in_both_orders (floor_pair_both.txt) and test_report_gives_each_row_its_worst_drop_in_both_orders, which reads the report's section "placement against the drop". On three copies of the package, each with one pick turned into min, exactly the two cases of the test of that pick fail, and the other 111 tests of tests/test_fill.py pass.
+   * - 2
+     - medium
+     - An instance box with x1 below x0 marked no site taken, so fill could land on the instance. A supply of zero or below, and a voltage below 0 V or above the supply, were read, and a voltage file of the ground net read as 1800 mV of drop everywhere. A bad row named the file only, and a blank line in the cell table shifted the line named for every later row by one.
+     - Each fails with the file and line: an empty instance box, a supply of zero or below, a voltage outside 0 V to the supply, a terminal that is not a power pin of the power net (block/fill.tcl now writes those pin names on the floor's power line), a bad row, and a blank line in the cell table. An area that rounds to no whole site fails.
+     - tests/test_fill.py, with each limit on both sides: x1 at x0 and one unit past it, a supply of 0 V and of 1 mV, voltages 1 uV below 0 V and 1 uV above 1.8 V against 0 V and 1.8 V, a ground-net file, and areas of 0, 0.0009 and 0.9991 sites.
+   * - 3
+     - high
+     - The stacked pair's search compared every gap with every other. On stacked copies of the gcd floor, planning took 0.18 s for one copy and 38.9 s for 64, and indexing by row alone would stay square in the row width (V4).
+     - The gaps of each VGND rail, above and below, are sorted by x and merged, so that a pair is tested only as the merge passes it, and the search fails the step if it ever tests more gap pairs than there are gaps. The drop map and the free-site reader find the rows of an instance by bisection instead of scanning every row, and the drop map finds the instances in reach by bisection.
+     - tests/test_fill.py: the merge finds the same overlapping pairs as an all-pairs search on the gcd floor and on its 2 x 2 tile, the 8 x 8 tile plans with fewer pair tests than gaps, and a count one past the bound fails. `make bench` plans the committed gcd floor (tests/cases/fill/gcd_floor.txt and gcd_voltages.csv, written by the flow) tiled 1 x 1 to 8 x 8, as given below.
+   * - 4
+     - medium
+     - A cell or kit fill whose layout draws nwell that gives no in-row share got nwell=None, and its leakage bench ran without the junction and read low. A kit fill dropped the whole junction when one part had no share.
+     - A layout that draws nwell must give its share, or the bench fails with the cell named. A kit fill sums the shares of its parts, and a part that draws no nwell adds nothing.
+     - tests/test_junction.py (nwell inside, outside and absent, on made-up layouts and a made-up kit GDS) and tests/test_bench.py (kit fills in both orders, and every cell and kit fill of the library carrying its junction).
+   * - 5
+     - medium
+     - transient.py read every negative start-up figure as 0 ns, so a wrong net pair or probe order passed as a fast start-up.
+     - A residue within one time step reads 0, and anything beyond it fails the run.
+     - tests/test_bench.py at 0.99 and 1.01 of a step, and the same residue at half the step. The 72 start-up runs of the library's decaps are all positive, at least 0.028 ns.
+   * - 6
+     - medium
+     - The pulse level and holds were typed again in characterise.py, fill.py, datasheet.py and tests/test_fill.py, the corners and temperatures in sizing.py and the datasheet, and the worst start-up was picked in two functions.
+     - gucap/bench/transient.py defines the pulse, its holds, their table columns and their names in words. characterise.py, fill.py and datasheet.py build attributes, columns and sentences from them, sizing.py and the datasheet read the corners and temperatures from the specification, and characterise.worst_run calls transient.worst_startup.
+     - tests/test_characterise.py (the hold attributes and the Liberty comment follow the pulse), tests/test_datasheet.py (a changed pulse reaches the datasheet, and the start-up sentence follows the corners), tests/test_sizing.py (the sweep's conditions follow the specification) and tests/test_fill.py (the report line built from the pulse's names).
+   * - 7
+     - medium
+     - The thesis's first setup (section 4.3) switches about a tenth of the decap's capacitance, inverter included. The bench adds a tenth of the kit fill's C_eff on top of inv_2's own, so the 8-site droop switches 6.48 fF against 3.48 fF of load.
+     - The setup is kept, because the specification's droop rows are measured with it. The switched capacitance (droop_csw_ff) and its ratio to the kit fill's C_eff (droop_csw_ratio) are measured on every kit fill and carried by each decap of that width, in the cell table and beside every droop of the datasheet, which states the departure and its reason.
+     - tests/test_bench.py (the published figure equals the ideal-supply run, and the ratio against a hand quotient) and tests/test_datasheet.py (a missing, garbled or disagreeing figure stops the datasheet).
+   * - 8
+     - low
+     - The datasheet did not say that its rise slope is the project's own definition, paired V_GD NMOS with V_GS PMOS for a reason that does not hold, printed a stress ratio of 1 for the kit rows and rounded 4.2049 V and 1.0012 to 4.2 and 1, and showed no row of decap_3, decap_6 and decap_12. This review had stale lines, and the README named doc/cells.csv as the output of `python -m gucap liberty`.
+     - The datasheet says both things of the slope, puts V_GD NMOS beside V_GD PMOS, which equals it by circuit, prints oxide voltages and ratios to four decimals and no stress ratio for a kit row, and has a table of every kit decap width at each corner. The stale lines of R1, R9, S1 and sections 3, 4, 6, 8 and 10 are corrected, and the README names build/doc/cells.csv.
+     - tests/test_datasheet.py (every row of the cell table is in a datasheet table, a 0.1% difference shows, a kit row has no stress ratio).
+
+11.1 Runs of the repair
+-----------------------
+
+`make bench` at commit e74b2b2 planned the committed gcd floor, tiled side by side and stacked, with the block's target of 1500 fF a copy and its 4.0 V bound held 100 ps, on the committed Liberty files and cell table. Each time is the least of five plans with the garbage collector held off, and is given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - tile
+     - instances
+     - gaps
+     - gap pairs tested
+     - fill cells
+     - time (s)
+     - over 1 x 1
+   * - 1 x 1
+     - 550
+     - 315
+     - 284
+     - 109
+     - 0.018
+     - 1.0
+   * - 2 x 2
+     - 2200
+     - 1196
+     - 1114
+     - 446
+     - 0.091
+     - 5.0
+   * - 4 x 4
+     - 8800
+     - 4656
+     - 4412
+     - 1783
+     - 0.387
+     - 21.1
+   * - 8 x 8
+     - 35200
+     - 18368
+     - 17560
+     - 7084
+     - 1.188
+     - 64.8
+
+The ratio for 64 copies moved between 44 and 65 over repeated runs on this machine. The search that compared every gap with every other took 38.9 s for 64 stacked copies against 0.18 s for one, 216 times as long. On the committed gcd floor the plan of the package at commit 4110595 places the same 116 cells, at the same places and with the same drops, as that of commit 8d27643, which still compared every gap with every other.
+
+The floor and voltage file in tests/cases/fill/ come from the fill step of a `make flow` run on commit 8d27643 with gucap/fill.py and block/fill.tcl of commit 4110595 in its tree. The characterisation at commit 96c6ce75f6 repeats that build's figures unchanged and adds only the two switched-capacitance columns. The step's report of that flow equals the report of the flow of commit 8d27643 line for line, but for the words of the stress bound.
