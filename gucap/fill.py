@@ -145,7 +145,7 @@ def _sites(name, area, source):
     whole = round(sites)
     if whole < 1 or abs(sites - whole) > SITE_TOLERANCE:
         raise FillError(f"{source}: {name} has an area of {area} um2, which is no whole number of sites")
-    return round(sites)
+    return whole
 
 
 def _number(text, what, source):
@@ -338,7 +338,7 @@ def read_floor(path):
     if power is None:
         raise FillError(f"{path}: no power line")
     name, supply, pins, number = power
-    if not supply > 0:
+    if not 0 < supply < math.inf:
         raise FillError(f"{path}:{number}: the supply of {name} is {supply:g} V")
     if not rows:
         raise FillError(f"{path}: no rows")

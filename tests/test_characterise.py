@@ -205,6 +205,19 @@ def test_generated_files_by_their_head(tmp_path):
 # Cell table rows of the ramp and the oxide split
 # ----------------------------------------------------------------------
 
+def stubbed_table(tmp_path, monkeypatch, fill_figures, cell_figures, names):
+    """Lines of the cell table that the characterisation writes with its benches stubbed."""
+    monkeypatch.setattr(characterise, "fill_figures", fill_figures)
+    monkeypatch.setattr(characterise, "cell_figures", cell_figures)
+    monkeypatch.setattr(characterise, "fill_dut", lambda sites, mode: None)
+    monkeypatch.setattr(characterise, "measure_leakage", lambda dut, conditions, folder, vdd: 1e-12)
+    monkeypatch.setattr(characterise, "measure_startup", lambda dut, conditions, folder, ramp: (30.0, True))
+    monkeypatch.setattr(characterise, "source_commit", lambda: "0123abcd45")
+    table = tmp_path / "doc" / "cells.csv"
+    characterise.characterise(names, str(tmp_path / "lib"), str(table), 2, sim_folder=str(tmp_path / "sim"))
+    return table.read_text().splitlines()
+
+
 def test_ramp_and_split_reach_the_rows_of_cells_and_kit_fills(tmp_path, monkeypatch):
     # benches stubbed: a decap with nfets only, and kit fills with both types
     def fill_figures(sites, mode, conditions, folder):
@@ -217,17 +230,7 @@ def test_ramp_and_split_reach_the_rows_of_cells_and_kit_fills(tmp_path, monkeypa
         return {"ceff_ac_ff": 25.0, "ceff_1g_ff": 12.0, "ramp_slope_a_per_s": 8684.3, "ramp_cavg_ff": 20.65,
                 "fill_ramp_cavg_ff": fill["ramp_cavg_ff"], "vox_peak_v": 3.9, "vox_gd_n_v": 3.9, "vox_gs_n_v": 0.0}
 
-    monkeypatch.setattr(characterise, "fill_figures", fill_figures)
-    monkeypatch.setattr(characterise, "cell_figures", cell_figures)
-    monkeypatch.setattr(characterise, "fill_dut", lambda sites, mode: None)
-    monkeypatch.setattr(characterise, "measure_leakage", lambda dut, conditions, folder, vdd: 1e-12)
-    monkeypatch.setattr(characterise, "measure_startup", lambda dut, conditions, folder, ramp: (30.0, True))
-    monkeypatch.setattr(characterise, "source_commit", lambda: "0123abcd45")
-    table = tmp_path / "doc" / "cells.csv"
-    characterise.characterise(["gu_fill_3", "gu_xdecap_8"], str(tmp_path / "lib"), str(table), 2,
-                              sim_folder=str(tmp_path / "sim"))
-
-    lines = table.read_text().splitlines()
+    lines = stubbed_table(tmp_path, monkeypatch, fill_figures, cell_figures, ["gu_fill_3", "gu_xdecap_8"])
     rows = {(row["cell"], row["corner"]): row for row in csv.DictReader(lines[1:])}
     for corner in ("tt", "ss"):
         cell = rows["gu_xdecap_8", corner]
@@ -253,17 +256,7 @@ def test_switched_capacitance_reaches_the_rows_of_decaps_and_kit_fills(tmp_path,
             return {"ceff_ac_ff": 0.16}
         return {"ceff_ac_ff": 25.0, "droop_csw_ff": fill["droop_csw_ff"], "droop_csw_ratio": fill["droop_csw_ratio"]}
 
-    monkeypatch.setattr(characterise, "fill_figures", fill_figures)
-    monkeypatch.setattr(characterise, "cell_figures", cell_figures)
-    monkeypatch.setattr(characterise, "fill_dut", lambda sites, mode: None)
-    monkeypatch.setattr(characterise, "measure_leakage", lambda dut, conditions, folder, vdd: 1e-12)
-    monkeypatch.setattr(characterise, "measure_startup", lambda dut, conditions, folder, ramp: (30.0, True))
-    monkeypatch.setattr(characterise, "source_commit", lambda: "0123abcd45")
-    table = tmp_path / "doc" / "cells.csv"
-    characterise.characterise(["gu_fill_3", "gu_xdecap_4", "gu_xdecap_8"], str(tmp_path / "lib"), str(table), 2,
-                              sim_folder=str(tmp_path / "sim"))
-
-    lines = table.read_text().splitlines()
+    lines = stubbed_table(tmp_path, monkeypatch, fill_figures, cell_figures, ["gu_fill_3", "gu_xdecap_4", "gu_xdecap_8"])
     header = lines[1].split(",")
     at = header.index("droop_final_v")
     assert header[at - 1:at + 3] == ["droop_mv", "droop_final_v", "droop_csw_ff", "droop_csw_ratio"]

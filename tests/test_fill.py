@@ -362,7 +362,8 @@ def test_an_instance_box_with_x1_not_past_x0_fails_with_its_line(tmp_path, x1, f
         assert fill.read_floor(str(path)).instances[-1].box == (900, 0, 901, 2720)
 
 
-@pytest.mark.parametrize("supply, fails", [("0", True), ("-1.8", True), ("0.001", False)])
+@pytest.mark.parametrize("supply, fails", [("0", True), ("-1.8", True), ("nan", True), ("inf", True),
+                                            ("0.001", False)])
 def test_a_supply_of_zero_or_below_fails_with_its_line(tmp_path, supply, fails):
     path = edited(tmp_path, case("floor.txt"), "power VDD 1.8", f"power VDD {supply}")
     if fails:
