@@ -736,3 +736,14 @@ def test_drain_voltages_of_a_cross_coupled_pair_must_agree():
                 datasheet.thesis_section(THESIS, banner, changed)
     kit = edited(rows, "sky130_fd_sc_hd__decap_8", "tt", vox_gd_n_100ps_v="3.5")
     datasheet.thesis_section(THESIS, banner, kit)
+
+
+def test_droop_study_gives_the_switched_capacitance_beside_each_droop(tmp_path):
+    [study] = tables_of(datasheet.study_section(STUDY))
+    assert study[0][5:7] == ["switched C (fF)", "switched C over kit fill C_eff"]
+    assert [row[5:7] for row in study[1:]] == [["6.48", "0.1861"], ["6.51", "0.1900"]]
+    with open(STUDY) as handle:
+        lines = handle.read().splitlines()
+    (tmp_path / "garbled.csv").write_text("\n".join(lines[:2] + [lines[2].replace("6.481", "6.4x1")] + lines[3:]) + "\n")
+    with pytest.raises(DatasheetError, match="csw_ff is 6.4x1"):
+        datasheet.study_section(str(tmp_path / "garbled.csv"))

@@ -10,6 +10,8 @@ from gucap.bench.netlist import BenchError
 LOG = """* schematic netlists, tt 1.8 V 25 C
 droop_mv_gu_xdecap_8 = 609.6
 fill_droop_mv_gu_xdecap_8 = 293.3
+csw_ff_gu_xdecap_8 = 6.481
+csw_ratio_gu_xdecap_8 = 0.1861
 gain_mv_gu_xdecap_8 = -316.3
 * miss: gu_xdecap_8 droops 609.6 mV, its kit fill 293.3 mV
 improved_cells = 0
@@ -51,6 +53,15 @@ def test_study_rows_cover_both_corners(tmp_path, monkeypatch):
     rows = candidates.study_rows(str(tmp_path))
     assert [row["corner"] for row in rows] == ["tt", "ss"]
     assert rows[0]["gain_mv"] == "-316.3" and rows[0]["sites"] == 8
+    assert (rows[0]["csw_ff"], rows[0]["csw_ratio"]) == ("6.481", "0.1861")
+
+
+@pytest.mark.parametrize("line", ["csw_ff_gu_xdecap_8 = 6.481\n", "csw_ratio_gu_xdecap_8 = 0.1861\n"])
+def test_study_row_without_its_switched_capacitance_fails(tmp_path, monkeypatch, line):
+    monkeypatch.setattr(candidates, "notes", lambda: {"gu_xdecap_8": (8, "cross-coupled")})
+    write_runs(tmp_path, LOG.replace(line, ""))
+    with pytest.raises(BenchError, match=f"the tt run has no {line.split()[0]}"):
+        candidates.study_rows(str(tmp_path))
 
 
 def test_generated_table_needs_its_banner_and_figures(tmp_path):

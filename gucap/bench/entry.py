@@ -68,7 +68,7 @@ def droop_gains(duts, mode, conditions, folder):
         fill = fills[dut.sites]
         droop = droop_against(dut, fill, conditions, os.path.join(folder, dut.name, "droop"))
         gains[dut.name] = droop["droop_gain_mv"]
-        rows[dut.name] = (droop["droop_mv"], fill["droop_mv"])
+        rows[dut.name] = (droop["droop_mv"], fill["droop_mv"], fill["droop_csw_ff"], fill["droop_csw_ratio"])
     return gains, rows
 
 
@@ -94,12 +94,14 @@ def tb_droop(cell, config):
     improved, misses = count_improved(library)
     print(f"* {mode} netlists, {conditions.process} {conditions.vdd:g} V {conditions.temp:g} C")
     for dut in duts + others:
-        own, kit = rows[dut.name]
+        own, kit, switched, ratio = rows[dut.name]
         emit(f"droop_mv_{dut.name}", own)
         emit(f"fill_droop_mv_{dut.name}", kit)
+        emit(f"csw_ff_{dut.name}", switched)
+        emit(f"csw_ratio_{dut.name}", ratio)
         emit(f"gain_mv_{dut.name}", gains[dut.name])
     for name in misses:
-        own, kit = rows[name]
+        own, kit, _, _ = rows[name]
         print(f"* miss: {name} droops {own:.1f} mV, its kit fill {kit:.1f} mV")
     emit("improved_cells", improved)
 
