@@ -951,8 +951,8 @@ A review of the landed fill step and benches found that three drop picks of the 
    * - 7
      - medium
      - The thesis's first setup (section 4.3) switches about a tenth of the decap's capacitance, inverter included. The bench adds a tenth of the kit fill's C_eff on top of inv_2's own, so the 8-site droop switches 6.48 fF against 3.48 fF of load.
-     - The setup is kept, because the specification's droop rows are measured with it. The switched capacitance (droop_csw_ff) and its ratio to the kit fill's C_eff (droop_csw_ratio) are measured on every kit fill and carried by each decap of that width, in the cell table and beside every droop of the datasheet, which states the departure and its reason.
-     - tests/test_bench.py (the published figure equals the ideal-supply run, and the ratio against a hand quotient) and tests/test_datasheet.py (a missing, garbled or disagreeing figure stops the datasheet).
+     - The setup is kept, because the specification's droop rows are measured with it. The switched capacitance (droop_csw_ff) and its ratio to the kit fill's C_eff (droop_csw_ratio) are measured on every kit fill and carried by each decap of that width, in the cell table, in the droop study (tb_droop prints them for every design) and beside every droop of the datasheet, which states the departure and its reason.
+     - tests/test_bench.py (the published figure equals the ideal-supply run, and the ratio against a hand quotient), tests/test_study.py (a study run without either figure fails) and tests/test_datasheet.py (a missing, garbled or disagreeing figure stops the datasheet). At tt the 8-site kit fill switches 6.48 fF, 0.186 of its 34.82 fF (doc/cells.csv at 96c6ce75f6), and 6.16 fF, 0.194 of its schematic C_eff, in the droop study (doc/droop_study.csv at 709862f2f5).
    * - 8
      - low
      - The datasheet did not say that its rise slope is the project's own definition, paired V_GD NMOS with V_GS PMOS for a reason that does not hold, printed a stress ratio of 1 for the kit rows and rounded 4.2049 V and 1.0012 to 4.2 and 1, and showed no row of decap_3, decap_6 and decap_12. This review had stale lines, and the README named doc/cells.csv as the output of `python -m gucap liberty`.
