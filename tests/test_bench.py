@@ -7,12 +7,11 @@ import math
 import os
 import re
 
-import gdstk
 import numpy as np
 import pytest
 
-from conftest import CASES, ROOT
-from gucap import cells, junction, rules
+from conftest import CASES, ROOT, made_up_kit
+from gucap import cells, junction
 from gucap.devices import Layout
 from gucap.bench import entry, figures, netlist, smallsignal, transient
 from gucap.bench.netlist import BenchError
@@ -710,18 +709,6 @@ def test_spice_numbers():
     assert netlist.spice_number("10meg") == pytest.approx(1e7)
     with pytest.raises(BenchError, match="not a SPICE number"):
         netlist.spice_number("0.6um2")
-
-
-def made_up_kit(path, nwell):
-    """Kit cells of 3.68 x 2.72 um areaid.sc outlines, each with its own nwell boxes."""
-    library = gdstk.Library(unit=1e-6, precision=1e-9)
-    for name, boxes in nwell.items():
-        cell = library.new_cell(name)
-        cell.add(gdstk.rectangle((0.0, 0.0), (3.68, 2.72), *rules.LAYERS["areaid.sc"]))
-        for corner, opposite in boxes:
-            cell.add(gdstk.rectangle(corner, opposite, *rules.LAYERS["nwell"]))
-    library.write_gds(str(path))
-    return str(path)
 
 
 BAND_NWELL = ((-0.19, 1.305), (3.87, 2.91))

@@ -7,7 +7,8 @@ import os
 import gdstk
 import pytest
 
-from gucap import junction, rules, template
+from conftest import made_up_kit
+from gucap import junction, template
 from gucap.devices import Layout
 from gucap.junction import JunctionError, Share
 
@@ -64,18 +65,6 @@ def test_layout_nwell_outside_the_cell_box_is_named():
     layout.rect("nwell", 0.0, 3.0, 3.68, 4.0)
     with pytest.raises(JunctionError, match="gu_case_far draws nwell"):
         junction.layout_share(layout, 3.68, 2.72)
-
-
-def made_up_kit(path, nwell):
-    """A GDS with one cell per entry, each with an areaid.sc outline of 3.68 x 2.72 um and its nwell boxes."""
-    library = gdstk.Library(unit=1e-6, precision=1e-9)
-    for name, boxes in nwell.items():
-        cell = library.new_cell(name)
-        cell.add(gdstk.rectangle((10.0, 20.0), (13.68, 22.72), *rules.LAYERS["areaid.sc"]))
-        for (x0, y0), (x1, y1) in boxes:
-            cell.add(gdstk.rectangle((10.0 + x0, 20.0 + y0), (10.0 + x1, 20.0 + y1), *rules.LAYERS["nwell"]))
-    library.write_gds(str(path))
-    return str(path)
 
 
 def test_kit_share_inside_off_and_without_nwell(tmp_path):
