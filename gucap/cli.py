@@ -29,6 +29,11 @@ def _liberty(args):
     print(f"wrote Liberty under {args.out}/lib")
 
 
+def _models(args):
+    count = characterise.derive_models(os.path.join(args.out, "sim"))
+    print(f"wrote the NQS model copy under build/models, {count} fet cards with both flags at 1")
+
+
 def _datasheet(args):
     from gucap import datasheet
     print(f"wrote {datasheet.write(curves=os.path.join(args.out, 'doc', 'curves'))}")
@@ -48,7 +53,8 @@ def _update(args):
         os.makedirs(committed, exist_ok=True)
         for name in sorted(os.listdir(source)):
             shutil.copy(os.path.join(source, name), os.path.join(committed, name))
-    shutil.copy(os.path.join(args.out, "doc", "cells.csv"), os.path.join("doc", "cells.csv"))
+    for table in ("cells.csv", "reff_check.csv"):
+        shutil.copy(os.path.join(args.out, "doc", table), os.path.join("doc", table))
     print("copied the built views into lef/, verilog/, lib/ and doc/")
 
 
@@ -67,6 +73,7 @@ def main(argv=None):
     liberty.add_argument("--workers", type=int, default=None)
     liberty.set_defaults(run=_liberty)
 
+    commands.add_parser("models", help="write the NQS copy of the kit's models").set_defaults(run=_models)
     commands.add_parser("update", help="copy built views into the committed folders").set_defaults(run=_update)
     commands.add_parser("study", help="droop study on the schematics").set_defaults(run=_study)
     commands.add_parser("datasheet", help="write doc/datasheet.rst and its plots").set_defaults(run=_datasheet)

@@ -9,7 +9,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from gucap import cells, junction, rules, template
+from gucap import cells, junction, models, rules, template
 from gucap.spice import SimulationError, instance, run_ngspice, subckt_ports
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
@@ -38,17 +38,16 @@ class Conditions:
     vdd: float
     temp: float
     header: str
+    charge: str = "shipped"
 
 
-def model_section(process):
-    """The kit's .lib section of a process corner, its includes made absolute."""
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise BenchError("PDK_ROOT is not set, so the device models can't be found")
-    folder = os.path.join(root, os.environ.get("PDK", "sky130A"), "libs.tech", "combined")
-    path = os.path.join(folder, "sky130.lib.spice")
-    if not os.path.isfile(path):
-        raise BenchError(f"the kit's model library {path} is missing")
+def model_section(process, charge="shipped"):
+    """The .lib section of a process corner, its includes made absolute, from either model set."""
+    try:
+        path = models.library_path(charge)
+    except models.ModelError as error:
+        raise BenchError(str(error)) from error
+    folder = os.path.dirname(path)
     lines, inside = [], False
     with open(path) as handle:
         for line in handle:
@@ -58,20 +57,21 @@ def model_section(process):
             elif inside and words[:1] == [".endl"]:
                 return lines
             elif inside and words[:1] == [".include"]:
-                lines.append(f".include {os.path.join(folder, words[1])}")
+                target = words[1].strip('"')
+                lines.append(f".include {os.path.join(folder, target)}")
             elif inside and words[:1] == [".param"]:
                 lines.append(line.strip())
     raise BenchError(f"{path} has no complete section .lib {process}")
 
 
-def own_conditions(process, vdd, temp, folder):
+def own_conditions(process, vdd, temp, folder, charge="shipped"):
     """A header like the one signoff writes; .lib itself parses about 20 times slower."""
     os.makedirs(folder, exist_ok=True)
-    path = os.path.join(folder, f"header_{process}_{temp:g}.spice")
+    path = os.path.join(folder, f"header_{process}_{temp:g}_{charge}.spice")
     with open(path, "w") as handle:
-        handle.write("\n".join([f"* {process}", *model_section(process), ".option seed=1",
-                                f".temp {temp:g}", f".param vdd={vdd:g}", ""]))
-    return Conditions(process, vdd, temp, os.path.abspath(path))
+        handle.write("\n".join([f"* {process}, {charge} charge model", *model_section(process, charge),
+                                ".option seed=1", f".temp {temp:g}", f".param vdd={vdd:g}", ""]))
+    return Conditions(process, vdd, temp, os.path.abspath(path), charge)
 
 
 def signoff_conditions():
@@ -336,6 +336,17 @@ def fill_dut(sites, mode, root=ROOT):
         lines.append(f"X{index} {' '.join(p.upper() for p in ports)} {part}")
     lines.append(f".ends {name}")
     return Dut(name, sites, text + "\n".join(lines) + "\n", ["VPWR", "VGND", "VPB", "VNB"], nwell=fill_share(parts))
+
+
+def kit_dut(cell, signals, sites=0):
+    """A kit cell of the schematic netlist, held quiescent with its signal ports on the given nodes."""
+    name = cell if cell.startswith(KIT) else KIT + cell
+    text = subckt_text(kit_spice(), name)
+    ports = subckts(text)[name.lower()][0]
+    missing = [port for port in ports if port not in POWER_PORTS and port not in signals]
+    if missing:
+        raise BenchError(f"{name}: no node for {', '.join(missing)}")
+    return Dut(name, sites, text, list(ports), inputs=dict(signals))
 
 
 def fill_share(parts):
