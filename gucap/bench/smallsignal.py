@@ -3,6 +3,7 @@
 # ======================================================================
 
 import math
+import os
 
 import numpy as np
 
@@ -21,12 +22,38 @@ STEP_SPAN = 20e-9
 LEAK_V = 1.8
 LEAK_GMIN = 1e-18               # S; the default 1e-12 S across the nwell junction swamps it
 
+# At Vds = 0 the sign of the operating point's residue picks BSIM4's source
+# and drain mode of a bistable cell's inner devices, and the two modes
+# differ at 1 GHz. Each small-signal run sets the sign with a pA, once each
+# way, and the lower C_eff and higher R_eff are published.
+MODE_CURRENT = 1e-12            # A
+MODES = (("into_high", 1), ("into_low", -1))
+ON_STATE_V = 1e-3
+
 
 # ----------------------------------------------------------------------
 # Capacitance and resistance, AC
 # ----------------------------------------------------------------------
 
-def ac_deck(dut, conditions):
+def mode_lines(dut, sense):
+    """Current sources that push MODE_CURRENT into each high net and out of each low one, or the reverse."""
+    current = f"{sense * MODE_CURRENT:g}"
+    lines = []
+    for index, (high, low) in enumerate(dut.state_nodes()):
+        lines += [f"Imode{index}h 0 {high} {current}", f"Imode{index}l {low} 0 {current}"]
+    return lines
+
+
+def check_on_state(dut, values, vdd, where):
+    """Each internal net within ON_STATE_V of its rail at the operating point."""
+    for high, low in dut.state_nodes():
+        up, down = values[f"v({high})"], values[f"v({low})"]
+        if abs(up - vdd) > ON_STATE_V or abs(down) > ON_STATE_V:
+            raise BenchError(f"{dut.name} is not in its on-state at the operating point of {where} "
+                             f"({high}={up:.6g} V, {low}={down:.6g} V, {ON_STATE_V * 1e3:g} mV allowed)")
+
+
+def ac_deck(dut, conditions, sense=0):
     control = ["op"]
     if dut.state:
         control.append(f"print {probes(dut)}")
@@ -39,6 +66,8 @@ def ac_deck(dut, conditions):
                 "let yim = imag(-i(vsrc))",
                 "wrdata ac.txt yre yim"]
     lines = [f"Vsrc vpwr 0 DC {conditions.vdd:g} AC 1", *dut.lines(), *dut.nodeset(conditions.vdd)]
+    if sense:
+        lines += mode_lines(dut, sense)
     return deck(f"{dut.name} C_eff and R_eff", conditions, dut, lines, control)
 
 
@@ -61,7 +90,7 @@ def read_ac(dut, folder, text, vdd):
     names = [f"cap_{label}" for label, _ in AC_SPOTS]
     names += [f"v({n})" for pair in dut.state_nodes() for n in pair]
     values = read_values(text, names)
-    check_state(dut, values, vdd, folder)
+    check_on_state(dut, values, vdd, folder)
     _, data = read_table(folder, "ac.txt", ["frequency", "yre", "yim"])
     freq, admittance = data[:, 0], data[:, 1] + 1j * data[:, 2]
     resistance, capacitance = fit_series_rc(freq, admittance)
@@ -70,9 +99,29 @@ def read_ac(dut, folder, text, vdd):
             "sweep": (freq, admittance.imag / (2 * math.pi * freq) * 1e15)}
 
 
+def published(runs):
+    """The lower C_eff and higher R_eff over the modes, with the 1 GHz spread in %."""
+    if not runs:
+        raise BenchError("no small-signal run")
+    low = min(runs, key=lambda run: run["ceff_1g_ff"])
+    high = max(run["ceff_1g_ff"] for run in runs)
+    if low["ceff_1g_ff"] <= 0:
+        raise BenchError(f"C_eff at 1 GHz is {low['ceff_1g_ff']:.4g} fF")
+    return {**low, "ceff_ac_ff": min(run["ceff_ac_ff"] for run in runs),
+            "reff_ohm": max(run["reff_ohm"] for run in runs),
+            "ceff_1g_mode_pct": (high - low["ceff_1g_ff"]) / low["ceff_1g_ff"] * 100}
+
+
 def measure_ac(dut, conditions, folder):
-    text = simulate(folder, dut, ac_deck(dut, conditions))
-    return read_ac(dut, folder, text, conditions.vdd)
+    if not dut.state:
+        text = simulate(folder, dut, ac_deck(dut, conditions))
+        return read_ac(dut, folder, text, conditions.vdd)
+    runs = []
+    for label, sense in MODES:
+        where = os.path.join(folder, label)
+        text = simulate(where, dut, ac_deck(dut, conditions, sense))
+        runs.append(read_ac(dut, where, text, conditions.vdd))
+    return published(runs)
 
 
 # ----------------------------------------------------------------------
