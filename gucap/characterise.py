@@ -9,9 +9,10 @@ import subprocess
 import tomllib
 from dataclasses import dataclass
 
-from gucap import cells, rules
-from gucap.bench.figures import cell_figures, fill_figures
-from gucap.bench.netlist import KIT, KIT_FILLS, cell_dut, fill_dut, own_conditions
+from gucap import cells, models, rules
+from gucap.bench.channel import reff_check
+from gucap.bench.figures import RAMP_FIGURES, cell_figures, charge_key, fill_figures
+from gucap.bench.netlist import KIT, KIT_FILLS, cell_dut, fill_dut, netlist_dut, own_conditions
 from gucap.bench.smallsignal import measure_leakage
 from gucap.bench.transient import (OXIDE_SPLIT, PULSE_HOLDS, PULSE_V, RAMPS_NS, VOX_KEYS, WORST_HOLD, holds_text,
                                    measure_startup, worst_startup)
@@ -23,12 +24,25 @@ MODEL_FILE = "libs.tech/combined/sky130.lib.spice"
 MODEL_SET = f"the kit's combined models ({MODEL_FILE})"
 POWER_TEMPS = (-40, 25, 100)
 HOLD_COLUMNS = [VOX_KEYS[label] for label, _ in PULSE_HOLDS]
-USER_ATTRIBUTES = (("gu_ceff_ff", "ceff_ac_ff"), ("gu_ceff_1ghz_ff", "ceff_1g_ff"), ("gu_reff_ohm", "reff_ohm"),
-                   *((f"gu_{column}", column) for column in [VOX_KEYS[WORST_HOLD], *HOLD_COLUMNS]))
+SHIPPED_ATTRIBUTES = (("gu_ceff_ff", "ceff_ac_ff"), ("gu_ceff_1ghz_ff", "ceff_1g_ff"), ("gu_reff_ohm", "reff_ohm"),
+                      *((f"gu_{column}", column) for column in [VOX_KEYS[WORST_HOLD], *HOLD_COLUMNS]))
+USER_ATTRIBUTES = tuple((charge_key(name, charge), charge_key(key, charge))
+                        for charge in models.CHARGE_MODELS for name, key in SHIPPED_ATTRIBUTES)
+
+# Figures taken again under the NQS cards. Leakage is a DC figure and the
+# start-up runs stay on the shipped cards.
+NQS_FIGURES = ["ceff_ac_ff", "ceff_step_ff", "ceff_agree_pct", "ceff_1g_ff", "ceff_1g_mode_pct", "reff_ohm",
+               "density_ratio", *HOLD_COLUMNS, VOX_KEYS[WORST_HOLD], "vox_hold", "stress_ratio", "droop_mv",
+               "droop_gain_mv", *RAMP_FIGURES]
 
 # Every width of the kit's decaps is a row of the cell table, because each
 # is a candidate of the block's fill beside the gucap decaps.
 KIT_WIDTHS = (3, 4, 6, 8, 12)
+
+# kit decap whose NQS R_eff is set beside R_ch/12 of its channels
+HAND_CHECK_CELL = KIT + "decap_8"
+HAND_CHECK_PROCESS = "tt"
+CHECK_FIELDS = ["part", "model", "w_um", "l_um", "id_a", "r_ch_ohm", "r12_ohm", "cox_ff_per_um2", "c_ff", "reff_ohm"]
 
 
 class CharacteriseError(SimulationError):
@@ -62,13 +76,14 @@ def corners(path=LIMITS_FILE):
 # ----------------------------------------------------------------------
 
 def banner(commit):
-    return f"{BANNER.split(';')[0]} at commit {commit}, with {MODEL_SET}; do not edit"
+    return f"{BANNER.split(';')[0]} at commit {commit}, with {MODEL_SET} and its NQS copy; do not edit"
 
 
 def liberty(corner, figures):
     name = f"gucap__{corner.label}"
     out = [f"/* {BANNER.split(';')[0]} with {MODEL_SET}; do not edit */",
            f"/* gu_{VOX_KEYS[WORST_HOLD]} is the worst over pulses to {PULSE_V:g} V held {holds_text()} */",
+           "/* attributes named _nqs come from a copy of the models with trnqsmod and acnqsmod at 1 */",
            f"library ({name}) {{",
            "    technology (cmos);",
            "    delay_model : table_lookup;",
@@ -122,7 +137,8 @@ TABLE_FIELDS = ["cell", "corner", "vdd_v", "temp_c", "area_um2", "leak_na", "lea
                 "density_ratio", *HOLD_COLUMNS, VOX_KEYS[WORST_HOLD], "vox_hold",
                 *OXIDE_SPLIT, *(f"{key[:-2]}_{PULSE_HOLDS[0][0]}_v" for key in OXIDE_SPLIT),
                 "stress_ratio", "droop_mv", "droop_final_v", "droop_csw_ff", "droop_csw_ratio", "droop_gain_mv",
-                "ramp_slope_a_per_s", "ramp_cavg_ff", "startup_ns", "startup_where"]
+                "ramp_slope_a_per_s", "ramp_cavg_ff", "startup_ns", "startup_where", "ceff_1g_mode_pct",
+                *(charge_key(key, "nqs") for key in NQS_FIGURES)]
 
 
 def area(cell):
@@ -148,16 +164,35 @@ def worst_run(runs):
 
 def fill_job(sites, conditions, folder, vdd):
     figures = fill_figures(sites, "extracted", conditions, folder)
-    fill = fill_dut(sites, "extracted")
-    figures["leak_vdd_na"] = measure_leakage(fill, conditions, os.path.join(folder, "leakage_vdd"), vdd) * 1e9
+    if conditions.charge == "shipped":
+        fill = fill_dut(sites, "extracted")
+        figures["leak_vdd_na"] = measure_leakage(fill, conditions, os.path.join(folder, "leakage_vdd"), vdd) * 1e9
     return figures
 
 
 def cell_job(dut, conditions, folder, fill, vdd):
     figures = cell_figures(dut, "extracted", conditions, folder, fill)
-    figures["leak_vdd_na"] = measure_leakage(dut, conditions, os.path.join(folder, dut.name, "leakage_vdd"),
-                                             vdd) * 1e9
+    if conditions.charge == "shipped":
+        figures["leak_vdd_na"] = measure_leakage(dut, conditions, os.path.join(folder, dut.name, "leakage_vdd"),
+                                                 vdd) * 1e9
     return figures
+
+
+def with_nqs(shipped, nqs):
+    """The shipped figures, with the NQS run's figures beside them under their _nqs names."""
+    entry = dict(shipped)
+    entry.update({charge_key(key, "nqs"): nqs[key] for key in NQS_FIGURES if key in nqs})
+    if "sweep" in nqs:
+        entry["sweep_nqs"] = nqs["sweep"]
+    return entry
+
+
+def derive_models(sim_folder):
+    """The NQS copy of the models, with its flags read back from ngspice."""
+    count = models.derive()
+    check = own_conditions("tt", 1.8, 25, os.path.join(sim_folder, "headers"), "nqs")
+    models.check_flags(os.path.join(sim_folder, "showmod"), check.header)
+    return count
 
 
 def characterise(names=None, lib_folder="build/lib", table="build/doc/cells.csv", workers=None,
@@ -165,6 +200,7 @@ def characterise(names=None, lib_folder="build/lib", table="build/doc/cells.csv"
     commit = source_commit()
     names = names or cells.CELLS
     found = corners()
+    derive_models(sim_folder)
     duts = {}
     for cell in names:
         netlist = os.path.join(netlist_folder, cell + ".spice")
@@ -173,32 +209,44 @@ def characterise(names=None, lib_folder="build/lib", table="build/doc/cells.csv"
         duts[cell] = cell_dut(cell, netlist)
     decaps = [cell for cell in names if duts[cell].decap]
     widths = sorted({duts[cell].sites for cell in decaps} | set(KIT_WIDTHS))
-    conditions = {(corner.name, temp): own_conditions(corner.process, corner.vdd, temp,
-                                                      os.path.join(sim_folder, "headers"))
+    charges = models.CHARGE_MODELS
+    headers = os.path.join(sim_folder, "headers")
+    conditions = {(corner.name, temp, "shipped"): own_conditions(corner.process, corner.vdd, temp, headers)
                   for corner in found for temp in {corner.temp, *POWER_TEMPS}}
+    conditions.update({(corner.name, corner.temp, "nqs"): own_conditions(corner.process, corner.vdd, corner.temp,
+                                                                          headers, "nqs")
+                       for corner in found})
 
-    def folder(corner, *parts):
-        return os.path.join(sim_folder, corner.name, *parts)
+    def folder(corner, charge, *parts):
+        return os.path.join(sim_folder, corner.name, *([] if charge == "shipped" else [charge]), *parts)
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers or os.cpu_count() or 1) as pool:
-        fills = run_pool(pool, [((corner.name, sites), fill_job,
-                                 (sites, conditions[corner.name, corner.temp], folder(corner, f"kitfill_{sites}"),
-                                  corner.vdd))
-                                for corner in found for sites in widths])
-        jobs = [((corner.name, cell), cell_job,
-                 (duts[cell], conditions[corner.name, corner.temp], folder(corner),
-                  fills.get((corner.name, duts[cell].sites)), corner.vdd))
-                for corner in found for cell in names]
+        fills = run_pool(pool, [((corner.name, charge, sites), fill_job,
+                                 (sites, conditions[corner.name, corner.temp, charge],
+                                  folder(corner, charge, f"kitfill_{sites}"), corner.vdd))
+                                for corner in found for charge in charges for sites in widths])
+        jobs = [((corner.name, charge, cell), cell_job,
+                 (duts[cell], conditions[corner.name, corner.temp, charge], folder(corner, charge),
+                  fills.get((corner.name, charge, duts[cell].sites)), corner.vdd))
+                for corner in found for charge in charges for cell in names]
         jobs += [((corner.name, cell, temp, ramp), measure_startup,
-                  (duts[cell], conditions[corner.name, temp],
-                   folder(corner, cell, f"startup_{temp}c_{ramp:g}ns"), ramp))
+                  (duts[cell], conditions[corner.name, temp, "shipped"],
+                   folder(corner, "shipped", cell, f"startup_{temp}c_{ramp:g}ns"), ramp))
                  for corner in found for cell in decaps for temp in POWER_TEMPS for ramp in RAMPS_NS]
+        checked = [corner for corner in found if corner.process == HAND_CHECK_PROCESS]
+        if not checked:
+            raise CharacteriseError(f"no {HAND_CHECK_PROCESS} corner for the R_eff hand check")
+        path = os.path.join(netlist_folder, HAND_CHECK_CELL + ".spice")
+        jobs.append(("reff_check", reff_check,
+                     (netlist_dut(path, HAND_CHECK_CELL, 8), conditions[checked[0].name, checked[0].temp, "nqs"],
+                      folder(checked[0], "nqs", "reff_check"))))
         results = run_pool(pool, jobs)
 
     figures = {}
     for corner in found:
         for cell in names:
-            entry = {"area_um2": area(cell), **results[corner.name, cell]}
+            entry = {"area_um2": area(cell),
+                     **with_nqs(results[corner.name, "shipped", cell], results[corner.name, "nqs", cell])}
             entry["leak_a"] = entry["leak_vdd_na"] * 1e-9
             if cell in decaps:
                 runs = {(temp, ramp): results[corner.name, cell, temp, ramp]
@@ -208,8 +256,8 @@ def characterise(names=None, lib_folder="build/lib", table="build/doc/cells.csv"
                 entry["startup_where"] = f"{temp} C, {ramp:g} ns ramp" + ("" if settled else ", lower bound")
             figures.setdefault(corner.name, {})[cell] = entry
         for sites in widths:
-            fill = fills[corner.name, sites]
-            figures[corner.name][fill_name(sites)] = fill
+            figures[corner.name][fill_name(sites)] = with_nqs(fills[corner.name, "shipped", sites],
+                                                              fills[corner.name, "nqs", sites])
 
     os.makedirs(lib_folder, exist_ok=True)
     for corner in found:
@@ -217,6 +265,7 @@ def characterise(names=None, lib_folder="build/lib", table="build/doc/cells.csv"
         with open(path, "w") as handle:
             handle.write(liberty(corner, {cell: figures[corner.name][cell] for cell in names}))
     write_table(table, found, figures, commit)
+    write_check(os.path.join(os.path.dirname(table), "reff_check.csv"), checked[0], results["reff_check"], commit)
     write_curves(os.path.join(os.path.dirname(table), "curves"), found, figures, commit)
     return figures
 
@@ -271,15 +320,30 @@ def write_table(path, found, figures, commit):
                 writer.writerow(row)
 
 
+def write_check(path, corner, check, commit):
+    """Each channel of the hand check, the rest of the cell, and both R_eff figures."""
+    rows = [{**device, "part": device["device"], "c_ff": device["c_channel_ff"]} for device in check["devices"]]
+    rows += [{"part": "rest", "c_ff": check["rest_ff"]},
+             {"part": "hand", "reff_ohm": check["reff_hand_ohm"]},
+             {"part": "bench", "c_ff": check["ceff_nqs_ff"], "reff_ohm": check["reff_nqs_ohm"]}]
+    with open(path, "w", newline="") as handle:
+        handle.write(f"# {banner(commit)}\n# {check['cell']} at {corner.name}, NQS cards\n")
+        writer = csv.DictWriter(handle, fieldnames=CHECK_FIELDS, restval="", extrasaction="ignore")
+        writer.writeheader()
+        for row in rows:
+            writer.writerow({key: value if isinstance(value, str) else f"{value:.6g}" for key, value in row.items()})
+
+
 def write_curves(folder, found, figures, commit):
     """C_eff against frequency and the droop waveform of each cell, for the datasheet."""
     os.makedirs(folder, exist_ok=True)
     for corner in found:
         for cell, entry in figures[corner.name].items():
-            if "sweep" in entry:
-                with open(os.path.join(folder, f"ceff_{cell}_{corner.name}.csv"), "w") as handle:
-                    handle.write(f"# {banner(commit)}\nfrequency_hz,ceff_ff\n")
-                    handle.writelines(f"{f:.6g},{c:.6g}\n" for f, c in zip(*entry["sweep"]))
+            for key, suffix in (("sweep", ""), ("sweep_nqs", "_nqs")):
+                if key in entry:
+                    with open(os.path.join(folder, f"ceff_{cell}_{corner.name}{suffix}.csv"), "w") as handle:
+                        handle.write(f"# {banner(commit)}\nfrequency_hz,ceff_ff\n")
+                        handle.writelines(f"{f:.6g},{c:.6g}\n" for f, c in zip(*entry[key]))
             if "wave" in entry:
                 with open(os.path.join(folder, f"droop_{cell}_{corner.name}.csv"), "w") as handle:
                     handle.write(f"# {banner(commit)}\ntime_ns,vpwr_v\n")

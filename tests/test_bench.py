@@ -74,6 +74,22 @@ def test_ceff_against_oxide_capacitance(tt, tmp_path):
     assert measured == pytest.approx(total * 1e15, rel=0.25)
 
 
+def test_both_modes_of_gu_xdecap_8_at_one_point(tt, tmp_path):
+    # 12.39 fF with 1 pA into X and out of Y, 12.85 fF the other way
+    ac = smallsignal.measure_ac(extracted("gu_xdecap_8"), tt, str(tmp_path / "ac"))
+    assert ac["ceff_1g_ff"] == pytest.approx(12.39, rel=0.01)
+    assert ac["ceff_1g_ff"] * (1 + ac["ceff_1g_mode_pct"] / 100) == pytest.approx(12.85, rel=0.01)
+    into_high, into_low = (read_values(open(tmp_path / "ac" / label / "run.log").read(), ["cap_1g"])["cap_1g"]
+                           for label, _ in smallsignal.MODES)
+    assert into_high < into_low
+
+
+def test_cell_held_in_its_off_state_fails(tt, tmp_path):
+    dut = case("gu_case_offstate", [("X", "Y")])
+    with pytest.raises(BenchError, match="gu_case_offstate is not in its on-state"):
+        smallsignal.measure_ac(dut, tt, str(tmp_path / "ac"))
+
+
 @pytest.mark.xfail(strict=True, reason="listed miss on signoff/pending (check:step_tau_gu_xdecap_8): the step's "
                                        "time constant is 17% above R_eff C_eff")
 def test_step_time_constant_against_reff_ceff(tt, tmp_path):
@@ -461,6 +477,33 @@ def test_on_state_band_just_past_limit():
         netlist.check_state(dut, {"v(xdut.x)": 1.8, "v(xdut.y)": 0.181}, 1.8, "case")
 
 
+def test_operating_point_on_state_just_past_one_millivolt():
+    dut = netlist.Dut("gu_case", 8, "", [], [("X", "Y")])
+    smallsignal.check_on_state(dut, {"v(xdut.x)": 1.7991, "v(xdut.y)": -0.0009}, 1.8, "case")
+    smallsignal.check_on_state(dut, {"v(xdut.x)": 1.8009, "v(xdut.y)": 0.0009}, 1.8, "case")
+    for x, y in ((1.7989, 0.0), (1.8011, 0.0), (1.8, 0.0011), (1.8, -0.0011)):
+        with pytest.raises(BenchError, match="gu_case is not in its on-state"):
+            smallsignal.check_on_state(dut, {"v(xdut.x)": x, "v(xdut.y)": y}, 1.8, "case")
+
+
+def test_published_mode_takes_lower_ceff_and_higher_reff_in_both_orders():
+    first = {"ceff_ac_ff": 25.643, "ceff_1g_ff": 12.39, "reff_ohm": 5803.0, "fit_c_ff": 25.0}
+    second = {"ceff_ac_ff": 25.644, "ceff_1g_ff": 12.85, "reff_ohm": 5524.0, "fit_c_ff": 26.0}
+    for runs in ([first, second], [second, first]):
+        figures = smallsignal.published(runs)
+        assert figures["ceff_1g_ff"] == 12.39 and figures["ceff_ac_ff"] == 25.643
+        assert figures["reff_ohm"] == 5803.0 and figures["fit_c_ff"] == 25.0
+        assert figures["ceff_1g_mode_pct"] == pytest.approx((12.85 - 12.39) / 12.39 * 100)
+    with pytest.raises(BenchError, match="no small-signal run"):
+        smallsignal.published([])
+
+
+def test_mode_currents_push_into_the_high_net_or_the_low_one():
+    dut = netlist.Dut("gu_case", 8, "", [], [("X", "Y")])
+    assert smallsignal.mode_lines(dut, 1) == ["Imode0h 0 xdut.x 1e-12", "Imode0l xdut.y 0 1e-12"]
+    assert smallsignal.mode_lines(dut, -1) == ["Imode0h 0 xdut.x -1e-12", "Imode0l xdut.y 0 -1e-12"]
+
+
 def test_transient_start_in_the_on_state():
     dut = netlist.Dut("gu_case", 8, "", [], [("X", "Y")])
     header = ["time", "v(vpwr)", "v(xdut.x)", "v(xdut.y)"]
@@ -781,6 +824,40 @@ def test_netlist_mode_tells_schematic_from_extracted(tmp_path):
         netlist.netlist_mode("gu_xdecap_8", str(other))
     with pytest.raises(BenchError, match="no .subckt"):
         netlist.netlist_mode("gu_xdecap_4", str(other))
+
+
+@pytest.fixture(scope="module")
+def tt_nqs(tmp_path_factory):
+    from gucap import models
+    if not os.path.isfile(os.path.join(models.FOLDER, models.LIBRARY)):
+        models.derive()
+    return netlist.own_conditions("tt", 1.8, 25, str(tmp_path_factory.mktemp("headers")), "nqs")
+
+
+def test_kit_logic_cell_serves_either_charge_model(tt, tt_nqs, tmp_path):
+    dut = netlist.kit_dut("inv_1", {"A": "0", "Y": "out"})
+    shipped = smallsignal.measure_ac(dut, tt, str(tmp_path / "shipped"))
+    nqs = smallsignal.measure_ac(dut, tt_nqs, str(tmp_path / "nqs"))
+    assert shipped["ceff_ac_ff"] > 0 and nqs["ceff_ac_ff"] == pytest.approx(shipped["ceff_ac_ff"], rel=1e-3)
+    assert nqs["ceff_1g_ff"] < shipped["ceff_1g_ff"]
+    assert nqs["reff_ohm"] > shipped["reff_ohm"]
+
+
+def test_kit_logic_cell_without_a_node_or_unknown_fails():
+    with pytest.raises(BenchError, match="no node for Y"):
+        netlist.kit_dut("inv_1", {"A": "0"})
+    with pytest.raises(BenchError, match="no .subckt sky130_fd_sc_hd__inv_0"):
+        netlist.kit_dut("inv_0", {"A": "0", "Y": "out"})
+
+
+def test_figure_names_under_each_charge_model():
+    assert figures.charge_key("ceff_1g_ff", "nqs") == "ceff_1g_nqs_ff"
+    assert figures.charge_key("reff_ohm", "nqs") == "reff_nqs_ohm"
+    assert figures.charge_key("vox_peak_v", "nqs") == "vox_peak_nqs_v"
+    assert figures.charge_key("droop_gain_mv", "nqs") == "droop_gain_nqs_mv"
+    assert figures.charge_key("ramp_slope_a_per_s", "nqs") == "ramp_slope_nqs_a_per_s"
+    assert figures.charge_key("stress_ratio", "nqs") == "stress_ratio_nqs"
+    assert figures.charge_key("ceff_1g_mode_pct", "shipped") == "ceff_1g_mode_pct"
 
 
 def test_unknown_kit_is_named(monkeypatch, tmp_path):

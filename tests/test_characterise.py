@@ -10,7 +10,7 @@ import pytest
 
 from conftest import CASES
 from gucap import characterise, spice
-from gucap.bench import transient
+from gucap.bench import netlist, transient
 from gucap.characterise import Corner
 from gucap.spice import SimulationError, floored_leakage, read_values
 
@@ -121,7 +121,10 @@ def test_hold_attributes_and_comment_follow_the_pulse(monkeypatch):
         column = transient.VOX_KEYS[label]
         assert attributes[f"gu_{column}"] == column and column in characterise.TABLE_FIELDS
     assert {name for name in attributes if name.startswith("gu_vox_")} == \
-        {"gu_vox_100ps_v", "gu_vox_1ns_v", "gu_vox_10ns_v", "gu_vox_peak_v"}
+        {"gu_vox_100ps_v", "gu_vox_1ns_v", "gu_vox_10ns_v", "gu_vox_peak_v",
+         "gu_vox_100ps_nqs_v", "gu_vox_1ns_nqs_v", "gu_vox_10ns_nqs_v", "gu_vox_peak_nqs_v"}
+    for name in ("gu_ceff_1ghz_nqs_ff", "gu_reff_nqs_ohm", "gu_vox_peak_nqs_v"):
+        assert attributes[name] in characterise.TABLE_FIELDS
     corner = Corner("tt", "tt", 1.8, 25)
     assert characterise.liberty(corner, {}).splitlines()[1] == \
         "/* gu_vox_peak_v is the worst over pulses to 4.2 V held 100 ps, 1 ns and 10 ns */"
@@ -205,6 +208,13 @@ def test_generated_files_by_their_head(tmp_path):
 # Cell table rows of the ramp and the oxide split
 # ----------------------------------------------------------------------
 
+HAND_CHECK = {"cell": "sky130_fd_sc_hd__decap_8", "ceff_nqs_ff": 34.82, "rest_ff": 1.06, "reff_hand_ohm": 1808.1,
+              "reff_nqs_ohm": 1642.2,
+              "devices": [{"device": "xdut.x1", "model": "sky130_fd_pr__nfet_01v8", "w_um": 0.55, "l_um": 2.89,
+                           "id_a": 2.2819e-6, "r_ch_ohm": 21911, "r12_ohm": 1825.9, "cox_ff_per_um2": 8.325,
+                           "c_channel_ff": 13.23}]}
+
+
 def stubbed_table(tmp_path, monkeypatch, fill_figures, cell_figures, names):
     """Lines of the cell table that the characterisation writes with its benches stubbed."""
     monkeypatch.setattr(characterise, "fill_figures", fill_figures)
@@ -213,6 +223,10 @@ def stubbed_table(tmp_path, monkeypatch, fill_figures, cell_figures, names):
     monkeypatch.setattr(characterise, "measure_leakage", lambda dut, conditions, folder, vdd: 1e-12)
     monkeypatch.setattr(characterise, "measure_startup", lambda dut, conditions, folder, ramp: (30.0, True))
     monkeypatch.setattr(characterise, "source_commit", lambda: "0123abcd45")
+    monkeypatch.setattr(characterise, "derive_models", lambda folder: 373)
+    monkeypatch.setattr(characterise, "own_conditions", lambda process, vdd, temp, folder, charge="shipped":
+                        netlist.Conditions(process, vdd, temp, "header.spice", charge))
+    monkeypatch.setattr(characterise, "reff_check", lambda dut, conditions, folder: HAND_CHECK)
     table = tmp_path / "doc" / "cells.csv"
     characterise.characterise(names, str(tmp_path / "lib"), str(table), 2, sim_folder=str(tmp_path / "sim"))
     return table.read_text().splitlines()
@@ -268,3 +282,34 @@ def test_switched_capacitance_reaches_the_rows_of_decaps_and_kit_fills(tmp_path,
             assert row["droop_csw_ff"] == f"{6.48 + sites:.6g}"
             assert row["droop_csw_ratio"] == f"{(6.48 + sites) / (4.35 * sites):.6g}"
         assert rows["gu_fill_3", corner]["droop_csw_ff"] == rows["gu_fill_3", corner]["droop_csw_ratio"] == ""
+
+
+def test_nqs_figures_reach_every_decap_and_kit_row(tmp_path, monkeypatch):
+    # the NQS run gives each figure a tenth less, and the table names it _nqs
+    def scale(conditions):
+        return 0.9 if conditions.charge == "nqs" else 1.0
+
+    def fill_figures(sites, mode, conditions, folder):
+        return {"ceff_1g_ff": 4.35 * sites * scale(conditions), "reff_ohm": 57.0 / scale(conditions),
+                "vox_peak_v": 4.2}
+
+    def cell_figures(dut, mode, conditions, folder, fill):
+        if not dut.decap:
+            return {"ceff_ac_ff": 0.16}
+        return {"ceff_1g_ff": 12.0 * scale(conditions), "vox_peak_v": 4.3 / scale(conditions),
+                "ceff_1g_mode_pct": 3.5, "leak_na": 1e-6, "fill_ceff": fill["ceff_1g_ff"]}
+
+    lines = stubbed_table(tmp_path, monkeypatch, fill_figures, cell_figures, ["gu_fill_3", "gu_xdecap_8"])
+    rows = {(row["cell"], row["corner"]): row for row in csv.DictReader(lines[1:])}
+    for corner in ("tt", "ss"):
+        cell, kit = rows["gu_xdecap_8", corner], rows["sky130_fd_sc_hd__decap_8", corner]
+        assert (cell["ceff_1g_ff"], cell["ceff_1g_nqs_ff"]) == ("12", "10.8")
+        assert (cell["vox_peak_v"], cell["vox_peak_nqs_v"]) == ("4.3", f"{4.3 / 0.9:.6g}")
+        assert (cell["ceff_1g_mode_pct"], cell["ceff_1g_mode_nqs_pct"]) == ("3.5", "3.5")
+        assert (kit["ceff_1g_ff"], kit["ceff_1g_nqs_ff"]) == ("34.8", f"{34.8 * 0.9:.6g}")
+        assert (kit["reff_ohm"], kit["reff_nqs_ohm"]) == ("57", f"{57 / 0.9:.6g}")
+        assert "leak_nqs_na" not in cell
+    check = (tmp_path / "doc" / "reff_check.csv").read_text().splitlines()
+    assert check[0] == lines[0] and "decap_8 at tt, NQS cards" in check[1]
+    assert check[2].split(",") == characterise.CHECK_FIELDS
+    assert check[-2:] == ["hand,,,,,,,,,1808.1", "bench,,,,,,,,34.82,1642.2"]

@@ -12,6 +12,15 @@ from gucap.bench.transient import (PULSE_HOLDS, VOX_KEYS, WORST_HOLD, measure_dr
 DROOP_LOAD = 0.1                # share of the kit fill's C_eff
 RAMP_FIGURES = ("ramp_slope_a_per_s", "ramp_cavg_ff")
 SWITCHED_FIGURES = ("droop_csw_ff", "droop_csw_ratio")
+UNITS = ("_a_per_s", "_ohm", "_pct", "_ff", "_mv", "_ps", "_na", "_v")
+
+
+def charge_key(key, charge):
+    """A figure's name under a charge model, as ceff_1g_nqs_ff for ceff_1g_ff under nqs."""
+    if charge == "shipped":
+        return key
+    unit = next((unit for unit in UNITS if key.endswith(unit)), "")
+    return f"{key[:len(key) - len(unit)]}_{charge}{unit}"
 
 
 def agree_pct(step_ff, ac_ff):
@@ -52,9 +61,12 @@ def droop_gain_mv(cell_droop_mv, fill_droop_mv):
 def basic_figures(dut, conditions, folder):
     ac = measure_ac(dut, conditions, os.path.join(folder, "ac"))
     step = measure_step(dut, conditions, os.path.join(folder, "step"))
-    leak = measure_leakage(dut, conditions, os.path.join(folder, "leakage"))
-    return {**ac, **step, "ceff_agree_pct": agree_pct(step["ceff_step_ff"], ac["ceff_ac_ff"]),
-            "leak_na": leak * 1e9}
+    figures = {**ac, **step, "ceff_agree_pct": agree_pct(step["ceff_step_ff"], ac["ceff_ac_ff"])}
+
+    # the charge model acts in AC and transient runs only, so leakage is the shipped cards' own
+    if conditions.charge == "shipped":
+        figures["leak_na"] = measure_leakage(dut, conditions, os.path.join(folder, "leakage")) * 1e9
+    return figures
 
 
 def fill_figures(sites, mode, conditions, folder):
