@@ -13,10 +13,12 @@ import sys
 from dataclasses import dataclass, field
 
 from gucap import cells, rules
+from gucap.bench.figures import charge_key
 from gucap.bench.netlist import KIT
 from gucap.bench.transient import (HOLD_NAMES as PULSE_HOLD_NAMES, PULSE_HOLDS, VOX_KEYS, WORST_HOLD, holds_text,
-                                   pulse_text)
+                                   pulse_text, series)
 from gucap.characterise import KIT_WIDTHS, USER_ATTRIBUTES
+from gucap.models import CHARGE_MODELS, FLAGS
 
 # ----------------------------------------------------------------------
 # Figures read
@@ -27,11 +29,14 @@ HOLD_NAMES = {**{label: f"held {PULSE_HOLD_NAMES[label]}" for label, _ in PULSE_
               WORST_HOLD: f"at the worst of the {holds_text()} holds"}
 DEFAULT_HOLD = WORST_HOLD
 ATTRIBUTE = {key: name for name, key in USER_ATTRIBUTES}
-TABLE_CEFF = ("ceff_ac_ff", "ceff_1g_ff")
-TABLE_STRESS = {hold: VOX_KEYS[hold] for hold in HOLDS}
-LIBERTY_CEFF = tuple(ATTRIBUTE[key] for key in TABLE_CEFF)
-LIBERTY_STRESS = {hold: ATTRIBUTE[key] for hold, key in TABLE_STRESS.items()}
+TABLE_CEFF = {charge: tuple(charge_key(key, charge) for key in ("ceff_ac_ff", "ceff_1g_ff"))
+              for charge in CHARGE_MODELS}
+TABLE_STRESS = {charge: {hold: charge_key(VOX_KEYS[hold], charge) for hold in HOLDS} for charge in CHARGE_MODELS}
+LIBERTY_CEFF = {charge: tuple(ATTRIBUTE[key] for key in keys) for charge, keys in TABLE_CEFF.items()}
+LIBERTY_STRESS = {charge: {hold: ATTRIBUTE[key] for hold, key in stress.items()}
+                  for charge, stress in TABLE_STRESS.items()}
 WORST_TOLERANCE_V = 1e-3        # Liberty and table round to six digits
+CARDS = {"shipped": "the kit's shipped cards", "nqs": f"the NQS copy of the cards ({' and '.join(FLAGS)} at 1)"}
 
 KIT_DECAPS = tuple(f"{KIT}decap_{sites}" for sites in KIT_WIDTHS)
 SITE_AREA = rules.SITE_WIDTH * rules.CELL_HEIGHT
@@ -67,20 +72,31 @@ class Figures:
         return None if self.vox is None else self.vox[HOLDS.index(hold)]
 
 
+def view_name(corner, charge):
+    """A corner under one charge model, as tt nqs. The shipped cards keep the bare corner, as their figures do."""
+    return corner if charge == "shipped" else f"{corner} {charge}"
+
+
+def view_parts(name):
+    """The (corner, charge model) of a view name."""
+    corner, _, charge = name.partition(" ")
+    return corner, charge or "shipped"
+
+
 @dataclass(frozen=True)
 class Candidate:
     name: str
     sites: int
     area_um2: float
-    corners: tuple              # (corner, Figures) pairs
+    views: tuple                # (view name, Figures) pairs, each corner under each charge model
 
-    def at(self, corner):
-        return dict(self.corners)[corner]
+    def at(self, view):
+        return dict(self.views)[view]
 
     @property
     def ceff_1g_ff(self):
-        """The lower of the corners' 1 GHz figures, which the fill ranks and counts by."""
-        return min(figures.ceff_1g_ff for _, figures in self.corners)
+        """The lowest of the views' 1 GHz figures, which the fill ranks and counts by."""
+        return min(figures.ceff_1g_ff for _, figures in self.views)
 
     @property
     def density(self):
@@ -88,13 +104,13 @@ class Candidate:
 
     @property
     def decap(self):
-        return all(figures.vox is not None for _, figures in self.corners)
+        return all(figures.vox is not None for _, figures in self.views)
 
     def vox(self, hold=DEFAULT_HOLD):
-        """The higher of the corners' peaks at HOLD; None for a cell with no device."""
+        """The highest of the views' peaks at HOLD; None for a cell with no device."""
         if not self.decap:
             return None
-        return max(figures.vox_at(hold) for _, figures in self.corners)
+        return max(figures.vox_at(hold) for _, figures in self.views)
 
 
 @dataclass
@@ -158,13 +174,22 @@ def _number(text, what, source):
     return value
 
 
-def _stress(values, name, source):
-    """The holds of one corner in HOLDS order; the worst must be the highest of the three."""
-    holds = tuple(values[hold] for hold in HOLDS)
+def _stress(values, keys, name, source):
+    """The peaks of one view in HOLDS order, read from VALUES by KEYS; the worst must be the highest of the three."""
+    holds = tuple(values[keys[hold]] for hold in HOLDS)
     if abs(max(holds[:-1]) - holds[-1]) > WORST_TOLERANCE_V:
-        raise FillError(f"{source}: the worst peak of {name}, {holds[-1]:.4g} V, is not the highest "
+        raise FillError(f"{source}: {keys[WORST_HOLD]} of {name}, {holds[-1]:.4g} V, is not the highest "
                         f"of its holds ({', '.join(f'{value:.4g}' for value in holds[:-1])} V)")
     return holds
+
+
+def _views(corner, sites, area, values, ceff, stress, decap, name, source):
+    """{view name: (sites, area, Figures)} of one corner under every charge model."""
+    found = {}
+    for charge in CHARGE_MODELS:
+        vox = _stress(values, stress[charge], name, source) if decap else None
+        found[view_name(corner, charge)] = (sites, area, Figures(*(values[key] for key in ceff[charge]), vox))
+    return found
 
 
 # ----------------------------------------------------------------------
@@ -199,11 +224,12 @@ def _library_attribute(text, key, source):
     return _number(found.group(1), key, source), _line(text, found.start(1))
 
 
-def read_liberty(path, names, decaps, conditions=None):
-    """Figures of NAMES from a gucap Liberty file as {name: (sites, area, Figures)}.
+def read_liberty(path, corner, names, decaps, conditions=None):
+    """Figures of NAMES from the gucap Liberty file of CORNER as {name: {view name: (sites, area, Figures)}}.
 
-    CONDITIONS, when given, is the (vdd, temp) of the table's corner, which
-    the file's nominal conditions must equal.
+    Each cell gives one view under each charge model. CONDITIONS, when
+    given, is the (vdd, temp) of the table's corner, which the file's
+    nominal conditions must equal.
     """
     try:
         with open(path) as handle:
@@ -228,18 +254,17 @@ def read_liberty(path, names, decaps, conditions=None):
         where = f"{path}:{line}"
         if re.search(r"\bpin\s*\(", body):
             raise FillError(f"{where}: {name} has a signal pin, which the fill step can't join to a net")
-        needed = ("area",) + LIBERTY_CEFF + (tuple(LIBERTY_STRESS.values()) if name in decaps else ())
+        needed = ["area"]
+        for charge in CHARGE_MODELS:
+            needed += LIBERTY_CEFF[charge] + (tuple(LIBERTY_STRESS[charge].values()) if name in decaps else ())
         values = {}
         for key in needed:
             found = re.search(rf"^\s*{key}\s*:\s*([^;\s]+)\s*;", body, re.MULTILINE)
             if not found:
                 raise FillError(f"{where}: {name} has no {key}")
             values[key] = _number(found.group(1), f"{key} of {name}", where)
-        vox = None
-        if name in decaps:
-            vox = _stress({hold: values[key] for hold, key in LIBERTY_STRESS.items()}, name, where)
-        result[name] = (_sites(name, values["area"], where), values["area"],
-                        Figures(*(values[key] for key in LIBERTY_CEFF), vox))
+        result[name] = _views(corner, _sites(name, values["area"], where), values["area"], values, LIBERTY_CEFF,
+                              LIBERTY_STRESS, name in decaps, name, where)
     return result
 
 
@@ -248,9 +273,9 @@ def read_liberty(path, names, decaps, conditions=None):
 # ----------------------------------------------------------------------
 
 def read_table(path, corners):
-    """The kit's decaps at each of CORNERS, and each corner's (vdd, temp).
+    """The kit's decaps at each of CORNERS under every charge model, and each corner's (vdd, temp).
 
-    Returns ({name: {corner: (sites, area, Figures)}}, {corner: (vdd, temp)}).
+    Returns ({name: {view name: (sites, area, Figures)}}, {corner: (vdd, temp)}).
     """
     try:
         with open(path, newline="") as handle:
@@ -263,9 +288,13 @@ def read_table(path, corners):
         if not line.strip():
             raise FillError(f"{path}:{number}: blank line in the cell table")
     reader = csv.DictReader(line for _, line in numbered)
-    columns = ("cell", "corner", "vdd_v", "temp_c", "area_um2") + TABLE_CEFF + tuple(TABLE_STRESS.values())
-    if reader.fieldnames is None or any(column not in reader.fieldnames for column in columns):
-        raise FillError(f"{path}: the cell table lacks one of the columns {', '.join(columns)}")
+    numbers = ["area_um2"]
+    for charge in CHARGE_MODELS:
+        numbers += TABLE_CEFF[charge] + tuple(TABLE_STRESS[charge].values())
+    columns = ["cell", "corner", "vdd_v", "temp_c"] + numbers
+    missing = [column for column in columns if column not in (reader.fieldnames or [])]
+    if missing:
+        raise FillError(f"{path}: the cell table has no column {', '.join(missing)}")
 
     kit, seen, conditions = {}, {}, {}
     for index, record in enumerate(reader, 1):
@@ -286,25 +315,24 @@ def read_table(path, corners):
         if (name, corner) in seen:
             raise FillError(f"{where}: {name} at corner {corner} is repeated (first at line {seen[name, corner]})")
         seen[name, corner] = number
-        figures = {key: _number(record[key], f"{key} of {name}", where)
-                   for key in ("area_um2",) + TABLE_CEFF + tuple(TABLE_STRESS.values())}
-        vox = _stress({hold: figures[key] for hold, key in TABLE_STRESS.items()}, name, where)
-        kit.setdefault(name, {})[corner] = (_sites(name, figures["area_um2"], where), figures["area_um2"],
-                                            Figures(*(figures[key] for key in TABLE_CEFF), vox))
+        values = {key: _number(record[key], f"{key} of {name}", where) for key in numbers}
+        area = values["area_um2"]
+        kit.setdefault(name, {}).update(_views(corner, _sites(name, area, where), area, values, TABLE_CEFF,
+                                               TABLE_STRESS, True, name, where))
     for name in KIT_DECAPS:
         for corner in corners:
-            if corner not in kit.get(name, {}):
+            if view_name(corner, "shipped") not in kit.get(name, {}):
                 raise FillError(f"{path}: no row of the kit candidate {name} at corner {corner}")
     return kit, {corner: value for corner, (value, _) in conditions.items()}
 
 
-def candidate(name, by_corner, source):
-    """One candidate from its (sites, area, Figures) at each corner."""
-    shapes = {(sites, area) for sites, area, _ in by_corner.values()}
+def candidate(name, by_view, source):
+    """One candidate from its (sites, area, Figures) in each view."""
+    shapes = {(sites, area) for sites, area, _ in by_view.values()}
     if len(shapes) != 1:
         raise FillError(f"{source}: {name} has a different area at each corner")
     sites, area = shapes.pop()
-    return Candidate(name, sites, area, tuple((corner, figures) for corner, (_, _, figures) in by_corner.items()))
+    return Candidate(name, sites, area, tuple((view, figures) for view, (_, _, figures) in by_view.items()))
 
 
 # ----------------------------------------------------------------------
@@ -664,15 +692,15 @@ def plan(floor, row_cells, candidates, target_ff, vox_max=None, hold=DEFAULT_HOL
     return rows, fill
 
 
-def summary(placements, corners, hold=DEFAULT_HOLD):
+def summary(placements, views, hold=DEFAULT_HOLD):
     counts, chosen = {}, {}
     for placement in placements:
         counts[placement.cell.name] = counts.get(placement.cell.name, 0) + 1
         chosen[placement.cell.name] = placement.cell
     stressed = [placement.cell.vox(hold) for placement in placements if placement.cell.decap]
     return {"counts": counts, "cells": chosen,
-            "ceff_ff": {corner: sum(p.cell.at(corner).ceff_ff for p in placements) for corner in corners},
-            "ceff_1g_ff": {corner: sum(p.cell.at(corner).ceff_1g_ff for p in placements) for corner in corners},
+            "ceff_ff": {view: sum(p.cell.at(view).ceff_ff for p in placements) for view in views},
+            "ceff_1g_ff": {view: sum(p.cell.at(view).ceff_1g_ff for p in placements) for view in views},
             "counted_ff": sum(placement.cell.ceff_1g_ff for placement in placements),
             "area_um2": sum(placement.cell.area_um2 for placement in placements),
             "vox_peak_v": max(stressed) if stressed else None}
@@ -694,20 +722,21 @@ def _shown(path):
     return path if relative.startswith("..") else relative
 
 
-def _section(title, placements, corners, hold):
-    figures = summary(placements, corners, hold)
+def _section(title, placements, views, hold):
+    figures = summary(placements, views, hold)
+    wide = max((len(view) for view in views), default=0) + 8
     head = f"{'cell':<28}{'count':>6}"
-    for corner in corners:
-        head += f"{'C 10M ' + corner:>11}{'C 1G ' + corner:>10}"
+    for view in views:
+        head += f"{'C 10M ' + view:>{wide}}{'C 1G ' + view:>{wide}}"
     lines = [title, head + f"{'counted':>9}{'area um2':>10}{'vox V':>8}"]
 
     def line(label, count, scale, cell=None, totals=None):
         text = f"{label:<28}{count:>6}"
-        for corner in corners:
+        for view in views:
             if cell is not None:
-                text += f"{scale * cell.at(corner).ceff_ff:>11.1f}{scale * cell.at(corner).ceff_1g_ff:>10.1f}"
+                text += f"{scale * cell.at(view).ceff_ff:>{wide}.1f}{scale * cell.at(view).ceff_1g_ff:>{wide}.1f}"
             else:
-                text += f"{totals['ceff_ff'][corner]:>11.1f}{totals['ceff_1g_ff'][corner]:>10.1f}"
+                text += f"{totals['ceff_ff'][view]:>{wide}.1f}{totals['ceff_1g_ff'][view]:>{wide}.1f}"
         return text
 
     for name, count in sorted(figures["counts"].items()):
@@ -740,29 +769,32 @@ def drop_table(floor, row_placements, fill, drops):
 
 
 def write_report(path, floor, row_placements, fill, sources, target_ff, vox_max, hold, drops=None):
-    corners = [corner for corner, _ in (row_placements + fill)[0].cell.corners] if row_placements + fill else []
+    views = [view for view, _ in (row_placements + fill)[0].cell.views] if row_placements + fill else []
     free_um2 = sum(end - start for row in floor.rows for start, end in row.free) * SITE_AREA
-    used = summary(row_placements + fill, corners, hold)
+    used = summary(row_placements + fill, views, hold)
     bound = "none" if vox_max is None else f"{vox_max:.3f} V, peak oxide voltage under {pulse_text()} " \
-                                           f"{HOLD_NAMES[hold]}, the higher of the corners"
+                                           f"{HOLD_NAMES[hold]}, each cell at the highest of {series(views)}"
+    cards = [f"{series([view for view in views if view_parts(view)[1] == charge])} with {CARDS[charge]}"
+             for charge in CHARGE_MODELS if any(view_parts(view)[1] == charge for view in views)]
     lines = ["# generated by `gucap-fill` in the block's fill step; do not edit", ""]
     lines += [f"read          {_shown(source)}" for source in sources]
-    lines += [f"target        {target_ff:.1f} fF at 1 GHz, each cell counted at the lower of {' and '.join(corners)}",
+    lines += [f"views         {', '.join(cards)}",
+              f"target        {target_ff:.1f} fF at 1 GHz, each cell counted at the lowest of {series(views)}",
               f"stress bound  {bound}",
               f"placement     worst static drop on {floor.power} within {NEIGHBOURHOOD_UM:g} um, "
               "same and adjacent rows", ""]
-    lines += _section("row cells, one of each, placed whatever the bound", row_placements, corners, hold)
+    lines += _section("row cells, one of each, placed whatever the bound", row_placements, views, hold)
     pair = stacked_pair(row_placements)
     if pair:
         upper, lower = pair
         lines.append(f"{upper.cell.name} above {lower.cell.name} across the VGND rail of "
                      f"{upper.row.name}/{lower.row.name} ({upper.name}, {lower.name})")
     lines += [""]
-    lines += _section("fill under the bound", fill, corners, hold) + [""]
-    lines += ["block"]
-    for corner in corners:
-        lines.append(f"{'C 1 GHz ' + corner:<28}{used['ceff_1g_ff'][corner]:>10.1f} fF")
-    lines += [f"{'counted':<28}{used['counted_ff']:>10.1f} fF",
+    lines += _section("fill under the bound", fill, views, hold) + [""]
+    lines += [f"{'block':<28}{'C 10 MHz':>13}{'C 1 GHz':>13}"]
+    for view in views:
+        lines.append(f"{view:<28}{used['ceff_ff'][view]:>10.1f} fF{used['ceff_1g_ff'][view]:>10.1f} fF")
+    lines += [f"{'counted':<28}{'':>13}{used['counted_ff']:>10.1f} fF",
               f"{'free area before the step':<28}{free_um2:>10.2f} um2",
               f"{'area used':<28}{used['area_um2']:>10.2f} um2",
               f"{'free area left':<28}{free_um2 - used['area_um2']:>10.2f} um2", ""]
@@ -776,14 +808,15 @@ def write_report(path, floor, row_placements, fill, sources, target_ff, vox_max,
 # ----------------------------------------------------------------------
 
 def _corner_path(text):
+    # a view name puts a space between the corner and its charge model
     corner, _, path = text.partition("=")
-    if not corner or not path:
+    if not re.fullmatch(r"\S+", corner) or not path:
         raise argparse.ArgumentTypeError(f"{text!r} is not CORNER=PATH")
     return corner, path
 
 
 def load(args):
-    """Row cells and fill candidates of every corner from the build's files."""
+    """Row cells and fill candidates in every view from the build's files."""
     unknown = [name for name in args.cells if name not in cells.PLANS]
     if unknown:
         raise FillError(f"{', '.join(unknown)} is no gucap cell")
@@ -796,8 +829,8 @@ def load(args):
     for corner, path in args.liberty:
         if corner not in conditions:
             raise FillError(f"{args.table}: no row at corner {corner}")
-        for name, entry in read_liberty(path, args.cells, decaps, conditions[corner]).items():
-            ours.setdefault(name, {})[corner] = entry
+        for name, entry in read_liberty(path, corner, args.cells, decaps, conditions[corner]).items():
+            ours.setdefault(name, {}).update(entry)
     sources = ", ".join(path for _, path in args.liberty)
     row_cells = [candidate(name, ours[name], sources) for name in args.cells]
     kit_cells = [candidate(name, kit[name], args.table) for name in KIT_DECAPS]

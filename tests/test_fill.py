@@ -3,15 +3,17 @@
 # ======================================================================
 
 import os
+import re
 import subprocess
 import sys
 
 import pytest
 
-from conftest import CASES
+from conftest import CASES, ROOT
 from gucap import characterise, fill, fillbench
 from gucap.bench.transient import HOLD_NAMES as PULSE_HOLD_NAMES, pulse_text
 from gucap.fill import Candidate, FillError, Figures
+from gucap.models import CHARGE_MODELS
 
 FILL = os.path.join(CASES, "fill")
 TT_LIB = os.path.join(FILL, "gucap_tt.lib")
@@ -21,6 +23,11 @@ NAMES = ["gu_fill_3", "gu_xdecap_4", "gu_xdecap_8", "gu_xdecap_lc_8"]
 DECAPS = NAMES[1:]
 UPPER, LOWER = fill.STACKED
 CONDITIONS = {"tt": (1.8, 25.0), "ss": (1.6, 100.0)}
+VIEWS = ("tt", "tt nqs", "ss", "ss nqs")
+NQS_ATTRIBUTES = ("gu_ceff_nqs_ff", "gu_ceff_1ghz_nqs_ff", "gu_vox_100ps_nqs_v", "gu_vox_1ns_nqs_v",
+                  "gu_vox_10ns_nqs_v", "gu_vox_peak_nqs_v")
+NQS_COLUMNS = ("ceff_ac_nqs_ff", "ceff_1g_nqs_ff", "vox_100ps_nqs_v", "vox_1ns_nqs_v", "vox_10ns_nqs_v",
+               "vox_peak_nqs_v")
 
 
 def case(name):
@@ -30,9 +37,9 @@ def case(name):
 def gucap_cells(tt=TT_LIB, ss=SS_LIB, names=NAMES):
     found = {}
     for corner, path in (("tt", tt), ("ss", ss)):
-        for name, entry in fill.read_liberty(path, names, names[1:] if names is NAMES else names,
+        for name, entry in fill.read_liberty(path, corner, names, names[1:] if names is NAMES else names,
                                              CONDITIONS[corner]).items():
-            found.setdefault(name, {})[corner] = entry
+            found.setdefault(name, {}).update(entry)
     return {name: fill.candidate(name, entry, "case") for name, entry in found.items()}
 
 
@@ -51,9 +58,17 @@ def floor(name="floor.txt", voltages="voltages.csv"):
     return found, fill.DropMap(found, fill.read_voltages(case(voltages), found))
 
 
-def made_up(name, sites, tt_1g, ss_1g, vox=(4.0, 4.0, 4.0, 4.0)):
-    area = sites * fill.SITE_AREA
-    return Candidate(name, sites, area, (("tt", Figures(tt_1g, tt_1g, vox)), ("ss", Figures(ss_1g, ss_1g, vox))))
+def viewed(name, sites, ceff_1g, vox=None):
+    """A candidate with the 1 GHz figure and the peaks of each view, in the order given."""
+    vox = vox or dict.fromkeys(ceff_1g, (4.0, 4.0, 4.0, 4.0))
+    figures = tuple((view, Figures(value, value, vox[view])) for view, value in ceff_1g.items())
+    return Candidate(name, sites, sites * fill.SITE_AREA, figures)
+
+
+def made_up(name, sites, tt_1g, ss_1g):
+    """A candidate with the same figures under both charge models."""
+    return viewed(name, sites, {fill.view_name(corner, charge): value
+                                for corner, value in (("tt", tt_1g), ("ss", ss_1g)) for charge in CHARGE_MODELS})
 
 
 def edited(tmp_path, path, old, new, count=1):
@@ -81,8 +96,8 @@ def test_rank_leaves_out_the_bare_template(r10):
 
 def test_stress_bound_keeps_a_cell_at_the_bound_and_drops_one_just_past(r10):
     cells = [r10["gu_xdecap_8"], r10["gu_xdecap_lc_8"]]
-    assert [cell.name for cell in fill.rank(cells, 3.80, "100ps")] == ["gu_xdecap_8", "gu_xdecap_lc_8"]
-    assert [cell.name for cell in fill.rank(cells, 3.799, "100ps")] == ["gu_xdecap_lc_8"]
+    assert [cell.name for cell in fill.rank(cells, 3.97, "100ps")] == ["gu_xdecap_8", "gu_xdecap_lc_8"]
+    assert [cell.name for cell in fill.rank(cells, 3.969, "100ps")] == ["gu_xdecap_lc_8"]
 
 
 def test_rank_and_count_take_the_lower_corner_where_tt_and_ss_disagree():
@@ -101,13 +116,45 @@ def test_a_cell_under_the_bound_at_100ps_and_over_it_at_10ns_is_refused_by_defau
     assert fill.rank([cell], 4.0, "100ps") == [cell]
 
 
-def test_the_bound_reads_the_higher_corner_in_either_order(r10):
-    cell = r10["gu_xdecap_lc_8"]          # held 1 ns: 4.11 V at tt, 3.99 V at ss
-    flipped = Candidate(cell.name, cell.sites, cell.area_um2, tuple(reversed(cell.corners)))
+def test_the_bound_reads_the_highest_view_in_either_order(r10):
+    cell = r10["gu_xdecap_lc_8"]          # held 1 ns: 4.11, 4.58, 3.99 and 4.46 V
+    flipped = Candidate(cell.name, cell.sites, cell.area_um2, tuple(reversed(cell.views)))
     for each in (cell, flipped):
-        assert each.vox("1ns") == 4.11
-        assert fill.rank([each], 4.10, "1ns") == []
-        assert fill.rank([each], 4.11, "1ns") == [each]
+        assert each.vox("1ns") == 4.58
+        assert fill.rank([each], 4.57, "1ns") == []
+        assert fill.rank([each], 4.58, "1ns") == [each]
+
+
+def test_rank_and_count_take_the_lowest_of_the_four_views_in_both_orders():
+    # ss nqs alone puts shipped_low ahead; shipped_low is lowest at tt
+    nqs_low = viewed("gu_case_nqs_low", 8, {"tt": 20.0, "tt nqs": 18.0, "ss": 16.0, "ss nqs": 9.0})
+    shipped_low = viewed("gu_case_shipped_low", 8, {"tt": 11.0, "tt nqs": 15.0, "ss": 14.0, "ss nqs": 13.0})
+    for order in ([nqs_low, shipped_low], [shipped_low, nqs_low]):
+        assert [cell.name for cell in fill.rank(order)] == ["gu_case_shipped_low", "gu_case_nqs_low"]
+
+    for cell, counted in ((nqs_low, 9.0), (shipped_low, 11.0)):
+        flipped = Candidate(cell.name, cell.sites, cell.area_um2, tuple(reversed(cell.views)))
+        assert cell.ceff_1g_ff == flipped.ceff_1g_ff == counted
+        _, placed = fill.plan(fill.read_floor(case("floor_16.txt")), [], [flipped], 2 * counted)
+        assert len(placed) == 2
+        with pytest.raises(FillError, match=r"0\.1 fF short"):
+            fill.plan(fill.read_floor(case("floor_16.txt")), [], [cell], 2 * counted + 0.1)
+
+
+@pytest.mark.parametrize("high", ["tt nqs", "tt"])
+def test_a_cell_over_the_bound_under_one_charge_model_only_is_refused_in_both_orders(high):
+    # 4.25 V held 1 ns in three views, 4.79 V in the fourth under either model
+    peaks = {view: (4.05, 4.79, 4.40, 4.79) if view == high else (3.90, 4.25, 4.20, 4.25) for view in VIEWS}
+    cell = viewed("gu_case_pair", 8, dict.fromkeys(VIEWS, 10.0), peaks)
+    assert cell.vox("1ns") == 4.79
+    assert fill.rank([cell], 4.5, "1ns") == []
+    assert fill.rank([cell], 4.79, "1ns") == [cell]
+
+
+def test_a_case_cell_within_the_bound_under_the_shipped_cards_only_is_refused(r10):
+    cell = r10["gu_xdecap_8"]
+    assert max(cell.at(view).vox_at("1ns") for view in ("tt", "ss")) < 4.5 < cell.vox("1ns")
+    assert fill.rank([cell], 4.5, "1ns") == []
 
 
 def test_kit_decaps_win_with_no_bound_and_leave_under_one(r10):
@@ -153,7 +200,7 @@ def test_fill_lands_nearest_the_worst_drop_in_both_orders(r10, voltages, near):
 
 def test_fill_takes_the_next_worst_drop_once_the_worst_is_full(r10):
     rows, drops = floor("floor_drop.txt", "voltages_left.csv")
-    _, placed = fill.plan(rows, [], [r10["gu_xdecap_8"]], 7.8 * 8 - 0.1, drops=drops)
+    _, placed = fill.plan(rows, [], [r10["gu_xdecap_8"]], 7.5 * 8 - 0.1, drops=drops)
     assert [round(placement.drop_mv, 3) for placement in placed] == [2.0] * 6 + [1.0] * 2
 
 
@@ -179,12 +226,12 @@ def test_report_gives_each_row_its_worst_drop_in_both_orders(tmp_path, r10, volt
 
 
 def test_target_just_reached_passes_and_just_past_fails_with_the_shortfall(r10):
-    cells = [r10["gu_xdecap_8"]]       # counted at its ss 7.8 fF
+    cells = [r10["gu_xdecap_8"]]       # counted at its ss nqs 7.5 fF
     rows, drops = floor("floor_16.txt", "voltages_none.csv")
-    _, placed = fill.plan(rows, [], cells, 15.6, drops=drops)
+    _, placed = fill.plan(rows, [], cells, 15.0, drops=drops)
     assert len(placed) == 2
     with pytest.raises(FillError, match=r"0\.1 fF short"):
-        fill.plan(floor("floor_16.txt", "voltages_none.csv")[0], [], cells, 15.7)
+        fill.plan(floor("floor_16.txt", "voltages_none.csv")[0], [], cells, 15.1)
 
 
 def test_a_row_cell_with_no_room_fails_and_points_at_the_core():
@@ -215,7 +262,7 @@ def test_summary_takes_the_greatest_oxide_voltage_in_either_order(r10):
     low, high = r10["gu_xdecap_lc_8"], r10["gu_xdecap_8"]
     for first, second in ((low, high), (high, low)):
         placements = [fill.Placement("a", first, row, 0), fill.Placement("b", second, row, 8)]
-        assert fill.summary(placements, ["tt", "ss"], "100ps")["vox_peak_v"] == 3.80
+        assert fill.summary(placements, VIEWS, "100ps")["vox_peak_v"] == 3.97
 
 
 # ----------------------------------------------------------------------
@@ -476,16 +523,27 @@ def test_a_missing_voltage_file_fails(tmp_path):
 ])
 def test_a_missing_or_garbled_liberty_attribute_fails(tmp_path, old, new, message):
     with pytest.raises(FillError, match=message):
-        fill.read_liberty(edited(tmp_path, TT_LIB, old, new), NAMES, DECAPS)
+        fill.read_liberty(edited(tmp_path, TT_LIB, old, new), "tt", NAMES, DECAPS)
+
+
+@pytest.mark.parametrize("attribute", NQS_ATTRIBUTES)
+def test_a_liberty_cell_without_one_nqs_figure_fails_with_its_name(tmp_path, attribute):
+    text = open(SS_LIB).read()
+    start = text.index("cell (gu_xdecap_lc_8)")
+    found = re.compile(rf"^        {attribute} : [^;]+;\n", re.MULTILINE).search(text, start)
+    (tmp_path / "gucap_ss.lib").write_text(text[:found.start()] + text[found.end():])
+    line = text.count("\n", 0, start) + 1
+    with pytest.raises(FillError, match=rf"gucap_ss\.lib:{line}: gu_xdecap_lc_8 has no {attribute}$"):
+        fill.read_liberty(str(tmp_path / "gucap_ss.lib"), "ss", NAMES, DECAPS)
 
 
 def test_sites_tolerance_just_past_its_limit(tmp_path):
     inside = f"{(8 + 0.9e-3) * fill.SITE_AREA:.6f}"
     outside = f"{(8 + 1.1e-3) * fill.SITE_AREA:.6f}"
     assert fill.read_liberty(edited(tmp_path, TT_LIB, "area : 10.0096;", f"area : {inside};"),
-                             NAMES, DECAPS)["gu_xdecap_8"][0] == 8
+                             "tt", NAMES, DECAPS)["gu_xdecap_8"]["tt"][0] == 8
     with pytest.raises(FillError, match="no whole number of sites"):
-        fill.read_liberty(edited(tmp_path, TT_LIB, "area : 10.0096;", f"area : {outside};"), NAMES, DECAPS)
+        fill.read_liberty(edited(tmp_path, TT_LIB, "area : 10.0096;", f"area : {outside};"), "tt", NAMES, DECAPS)
 
 
 @pytest.mark.parametrize("sites, fails", [(0.0, True), (0.9e-3, True), (1 - 0.9e-3, False), (1.0, False)])
@@ -503,40 +561,44 @@ def test_a_repeated_liberty_cell_group_fails_with_both_lines(tmp_path):
     path = tmp_path / "repeated.lib"
     path.write_text(text[:text.rindex("}")] + group + "}\n")
     with pytest.raises(FillError, match=r"repeated\.lib:\d+: cell gu_xdecap_4 is defined again \(first at line \d+\)"):
-        fill.read_liberty(str(path), NAMES, DECAPS)
+        fill.read_liberty(str(path), "tt", NAMES, DECAPS)
 
 
 def test_a_liberty_file_of_another_corner_fails_with_its_line():
     with pytest.raises(FillError, match=r"gucap_ss\.lib:\d+: nom_voltage is 1.6, not the 1.8 of its corner"):
-        fill.read_liberty(SS_LIB, NAMES, DECAPS, CONDITIONS["tt"])
+        fill.read_liberty(SS_LIB, "tt", NAMES, DECAPS, CONDITIONS["tt"])
     with pytest.raises(FillError, match=r"gucap_tt\.lib:\d+: nom_voltage is 1.8, not the 1.6 of its corner"):
-        fill.read_liberty(TT_LIB, NAMES, DECAPS, CONDITIONS["ss"])
+        fill.read_liberty(TT_LIB, "ss", NAMES, DECAPS, CONDITIONS["ss"])
 
 
 def test_a_kit_cell_in_a_gucap_liberty_file_fails(tmp_path):
     path = edited(tmp_path, TT_LIB, "cell (gu_xdecap_4)", "cell (sky130_fd_sc_hd__decap_4)")
     with pytest.raises(FillError, match=r"gucap_tt\.lib:\d+: sky130_fd_sc_hd__decap_4 is a kit cell"):
-        fill.read_liberty(path, ["gu_fill_3", "gu_xdecap_8"], ["gu_xdecap_8"])
+        fill.read_liberty(path, "tt", ["gu_fill_3", "gu_xdecap_8"], ["gu_xdecap_8"])
 
 
 def test_a_missing_liberty_file_or_cell_fails(tmp_path):
     with pytest.raises(FillError, match="can't read"):
-        fill.read_liberty(str(tmp_path / "none.lib"), NAMES, DECAPS)
+        fill.read_liberty(str(tmp_path / "none.lib"), "tt", NAMES, DECAPS)
     with pytest.raises(FillError, match="no cell gu_xdecap_16"):
-        fill.read_liberty(TT_LIB, NAMES + ["gu_xdecap_16"], DECAPS)
+        fill.read_liberty(TT_LIB, "tt", NAMES + ["gu_xdecap_16"], DECAPS)
 
 
 def test_the_characterisation_liberty_carries_every_figure_the_step_reads(tmp_path):
     corner = characterise.Corner("ss", "ss", 1.6, 100)
-    holds = {"vox_100ps_v": 3.51, "vox_1ns_v": 4.31, "vox_10ns_v": 4.32, "vox_peak_v": 4.32}
-    figures = {"gu_xdecap_8": {"area_um2": 10.0096, "leak_a": 1e-15, "ceff_ac_ff": 25.2, "ceff_1g_ff": 8.97,
-                               "reff_ohm": 9000.0, **holds},
-               "gu_fill_3": {"area_um2": 3.7536, "leak_a": 1e-15, "ceff_ac_ff": 0.92, "ceff_1g_ff": 0.92}}
+    shipped = {"ceff_ac_ff": 25.2, "ceff_1g_ff": 8.97, "reff_ohm": 9000.0,
+               "vox_100ps_v": 3.51, "vox_1ns_v": 4.31, "vox_10ns_v": 4.32, "vox_peak_v": 4.32}
+    nqs = {"ceff_ac_nqs_ff": 25.0, "ceff_1g_nqs_ff": 7.9, "reff_nqs_ohm": 9900.0,
+           "vox_100ps_nqs_v": 3.68, "vox_1ns_nqs_v": 4.77, "vox_10ns_nqs_v": 4.46, "vox_peak_nqs_v": 4.77}
+    figures = {"gu_xdecap_8": {"area_um2": 10.0096, "leak_a": 1e-15, **shipped, **nqs},
+               "gu_fill_3": {"area_um2": 3.7536, "leak_a": 1e-15, "ceff_ac_ff": 0.92, "ceff_1g_ff": 0.92,
+                             "ceff_ac_nqs_ff": 0.92, "ceff_1g_nqs_ff": 0.92}}
     path = tmp_path / "gucap__ss_100C_1v60.lib"
     path.write_text(characterise.liberty(corner, figures))
-    found = fill.read_liberty(str(path), ["gu_fill_3", "gu_xdecap_8"], ["gu_xdecap_8"], (1.6, 100.0))
-    assert found["gu_xdecap_8"][2] == Figures(25.2, 8.97, (3.51, 4.31, 4.32, 4.32))
-    assert found["gu_fill_3"][2].vox is None
+    found = fill.read_liberty(str(path), "ss", ["gu_fill_3", "gu_xdecap_8"], ["gu_xdecap_8"], (1.6, 100.0))
+    assert found["gu_xdecap_8"] == {"ss": (8, 10.0096, Figures(25.2, 8.97, (3.51, 4.31, 4.32, 4.32))),
+                                    "ss nqs": (8, 10.0096, Figures(25.0, 7.9, (3.68, 4.77, 4.46, 4.77)))}
+    assert [figures.vox for _, _, figures in found["gu_fill_3"].values()] == [None, None]
 
 
 # ----------------------------------------------------------------------
@@ -546,7 +608,9 @@ def test_the_characterisation_liberty_carries_every_figure_the_step_reads(tmp_pa
 def test_table_gives_every_kit_width_at_each_corner():
     kit, conditions = fill.read_table(TABLE, ["tt", "ss"])
     assert sorted(kit) == sorted(fill.KIT_DECAPS)
+    assert all(tuple(kit[name]) == VIEWS for name in kit)
     assert kit["sky130_fd_sc_hd__decap_8"]["tt"][2].ceff_1g_ff == 34.81
+    assert kit["sky130_fd_sc_hd__decap_8"]["ss nqs"][2] == Figures(34.1, 28.4, (4.2, 4.2, 4.2, 4.2))
     assert kit["sky130_fd_sc_hd__decap_6"]["ss"][0] == 6
     assert conditions == CONDITIONS
 
@@ -573,11 +637,29 @@ def test_a_repeated_kit_row_fails_with_both_lines_even_with_a_lower_peak(tmp_pat
 def test_a_table_without_a_column_or_with_a_ragged_row_fails(tmp_path):
     text = open(TABLE).read()
     (tmp_path / "no_column.csv").write_text(text.replace("vox_10ns_v", "vox_v"))
-    with pytest.raises(FillError, match="lacks one of the columns"):
+    with pytest.raises(FillError, match=r"no_column\.csv: the cell table has no column vox_10ns_v$"):
         fill.read_table(str(tmp_path / "no_column.csv"), ["tt"])
     (tmp_path / "ragged.csv").write_text(text.replace("4.2,4.2,4.2,4.2\n", "4.2,4.2\n", 1))
     with pytest.raises(FillError, match=r"ragged\.csv:4: the row has"):
         fill.read_table(str(tmp_path / "ragged.csv"), ["tt"])
+
+
+@pytest.mark.parametrize("column", NQS_COLUMNS)
+def test_a_table_without_one_nqs_figure_fails_with_its_name(tmp_path, column):
+    lines = open(TABLE).read().splitlines()
+    index = lines[1].split(",").index(column)
+
+    def rewritten(line, kept):
+        values = line.split(",")
+        return ",".join(values[:index] + kept + values[index + 1:])
+
+    # the column gone, then one value gone from the row of decap_6 at tt (line 6)
+    (tmp_path / "no_column.csv").write_text("\n".join(lines[:1] + [rewritten(line, []) for line in lines[1:]]))
+    with pytest.raises(FillError, match=rf"no_column\.csv: the cell table has no column {column}$"):
+        fill.read_table(str(tmp_path / "no_column.csv"), ["tt", "ss"])
+    (tmp_path / "no_value.csv").write_text("\n".join(lines[:5] + [rewritten(lines[5], [""])] + lines[6:]))
+    with pytest.raises(FillError, match=rf"no_value\.csv:6: {column} of sky130_fd_sc_hd__decap_6 is ''"):
+        fill.read_table(str(tmp_path / "no_value.csv"), ["tt", "ss"])
 
 
 def test_a_blank_line_in_the_table_fails_with_its_line(tmp_path):
@@ -613,7 +695,9 @@ def test_command_writes_placements_and_a_report_in_sections(tmp_path):
     assert fill.main(arguments(tmp_path, 40.0)) == 0
     report = (tmp_path / "fill.rpt").read_text()
     assert os.path.relpath(TT_LIB) in report and os.path.relpath(TABLE) in report
-    assert f"4.150 V, peak oxide voltage under {pulse_text()} held {PULSE_HOLD_NAMES['100ps']}" in report
+    assert f"4.150 V, peak oxide voltage under {pulse_text()} held {PULSE_HOLD_NAMES['100ps']}, each cell at the " \
+           "highest of tt, tt nqs, ss and ss nqs" in report
+    assert "each cell counted at the lowest of tt, tt nqs, ss and ss nqs" in report
     rows, placed = report.split("row cells")[1].split("fill under the bound")
     assert "gu_fill_3" in rows and "gu_fill_3" not in placed.split("block")[0]
     assert "sky130" not in placed
@@ -643,15 +727,25 @@ def test_command_fails_with_its_reason_on_the_last_line(tmp_path, capsys):
     assert "a corner is given twice" in capsys.readouterr().err
 
 
-def test_report_totals_equal_a_hand_sum(tmp_path, r10):
-    # two gu_xdecap_8: 2 x 30.4 and 2 x 10.8 fF at tt, 2 x 30.0 and 2 x 7.8 fF at ss, 2 x 10.0096 um2
+def test_report_totals_of_the_four_views_equal_a_hand_sum(tmp_path, r10):
+    # two gu_xdecap_8 of 10.0096 um2, each counted at its 7.5 fF in ss nqs and at its 4.83 V in tt nqs
+    totals = {"tt": ["60.8", "21.6"], "tt nqs": ["60.6", "20.2"], "ss": ["60.0", "15.6"], "ss nqs": ["59.8", "15.0"]}
     rows, drops = floor("floor_16.txt", "voltages_none.csv")
-    row_cells, placed = fill.plan(rows, [], [r10["gu_xdecap_8"]], 15.6, drops=drops)
-    fill.write_report(str(tmp_path / "fill.rpt"), rows, row_cells, placed, [TT_LIB], 15.6, None, "worst", drops)
+    row_cells, placed = fill.plan(rows, [], [r10["gu_xdecap_8"]], 15.0, drops=drops)
+    fill.write_report(str(tmp_path / "fill.rpt"), rows, row_cells, placed, [TT_LIB], 15.0, None, "worst", drops)
     text = (tmp_path / "fill.rpt").read_text()
+
     section = text.split("fill under the bound")[1].split("\n\n")[0].splitlines()
-    assert section[-1].split() == ["total", "2", "60.8", "21.6", "60.0", "15.6", "15.6", "20.02", "4.320"]
-    assert "C 1 GHz tt                        21.6 fF" in text and "C 1 GHz ss                        15.6 fF" in text
+    head = [f"C {frequency} {view}" for view in VIEWS for frequency in ("10M", "1G")]
+    assert re.findall(r"C 1?0?[MG] \w+(?: nqs)?", section[1]) == head
+    assert section[-1].split() == ["total", "2", *sum(totals.values(), []), "15.0", "20.02", "4.830"]
+
+    block = text.split("\nblock")[1].split("\n\n")[0].splitlines()
+    assert block[0].split() == ["C", "10", "MHz", "C", "1", "GHz"]
+    assert [line[:28].strip() for line in block[1:5]] == list(VIEWS)
+    for line in block[1:5]:
+        assert line[28:].split() == [totals[line[:28].strip()][0], "fF", totals[line[:28].strip()][1], "fF"]
+    assert block[5].split() == ["counted", "15.0", "fF"]
 
 
 def test_command_places_the_pair_and_names_its_rows_in_the_row_cells(tmp_path):
@@ -687,6 +781,22 @@ def test_command_fails_when_a_liberty_file_lacks_the_lower_cell(tmp_path, capsys
 # ----------------------------------------------------------------------
 # Scale
 # ----------------------------------------------------------------------
+
+def committed_nqs():
+    """True when the committed cell table and Liberty files carry the NQS figures."""
+    with open(os.path.join(ROOT, "doc", "cells.csv")) as handle:
+        header = next(line for line in handle if not line.startswith("#")).strip().split(",")
+    libraries = [open(os.path.join(ROOT, "lib", name)).read()
+                 for name in ("gucap__tt_025C_1v80.lib", "gucap__ss_100C_1v60.lib")]
+    return all(column in header for column in NQS_COLUMNS) and \
+        all(f"{attribute} :" in text for text in libraries for attribute in NQS_ATTRIBUTES)
+
+
+# The bench plans from the committed views, which must be regenerated
+# before they carry the NQS figures that the step now requires.
+BEFORE_NQS = pytest.mark.xfail(not committed_nqs(), strict=True,
+                               reason="lib/ and doc/cells.csv lack the NQS figures until they are regenerated")
+
 
 @pytest.fixture(scope="module")
 def gcd():
@@ -743,6 +853,7 @@ def test_merged_pair_search_finds_every_overlap_of_the_all_pairs_search(gcd, cou
     assert tests <= len(gaps)
 
 
+@BEFORE_NQS
 def test_pair_tests_on_the_8_by_8_tile_stay_within_one_a_gap(gcd):
     found, voltages = tiled(gcd, 8)
     gaps = sum(len(row.free) for row in found.rows)
@@ -764,6 +875,7 @@ def test_pair_tests_just_past_the_bound_fail(extra, fails):
         fill.check_pair_tests(tests, 100)
 
 
+@BEFORE_NQS
 def test_bench_prints_each_tile_over_one_copy(monkeypatch, capsys):
     monkeypatch.setattr(fillbench, "TILES", (1, 2))
     monkeypatch.setattr(fillbench, "REPEATS", 1)

@@ -8,10 +8,18 @@ library (gucap_case_ss) {
     define (gu_vox_1ns_v, cell, float);
     define (gu_vox_10ns_v, cell, float);
     define (gu_vox_peak_v, cell, float);
+    define (gu_ceff_nqs_ff, cell, float);
+    define (gu_ceff_1ghz_nqs_ff, cell, float);
+    define (gu_vox_100ps_nqs_v, cell, float);
+    define (gu_vox_1ns_nqs_v, cell, float);
+    define (gu_vox_10ns_nqs_v, cell, float);
+    define (gu_vox_peak_nqs_v, cell, float);
     cell (gu_fill_3) {
         area : 3.7536;
         gu_ceff_ff : 0.18;
         gu_ceff_1ghz_ff : 0.18;
+        gu_ceff_nqs_ff : 0.18;
+        gu_ceff_1ghz_nqs_ff : 0.18;
         pg_pin (VPWR) { pg_type : primary_power; }
         pg_pin (VGND) { pg_type : primary_ground; }
     }
@@ -23,6 +31,12 @@ library (gucap_case_ss) {
         gu_vox_1ns_v : 4.31;
         gu_vox_10ns_v : 4.32;
         gu_vox_peak_v : 4.32;
+        gu_ceff_nqs_ff : 29.9;
+        gu_ceff_1ghz_nqs_ff : 7.5;
+        gu_vox_100ps_nqs_v : 3.68;
+        gu_vox_1ns_nqs_v : 4.77;
+        gu_vox_10ns_nqs_v : 4.46;
+        gu_vox_peak_nqs_v : 4.77;
         pg_pin (VPWR) { pg_type : primary_power; }
         pg_pin (VGND) { pg_type : primary_ground; }
     }
@@ -34,6 +48,12 @@ library (gucap_case_ss) {
         gu_vox_1ns_v : 3.99;
         gu_vox_10ns_v : 4.28;
         gu_vox_peak_v : 4.28;
+        gu_ceff_nqs_ff : 33.7;
+        gu_ceff_1ghz_nqs_ff : 2.6;
+        gu_vox_100ps_nqs_v : 3.18;
+        gu_vox_1ns_nqs_v : 4.46;
+        gu_vox_10ns_nqs_v : 4.50;
+        gu_vox_peak_nqs_v : 4.50;
         pg_pin (VPWR) { pg_type : primary_power; }
         pg_pin (VGND) { pg_type : primary_ground; }
     }
@@ -45,6 +65,12 @@ library (gucap_case_ss) {
         gu_vox_1ns_v : 4.20;
         gu_vox_10ns_v : 4.20;
         gu_vox_peak_v : 4.20;
+        gu_ceff_nqs_ff : 7.0;
+        gu_ceff_1ghz_nqs_ff : 5.3;
+        gu_vox_100ps_nqs_v : 4.18;
+        gu_vox_1ns_nqs_v : 4.55;
+        gu_vox_10ns_nqs_v : 4.40;
+        gu_vox_peak_nqs_v : 4.55;
         pg_pin (VPWR) { pg_type : primary_power; }
         pg_pin (VGND) { pg_type : primary_ground; }
     }
@@ -57,6 +83,12 @@ library (gucap_case_ss) {
         gu_vox_1ns_v : 4.20;
         gu_vox_10ns_v : 4.20;
         gu_vox_peak_v : 4.20;
+        gu_ceff_nqs_ff : 17.3;
+        gu_ceff_1ghz_nqs_ff : 12.9;
+        gu_vox_100ps_nqs_v : 4.22;
+        gu_vox_1ns_nqs_v : 4.71;
+        gu_vox_10ns_nqs_v : 4.49;
+        gu_vox_peak_nqs_v : 4.71;
         pg_pin (VPWR) { pg_type : primary_power; }
         pg_pin (VGND) { pg_type : primary_ground; }
     }
@@ -68,6 +100,12 @@ library (gucap_case_ss) {
         gu_vox_1ns_v : 4.20;
         gu_vox_10ns_v : 4.20;
         gu_vox_peak_v : 4.20;
+        gu_ceff_nqs_ff : 14.5;
+        gu_ceff_1ghz_nqs_ff : 11.1;
+        gu_vox_100ps_nqs_v : 4.04;
+        gu_vox_1ns_nqs_v : 4.66;
+        gu_vox_10ns_nqs_v : 4.47;
+        gu_vox_peak_nqs_v : 4.66;
         pg_pin (VPWR) { pg_type : primary_power; }
         pg_pin (VGND) { pg_type : primary_ground; }
     }

@@ -8,10 +8,18 @@ library (gucap_case_tt) {
     define (gu_vox_1ns_v, cell, float);
     define (gu_vox_10ns_v, cell, float);
     define (gu_vox_peak_v, cell, float);
+    define (gu_ceff_nqs_ff, cell, float);
+    define (gu_ceff_1ghz_nqs_ff, cell, float);
+    define (gu_vox_100ps_nqs_v, cell, float);
+    define (gu_vox_1ns_nqs_v, cell, float);
+    define (gu_vox_10ns_nqs_v, cell, float);
+    define (gu_vox_peak_nqs_v, cell, float);
     cell (gu_fill_3) {
         area : 3.7536;
         gu_ceff_ff : 0.16;
         gu_ceff_1ghz_ff : 0.16;
+        gu_ceff_nqs_ff : 0.16;
+        gu_ceff_1ghz_nqs_ff : 0.16;
         pg_pin (VPWR) { pg_type : primary_power; }
         pg_pin (VGND) { pg_type : primary_ground; }
     }
@@ -23,6 +31,12 @@ library (gucap_case_tt) {
         gu_vox_1ns_v : 4.29;
         gu_vox_10ns_v : 4.30;
         gu_vox_peak_v : 4.30;
+        gu_ceff_nqs_ff : 30.3;
+        gu_ceff_1ghz_nqs_ff : 10.1;
+        gu_vox_100ps_nqs_v : 3.97;
+        gu_vox_1ns_nqs_v : 4.83;
+        gu_vox_10ns_nqs_v : 4.44;
+        gu_vox_peak_nqs_v : 4.83;
         pg_pin (VPWR) { pg_type : primary_power; }
         pg_pin (VGND) { pg_type : primary_ground; }
     }
@@ -34,6 +48,12 @@ library (gucap_case_tt) {
         gu_vox_1ns_v : 4.11;
         gu_vox_10ns_v : 4.27;
         gu_vox_peak_v : 4.27;
+        gu_ceff_nqs_ff : 34.2;
+        gu_ceff_1ghz_nqs_ff : 3.1;
+        gu_vox_100ps_nqs_v : 3.52;
+        gu_vox_1ns_nqs_v : 4.58;
+        gu_vox_10ns_nqs_v : 4.49;
+        gu_vox_peak_nqs_v : 4.58;
         pg_pin (VPWR) { pg_type : primary_power; }
         pg_pin (VGND) { pg_type : primary_ground; }
     }
@@ -45,6 +65,12 @@ library (gucap_case_tt) {
         gu_vox_1ns_v : 4.20;
         gu_vox_10ns_v : 4.20;
         gu_vox_peak_v : 4.20;
+        gu_ceff_nqs_ff : 7.2;
+        gu_ceff_1ghz_nqs_ff : 5.9;
+        gu_vox_100ps_nqs_v : 4.27;
+        gu_vox_1ns_nqs_v : 4.61;
+        gu_vox_10ns_nqs_v : 4.38;
+        gu_vox_peak_nqs_v : 4.61;
         pg_pin (VPWR) { pg_type : primary_power; }
         pg_pin (VGND) { pg_type : primary_ground; }
     }
@@ -57,6 +83,12 @@ library (gucap_case_tt) {
         gu_vox_1ns_v : 4.20;
         gu_vox_10ns_v : 4.20;
         gu_vox_peak_v : 4.20;
+        gu_ceff_nqs_ff : 17.6;
+        gu_ceff_1ghz_nqs_ff : 14.7;
+        gu_vox_100ps_nqs_v : 4.31;
+        gu_vox_1ns_nqs_v : 4.79;
+        gu_vox_10ns_nqs_v : 4.52;
+        gu_vox_peak_nqs_v : 4.79;
         pg_pin (VPWR) { pg_type : primary_power; }
         pg_pin (VGND) { pg_type : primary_ground; }
     }
@@ -68,6 +100,12 @@ library (gucap_case_tt) {
         gu_vox_1ns_v : 4.20;
         gu_vox_10ns_v : 4.20;
         gu_vox_peak_v : 4.20;
+        gu_ceff_nqs_ff : 14.8;
+        gu_ceff_1ghz_nqs_ff : 12.6;
+        gu_vox_100ps_nqs_v : 4.12;
+        gu_vox_1ns_nqs_v : 4.72;
+        gu_vox_10ns_nqs_v : 4.50;
+        gu_vox_peak_nqs_v : 4.72;
         pg_pin (VPWR) { pg_type : primary_power; }
         pg_pin (VGND) { pg_type : primary_ground; }
     }
