@@ -10,7 +10,7 @@ KIT     := $(addprefix sky130_fd_sc_hd__,decap_3 decap_4 decap_6 decap_8 decap_1
 # worker pool of the characterisation and NUM_CORES of the block flow
 JOBS    ?= $(shell nproc)
 
-.PHONY: lib test pytest block flow bench gds views extract liberty sizing study datasheet update venv clean
+.PHONY: lib test pytest block flow bench gds views extract models liberty sizing study datasheet update venv clean
 
 # ----------------------------------------------------------------------
 # Set-up
@@ -38,6 +38,10 @@ views: venv
 extract: gds
 	signoff extract $(CONFIG)
 	signoff extract $(CONFIG) $(KIT)
+
+# the NQS copy of the kit's models; the characterisation writes it too
+models: venv
+	$(PYTHON) -m gucap models
 
 liberty: extract
 	$(PYTHON) -m gucap liberty --workers $(JOBS)

@@ -91,7 +91,7 @@ def test_cell_held_in_its_off_state_fails(tt, tmp_path):
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss on signoff/pending (check:step_tau_gu_xdecap_8): the step's "
-                                       "time constant is 17% above R_eff C_eff")
+                                       "time constant is 16% above R_eff C_eff")
 def test_step_time_constant_against_reff_ceff(tt, tmp_path):
     dut = extracted("gu_xdecap_8")
     ac = smallsignal.measure_ac(dut, tt, str(tmp_path / "ac"))

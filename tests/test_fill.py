@@ -782,22 +782,6 @@ def test_command_fails_when_a_liberty_file_lacks_the_lower_cell(tmp_path, capsys
 # Scale
 # ----------------------------------------------------------------------
 
-def committed_nqs():
-    """True when the committed cell table and Liberty files carry the NQS figures."""
-    with open(os.path.join(ROOT, "doc", "cells.csv")) as handle:
-        header = next(line for line in handle if not line.startswith("#")).strip().split(",")
-    libraries = [open(os.path.join(ROOT, "lib", name)).read()
-                 for name in ("gucap__tt_025C_1v80.lib", "gucap__ss_100C_1v60.lib")]
-    return all(column in header for column in NQS_COLUMNS) and \
-        all(f"{attribute} :" in text for text in libraries for attribute in NQS_ATTRIBUTES)
-
-
-# The bench plans from the committed views, which must be regenerated
-# before they carry the NQS figures that the step now requires.
-BEFORE_NQS = pytest.mark.xfail(not committed_nqs(), strict=True,
-                               reason="lib/ and doc/cells.csv lack the NQS figures until they are regenerated")
-
-
 @pytest.fixture(scope="module")
 def gcd():
     found = fill.read_floor(case("gcd_floor.txt"))
@@ -853,7 +837,6 @@ def test_merged_pair_search_finds_every_overlap_of_the_all_pairs_search(gcd, cou
     assert tests <= len(gaps)
 
 
-@BEFORE_NQS
 def test_pair_tests_on_the_8_by_8_tile_stay_within_one_a_gap(gcd):
     found, voltages = tiled(gcd, 8)
     gaps = sum(len(row.free) for row in found.rows)
@@ -875,7 +858,6 @@ def test_pair_tests_just_past_the_bound_fail(extra, fails):
         fill.check_pair_tests(tests, 100)
 
 
-@BEFORE_NQS
 def test_bench_prints_each_tile_over_one_copy(monkeypatch, capsys):
     monkeypatch.setattr(fillbench, "TILES", (1, 2))
     monkeypatch.setattr(fillbench, "REPEATS", 1)
