@@ -19,14 +19,20 @@ TABLE = os.path.join(CASE, "cells.csv")
 THESIS = os.path.join(CASE, "cells_thesis.csv")
 STUDY = os.path.join(CASE, "droop_study.csv")
 CURVES = os.path.join(CASE, "curves")
+CHECK = os.path.join(CASE, "reff_check.csv")
 NAMES = ["gu_fill_3", "gu_xdecap_8", "gu_xdecap_16", "gu_xdecap_lc_8"]
 DECAPS = NAMES[1:]
 FILLS = ["sky130_fd_sc_hd__decap_8", "sky130_fd_sc_hd__decap_12+decap_4"]
 KIT_DECAPS = [f"sky130_fd_sc_hd__decap_{width}" for width in (3, 4, 6, 8, 12)]
+KIT_ROWS = KIT_DECAPS + FILLS[1:]
 
 
 def case():
     return datasheet.read_generated(TABLE)
+
+
+def section(banner, rows, names=None, check=CHECK):
+    return datasheet.figures_section(banner, rows, names, check)
 
 
 def edited(rows, cell, corner, **values):
@@ -72,7 +78,7 @@ def test_run_commit_is_read_from_the_first_line():
 def test_table_must_name_the_combined_models():
     banner, rows = case()
     with pytest.raises(DatasheetError, match="combined models"):
-        datasheet.figures_section(banner.replace("combined/sky130.lib.spice", "ngspice/sky130.lib.spice"),
+        section(banner.replace("combined/sky130.lib.spice", "ngspice/sky130.lib.spice"),
                                   rows, NAMES)
 
 
@@ -108,13 +114,13 @@ def test_missing_curve_fails(tmp_path):
 
 def test_every_decap_is_in_every_table_at_both_corners():
     banner, rows = case()
-    tables = corner_tables(datasheet.figures_section(banner, rows, NAMES))
+    tables = corner_tables(section(banner, rows, NAMES))
     assert list(tables) == ["tt", "ss"]
-    for corner, (capacitance, comparison, oxide, kit) in tables.items():
-        assert capacitance == NAMES + FILLS
-        assert comparison == DECAPS
-        assert oxide == DECAPS + FILLS
+    for corner, (capacitance, charge, kit, comparison, droop, oxide, oxide_nqs) in tables.items():
+        assert capacitance == charge == NAMES + KIT_ROWS
         assert kit == KIT_DECAPS
+        assert comparison == DECAPS
+        assert droop == oxide == oxide_nqs == DECAPS + KIT_ROWS
 
 
 def test_decaps_and_fills_come_from_the_cell_list():
@@ -129,10 +135,10 @@ def test_decaps_and_fills_come_from_the_cell_list():
 def test_a_cell_or_kit_fill_without_a_row_fails():
     banner, rows = case()
     with pytest.raises(DatasheetError, match="gu_xdecap_4 has no row at tt"):
-        datasheet.figures_section(banner, rows)
+        section(banner, rows)
     rows = [row for row in rows if not (row["cell"] == FILLS[1] and row["corner"] == "ss")]
     with pytest.raises(DatasheetError, match=re.escape(f"{FILLS[1]} has no row at ss")):
-        datasheet.figures_section(banner, rows, NAMES)
+        section(banner, rows, NAMES)
 
 
 @pytest.mark.parametrize("cell, corner, key", [
@@ -144,13 +150,17 @@ def test_a_cell_or_kit_fill_without_a_row_fails():
 def test_a_missing_figure_fails_naming_cell_corner_and_figure(cell, corner, key):
     banner, rows = case()
     with pytest.raises(DatasheetError, match=re.escape(f"{cell} at {corner} has no {key}")):
-        datasheet.figures_section(banner, edited(rows, cell, corner, **{key: ""}), NAMES)
+        section(banner, edited(rows, cell, corner, **{key: ""}), NAMES)
 
 
 def test_only_a_non_decap_has_no_series_resistance():
-    banner, rows = case()
-    text = "\n".join(datasheet.capacitance_table(datasheet.by_cell(rows, "tt"), "tt", NAMES))
-    assert "   * - gu_fill_3\n" + "     - 0.1627\n" * 3 + "     - 2e-05\n     - \n" in text
+    _, rows = case()
+    [capacitance] = tables_of(datasheet.capacitance_table(datasheet.by_cell(rows, "tt"), "tt", NAMES))
+    assert capacitance[0][5:9] == ["R_eff (ohm)", "R_eff NQS (ohm)", "mode spread 1 GHz (%)",
+                                   "mode spread 1 GHz NQS (%)"]
+    assert capacitance[1] == ["gu_fill_3", *["0.1627"] * 4, *["\\-"] * 4, "1e-06", "1e-06"]
+    [charge] = tables_of(datasheet.charge_table(datasheet.by_cell(rows, "tt"), "tt", NAMES))
+    assert charge[1] == ["gu_fill_3", "0.1627", "0.1627", "2e-05", "2e-05", *["\\-"] * 4]
 
 
 @pytest.mark.parametrize("cell, corner, values, match", [
@@ -163,7 +173,7 @@ def test_only_a_non_decap_has_no_series_resistance():
 def test_a_garbled_figure_fails(cell, corner, values, match):
     banner, rows = case()
     with pytest.raises(DatasheetError, match=re.escape(match)):
-        datasheet.figures_section(banner, edited(rows, cell, corner, **values), NAMES)
+        section(banner, edited(rows, cell, corner, **values), NAMES)
 
 
 # ----------------------------------------------------------------------
@@ -200,9 +210,8 @@ def test_worst_hold_follows_the_values_not_the_order():
 # Kit decaps and printed digits
 # ----------------------------------------------------------------------
 
-KIT_HEADER = ["cell", "C_eff 10 MHz (fF)", "C_eff 1 GHz (fF)", "R_eff (ohm)", "worst peak oxide over holds (V)",
-              "leakage VDD (nA)", "area (um2)", "C per um2 (fF/um2)", "droop (mV)", "switched C (fF)",
-              "switched C over C_eff"]
+KIT_HEADER = ["cell", "area (um2)", "C per um2 10 MHz (fF/um2)", "C per um2 10 MHz NQS (fF/um2)",
+              "C per um2 1 GHz (fF/um2)", "C per um2 1 GHz NQS (fF/um2)"]
 
 
 def kit_rows(rows, corner):
@@ -215,13 +224,16 @@ def test_kit_decaps_table_holds_every_width_with_its_figures():
     tt, ss = kit_rows(rows, "tt"), kit_rows(rows, "ss")
     assert tt[0] == ss[0] == KIT_HEADER
     assert [row[0] for row in tt[1:]] == [row[0] for row in ss[1:]] == KIT_DECAPS
-    assert tt[1][1:] == ["7.943", "7.943", "49.32", "4.2000", "1e-06", "3.7536", "2.12", "557.3", "3.79", "0.4771"]
-    assert ss[5][1:] == ["55.4", "55.36", "58", "4.2000", "0.000573", "15.0144", "3.69", "219", "8.33", "0.1504"]
+    assert tt[1][1:] == ["3.7536", "2.12", "2.12", "2.12", "2.11"]
+    assert ss[5][1:] == ["15.0144", "3.69", "3.69", "3.69", "1.56"]
+    [capacitance] = tables_of(datasheet.capacitance_table(datasheet.by_cell(rows, "tt"), "tt", NAMES))
+    decap_8 = next(row for row in capacitance if row[0] == KIT_DECAPS[3])
+    assert decap_8[1:] == ["34.82", "34.82", "34.81", "29.15", "57.38", "1642", "\\-", "\\-", "1e-06", "1e-06"]
 
 
 def test_every_row_of_the_cell_table_is_in_a_datasheet_table():
     banner, rows = case()
-    tables = corner_tables(datasheet.figures_section(banner, rows, NAMES))
+    tables = corner_tables(section(banner, rows, NAMES))
     for corner, found in tables.items():
         shown = {name for table in found for name in table}
         assert shown == {row["cell"] for row in rows if row["corner"] == corner}
@@ -232,7 +244,7 @@ def test_a_missing_kit_decap_row_fails_naming_it(cell, corner):
     banner, rows = case()
     kept = [row for row in rows if not (row["cell"] == cell and row["corner"] == corner)]
     with pytest.raises(DatasheetError, match=re.escape(f"{cell} has no row at {corner}")):
-        datasheet.figures_section(banner, kept, NAMES)
+        section(banner, kept, NAMES)
 
 
 @pytest.mark.parametrize("cell, corner, key", [
@@ -244,9 +256,9 @@ def test_a_missing_kit_decap_row_fails_naming_it(cell, corner):
 def test_a_missing_or_garbled_figure_of_a_kit_decap_fails(cell, corner, key):
     banner, rows = case()
     with pytest.raises(DatasheetError, match=re.escape(f"{cell} at {corner} has no {key}")):
-        datasheet.figures_section(banner, edited(rows, cell, corner, **{key: ""}), NAMES)
+        section(banner, edited(rows, cell, corner, **{key: ""}), NAMES)
     with pytest.raises(DatasheetError, match=re.escape(f"{cell} at {corner}: {key} is 5x")):
-        datasheet.figures_section(banner, edited(rows, cell, corner, **{key: "5x"}), NAMES)
+        section(banner, edited(rows, cell, corner, **{key: "5x"}), NAMES)
 
 
 def test_a_kit_row_gets_no_stress_ratio():
@@ -254,7 +266,7 @@ def test_a_kit_row_gets_no_stress_ratio():
     [oxide] = tables_of(datasheet.oxide_table(datasheet.by_cell(rows, "tt"), "tt", NAMES))
     ratios = {row[0]: row[-1] for row in oxide[1:]}
     assert ratios == {"gu_xdecap_8": "1.0262", "gu_xdecap_16": "1.0191", "gu_xdecap_lc_8": "0.8571",
-                      FILLS[0]: "\\-", FILLS[1]: "\\-"}
+                      **{name: "\\-" for name in KIT_ROWS}}
 
 
 def test_a_difference_of_a_tenth_of_a_percent_shows():
@@ -265,22 +277,28 @@ def test_a_difference_of_a_tenth_of_a_percent_shows():
     assert oxide[3] == ["gu_xdecap_lc_8", "3.1913", "3.4000", "4.2049", "4.2049", "10 ns", "1.0012"]
     assert oxide[4][1:5] == ["4.2000"] * 4
     [comparison] = tables_of(datasheet.comparison_table(table, "tt", NAMES))
-    assert comparison[3][1:4] == ["0.1982", "4.2049", "1.0012"]
+    assert [comparison[3][index] for index in (1, 3, 5)] == ["0.1982", "4.2049", "1.0012"]
     text = " ".join(datasheet.relief_text(table, "tt", "tt", NAMES))
     assert sentence(text, "gu_xdecap_lc_8").endswith("its worst is 4.2049 V held 10 ns, against 4.2000 V for its "
                                                      "kit fill.")
 
 
-def test_worst_peak_of_a_kit_decap_follows_the_values_in_both_orders():
+def oxide_rows(rows, corner, charge):
+    [table] = tables_of(datasheet.oxide_table(datasheet.by_cell(rows, corner), corner, NAMES, charge))
+    return {row[0]: row for row in table[1:]}
+
+
+@pytest.mark.parametrize("charge, suffix", [("shipped", ""), ("nqs", "_nqs")])
+def test_worst_peak_of_a_kit_decap_follows_the_values_in_both_orders(charge, suffix):
     _, rows = case()
     for short, long, hold in (("4.2049", "4.2", "1 ns"), ("4.2", "4.2049", "10 ns")):
-        changed = edited(rows, KIT_DECAPS[1], "tt", vox_1ns_v=short, vox_10ns_v=long, vox_peak_v="4.2049",
-                         vox_hold=hold)
-        assert kit_rows(changed, "tt")[2][4] == "4.2049"
+        changed = edited(rows, KIT_DECAPS[1], "tt", **{f"vox_1ns{suffix}_v": short, f"vox_10ns{suffix}_v": long,
+                                                       f"vox_peak{suffix}_v": "4.2049", f"vox_hold{suffix}": hold})
+        assert oxide_rows(changed, "tt", charge)[KIT_DECAPS[1]][4:6] == ["4.2049", hold]
         other = "10 ns" if hold == "1 ns" else "1 ns"
-        with pytest.raises(DatasheetError, match=re.escape(f"{KIT_DECAPS[1]} at tt: vox_peak_v 4.2049 V held "
+        with pytest.raises(DatasheetError, match=re.escape(f"{KIT_DECAPS[1]} at tt: vox_peak{suffix}_v 4.2049 V held "
                                                            f"{other} is not the worst")):
-            kit_rows(edited(changed, KIT_DECAPS[1], "tt", vox_hold=other), "tt")
+            oxide_rows(edited(changed, KIT_DECAPS[1], "tt", **{f"vox_hold{suffix}": other}), "tt", charge)
 
 
 # ----------------------------------------------------------------------
@@ -290,17 +308,20 @@ def test_worst_peak_of_a_kit_decap_follows_the_values_in_both_orders():
 def test_switched_capacitance_sits_beside_each_droop():
     _, rows = case()
     for corner, sixteen in (("tt", ["471", "228.4", "9.97", "0.1430"]), ("ss", ["423.9", "206.2", "9.64", "0.1406"])):
-        [comparison] = tables_of(datasheet.comparison_table(datasheet.by_cell(rows, corner), corner, NAMES))
-        assert comparison[0][4:8] == ["droop (mV)", "kit fill droop (mV)", "switched C (fF)",
-                                      "switched C over kit fill C_eff"]
-        assert comparison[2][4:8] == sixteen
-    [comparison] = tables_of(datasheet.comparison_table(datasheet.by_cell(rows, "tt"), "tt", NAMES))
-    assert comparison[1][4:8] == ["583.5", "283.1", "6.48", "0.1861"]
+        [droop] = tables_of(datasheet.droop_table(datasheet.by_cell(rows, corner), corner, NAMES))
+        assert droop[0] == ["cell", "droop (mV)", "droop NQS (mV)", "kit fill droop (mV)", "kit fill droop NQS (mV)",
+                            "switched C (fF)", "switched C over kit fill C_eff", "droop gain (mV)",
+                            "droop gain NQS (mV)"]
+        assert [droop[2][index] for index in (1, 3, 5, 6)] == sixteen
+    [droop] = tables_of(datasheet.droop_table(datasheet.by_cell(rows, "tt"), "tt", NAMES))
+    assert droop[1][1:] == ["583.5", "591.3", "283.1", "388.5", "6.48", "0.1861", "-300.4", "-202.8"]
+    assert droop[7][0] == KIT_DECAPS[3]
+    assert droop[7][1:] == ["283.1", "388.5", "\\-", "\\-", "6.48", "0.1861", "\\-", "\\-"]
 
 
 def test_droop_text_states_the_departure_from_the_thesis():
     banner, rows = case()
-    text = "\n".join(datasheet.figures_section(banner, rows, NAMES))
+    text = "\n".join(section(banner, rows, NAMES))
     assert 'The droop comes from the first transient setup of "Decoupling Capacitor Design Issues in 90nm CMOS" ' \
            "(section 4.3)." in text
     for said in ("switches a load of 0.1 times the C_eff of the equal-width kit fill",
@@ -320,11 +341,11 @@ def test_droop_text_states_the_departure_from_the_thesis():
 def test_a_missing_or_garbled_switched_capacitance_fails(cell, corner, key):
     banner, rows = case()
     with pytest.raises(DatasheetError, match=re.escape(f"{cell} at {corner} has no {key}")):
-        datasheet.figures_section(banner, edited(rows, cell, corner, **{key: ""}), NAMES)
+        section(banner, edited(rows, cell, corner, **{key: ""}), NAMES)
     with pytest.raises(DatasheetError, match=re.escape(f"{cell} at {corner}: {key} is 6.4x8")):
-        datasheet.figures_section(banner, edited(rows, cell, corner, **{key: "6.4x8"}), NAMES)
+        section(banner, edited(rows, cell, corner, **{key: "6.4x8"}), NAMES)
     with pytest.raises(DatasheetError, match=re.escape(f"{cell} at {corner}: {key} is nan")):
-        datasheet.figures_section(banner, edited(rows, cell, corner, **{key: "nan"}), NAMES)
+        section(banner, edited(rows, cell, corner, **{key: "nan"}), NAMES)
 
 
 @pytest.mark.parametrize("cell, key", [("gu_xdecap_pps_8", "droop_csw_ratio"), ("gu_xdecap_pp_8", "droop_csw_ff")])
@@ -349,9 +370,9 @@ def test_switched_ratio_must_agree_with_the_kit_fill_ceff():
         if fails:
             with pytest.raises(DatasheetError, match="gu_xdecap_8 at tt: droop_csw_ratio is .* but droop_csw_ff "
                                                      "over the C_eff of its kit fill is 0.186105"):
-                datasheet.figures_section(banner, changed, NAMES)
+                section(banner, changed, NAMES)
         else:
-            datasheet.figures_section(banner, changed, NAMES)
+            section(banner, changed, NAMES)
 
 
 def test_a_cell_must_switch_the_same_capacitance_as_its_kit_fill():
@@ -364,13 +385,13 @@ def test_a_cell_must_switch_the_same_capacitance_as_its_kit_fill():
         if fails:
             with pytest.raises(DatasheetError, match=re.escape(f"gu_xdecap_lc_8 at tt: droop_csw_ff is {value:.6g} "
                                                                "fF, but its kit fill switches 6.48 fF")):
-                datasheet.figures_section(banner, cell, NAMES)
+                section(banner, cell, NAMES)
             with pytest.raises(DatasheetError, match=re.escape("gu_xdecap_8 at tt: droop_csw_ff is 6.48 fF, but its "
                                                                f"kit fill switches {value:.6g} fF")):
-                datasheet.figures_section(banner, fill, NAMES)
+                section(banner, fill, NAMES)
         else:
-            datasheet.figures_section(banner, cell, NAMES)
-            datasheet.figures_section(banner, fill, NAMES)
+            section(banner, cell, NAMES)
+            section(banner, fill, NAMES)
 
 
 def test_switched_capacitance_must_exceed_its_load():
@@ -381,9 +402,9 @@ def test_switched_capacitance_must_exceed_its_load():
         if fails:
             with pytest.raises(DatasheetError, match=re.escape(f"{KIT_DECAPS[0]} at tt: droop_csw_ff is 0.7943 fF, "
                                                                "not above its load of 0.794301 fF")):
-                datasheet.figures_section(banner, changed, NAMES)
+                section(banner, changed, NAMES)
         else:
-            datasheet.figures_section(banner, changed, NAMES)
+            section(banner, changed, NAMES)
 
 
 def driver_share(rows, corner="tt"):
@@ -407,6 +428,271 @@ def test_driver_share_names_each_kit_decap_over_the_load_share():
 
 
 # ----------------------------------------------------------------------
+# Charge models
+# ----------------------------------------------------------------------
+
+# the NQS column of each figure that the NQS cards take again
+NQS_HEADERS = {"ceff_ac_ff":         "C_eff 10 MHz NQS (fF)",
+               "ceff_step_ff":       "step C_eff NQS (fF)",
+               "ceff_agree_pct":     "step against AC NQS (%)",
+               "ceff_1g_ff":         "C_eff 1 GHz NQS (fF)",
+               "ceff_1g_mode_pct":   "mode spread 1 GHz NQS (%)",
+               "reff_ohm":           "R_eff NQS (ohm)",
+               "density_ratio":      "density ratio NQS",
+               "vox_100ps_v":        "held 100 ps NQS (V)",
+               "vox_1ns_v":          "held 1 ns NQS (V)",
+               "vox_10ns_v":         "held 10 ns NQS (V)",
+               "vox_peak_v":         "worst NQS (V)",
+               "vox_hold":           "worst held NQS",
+               "stress_ratio":       "stress ratio NQS",
+               "droop_mv":           "droop NQS (mV)",
+               "droop_gain_mv":      "droop gain NQS (mV)",
+               "ramp_slope_a_per_s": "rise slope NQS (A/s)",
+               "ramp_cavg_ff":       "average C NQS (fF)"}
+
+# NQS figures that a kit row does not carry, because it is its own kit fill or has no inner node
+KIT_BLANK = {"ceff_1g_mode_pct", "density_ratio", "stress_ratio", "droop_gain_mv"}
+
+
+def corner_cells(lines):
+    """Header and rows by cell of each table, per corner section."""
+    text = "\n".join(lines)
+    sections = re.split(r"^2\.\d Corner (\w+),.*$", text, flags=re.M)[1:]
+    return {corner: [(table[0], {row[0]: row for row in table[1:]}) for table in tables_of(body.split("\n"))]
+            for corner, body in zip(sections[::2], sections[1::2])}
+
+
+def as_printed(printed, value):
+    """Whether a printed figure is value rounded to its digits."""
+    mantissa, _, power = printed.partition("e")
+    places = len(mantissa.split(".")[1]) if "." in mantissa else 0
+    return abs(float(printed) - value) <= 0.5001 * 10 ** (int(power or 0) - places)
+
+
+def without_column(tmp_path, rows, banner, key):
+    path = tmp_path / "cells.csv"
+    with open(path, "w", newline="") as handle:
+        handle.write(f"# {banner}; do not edit\n")
+        writer = csv.DictWriter(handle, fieldnames=[name for name in rows[0] if name != key], extrasaction="ignore")
+        writer.writeheader()
+        writer.writerows(rows)
+    return datasheet.read_generated(str(path))
+
+
+def test_every_nqs_figure_has_a_column():
+    assert set(NQS_HEADERS) == set(characterise.NQS_FIGURES)
+
+
+def test_nqs_columns_hold_every_decap_and_kit_row_at_both_corners():
+    banner, rows = case()
+    tables = corner_cells(section(banner, rows, NAMES))
+    assert list(tables) == ["tt", "ss"]
+    for corner, found in tables.items():
+        csv_rows = {row["cell"]: row for row in rows if row["corner"] == corner}
+        for key, header in NQS_HEADERS.items():
+            nqs = characterise.charge_key(key, "nqs")
+            for name in DECAPS + KIT_ROWS:
+                shown = [(columns, table[name]) for columns, table in found if header in columns and name in table]
+                if name in KIT_ROWS and key in KIT_BLANK:
+                    assert csv_rows[name][nqs] == ""
+                    assert all(row[columns.index(header)] == "\\-" for columns, row in shown)
+                    continue
+                assert shown, f"{name} at {corner} has no column {header}"
+                for columns, row in shown:
+                    printed = row[columns.index(header)]
+                    if key == "vox_hold":
+                        assert printed == csv_rows[name][nqs]
+                    else:
+                        assert as_printed(printed, float(csv_rows[name][nqs])), (name, corner, header, printed)
+
+                    # a figure's shipped twin sits to its left, except in the oxide table of the NQS cards
+                    if "worst held NQS" not in columns:
+                        assert columns[columns.index(header) - 1] == header.replace(" NQS", "")
+
+
+def test_mode_spread_is_given_for_the_cross_coupled_cells_on_both_models():
+    _, rows = case()
+    [capacitance] = tables_of(datasheet.capacitance_table(datasheet.by_cell(rows, "ss"), "ss", NAMES))
+    spreads = {row[0]: row[7:9] for row in capacitance[1:]}
+    assert spreads["gu_xdecap_8"] == ["8.02", "9.85"]
+    assert spreads["gu_xdecap_lc_8"] == ["14.52", "22.57"]
+    assert {name: spreads[name] for name in ["gu_fill_3", *KIT_ROWS]} == \
+        {name: ["\\-", "\\-"] for name in ["gu_fill_3", *KIT_ROWS]}
+
+
+@pytest.mark.parametrize("key", ["reff_nqs_ohm", "ceff_ac_nqs_ff", "ceff_1g_nqs_ff", "ceff_1g_mode_pct",
+                                 "ceff_1g_mode_nqs_pct", "vox_hold_nqs", "density_ratio_nqs", "stress_ratio_nqs",
+                                 "droop_gain_nqs_mv", "ramp_slope_nqs_a_per_s", "ramp_cavg_ff"])
+def test_a_table_without_an_nqs_or_mode_column_fails(tmp_path, key):
+    banner, rows = case()
+    banner, rows = without_column(tmp_path, rows, banner, key)
+    assert key not in rows[0]
+    with pytest.raises(DatasheetError, match=rf"at (tt|ss) has no {key}, because the table has no such column"):
+        section(banner, rows, NAMES)
+
+
+@pytest.mark.parametrize("cell, corner, values, match", [
+    ("gu_xdecap_16", "ss", {"reff_nqs_ohm": ""}, "gu_xdecap_16 at ss has no reff_nqs_ohm"),
+    (KIT_DECAPS[2], "tt", {"ramp_slope_nqs_a_per_s": "2e4x"},
+     f"{KIT_DECAPS[2]} at tt: ramp_slope_nqs_a_per_s is 2e4x"),
+    (FILLS[1], "ss", {"vox_hold_nqs": ""}, f"{FILLS[1]} at ss has no vox_hold_nqs"),
+    ("gu_xdecap_8", "ss", {"ceff_1g_mode_nqs_pct": ""}, "gu_xdecap_8 at ss has no ceff_1g_mode_nqs_pct"),
+    ("gu_xdecap_lc_8", "tt", {"stress_ratio_nqs": "0.9"},
+     "gu_xdecap_lc_8 at tt: stress_ratio_nqs is 0.9, but its peak oxide voltage over that of its kit fill is"),
+    ("gu_xdecap_8", "tt", {"vox_hold_nqs": "100 ps"},
+     "gu_xdecap_8 at tt: vox_peak_nqs_v 4.64468 V held 100 ps is not the worst"),
+    (KIT_DECAPS[4], "ss", {"droop_nqs_mv": "nan"}, f"{KIT_DECAPS[4]} at ss: droop_nqs_mv is nan")])
+def test_a_missing_or_garbled_nqs_figure_fails(cell, corner, values, match):
+    banner, rows = case()
+    with pytest.raises(DatasheetError, match=re.escape(match)):
+        section(banner, edited(rows, cell, corner, **values), NAMES)
+
+
+def test_charge_section_gives_the_copy_and_what_stays_on_the_shipped_cards():
+    banner, rows = case()
+    text = " ".join(datasheet.charge_section(CHECK, banner, rows))
+    for said in ("The kit's BSIM4 cards set trnqsmod and acnqsmod to 0",
+                 "On these cards sky130_fd_sc_hd__decap_8 reads an R_eff of 57.38 ohm at tt, 1.80 V, 25 C, against "
+                 "1642 ohm on a copy of the models with both flags at 1.",
+                 "as gu_ceff_nqs_ff, gu_ceff_1ghz_nqs_ff, gu_reff_nqs_ohm, gu_vox_peak_nqs_v,",
+                 "It sets trnqsmod and acnqsmod to 1 on every card of continuous/models_fet.spice, makes the "
+                 "includes of sky130.lib.spice absolute and changes nothing else.",
+                 "The special, rf and legacy cards that the corner files take from libs.ref stay quasi-static",
+                 "start-up is not run on the NQS cards, so both are given on the shipped cards only",
+                 "The specification's sign-off rows are judged on the shipped cards"):
+        assert said in text
+
+
+def check_case(tmp_path, change):
+    with open(CHECK) as handle:
+        lines = handle.read().splitlines()
+    path = tmp_path / "reff_check.csv"
+    path.write_text("\n".join(change(lines)) + "\n")
+    return str(path)
+
+
+def test_hand_check_reads_its_figures_and_names_its_run():
+    banner, rows = case()
+    lines = datasheet.charge_section(CHECK, banner, rows)
+    [table] = tables_of(lines)
+    assert table[0] == ["part", "model", "W (um)", "L (um)", "I_d at 50 mV (uA)", "R_ch (ohm)", "R_ch/12 (ohm)",
+                        "Cox (fF/um2)", "C (fF)", "R_eff (ohm)"]
+    assert table[1] == ["xdut.x0", "sky130_fd_pr__pfet_01v8_hvt", "0.87", "2.89", "0.797", "62745", "5229", "8.16",
+                        "20.53", "\\-"]
+    assert table[2] == ["xdut.x1", "sky130_fd_pr__nfet_01v8", "0.55", "2.89", "2.28", "21911", "1826", "8.32",
+                        "13.23", "\\-"]
+    assert [[row[0], row[-2], row[-1]] for row in table[3:]] == [["rest", "1.061", "\\-"], ["hand", "\\-", "1808"],
+                                                                  ["bench", "34.82", "1642"]]
+    text = " ".join(lines)
+    assert "The NQS R_eff is checked by hand on sky130_fd_sc_hd__decap_8 at tt, 1.80 V, 25 C." in text
+    assert "It was made by `python -m gucap liberty` at commit 0123abcd45, with the kit's combined models " \
+           "(libs.tech/combined/sky130.lib.spice) and its NQS copy." in text
+    assert "The hand R_eff of 1808 ohm is 10.1% above the bench's 1642 ohm, within the 15% allowed." in text
+    assert 'Equation 2.2 of "Decoupling Capacitor Design Issues in 90nm CMOS" (section 2.2) gives ' \
+           "R_eff = L / (6 mu Cox W (VGS - VT)), which is R_ch/6." in text
+    assert "so the two halves are in parallel and give R_ch/12, half the figure of equation 2.2" in text
+    assert "reff_check" not in text and "decoupling-capacitor" not in text
+
+
+def test_hand_check_outside_its_limit_says_so(tmp_path):
+    banner, rows = case()
+    path = check_case(tmp_path, lambda lines: [line.replace("1808.07", "2000") for line in lines])
+    text = " ".join(datasheet.charge_section(path, banner, rows))
+    assert "The hand R_eff of 2000 ohm is 21.8% above the bench's 1642 ohm, outside the 15% allowed." in text
+
+
+def dropped(lines, column):
+    index = lines[2].split(",").index(column)
+    return lines[:2] + [",".join(cell for number, cell in enumerate(line.split(",")) if number != index)
+                        for line in lines[2:]]
+
+
+@pytest.mark.parametrize("change, match", [
+    (lambda lines: ["# hand check"] + lines[1:], "does not start with the line of the run that made it"),
+    (lambda lines: [lines[0].replace("0123abcd45", "89abcdef01")] + lines[1:],
+     "is from commit 89abcdef01 and the cell table from 0123abcd45"),
+    (lambda lines: [lines[0].replace(" at commit 0123abcd45", "")] + lines[1:], "names no commit"),
+    (lambda lines: lines[:1] + lines[2:], "does not name the cell and corner of the check in its second line"),
+    (lambda lines: dropped(lines, "cox_ff_per_um2"), "has no column cox_ff_per_um2"),
+    (lambda lines: [line.replace("2.28192e-06", "2.28x") for line in lines], "xdut.x1: id_a is 2.28x"),
+    (lambda lines: [line.replace("62744.9", "") for line in lines], "xdut.x0 has no r_ch_ohm"),
+    (lambda lines: [line for line in lines if not line.startswith("hand,")], "holds 0 rows named hand, not 1"),
+    (lambda lines: lines + lines[-1:], "holds 2 rows named bench, not 1"),
+    (lambda lines: lines[:3] + lines[5:], "holds no device row"),
+    (lambda lines: [line.replace("1825.95", "1900") for line in lines],
+     "xdut.x1: r12_ohm is 1900, but r_ch_ohm / 12 is 1825.95"),
+    (lambda lines: [line.replace("21911.4", "20000") for line in lines],
+     "xdut.x1: r_ch_ohm is 20000, but 50 mV over id_a is 21911.4"),
+    (lambda lines: [line.replace("20.5253", "21") for line in lines], "xdut.x0: c_ff is 21, but Cox W L is 20.5253"),
+    (lambda lines: [line.replace("1.0606", "2") for line in lines],
+     "bench: c_ff is 34.8182, but the sum of the channels and the rest is 35.7576"),
+    (lambda lines: [line.replace("1642.15", "1700") for line in lines],
+     "the bench reads 1700, but the cell table gives sky130_fd_sc_hd__decap_8 at tt reff_nqs_ohm 1642.15"),
+    (lambda lines: [lines[0], "# gu_xdecap_4 at tt, NQS cards"] + lines[2:], "gu_xdecap_4 has no row at tt")])
+def test_a_garbled_hand_check_fails(tmp_path, change, match):
+    banner, rows = case()
+    path = check_case(tmp_path, change)
+    with pytest.raises(DatasheetError, match=re.escape(match)):
+        section(banner, rows, NAMES, path)
+
+
+def test_a_missing_hand_check_fails_and_writes_nothing(tmp_path):
+    out = tmp_path / "datasheet.rst"
+    missing = str(tmp_path / "reff_check.csv")
+    with pytest.raises(DatasheetError, match=re.escape(f"{missing} is missing")):
+        datasheet.write(THESIS, STUDY, CURVES, str(out), NAMES, missing)
+    garbled = check_case(tmp_path, lambda lines: [line.replace("2.28192e-06", "2.28x") for line in lines])
+    with pytest.raises(DatasheetError, match="id_a is 2.28x"):
+        datasheet.write(THESIS, STUDY, CURVES, str(out), NAMES, garbled)
+    assert not out.exists()
+    assert not (tmp_path / "figures").exists()
+
+
+def test_mode_section_gives_the_spread_and_how_it_is_set():
+    _, rows = case()
+    text = " ".join(datasheet.mode_section(rows, NAMES))
+    for said in ("At tt, 1.80 V, 25 C, gu_xdecap_8 reads 12.39 fF at 1 GHz in one mode and 12.83 fF in the other "
+                 "on the shipped cards.",
+                 "with 1 pA into X and out of Y and then the reverse",
+                 "must hold X and Y within 1 mV of their rails, or the run fails",
+                 "The tables give the lower C_eff and the higher R_eff of the two runs",
+                 "The spread has no limit.",
+                 "The largest spread is 22.57%, that of gu_xdecap_lc_8 at ss on the NQS cards."):
+        assert said in text
+
+
+def test_plot_of_both_charge_models_takes_four_curves():
+    picked = datasheet.charge_curves(CURVES, "0123abcd45")
+    assert [(name, charge) for name, charge, _ in picked] == [(FILLS[0], "shipped"), (FILLS[0], "nqs"),
+                                                              ("gu_xdecap_8", "shipped"), ("gu_xdecap_8", "nqs")]
+    at_1g = {(name, charge): dict(zip(*curve))[1e9] for name, charge, curve in picked}
+    assert at_1g == {(FILLS[0], "shipped"): 34.8, (FILLS[0], "nqs"): 29.14, ("gu_xdecap_8", "shipped"): 12.4,
+                     ("gu_xdecap_8", "nqs"): 11.75}
+
+
+def test_missing_nqs_curve_fails_before_any_plot(tmp_path):
+    curves = tmp_path / "curves"
+    shutil.copytree(CURVES, curves)
+    (curves / "ceff_gu_xdecap_8_tt_nqs.csv").unlink()
+    banner, rows = case()
+    with pytest.raises(DatasheetError, match=r"ceff_gu_xdecap_8_tt_nqs.csv is missing"):
+        datasheet.plot(str(curves), str(tmp_path / "figures"), banner, rows, NAMES)
+    assert not (tmp_path / "figures").exists()
+
+
+def test_plots_say_how_the_nqs_figures_supply_the_channel_resistance():
+    _, rows = case()
+    text = " ".join(datasheet.plots_section(rows, NAMES))
+    assert "quasi-static models carry no distributed channel resistance" not in text
+    assert "At 1 GHz the kit fills keep at least 99.9% of their 10 MHz capacitance, because the shipped cards give " \
+           "a plain decap no channel resistance. On the NQS cards of section 2.1, which supply it, they keep 63.5% " \
+           "to 83.7%, and Figure 4 sets the two models side by side." in text
+    assert "At 1 GHz sky130_fd_sc_hd__decap_8 keeps 83.7% of its 10 MHz capacitance on the NQS cards against " \
+           "100.0% on the shipped cards, and gu_xdecap_8 keeps 45.9% against 48.3%." in text
+    assert "   Figure 4: C_eff against frequency on the shipped and the NQS cards, tt, 1.80 V, 25 C." in text
+
+
+# ----------------------------------------------------------------------
 # One source for the pulse, corners and ramps
 # ----------------------------------------------------------------------
 
@@ -419,8 +705,9 @@ def test_a_change_of_the_pulse_reaches_the_datasheet(monkeypatch):
     monkeypatch.setattr(transient, "PULSE_EDGE", 50e-12)
     monkeypatch.setitem(transient.HOLD_NAMES, "100ps", "0.1 ns")
     banner, rows = thesis_case()
-    rows = [dict(row, vox_hold="0.1 ns") if row["vox_hold"] == "100 ps" else row for row in rows]
-    text = "\n".join(datasheet.figures_section(banner, rows, NAMES) + datasheet.thesis_section(THESIS, banner, rows)
+    rows = [{key: "0.1 ns" if key.startswith("vox_hold") and value == "100 ps" else value
+             for key, value in row.items()} for row in rows]
+    text = "\n".join(section(banner, rows, NAMES) + datasheet.thesis_section(THESIS, banner, rows)
                      + datasheet.plots_section(rows, NAMES))
     assert "4.2 V" not in text and "100 ps" not in text
     for said in ("VPWR is pulsed from VDD to 3.9 V with 50 ps edges, held there for 0.1 ns, 1 ns or 10 ns",
@@ -437,8 +724,8 @@ def test_start_up_sentence_follows_the_corners_temperatures_and_ramps(monkeypatc
     monkeypatch.setattr(transient, "RAMPS_NS", (100.0, 2500.0))
     monkeypatch.setattr(characterise, "corners", lambda: [characterise.Corner("tt", "tt", 1.8, 27.0)])
     banner, rows = case()
-    text = "\n".join(datasheet.figures_section(banner, rows, NAMES))
-    assert re.findall(r"^2\.\d Corner .*$", text, flags=re.M) == ["2.1 Corner tt, 1.80 V, 27 C"]
+    text = "\n".join(section(banner, rows, NAMES))
+    assert re.findall(r"^2\.\d Corner .*$", text, flags=re.M) == ["2.3 Corner tt, 1.80 V, 27 C"]
     assert "The start-up is the worst over 100 ns and 2.5 us ramps at -55 and 125 C, at the process and VDD of " \
            "the corner" in text
 
@@ -449,16 +736,22 @@ def test_start_up_sentence_follows_the_corners_temperatures_and_ramps(monkeypatc
 
 def test_write_makes_text_and_plots(tmp_path):
     out = tmp_path / "datasheet.rst"
-    assert datasheet.write(THESIS, STUDY, CURVES, str(out), NAMES) == str(out)
+    assert datasheet.write(THESIS, STUDY, CURVES, str(out), NAMES, CHECK) == str(out)
     text = out.read_text()
     assert text.count("made by `python -m gucap liberty` at commit 0123abcd45, with the kit's combined models "
                       "(libs.tech/combined/sky130.lib.spice), on the netlists") == 1
-    assert text.count("0123abcd45") == 2
+    assert text.count("0123abcd45") == 3
     assert re.findall(r"^(\d \w.*)\n=+$", text, flags=re.M) == \
         ["1 Cells", "2 Figures", "3 Designs of the thesis", "4 Plots", "5 Droop study"]
-    for name in ("ceff_tt.png", "droop_tt.png", "vox_tt.png"):
+    assert re.findall(r"^(2\.\d \w.*)\n-+$", text, flags=re.M) == \
+        ["2.1 Charge models", "2.2 Operating point of the cross-coupled cells", "2.3 Corner tt, 1.80 V, 25 C",
+         "2.4 Corner ss, 1.60 V, 100 C"]
+    for name in ("ceff_tt.png", "droop_tt.png", "vox_tt.png", "ceff_models_tt.png"):
         assert f".. figure:: figures/{name}" in text
-        assert (tmp_path / "figures" / name).stat().st_size > 10000
+        path = tmp_path / "figures" / name
+        assert path.stat().st_size > 10000
+        with open(path, "rb") as handle:
+            assert b"generated by `python -m gucap datasheet`" in handle.read(4096)
 
 
 def test_droop_study_when_every_design_wins_or_a_gain_is_garbled(tmp_path):
@@ -585,7 +878,7 @@ def test_a_table_of_the_older_columns_fails_the_run(tmp_path):
     out = tmp_path / "datasheet.rst"
     with pytest.raises(DatasheetError, match=re.escape(f"{TABLE}: sky130_fd_sc_hd__decap_8 at tt has no "
                                                        "vox_gd_p_v, because the table has no such column")):
-        datasheet.write(TABLE, STUDY, CURVES, str(out), NAMES)
+        datasheet.write(TABLE, STUDY, CURVES, str(out), NAMES, CHECK)
     assert not out.exists()
     assert not (tmp_path / "figures").exists()
 

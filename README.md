@@ -30,7 +30,7 @@ make block   # the same, then the routed gcd block with the decap fill, in build
 make test    # make lib, then pytest beside the block flow, then the whole sign-off
 ```
 
-`make lib` runs the characterisation on one worker a core and `make block` gives the flow one thread a core. Both take `JOBS` (for example `make test JOBS=2`), which holds them to fewer cores on a shared machine. `make gds CELL=NAME` rewrites one cell's GDS, `make sizing` reruns the start-up aid sweep of doc/design_review.rst, and `make update` copies the built LEF, Verilog, Liberty, cell table and R_eff hand check over the committed ones. `make study` reruns the droop study on the schematics (doc/droop_study.csv), `make bench` times the fill step's planning on the committed gcd floor tiled 1 x 1, 2 x 2, 4 x 4 and 8 x 8 and prints each time over that of one copy, and `make datasheet` writes doc/datasheet.rst and its plots from the committed cell table and the curves of the last `make lib`, which must come from the same commit as the table. The datasheet needs matplotlib, which that target installs.
+`make lib` runs the characterisation on one worker a core and `make block` gives the flow one thread a core. Both take `JOBS` (for example `make test JOBS=2`), which holds them to fewer cores on a shared machine. `make gds CELL=NAME` rewrites one cell's GDS, `make sizing` reruns the start-up aid sweep of doc/design_review.rst, and `make update` copies the built LEF, Verilog, Liberty, cell table and R_eff hand check over the committed ones. `make study` reruns the droop study on the schematics (doc/droop_study.csv), `make bench` times the fill step's planning on the committed gcd floor tiled 1 x 1, 2 x 2, 4 x 4 and 8 x 8 and prints each time over that of one copy, and `make datasheet` writes doc/datasheet.rst and its plots from the committed cell table, the committed R_eff hand check (doc/reff_check.csv) and the curves of the last `make lib`, which must all come from the same commit. The datasheet needs matplotlib, which that target installs.
 
 ## 3 Characterisation
 
