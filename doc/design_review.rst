@@ -337,8 +337,8 @@ The independent checks of tests/test_bench.py compare each kind of figure once w
      - 10.00 fF, 1000 ohm, 10 ps
      - 0.1%, 2% for the step
    * - step time constant
-     - R_eff C_eff, 148.2 ps
-     - 173.2 ps, 16.9% above
+     - R_eff C_eff, 148.8 ps (5803 ohm, the higher of the two source and drain modes, doc/cells.csv of section 12.1)
+     - 173.2 ps, 16.4% above
      - 15%, listed miss check:step_tau_gu_xdecap_8
    * - final droop
      - equation 4.4 of the thesis, with C_switched the charge that inv_2 and its load draw from an ideal supply over VDD (6.48 fF)
@@ -368,6 +368,14 @@ The independent checks of tests/test_bench.py compare each kind of figure once w
      - the same bench at the default gmin of 1e-12 S
      - 1.800 pA, refused
      - gmin at most 1e-18 S
+   * - R_eff under NQS
+     - the kit's decap_8, each channel a distributed RC line of R_ch from the model's drain current at Vds = 50 mV (R_ch/12 at low frequency), through the bench's fit, 1808 ohm (tests/test_channel.py, section 12.1)
+     - 1642 ohm, 10% below the hand value
+     - 15%
+   * - C_eff at 1 GHz in both source and drain modes
+     - the two modes of gu_xdecap_8 (V1), 12.39 and 12.85 fF
+     - 12.40 and 12.84 fF
+     - 1%
 
 The sense checks of tests/test_bench.py run case netlists of tests/cases/ at tt against the extracted 8-site kit fill, or against each other, and are given in the following table. A copy of the benches (then gucap/bench.py) with the stress ratio and the density ratio inverted and the droop gain's sign flipped fails all of them. The three functions are now in gucap/bench/figures.py.
 
@@ -392,7 +400,7 @@ The sense checks of tests/test_bench.py run case netlists of tests/cases/ at tt 
      - 0.483, and 2.07 the other way
      - below 1, and above 1
 
-The step time constant is the first moment of the current that the 10 mV step draws, less half the edge, which equals R C for a series RC and for any RC network equals the low-frequency series resistance times C. The fit of R_eff over 10 MHz to 10 GHz reads 5780 ohm, under the 6849 ohm of the real part of Z at 10 MHz, because the cell's channel resistance is distributed and its C_eff falls above 200 MHz. The miss stays listed and the fit is kept as the plan defines it.
+The step time constant is the first moment of the current that the 10 mV step draws, less half the edge, which equals R C for a series RC and for any RC network equals the low-frequency series resistance times C. The fit of R_eff over 10 MHz to 10 GHz reads 5803 ohm, under the 6847 ohm of the real part of Z at 10 MHz in the same mode, because the cell's channel resistance is distributed and its C_eff falls above 200 MHz. The miss stays listed and the fit is kept as the plan defines it.
 
 5 Droop study
 =============
@@ -456,7 +464,7 @@ The droop row asks for three cells that droop less than their equal-width kit fi
      - 8.8
      - reference, not a cell of the plan: plain N+P decap on the gucap rows
 
-No planned cell and no candidate wins at either corner, so improved_cells is 0 and the row stays binding and open. The kit's quasi-static models give a plain decap no channel resistance, while every cross-coupled cell charges its gates through a channel, and every gated cell through its header. The closest design is the 24-site gated cell whose PMOS half is a plain decap, 21.5 mV short at ss and 24.3 mV at tt. The only design that wins is a reference outside the plan, a plain N+P decap on the gucap rows (gu_pdecap_8_ref), which gains 9.5 mV at tt because the gucap rows are a little wider than the kit's (nfet 0.60 um against 0.55 um). The row therefore can't be met by cross-coupled or gated cells in these models. The cross-coupled cells trade droop for a lower peak oxide voltage, as in the thesis (section 4.6). The candidates' sizes are estimates for layouts not yet drawn, taken from the template rows and the rules, and each cell is measured again once drawn. The sizing gave three findings for the cells to come, and the first two now stand against the drawn cells.
+No planned cell and no candidate wins at either corner, so improved_cells is 0 and the row stays binding and open. The kit's shipped cards, which are quasi-static, give a plain decap no channel resistance, while every cross-coupled cell charges its gates through a channel, and every gated cell through its header. The study runs on the shipped cards. Under the NQS copy of section 12 no library cell gains either (droop_gain_nqs_mv of doc/cells.csv). The closest design is the 24-site gated cell whose PMOS half is a plain decap, 21.5 mV short at ss and 24.3 mV at tt. The only design that wins is a reference outside the plan, a plain N+P decap on the gucap rows (gu_pdecap_8_ref), which gains 9.5 mV at tt because the gucap rows are a little wider than the kit's (nfet 0.60 um against 0.55 um). The row therefore can't be met by cross-coupled or gated cells in these models. The cross-coupled cells trade droop for a lower peak oxide voltage, as in the thesis (section 4.6). The candidates' sizes are estimates for layouts not yet drawn, taken from the template rows and the rules, and each cell is measured again once drawn. The sizing gave three findings for the cells to come, and the first two now stand against the drawn cells.
 
 - Mod2 and Mod3 at 8 sites: the widened nwell's step keeps 0.635 um from the cell side (R4), 0.34 um from the NMOS diffusion and 0.18 um from the added P+ diffusion, which leaves a window of 0.90 um. Kept out of the channel band, the added PMOS would be 0.02 um wide, so it is drawn as the lower part of a top-row finger run through the band (W 0.795 um). The candidates then carry about 2.5 um2 of gate against 3.42 um2 for gu_xdecap_8 and 4.10 um2 for decap_8, so the same-area premise of the thesis (section 4.6) does not hold in this template. The drawn gu_xdecap_pp_8 runs one PMOS finger (W 1.67 um, L 0.33 um) from the top row down through the window, and joins the window's gates by a poly bar under the window to the long finger beside it. It carries 2.27 um2 of gate, aids included, and measures 17.7 fF at 10 MHz and 16.3 fF at 1 GHz at tt, with 2.3 kohm of R_eff against 5.8 kohm for gu_xdecap_8 (doc/cells.csv). The drawn gu_xdecap_pps_8 is given in section 10.
 - Mod1: with a 0.35 um aid the long-channel pair reaches its on-state in 12.2 us at ss and -40 C, against 1000 ns allowed. An aid of 0.7 um gives 0.27 us and 1.0 um gives 23 ns in the same schematic sweep (doc/sizing.csv, `python -m gucap.sizing` at commit e23e69366a). The drawn cell carries a 0.65 um aid and starts in 205 ns at worst on its extracted netlist (section 3).
@@ -869,7 +877,7 @@ The PMOS side was sized in `python -m gucap.sizing --extracted` at commit c9d509
      - 16.37
      - 1.0007
 
-The capacitance at 1 GHz follows the PMOS gate area on Y, because the kit's quasi-static models give the PMOS channel no resistance and the small NMOS that charges those gates keeps the roll-off to 9% at 1 GHz. The widest window with the shortest aid that carries a contact gives the most, 16.68 fF at 1 GHz in 10.01 um2, and starts within 1 ns at worst (ss, -40 C, 10 ns ramp), so no longer aid is needed. Every variant peaks at 4.20 V to 4.21 V held 1 ns or 10 ns, so the sweep does not trade stress against capacitance.
+The capacitance at 1 GHz follows the PMOS gate area on Y, because the kit's shipped cards, which are quasi-static, give the PMOS channel no resistance (under the NQS copy of section 12 gu_xdecap_pps_8 keeps 16.33 fF at tt), and the small NMOS that charges those gates keeps the roll-off to 9% at 1 GHz. The widest window with the shortest aid that carries a contact gives the most, 16.68 fF at 1 GHz in 10.01 um2, and starts within 1 ns at worst (ss, -40 C, 10 ns ramp), so no longer aid is needed. Every variant peaks at 4.20 V to 4.21 V held 1 ns or 10 ns, so the sweep does not trade stress against capacitance.
 
 The characterisation at commit 8c77dc91ae (doc/cells.csv) sets the cell beside gu_xdecap_pp_8 at tt as follows: 18.41 fF against 17.69 fF at 10 MHz, 16.68 fF against 16.28 fF at 1 GHz, R_eff 2482 ohm against 2316 ohm, and a 100 ps peak of 4.102 V against 4.132 V. At ss both give 14.4 fF at 1 GHz, so the fill counts them alike. The thesis's Mod3 (section 4.6) lowers R_eff greatly against Mod2. Here the fit reads 7% more R_eff for Mod3, although its NMOS has 26% more W/L, and the cause was not isolated. The second setup gives the two cells nearly the same response (2.23e4 A/s against 2.36e4 A/s, 17.38 fF against 16.79 fF), and section 3 of doc/datasheet.rst sets both beside the thesis's five designs.
 
@@ -1006,3 +1014,40 @@ A review of the landed fill step and benches found that three drop picks of the 
 The ratio for 64 copies moved between 44 and 65 over repeated runs on this machine. The search that compared every gap with every other took 38.9 s for 64 stacked copies against 0.18 s for one, 216 times as long. On the committed gcd floor the plan of the package at commit 4110595 places the same 116 cells, at the same places and with the same drops, as that of commit 8d27643, which still compared every gap with every other.
 
 The floor and voltage file in tests/cases/fill/ come from the fill step of a `make flow` run on commit 8d27643 with gucap/fill.py and block/fill.tcl of commit 4110595 in its tree. The characterisation at commit 96c6ce75f6 repeats that build's figures unchanged and adds only the two switched-capacitance columns. The step's report of that flow equals the report of the flow of commit 8d27643 line for line, but for the words of the stress bound.
+
+12 Cases of the fourth reading
+==============================
+
+A probe of the kit's decap with the BSIM4 NQS flags set found that the shipped cards give a plain decap no channel resistance, so every decap and kit row is now characterised under the shipped cards and under a derived NQS copy of the models. The findings V1 to V3 of the fourth reading of the plan apply to that change, and are given in the following table. V4 is case 3 of section 11, and V5 belongs to the symbiotic study, which is not built yet (signoff/pending, unbuilt:study:symbiotic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - case
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - V1
+     - high
+     - In its on-state a cross-coupled cell holds its inner devices at Vds = 0, and the sign of the operating point's residue picks BSIM4's source and drain mode. gu_xdecap_8 read 12.39 fF at 1 GHz at tt with the bench's nodeset and 12.85 fF without it, at the same node voltages. A limit on the spread would fail a cell that is in its on-state.
+     - The AC bench runs once with 1 pA into X and out of Y and once the other way, and publishes the lower C_eff and the higher R_eff with the spread at 1 GHz as ceff_1g_mode_pct, which carries no limit. X and Y must lie within 1 mV of their rails at the operating point, or the run fails with the cell named.
+     - tests/test_bench.py: test_both_modes_of_gu_xdecap_8_at_one_point (12.39 and 12.85 fF within 1%), test_cell_held_in_its_off_state_fails (tests/cases/gu_case_offstate.spice), test_operating_point_on_state_just_past_one_millivolt and test_published_mode_takes_lower_ceff_and_higher_reff_in_both_orders.
+   * - V2
+     - high
+     - A bound read from the shipped figures alone admits a cross-coupled cell whose gate nodes lag further under NQS. gu_xdecap_8 peaks at 4.297 V over the three holds at tt with the shipped cards and at 4.645 V with NQS.
+     - Every hold runs under both models (vox_100ps_nqs_v to vox_peak_nqs_v and stress_ratio_nqs). The fill ranks and counts each candidate by the lowest of its 1 GHz figures over tt and ss under both models, bounds it by the highest peak at the bound's hold over the same four, and reports the totals of all four.
+     - tests/test_fill.py: test_a_cell_over_the_bound_under_one_charge_model_only_is_refused_in_both_orders, test_a_case_cell_within_the_bound_under_the_shipped_cards_only_is_refused, test_rank_and_count_take_the_lowest_of_the_four_views_in_both_orders, test_the_bound_reads_the_highest_view_in_either_order and test_report_totals_of_the_four_views_equal_a_hand_sum.
+   * - V3
+     - high
+     - The kit's combined models copied to another folder stop at the first relative include of a corner file, which reaches into libs.ref, so every NQS run would stop.
+     - gucap/models.py writes build/models/sky130.lib.spice with every include made absolute and build/models/continuous/models_fet.spice with trnqsmod and acnqsmod at 1. It fails unless each flag is set once on every card (373 cards, nine with trnqsmod on a line of its own), and reads both flags back with showmod on one nfet_01v8 and one pfet_01v8_hvt bin. The special, rf and legacy cards that the corner files take from libs.ref stay quasi-static.
+     - tests/test_models.py: a case card set with a flag on a line of its own (counted) and one with a flag missing (fails), a flag set twice, missing kit files and the kit name nokit (fail), every include absolute and present, only the flags changed, the moved copy loaded with both flags read as 1, and the shipped cards failing the same check.
+
+12.1 Runs of the repair
+-----------------------
+
+The hand check of R_eff (tests/test_channel.py) takes the kit's decap_8 at tt under NQS. Its channels give R_ch = 21.9 kohm (nfet_01v8) and 62.7 kohm (pfet_01v8_hvt) at Vds = 50 mV and abs(Vgs) = 1.8 V, so R_ch/12 is 1826 and 5229 ohm. With each channel as a distributed RC line fed at both ends, Cox W L from the card's toxe, and the rest of the cell's C_eff beside them, the bench's fit gives 1808 ohm by hand against 1642 ohm measured (10% above, 15% allowed). The two R_ch/12 in plain parallel give 1353 ohm, 18% below, because the fit weights each branch by its capacitance and averages over 10 MHz to 10 GHz. The figures are those of build/doc/reff_check.csv, which `make lib` writes and doc/reff_check.csv keeps.
+
+The characterisation takes the AC, step, pulse, droop and ramp benches again under the NQS copy, and keeps leakage and start-up on the shipped cards.
