@@ -1051,3 +1051,30 @@ A probe of the kit's decap with the BSIM4 NQS flags set found that the shipped c
 The hand check of R_eff (tests/test_channel.py) takes the kit's decap_8 at tt under NQS. Its channels give R_ch = 21.9 kohm (nfet_01v8) and 62.7 kohm (pfet_01v8_hvt) at Vds = 50 mV and abs(Vgs) = 1.8 V, so R_ch/12 is 1826 and 5229 ohm. With each channel as a distributed RC line fed at both ends, Cox W L from the card's toxe, and the rest of the cell's C_eff beside them, the bench's fit gives 1808 ohm by hand against 1642 ohm measured (10% above, 15% allowed). The two R_ch/12 in plain parallel give 1353 ohm, 18% below, because the fit weights each branch by its capacitance and averages over 10 MHz to 10 GHz. The figures are those of build/doc/reff_check.csv, which `make lib` writes and doc/reff_check.csv keeps.
 
 The characterisation takes the AC, step, pulse, droop and ramp benches again under the NQS copy, and keeps leakage and start-up on the shipped cards.
+
+12.2 Fill of the gcd block under both models
+--------------------------------------------
+
+The flow was rerun at commit bcbf40d with the Liberty files and cell table of its own `make lib` (commit df50fca315 in their banners). The core, the target of 1500 fF at 1 GHz and the bound of 4.0 V held 100 ps are unchanged. The step of commit 715e75b, run on the floor dump and voltage file of the same flow with the committed figures of that commit, gives the fill before the change. Both are given in the following table, in fF at 1 GHz as counted and um2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 36 36
+
+   * - 
+     - before, shipped cards at tt and ss
+     - after, tt and ss under both models
+   * - fill cells
+     - 48 gu_xdecap_16 and 61 gu_xdecap_8
+     - 178 gu_xdecap_8
+   * - fill counted
+     - 1432.1
+     - 1445.5
+   * - block counted, row cells included
+     - 1500.7
+     - 1507.9
+   * - fill area
+     - 1571.51
+     - 1781.71
+
+Every cell is now counted at ss under NQS, and at the lower of its two source and drain modes. gu_xdecap_8 falls from 8.97 to 8.12 fF and gu_xdecap_16 from 18.44 to 16.05 fF, so gu_xdecap_8 ranks first at 0.811 fF/um2 against 0.802 for gu_xdecap_16, and the fill takes 13% more area for the same target. The kit's decaps stay over the bound at 4.2 V under both models, and their counted capacitance falls most (decap_12 from 55.36 to 23.37 fF at ss). The bound's 100 ps figures rise little under NQS (gu_xdecap_8 at ss from 3.514 to 3.614 V), while the worst of the three holds of gu_xdecap_8 rises from 4.297 to 4.645 V at tt.
