@@ -1048,7 +1048,7 @@ A probe of the kit's decap with the BSIM4 NQS flags set found that the shipped c
 12.1 Runs of the repair
 -----------------------
 
-The hand check of R_eff (tests/test_channel.py) takes the kit's decap_8 at tt under NQS. Its channels give R_ch = 21.9 kohm (nfet_01v8) and 62.7 kohm (pfet_01v8_hvt) at Vds = 50 mV and abs(Vgs) = 1.8 V, so R_ch/12 is 1826 and 5229 ohm. With each channel as a distributed RC line fed at both ends, Cox W L from the card's toxe, and the rest of the cell's C_eff beside them, the bench's fit gives 1808 ohm by hand against 1642 ohm measured (10% above, 15% allowed). The two R_ch/12 in plain parallel give 1353 ohm, 18% below, because the fit weights each branch by its capacitance and averages over 10 MHz to 10 GHz. The figures are those of build/doc/reff_check.csv, which `make lib` writes and doc/reff_check.csv keeps.
+The hand check of R_eff (tests/test_channel.py) takes the kit's decap_8 at tt under NQS. Its channels give R_ch = 21.9 kohm (nfet_01v8) and 62.7 kohm (pfet_01v8_hvt) at Vds = 50 mV and abs(Vgs) = 1.8 V, so R_ch/12 is 1826 and 5229 ohm. With each channel as a distributed RC line fed at both ends, Cox W L from the card's toxe, and the rest of the cell's C_eff beside them, the bench's fit gives a hand estimate of 1808 ohm against 1642 ohm measured (10% above, 15% allowed). The two R_ch/12 in plain parallel give 1353 ohm, 18% below, because the fit weights each branch by its capacitance and averages over 10 MHz to 10 GHz. The figures are those of build/doc/reff_check.csv, which `make lib` writes and doc/reff_check.csv keeps.
 
 The characterisation takes the AC, step, pulse, droop and ramp benches again under the NQS copy, and keeps leakage and start-up on the shipped cards.
 

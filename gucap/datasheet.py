@@ -583,7 +583,7 @@ def charge_section(check, banner, rows):
             "on the shipped cards as well.", ""]
 
     # hand check
-    out += [f"The NQS R_eff is checked by hand on {cell} at {label}. Each device is biased alone at abs(Vgs) = "
+    out += [f"The NQS R_eff of {cell} at {label} is set beside a hand estimate. Each device is biased alone at abs(Vgs) = "
             f"VDD and abs(Vds) = {PROBE_VDS * 1e3:g} mV, and R_ch = Vds/Id sets the product mu Cox (VGS - VT) "
             "from the model's own drain current. The gate oxide gives C = Cox W L, with Cox from the card's toxe "
             "and epsrox. With source and drain on one rail, each channel is a distributed RC line fed at both "

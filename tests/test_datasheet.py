@@ -584,7 +584,7 @@ def test_hand_check_reads_its_figures_and_names_its_run():
     assert [[row[0], row[-2], row[-1]] for row in table[3:]] == [["rest", "1.061", "\\-"], ["hand", "\\-", "1808"],
                                                                   ["bench", "34.82", "1642"]]
     text = " ".join(lines)
-    assert "The NQS R_eff is checked by hand on sky130_fd_sc_hd__decap_8 at tt, 1.80 V, 25 C." in text
+    assert "The NQS R_eff of sky130_fd_sc_hd__decap_8 at tt, 1.80 V, 25 C is set beside a hand estimate." in text
     assert "It was made by `python -m gucap liberty` at commit 0123abcd45, with the kit's combined models " \
            "(libs.tech/combined/sky130.lib.spice) and its NQS copy." in text
     assert "The hand R_eff of 1808 ohm is 10.1% above the bench's 1642 ohm, within the 15% allowed." in text

@@ -173,7 +173,7 @@ def hand_reff(channels, ceff_ff, freq):
 
 def within(measured, hand, limit):
     if not (math.isfinite(measured) and measured > 0 and math.isfinite(hand)):
-        raise BenchError(f"R_eff {measured:.4g} ohm measured against {hand:.4g} ohm by hand can't be compared")
+        raise BenchError(f"R_eff {measured:.4g} ohm measured against a hand estimate of {hand:.4g} ohm can't be compared")
     return abs(hand - measured) <= limit * measured
 
 
