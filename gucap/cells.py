@@ -68,6 +68,8 @@ class CellPlan:
     nmos_length: float = 0.0    # pp and pps: main NMOS
     nmos_width: float = 0.0     # pp and pps: 0 for the template's full row
     window_trim: float = 0.0    # pp and pps: widened nwell pulled in from the NMOS side
+    header_fingers: int = 0     # gated: pfet_01v8_hvt header fingers
+    decap_fingers: int = 1      # gated: fingers of each decap half
 
 
 PLANS = {
@@ -79,6 +81,8 @@ PLANS = {
     "gu_xdecap_pp_8":  CellPlan("gu_xdecap_pp_8",  8,  "xdecap_pp",     aid_length=0.27, nmos_length=0.27),
     "gu_xdecap_pps_8": CellPlan("gu_xdecap_pps_8", 8,  "xdecap_pps",    aid_length=0.27, nmos_length=0.15,
                                 nmos_width=0.42),
+    "gu_gdecap_12":    CellPlan("gu_gdecap_12",    12, "gated",         header_fingers=2, decap_fingers=1),
+    "gu_gdecap_24":    CellPlan("gu_gdecap_24",    24, "gated",         header_fingers=4, decap_fingers=2),
 }
 
 CELLS = list(PLANS)
@@ -90,10 +94,14 @@ CIRCUITS = {"fill": "bare row template: rails, wells and implants",
             "xdecap_pp": "cross-coupled decap, one NMOS replaced by a PMOS in a widened nwell, "
                          "short NMOS, start-up aid (Mod2)",
             "xdecap_pps": "cross-coupled decap, one NMOS replaced by a PMOS in a widened nwell, "
-                          "smallest NMOS, start-up aid (Mod3)"}
+                          "smallest NMOS, start-up aid (Mod3)",
+            "gated": "gated decap: pfet_01v8_hvt header, gated NMOS half, plain PMOS half, "
+                     "slew-limiting inverter on Ctrl"}
 
 SINGLE = ("xdecap_single", "xdecap_long")
 WIDENED = ("xdecap_pp", "xdecap_pps")
+GATED = ("gated",)
+ENABLED = {"Ctrl": "vpwr"}      # Ctrl high enables a gated cell
 
 
 def main_length(plan):
@@ -417,16 +425,160 @@ def draw_xdecap_pp(layout, rows, plan, window, width, x_net, y_net, height, obst
             router.Pin(y_net, nmos.wires[2]), router.Pin(y_net, y_pad)]
 
 
+
+# ----------------------------------------------------------------------
+# Gated decap: inverter, header, gated NMOS, plain PMOS
+# ----------------------------------------------------------------------
+
+INVERTER_LENGTH = 1.0
+INVERTER_WIDTH = 0.42
+HEADER_LENGTH = 0.15
+# The gated NMOS is kept 20 nm under the row, so that a PMOS gate's tab at
+# the high contact row clears its endcap by poly.2.
+GATED_NMOS_WIDTH = 0.58
+
+
+@dataclass(frozen=True)
+class GatedRows:
+    """x extents of the gated cell's strips; all lengths in um."""
+    inverter_x0: float
+    strip_x0: float
+    strip_x1: float
+    pmos_length: float
+    nmos_length: float
+
+
+def gated_rows(plan, width):
+    edge = rule("difftap.3") / 2
+    inverter_x1 = snap(edge + 2 * region_widths(2)[0] + INVERTER_LENGTH)
+    strip_x0 = snap(inverter_x1 + rule("difftap.3"))
+    strip_x1 = snap(width - edge)
+    span = strip_x1 - strip_x0
+    top = plan.header_fingers + plan.decap_fingers
+    pmos = (span - sum(region_widths(top + 1)) - plan.header_fingers * HEADER_LENGTH) / plan.decap_fingers
+    nmos = (span - sum(region_widths(plan.decap_fingers + 1))) / plan.decap_fingers
+    return GatedRows(edge, strip_x0, strip_x1, grid_floor(pmos), grid_floor(nmos))
+
+
+def grid_floor(value):
+    return round(int(value / rules.GRID + 1e-6) * rules.GRID, 3)
+
+
+def gated_sizes(plan):
+    """(W, L, count) of each device group of a gated plan, as its schematic names them."""
+    rows = gated_rows(plan, snap(plan.sites * rules.SITE_WIDTH))
+    low, high = device_rows(load_template()).pfet
+    pfet = snap(high - low)
+    return {"XIN": (INVERTER_WIDTH, INVERTER_LENGTH, 1), "XIP": (INVERTER_WIDTH, INVERTER_LENGTH, 1),
+            "XH": (pfet, HEADER_LENGTH, plan.header_fingers),
+            "XDN": (GATED_NMOS_WIDTH, rows.nmos_length, plan.decap_fingers),
+            "XDP": (pfet, rows.pmos_length, plan.decap_fingers)}
+
+
+def poly_tab(layout, x0, cut_y, reach_y):
+    """Poly tab of a contact's width from a gate edge at reach_y to a licon centred at cut_y, from x0."""
+    size = rule("licon.1")
+    x1 = snap(x0 + size + 2 * rule("licon.8a"))
+    centre = (x0 + x1) / 2
+    cut = layout.rect("licon1", centre - size / 2, cut_y - size / 2, centre + size / 2, cut_y + size / 2)
+    if reach_y > cut_y:
+        layout.rect("poly", x0, cut[1] - rule("licon.8"), x1, reach_y)
+    else:
+        layout.rect("poly", x0, reach_y, x1, cut[3] + rule("licon.8"))
+    return cut, layout.rect("li1", x0, cut[1], x1, cut[3])
+
+
+def draw_gated(layout, rows, plan, width, height):
+    """Returns the li1 box of the Ctrl pin and a labelled box of each internal net."""
+    strips = gated_rows(plan, width)
+    poly_space = rule("poly.2")
+    low_cut = sum(rows.low_contact) / 2
+    high_cut = sum(rows.high_contact) / 2
+    obstacles = []
+
+    # slew-limiting inverter, its drains on the right
+    x0 = strips.inverter_x0
+    inv_n = mosfet(layout, "nfet_01v8", x0, rows.nfet[0], INVERTER_WIDTH, [INVERTER_LENGTH])
+    inv_p = mosfet(layout, "pfet_01v8_hvt", x0, rows.pfet[0], INVERTER_WIDTH, [INVERTER_LENGTH],
+                   margins=(rows.pfet_margin, rule("licon.5c")))
+    gate = inv_n.gates[0]
+    layout.rect("poly", gate[0], inv_n.y1, gate[1], inv_p.y0)
+    stem_contact(layout, gate, low_cut)
+    centre = (gate[0] + gate[1]) / 2
+    half = rule("licon.1") / 2 + rule("li.5")
+    ctrl = layout.rect("li1", centre - half, inv_n.wires[0][1], centre + half, inv_p.wires[0][3])
+    tie_to_rail(layout, inv_n.wires[0], "VGND", height, obstacles)
+    tie_to_rail(layout, inv_p.wires[0], "VPWR", height, obstacles)
+    sleep = layout.rect("li1", inv_n.wires[1][0], inv_n.wires[1][1], inv_n.wires[1][2], inv_p.wires[1][3])
+
+    # header and plain PMOS on one strip, gated NMOS below
+    fingers = plan.header_fingers
+    lengths = [HEADER_LENGTH] * fingers + [strips.pmos_length] * plan.decap_fingers
+    pmos = mosfet(layout, "pfet_01v8_hvt", strips.strip_x0, rows.pfet[0], rows.pfet[1] - rows.pfet[0], lengths,
+                  narrow=tuple(range(fingers + 1)), margins=(rows.pfet_margin, rule("licon.5c")))
+    nmos = mosfet(layout, "nfet_01v8", strips.strip_x0, rows.nfet[0], GATED_NMOS_WIDTH,
+                  [strips.nmos_length] * plan.decap_fingers)
+    for index, wire in enumerate(pmos.wires):
+        if index > fingers or index % 2 == 0:
+            tie_to_rail(layout, wire, "VPWR", height, obstacles)
+    for wire in nmos.wires:
+        tie_to_rail(layout, wire, "VGND", height, obstacles)
+
+    # header gates joined by a bar in the channel, contacted at its left
+    # end, where the pad overlaps the inverter's drain column
+    endcap = snap(pmos.y0 - rule("poly.8"))
+    bar_x0 = snap(gate[1] + poly_space)
+    bar_x1 = pmos.gates[fingers - 1][1]
+    layout.rect("poly", bar_x0, snap(high_cut - rule("licon.1") / 2 - rule("licon.8")), bar_x1, endcap)
+    poly_tab(layout, bar_x0, high_cut, endcap)
+
+    # decap fingers joined across their inner regions, clear of the diffusion
+    if plan.decap_fingers > 1:
+        low_bar = (snap(nmos.y1 + rule("poly.4")), snap(nmos.y1 + rule("poly.4") + rule("poly.1a")))
+        high_bar = (snap(pmos.y0 - rule("poly.4") - rule("poly.1a")), snap(pmos.y0 - rule("poly.4")))
+        for first, second in zip(nmos.gates, nmos.gates[1:]):
+            layout.rect("poly", first[1] - rule("poly.1a"), low_bar[0], second[0] + rule("poly.1a"), low_bar[1])
+        top = pmos.gates[fingers:]
+        for first, second in zip(top, top[1:]):
+            layout.rect("poly", first[1] - rule("poly.1a"), high_bar[0], second[0] + rule("poly.1a"), high_bar[1])
+
+    # gated NMOS: one tab right of the header bar, wired to the header drains
+    nmos_endcap = snap(nmos.y1 + rule("poly.8"))
+    _, vv_pad = poly_tab(layout, snap(bar_x1 + poly_space), low_cut, nmos_endcap)
+    drains = [pmos.wires[index] for index in range(1, fingers + 1, 2)]
+    for wire in drains:
+        layout.rect("li1", wire[0], vv_pad[1], wire[2], wire[1])
+    layout.rect("li1", drains[0][0], vv_pad[1], vv_pad[2], vv_pad[3])
+
+    # plain PMOS: one tab past its last gate, wired down to VGND
+    last = pmos.gates[-1]
+    size = rule("licon.1") + 2 * rule("licon.8a")
+    cut, _ = poly_tab(layout, snap(last[1] - size / 2), high_cut, endcap)
+    layout.rect("li1", cut[0], 0, cut[2], cut[3])
+    return ctrl, {"VV": drains[0], "SLEEP": sleep}
+
 # ----------------------------------------------------------------------
 # Cells
 # ----------------------------------------------------------------------
 
 def internal_nets(plan):
+    """(high, low) pairs of the on-state; a gated cell's virtual supply and header gate."""
     if plan.circuit == "fill":
         return []
+    if plan.circuit in GATED:
+        return [("VV", "SLEEP")]
     if plan.groups == 1:
         return [("X", "Y")]
     return [(f"X{group}", f"Y{group}") for group in range(plan.groups)]
+
+
+def is_gated(name):
+    return name in PLANS and PLANS[name].circuit in GATED
+
+
+def enabled_inputs(plan):
+    """Signal ports and their bench nodes in the enabled state."""
+    return dict(ENABLED) if plan.circuit in GATED else {}
 
 
 def draw(name, template=None):
@@ -444,6 +596,14 @@ def draw_plan(plan, template=None):
     rows = device_rows(template)
     window = pp_window(plan, width) if plan.circuit in WIDENED else None
     draw_template(layout, template, width, plan.circuit != "fill", window)
+
+    if plan.circuit in GATED:
+        ctrl, nets = draw_gated(layout, rows, plan, width, height)
+        layout.rect("li1.pin", *ctrl)
+        layout.label("li1.label", "Ctrl", (ctrl[0] + ctrl[2]) / 2, (ctrl[1] + ctrl[3]) / 2)
+        for net, box in nets.items():
+            layout.label("li1.label", net, (box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
+        return layout
 
     nets = internal_nets(plan)
     for group, (x_net, y_net) in enumerate(nets):

@@ -303,7 +303,7 @@ def cell_dut(cell, netlist):
     if plan is None:
         raise BenchError(f"unknown cell {cell}")
     return Dut(cell, plan.sites, text, subckt_ports(netlist, cell), cells.internal_nets(plan),
-               nwell=plan_share(plan))
+               cells.enabled_inputs(plan), plan_share(plan))
 
 
 def netlist_dut(path, name, sites, state=(), inputs=None, nwell=None):

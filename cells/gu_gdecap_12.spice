@@ -1,0 +1,21 @@
+* ======================================================================
+* gu_gdecap_12.spice  gated decap, header and slew-limiting inverter
+* ======================================================================
+
+.subckt gu_gdecap_12 Ctrl VPWR VGND VPB VNB
+
+* slew-limiting inverter
+XIN    SLEEP Ctrl  VGND VNB sky130_fd_pr__nfet_01v8     w=0.42  l=1.0
+XIP    SLEEP Ctrl  VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42  l=1.0
+
+* header
+XH0    VV    SLEEP VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.875 l=0.15
+XH1    VV    SLEEP VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.875 l=0.15
+
+* gated NMOS half
+XDN    VGND  VV    VGND VNB sky130_fd_pr__nfet_01v8     w=0.58  l=2.92
+
+* plain PMOS half
+XDP    VPWR  VGND  VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.875 l=2.06
+
+.ends gu_gdecap_12
