@@ -3,14 +3,15 @@
 # ======================================================================
 
 PYTHON  := build/venv/bin/python
-CELLS   := gu_fill_3 gu_xdecap_4 gu_xdecap_8 gu_xdecap_16 gu_xdecap_lc_8 gu_xdecap_pp_8 gu_xdecap_pps_8
+CELLS   := gu_fill_3 gu_xdecap_4 gu_xdecap_8 gu_xdecap_16 gu_xdecap_lc_8 gu_xdecap_pp_8 gu_xdecap_pps_8 \
+           gu_gdecap_12 gu_gdecap_24
 CONFIG  := signoff/gucap.toml
 KIT     := $(addprefix sky130_fd_sc_hd__,decap_3 decap_4 decap_6 decap_8 decap_12)
 
 # worker pool of the characterisation and NUM_CORES of the block flow
 JOBS    ?= $(shell nproc)
 
-.PHONY: lib test pytest block flow bench gds views extract models liberty sizing study datasheet update venv clean
+.PHONY: lib test pytest block flow bench gds views extract models liberty sizing study gating datasheet update venv clean
 
 # ----------------------------------------------------------------------
 # Set-up
@@ -56,6 +57,10 @@ sizing: extract
 # droop study on the schematics of every planned cell, at tt and ss
 study: venv
 	$(PYTHON) -m gucap study
+
+# header against footer on the schematics, at tt under both charge models
+gating: venv
+	$(PYTHON) -m gucap gating
 
 # copies the built views over the committed ones
 update: lib

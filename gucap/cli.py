@@ -45,6 +45,12 @@ def _study(args):
     print(f"wrote doc/droop_study.csv, {len(rows)} rows")
 
 
+def _gating(args):
+    from gucap import gating
+    rows = gating.study(sim_folder=os.path.join(args.out, "sim", "gating"))
+    print(f"wrote doc/gating_study.csv, {len(rows)} rows")
+
+
 def _update(args):
     # committed views are copies of the built ones, which signoff's rebuilt check compares
     pairs = [("lef", "lef"), ("verilog", "verilog"), ("lib", "lib")]
@@ -53,7 +59,7 @@ def _update(args):
         os.makedirs(committed, exist_ok=True)
         for name in sorted(os.listdir(source)):
             shutil.copy(os.path.join(source, name), os.path.join(committed, name))
-    for table in ("cells.csv", "reff_check.csv"):
+    for table in ("cells.csv", "reff_check.csv", "header_check.csv"):
         shutil.copy(os.path.join(args.out, "doc", table), os.path.join("doc", table))
     print("copied the built views into lef/, verilog/, lib/ and doc/")
 
@@ -76,6 +82,7 @@ def main(argv=None):
     commands.add_parser("models", help="write the NQS copy of the kit's models").set_defaults(run=_models)
     commands.add_parser("update", help="copy built views into the committed folders").set_defaults(run=_update)
     commands.add_parser("study", help="droop study on the schematics").set_defaults(run=_study)
+    commands.add_parser("gating", help="header against footer study on the schematics").set_defaults(run=_gating)
     commands.add_parser("datasheet", help="write doc/datasheet.rst and its plots").set_defaults(run=_datasheet)
 
     args = parser.parse_args(argv)

@@ -8,8 +8,9 @@ import os
 import sys
 import tomllib
 
-from gucap import candidates
+from gucap import candidates, cells
 from gucap.bench.figures import TB_DECAP_FIGURES, TB_FIGURES, cell_figures, droop_against, fill_figures
+from gucap.bench.gated import CHARGE_LIMIT, LDIDT_LIMIT, ctrl_rail
 from gucap.bench.netlist import ROOT, BenchError, cell_dut, netlist_mode, signoff_conditions
 from gucap.bench.transient import RAMPS_NS, STARTUP_SPAN_NS, measure_startup, worst_startup
 from gucap.spice import SimulationError
@@ -46,6 +47,33 @@ def tb_power(cell):
         results.append((value, settled))
     value, _ = worst_startup(results)
     emit("startup_ns", value)
+    if cells.is_gated(cell):
+        rail = ctrl_rail(dut, conditions, os.path.join(os.environ["SIGNOFF_DIR"], "ctrl_rail"))
+        print_ctrl_rail(rail)
+        emit("ctrl_rail_pct", rail["ctrl_rail_pct"])
+
+
+def verdict(agrees):
+    return "within" if agrees else "outside"
+
+
+def print_ctrl_rail(rail, out=None):
+    """Comment lines of the Ctrl rail bench: each on edge's virtual rails, charge and L di/dt."""
+    net = rail["virtual_net"]
+    print(f"* {rail['cells']} cells, worst rail deviation {rail['ctrl_rail_mv']:.2f} mV at "
+          f"{rail['ctrl_rail_at_ns']:.3f} ns", file=out)
+    print(f"* estimate a cell: {net} {rail['charge_virtual_fc']:.2f} fC ({rail['virtual_cap_ff']:.2f} fF over the "
+          f"swing), gate {rail['charge_gate_fc']:.2f} fC, inverter {rail['charge_inverter_fc']:.2f} fC", file=out)
+    for edge in rail["edges"]:
+        at = f"* on edge at {edge['at_ns']:g} ns:"
+        values = " ".join(f"{value * 1e3:.3f}" for value in edge["virtual_before_v"])
+        print(f"{at} {net} before the edge (mV) {values}", file=out)
+        print(f"{at} charge {edge['charge_pc']:.4f} pC against {rail['charge_estimate_pc']:.4f} pC estimated "
+              f"({edge['charge_error'] * 100:+.1f}%, {verdict(edge['charge_agrees'])} {CHARGE_LIMIT * 100:g}%)",
+              file=out)
+        print(f"{at} L di/dt estimate {edge['ldidt_mv']:.2f} mV against {edge['deviation_mv']:.2f} mV measured "
+              f"(ratio {edge['ldidt_ratio']:.3f}, {verdict(edge['ldidt_agrees'])} a factor of {LDIDT_LIMIT:g})",
+              file=out)
 
 
 def library_cells(config):
