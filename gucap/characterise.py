@@ -4,6 +4,7 @@
 
 import concurrent.futures
 import csv
+import math
 import os
 import subprocess
 import tomllib
@@ -12,7 +13,8 @@ from dataclasses import dataclass
 from gucap import cells, models, rules
 from gucap.bench.channel import reff_check
 from gucap.bench.figures import RAMP_FIGURES, cell_figures, charge_key, fill_figures
-from gucap.bench.netlist import KIT, KIT_FILLS, cell_dut, fill_dut, netlist_dut, own_conditions
+from gucap.bench.gated import LEAK_LIMIT, ctrl_figures, ctrl_rail, header_check
+from gucap.bench.netlist import KIT, KIT_FILLS, BenchError, cell_dut, fill_dut, netlist_dut, own_conditions
 from gucap.bench.smallsignal import measure_leakage
 from gucap.bench.transient import (OXIDE_SPLIT, PULSE_HOLDS, PULSE_V, RAMPS_NS, VOX_KEYS, WORST_HOLD, holds_text,
                                    measure_startup, worst_startup)
@@ -24,6 +26,8 @@ MODEL_FILE = "libs.tech/combined/sky130.lib.spice"
 MODEL_SET = f"the kit's combined models ({MODEL_FILE})"
 POWER_TEMPS = (-40, 25, 100)
 HOLD_COLUMNS = [VOX_KEYS[label] for label, _ in PULSE_HOLDS]
+CTRL_FIGURES = ("ctrl_cap_ff", "ctrl_cap_ac_ff", "leak_ctrl_high_na", "leak_ctrl_low_na")
+CTRL_STATES = (("Ctrl", "leak_ctrl_high_na"), ("!Ctrl", "leak_ctrl_low_na"))
 SHIPPED_ATTRIBUTES = (("gu_ceff_ff", "ceff_ac_ff"), ("gu_ceff_1ghz_ff", "ceff_1g_ff"), ("gu_reff_ohm", "reff_ohm"),
                       *((f"gu_{column}", column) for column in [VOX_KEYS[WORST_HOLD], *HOLD_COLUMNS]))
 USER_ATTRIBUTES = tuple((charge_key(name, charge), charge_key(key, charge))
@@ -43,6 +47,11 @@ KIT_WIDTHS = (3, 4, 6, 8, 12)
 HAND_CHECK_CELL = KIT + "decap_8"
 HAND_CHECK_PROCESS = "tt"
 CHECK_FIELDS = ["part", "model", "w_um", "l_um", "id_a", "r_ch_ohm", "r12_ohm", "cox_ff_per_um2", "c_ff", "reff_ohm"]
+
+# gated cell whose off header is set beside an estimate from one finger
+HEADER_CHECK_CELL = "gu_gdecap_12"
+HEADER_FIELDS = ["cell", "model", "fingers", "w_um", "w_total_um", "l_um", "off_a", "subthreshold_a", "gidl_a",
+                 "hand_a", "channel_off_a", "slope_mv_per_decade", "leak_error", "limit"]
 
 
 class CharacteriseError(SimulationError):
@@ -109,20 +118,32 @@ def liberty(corner, figures):
            "    voltage_map (VNB, 0.00);"]
     out += [f"    define ({name}, cell, float);" for name, _ in USER_ATTRIBUTES]
     for cell in sorted(figures):
-        area = figures[cell]["area_um2"]
-        power_nw = figures[cell]["leak_a"] * corner.vdd * 1e9
+        entry = figures[cell]
+        area = entry["area_um2"]
+        states, control = [], []
+        if cells.is_gated(cell):
+            missing = [key for key in CTRL_FIGURES if key not in entry]
+            if missing:
+                raise CharacteriseError(f"{cell} is gated and has no {', '.join(missing)} for its Liberty entry")
+            states = [(when, entry[key] * corner.vdd) for when, key in CTRL_STATES]
+            power_nw = max(power for _, power in states)
+            control = [f"        pin (Ctrl) {{ direction : input; capacitance : {entry['ctrl_cap_ff'] * 1e-3:.6g}; "
+                       "related_power_pin : VPWR; related_ground_pin : VGND; }"]
+        else:
+            power_nw = entry["leak_a"] * corner.vdd * 1e9
         out += [f"    cell ({cell}) {{",
                 f"        area : {area:.4f};",
                 "        cell_footprint : \"gu_decap\";",
                 "        is_decap_cell : true;",
                 "        dont_touch : true;",
                 f"        cell_leakage_power : {power_nw:.6e};",
-                *(f"        {name} : {figures[cell][key]:.6g};" for name, key in USER_ATTRIBUTES
-                  if key in figures[cell]),
+                *(f"        leakage_power () {{ when : \"{when}\"; value : {power:.6e}; }}" for when, power in states),
+                *(f"        {name} : {entry[key]:.6g};" for name, key in USER_ATTRIBUTES if key in entry),
                 "        pg_pin (VPWR) { pg_type : primary_power; voltage_name : VPWR; related_bias_pin : VPB; }",
                 "        pg_pin (VGND) { pg_type : primary_ground; voltage_name : VGND; related_bias_pin : VNB; }",
                 "        pg_pin (VPB) { pg_type : nwell; physical_connection : device_layer; voltage_name : VPB; }",
                 "        pg_pin (VNB) { pg_type : pwell; physical_connection : device_layer; voltage_name : VNB; }",
+                *control,
                 "    }"]
     out.append("}")
     return "\n".join(out) + "\n"
@@ -138,7 +159,8 @@ TABLE_FIELDS = ["cell", "corner", "vdd_v", "temp_c", "area_um2", "leak_na", "lea
                 *OXIDE_SPLIT, *(f"{key[:-2]}_{PULSE_HOLDS[0][0]}_v" for key in OXIDE_SPLIT),
                 "stress_ratio", "droop_mv", "droop_final_v", "droop_csw_ff", "droop_csw_ratio", "droop_gain_mv",
                 "ramp_slope_a_per_s", "ramp_cavg_ff", "startup_ns", "startup_where", "ceff_1g_mode_pct",
-                *(charge_key(key, "nqs") for key in NQS_FIGURES)]
+                *(charge_key(key, "nqs") for key in NQS_FIGURES),
+                *CTRL_FIGURES, "ctrl_rail_pct", "ctrl_rail_where"]
 
 
 def area(cell):
@@ -160,6 +182,35 @@ def worst_run(runs):
     """The slowest start-up of (temp, ramp): (ns, settled) runs, as ((temp, ramp), (ns, settled))."""
     ns, settled, where = worst_startup([(ns, settled, where) for where, (ns, settled) in runs.items()])
     return where, (ns, settled)
+
+
+def measured(value):
+    return isinstance(value, (int, float)) and math.isfinite(value) and value >= 0
+
+
+def worst_ctrl_rail(cell, runs):
+    """The largest Ctrl rail deviation of {temp: figures} runs, as (temp, percent)."""
+    if not runs:
+        raise BenchError(f"{cell}: no Ctrl rail run")
+    found = {}
+    for temp, figures in runs.items():
+        value = figures.get("ctrl_rail_pct") if isinstance(figures, dict) else None
+        if not measured(value):
+            raise BenchError(f"{cell}: the Ctrl rail run at {temp} C gave no ctrl_rail_pct ({value!r})")
+        found[temp] = float(value)
+    temp = max(sorted(found), key=lambda where: found[where])
+    return temp, found[temp]
+
+
+def ctrl_job(dut, conditions, folder, vdd):
+    figures = ctrl_figures(dut, conditions, folder, vdd=vdd)
+    missing = [key for key in CTRL_FIGURES if key not in figures]
+    if missing:
+        raise BenchError(f"{dut.name}: the Ctrl bench gave no {', '.join(missing)}")
+    garbled = [key for key in CTRL_FIGURES if not measured(figures[key])]
+    if garbled:
+        raise BenchError(f"{dut.name}: the Ctrl bench gave {', '.join(f'{key}={figures[key]!r}' for key in garbled)}")
+    return {key: float(figures[key]) for key in CTRL_FIGURES}
 
 
 def fill_job(sites, conditions, folder, vdd):
@@ -208,6 +259,7 @@ def characterise(names=None, lib_folder="build/lib", table="build/doc/cells.csv"
             raise CharacteriseError(f"extracted netlist {netlist} is missing; run signoff extract first")
         duts[cell] = cell_dut(cell, netlist)
     decaps = [cell for cell in names if duts[cell].decap]
+    gated = [cell for cell in names if cells.is_gated(cell)]
     widths = sorted({duts[cell].sites for cell in decaps} | set(KIT_WIDTHS))
     charges = models.CHARGE_MODELS
     headers = os.path.join(sim_folder, "headers")
@@ -233,10 +285,22 @@ def characterise(names=None, lib_folder="build/lib", table="build/doc/cells.csv"
                   (duts[cell], conditions[corner.name, temp, "shipped"],
                    folder(corner, "shipped", cell, f"startup_{temp}c_{ramp:g}ns"), ramp))
                  for corner in found for cell in decaps for temp in POWER_TEMPS for ramp in RAMPS_NS]
+        jobs += [((corner.name, cell, "ctrl"), ctrl_job,
+                  (duts[cell], conditions[corner.name, corner.temp, "shipped"],
+                   folder(corner, "shipped", cell, "ctrl"), corner.vdd))
+                 for corner in found for cell in gated]
+        jobs += [((corner.name, cell, temp, "ctrl_rail"), ctrl_rail,
+                  (duts[cell], conditions[corner.name, temp, "shipped"],
+                   folder(corner, "shipped", cell, f"ctrl_rail_{temp}c")))
+                 for corner in found for cell in gated for temp in POWER_TEMPS]
         checked = [corner for corner in found if corner.process == HAND_CHECK_PROCESS]
         if not checked:
             raise CharacteriseError(f"no {HAND_CHECK_PROCESS} corner for the R_eff hand check")
         path = os.path.join(netlist_folder, HAND_CHECK_CELL + ".spice")
+        if HEADER_CHECK_CELL in duts:
+            jobs.append(("header_check", header_check,
+                         (duts[HEADER_CHECK_CELL], conditions[checked[0].name, checked[0].temp, "shipped"],
+                          folder(checked[0], "shipped", "header_check"))))
         jobs.append(("reff_check", reff_check,
                      (netlist_dut(path, HAND_CHECK_CELL, 8), conditions[checked[0].name, checked[0].temp, "nqs"],
                       folder(checked[0], "nqs", "reff_check"))))
@@ -254,6 +318,12 @@ def characterise(names=None, lib_folder="build/lib", table="build/doc/cells.csv"
                 (temp, ramp), (value, settled) = worst_run(runs)
                 entry["startup_ns"] = value
                 entry["startup_where"] = f"{temp} C, {ramp:g} ns ramp" + ("" if settled else ", lower bound")
+            if cell in gated:
+                entry.update(results[corner.name, cell, "ctrl"])
+                temp, value = worst_ctrl_rail(cell, {temp: results[corner.name, cell, temp, "ctrl_rail"]
+                                                     for temp in POWER_TEMPS})
+                entry["ctrl_rail_pct"] = value
+                entry["ctrl_rail_where"] = f"{temp} C"
             figures.setdefault(corner.name, {})[cell] = entry
         for sites in widths:
             figures[corner.name][fill_name(sites)] = with_nqs(fills[corner.name, "shipped", sites],
@@ -266,6 +336,9 @@ def characterise(names=None, lib_folder="build/lib", table="build/doc/cells.csv"
             handle.write(liberty(corner, {cell: figures[corner.name][cell] for cell in names}))
     write_table(table, found, figures, commit)
     write_check(os.path.join(os.path.dirname(table), "reff_check.csv"), checked[0], results["reff_check"], commit)
+    if "header_check" in results:
+        write_header_check(os.path.join(os.path.dirname(table), "header_check.csv"), checked[0],
+                           results["header_check"], commit)
     write_curves(os.path.join(os.path.dirname(table), "curves"), found, figures, commit)
     return figures
 
@@ -332,6 +405,17 @@ def write_check(path, corner, check, commit):
         writer.writeheader()
         for row in rows:
             writer.writerow({key: value if isinstance(value, str) else f"{value:.6g}" for key, value in row.items()})
+
+
+def write_header_check(path, corner, check, commit):
+    """The off header's current with its virtual supply at VGND, and the estimate from one finger."""
+    row = {**check, "cell": HEADER_CHECK_CELL, "limit": LEAK_LIMIT}
+    with open(path, "w", newline="") as handle:
+        handle.write(f"# {banner(commit)}\n# {HEADER_CHECK_CELL} at {corner.name}, Ctrl low, virtual supply at VGND\n")
+        writer = csv.DictWriter(handle, fieldnames=HEADER_FIELDS, extrasaction="ignore")
+        writer.writeheader()
+        writer.writerow({key: value if isinstance(value, str) else f"{value:.6g}" for key, value in row.items()
+                         if key in HEADER_FIELDS})
 
 
 def write_curves(folder, found, figures, commit):

@@ -6,7 +6,10 @@ import dataclasses
 
 import pytest
 
+from conftest import CASES, ROOT
 from gucap import cells, rules, template, views
+from gucap.bench.netlist import BenchError
+from gucap.devices import Layout
 
 
 @pytest.fixture(scope="module")
@@ -188,3 +191,107 @@ def test_window_trim_moves_length_from_the_deep_finger_to_the_long_one():
     trimmed = cells.widened_sizes(dataclasses.replace(plan, window_trim=0.1))
     assert base["XMP1"][1] - trimmed["XMP1"][1] == pytest.approx(0.1)
     assert trimmed["XMP2"][1] - base["XMP2"][1] == pytest.approx(0.1)
+
+
+# ----------------------------------------------------------------------
+# Views of the gated cells
+# ----------------------------------------------------------------------
+
+GATED_PIN = (0.735, 0.36, 1.065, 1.92)
+
+
+def gated_layout(name="gu_gdecap_12", label=(0.9, 1.14), pin=True):
+    """Rails, wells, the Ctrl pin with a pad inside it, a strap leaving it, and one inner li1 and met1 shape."""
+    layout = Layout(name)
+    width = cells.PLANS[name].sites * rules.SITE_WIDTH
+    for y in (0.0, rules.CELL_HEIGHT):
+        layout.rect("met1", 0.0, y - 0.24, width, y + 0.24)
+        layout.rect("met1.pin", 0.0, y - 0.24, width, y + 0.24)
+    layout.rect("nwell", -0.19, 1.305, width + 0.19, 2.91)
+    layout.rect("pwell.pin", 0.145, -0.085, 0.315, 0.085)
+    layout.rect("li1", *GATED_PIN)
+    if pin:
+        layout.rect("li1.pin", *GATED_PIN)
+    layout.label("li1.label", "Ctrl", *label)
+    layout.rect("li1", 0.735, 0.36, 1.065, 0.53)
+    layout.rect("li1", 0.9, 1.205, 1.94, 1.375)
+    layout.rect("li1", 2.405, 1.025, 3.32, 1.195)
+    layout.rect("met1", 2.0, 1.0, 2.5, 1.3)
+    return layout
+
+
+def lef_block(text, start, end):
+    lines = text.splitlines()
+    return lines[lines.index(start):lines.index(end) + 1]
+
+
+def test_gated_macro_has_a_ctrl_input_on_li1():
+    text = views.macro("gu_gdecap_12", gated_layout())
+    assert "  CLASS CORE ;" in text and "SPACER" not in text
+    assert lef_block(text, "  PIN Ctrl", "  END Ctrl") == [
+        "  PIN Ctrl",
+        "    DIRECTION INPUT ;",
+        "    USE SIGNAL ;",
+        "    ANTENNAGATEAREA 0.840000 ;",
+        "    PORT",
+        "      LAYER li1 ;",
+        "        RECT 0.735 0.360 1.065 1.920 ;",
+        "    END",
+        "  END Ctrl"]
+    assert text.index("  PIN Ctrl") < text.index("  PIN VGND")
+
+
+def test_gated_obstruction_leaves_out_the_pin_metal_only():
+    text = views.macro("gu_gdecap_12", gated_layout())
+    obstruction = lef_block(text, "  OBS", "  END")
+    assert obstruction == [
+        "  OBS",
+        "    LAYER li1 ;",
+        "      RECT 0.900 1.205 1.940 1.375 ;",
+        "      RECT 2.405 1.025 3.320 1.195 ;",
+        "    LAYER met1 ;",
+        "      RECT 2.000 1.000 2.500 1.300 ;",
+        "  END"]
+
+
+def test_gated_pin_needs_its_label_and_pin_box():
+    with pytest.raises(BenchError, match="gu_gdecap_12.*li1.label Ctrl"):
+        views.macro("gu_gdecap_12", gated_layout(label=(2.5, 1.1)))
+    with pytest.raises(BenchError, match="gu_gdecap_12.*no li1.pin"):
+        views.macro("gu_gdecap_12", gated_layout(pin=False))
+    edge = views.macro("gu_gdecap_12", gated_layout(label=(1.065, 1.92)))
+    assert "  PIN Ctrl" in edge
+
+
+def test_antenna_gate_area_sums_every_gate_on_ctrl():
+    # inverter child 2 x 0.42 x 1.0, and a gate of 0.5 x 0.5 at m=2
+    path = f"{CASES}/gu_case_gated.spice"
+    assert views.antenna_gate_area("gu_case_gated", path) == pytest.approx(1.34)
+    assert views.antenna_gate_area("gu_gdecap_24") == pytest.approx(0.84)
+    with pytest.raises(BenchError, match="gu_case_ungated.*no device"):
+        views.antenna_gate_area("gu_case_ungated", f"{CASES}/gu_case_ungated.spice")
+    with pytest.raises(BenchError, match="none.spice"):
+        views.antenna_gate_area("gu_case_gated", f"{CASES}/none.spice")
+    with pytest.raises(BenchError, match="no .subckt gu_case_other"):
+        views.antenna_gate_area("gu_case_other", path)
+    with pytest.raises(BenchError, match="no Ctrl port"):
+        views.antenna_gate_area("gu_case_rc", f"{CASES}/gu_case_rc.spice")
+
+
+def test_gated_verilog_has_the_ctrl_input():
+    text = views.verilog("gu_gdecap_12")
+    assert "module gu_gdecap_12 (Ctrl, VPWR, VGND, VPB, VNB);\n  input Ctrl;\n  inout VPWR;\n" in text
+    assert "input" not in views.verilog("gu_xdecap_8")
+
+
+def test_passive_views_equal_the_committed_ones(tmp_path):
+    names = [name for name in cells.CELLS if not cells.is_gated(name)]
+    views.write(names, str(tmp_path / "lef"), str(tmp_path / "verilog"))
+    with open(f"{ROOT}/lef/gucap.lef") as handle:
+        library = handle.read()
+    for name in names:
+        for folder, suffix in (("lef", ".lef"), ("verilog", ".v")):
+            with open(f"{ROOT}/{folder}/{name}{suffix}") as handle:
+                assert (tmp_path / folder / (name + suffix)).read_text() == handle.read(), name
+        built = (tmp_path / "lef" / (name + ".lef")).read_text()
+        assert built[built.index(f"MACRO {name}\n"):built.index(f"END {name}\n")] in library

@@ -4,13 +4,16 @@
 
 import csv
 import os
+import re
+import shutil
 import subprocess
 
 import pytest
 
-from conftest import CASES
-from gucap import characterise, spice
+from conftest import CASES, ROOT
+from gucap import cells, characterise, spice
 from gucap.bench import netlist, transient
+from gucap.bench.netlist import BenchError
 from gucap.characterise import Corner
 from gucap.spice import SimulationError, floored_leakage, read_values
 
@@ -215,7 +218,7 @@ HAND_CHECK = {"cell": "sky130_fd_sc_hd__decap_8", "ceff_nqs_ff": 34.82, "rest_ff
                            "c_channel_ff": 13.23}]}
 
 
-def stubbed_table(tmp_path, monkeypatch, fill_figures, cell_figures, names):
+def stubbed_table(tmp_path, monkeypatch, fill_figures, cell_figures, names, netlist_folder="build/extracted"):
     """Lines of the cell table that the characterisation writes with its benches stubbed."""
     monkeypatch.setattr(characterise, "fill_figures", fill_figures)
     monkeypatch.setattr(characterise, "cell_figures", cell_figures)
@@ -228,7 +231,8 @@ def stubbed_table(tmp_path, monkeypatch, fill_figures, cell_figures, names):
                         netlist.Conditions(process, vdd, temp, "header.spice", charge))
     monkeypatch.setattr(characterise, "reff_check", lambda dut, conditions, folder: HAND_CHECK)
     table = tmp_path / "doc" / "cells.csv"
-    characterise.characterise(names, str(tmp_path / "lib"), str(table), 2, sim_folder=str(tmp_path / "sim"))
+    characterise.characterise(names, str(tmp_path / "lib"), str(table), 2, netlist_folder=netlist_folder,
+                              sim_folder=str(tmp_path / "sim"))
     return table.read_text().splitlines()
 
 
@@ -313,3 +317,256 @@ def test_nqs_figures_reach_every_decap_and_kit_row(tmp_path, monkeypatch):
     assert check[0] == lines[0] and "decap_8 at tt, NQS cards" in check[1]
     assert check[2].split(",") == characterise.CHECK_FIELDS
     assert check[-2:] == ["hand,,,,,,,,,1808.1", "bench,,,,,,,,34.82,1642.2"]
+
+
+# ----------------------------------------------------------------------
+# Gated cells in Liberty
+# ----------------------------------------------------------------------
+
+PASSIVE = {"area_um2": 10.0096, "leak_a": 1e-15, "ceff_ac_ff": 25.6433, "ceff_1g_ff": 12.3888,
+           "reff_ohm": 5780.46, "vox_peak_v": 3.78758}
+GATED = {"area_um2": 15.0144, "leak_a": 0.5e-9, "ceff_ac_ff": 21.2, "ceff_1g_ff": 9.7, "reff_ohm": 3100.0,
+         "vox_peak_v": 4.2, "ctrl_cap_ff": 2.1, "ctrl_cap_ac_ff": 2.05, "leak_ctrl_high_na": 0.5,
+         "leak_ctrl_low_na": 0.02}
+
+
+def cell_group(text, cell):
+    lines = text.splitlines()
+    start = lines.index(f"    cell ({cell}) {{")
+    return lines[start:lines.index("    }", start) + 1]
+
+
+@pytest.mark.parametrize("high, low", [(0.5, 0.02), (0.02, 0.5)])
+def test_gated_liberty_entry_keeps_the_larger_leakage_state(high, low):
+    corner = Corner("ss", "ss", 1.6, 100)
+    figures = {"gu_gdecap_12": {**GATED, "leak_ctrl_high_na": high, "leak_ctrl_low_na": low},
+               "gu_xdecap_8": PASSIVE}
+    group = cell_group(characterise.liberty(corner, figures), "gu_gdecap_12")
+    assert f"        cell_leakage_power : {max(high, low) * 1.6:.6e};" in group
+    assert f'        leakage_power () {{ when : "Ctrl"; value : {high * 1.6:.6e}; }}' in group
+    assert f'        leakage_power () {{ when : "!Ctrl"; value : {low * 1.6:.6e}; }}' in group
+    assert "        pin (Ctrl) { direction : input; capacitance : 0.0021; related_power_pin : VPWR; " \
+           "related_ground_pin : VGND; }" in group
+    passive = cell_group(characterise.liberty(corner, figures), "gu_xdecap_8")
+    assert not any(line.lstrip().startswith(("pin (", "leakage_power ()")) for line in passive)
+    assert "        cell_leakage_power : 1.600000e-06;" in passive
+
+
+def test_gated_liberty_entry_without_ctrl_figures_fails():
+    corner = Corner("tt", "tt", 1.8, 25)
+    figures = {"gu_gdecap_24": {key: value for key, value in GATED.items() if key != "leak_ctrl_low_na"}}
+    with pytest.raises(SimulationError, match="gu_gdecap_24.*leak_ctrl_low_na"):
+        characterise.liberty(corner, figures)
+
+
+def table_figures(path, corner):
+    """Liberty figures of the passive gucap cells of a corner, read back from a cell table."""
+    def number(text):
+        try:
+            return float(text)
+        except ValueError:
+            return None
+
+    with open(path) as handle:
+        rows = list(csv.DictReader(line for line in handle if not line.startswith("#")))
+    figures = {}
+    for row in rows:
+        if row["corner"] == corner and row["cell"] in cells.PLANS \
+                and not cells.is_gated(row["cell"]):
+            entry = {key: number(value) for key, value in row.items() if value and number(value) is not None}
+            entry["leak_a"] = entry["leak_vdd_na"] * 1e-9
+            figures[row["cell"]] = entry
+    return figures
+
+
+def test_passive_liberty_text_equals_the_committed_files():
+    # the table rounds leakage to six digits, so cell_leakage_power is compared as a number
+    for corner in characterise.corners():
+        figures = table_figures(f"{ROOT}/doc/cells.csv", corner.name)
+        assert "gu_xdecap_8" in figures
+        text = characterise.liberty(corner, figures)
+        with open(f"{ROOT}/lib/gucap__{corner.label}.lib") as handle:
+            committed = handle.read()
+        assert text[:text.index("    cell (")] == committed[:committed.index("    cell (")]
+        for cell in figures:
+            for built, kept in zip(cell_group(text, cell), cell_group(committed, cell), strict=True):
+                if "cell_leakage_power" in built:
+                    assert float(built.split(":")[1].rstrip(";")) == \
+                        pytest.approx(float(kept.split(":")[1].rstrip(";")), rel=1e-5), cell
+                else:
+                    assert built == kept, cell
+
+
+def tool_complaints(command, path, folder):
+    """Lines of a tool's output that warn or err, and its exit status when it failed."""
+    if not shutil.which(command[0]):
+        pytest.fail(f"{command[0]} is not installed, so the Liberty file can't be read")
+    result = subprocess.run(command, capture_output=True, text=True, cwd=folder)
+    output = (result.stdout + result.stderr).replace(str(path), "FILE")
+    complaints = [line for line in output.splitlines() if re.search(r"\b(warning|error)\b", line, re.IGNORECASE)]
+    return complaints + ([f"exit {result.returncode}"] if result.returncode else []), result.stdout
+
+
+def read_in_sta(path, folder, cell):
+    script = folder / "read.tcl"
+    script.write_text(f"read_liberty {path}\n"
+                      f"puts \"cell [get_name [get_lib_cells */{cell}]]\"\n"
+                      f"foreach pin [get_lib_pins -quiet */{cell}/*] {{\n"
+                      "    puts \"pin [get_name $pin] [get_property $pin direction] "
+                      "[get_property $pin capacitance]\"\n"
+                      "}\n")
+    return tool_complaints(["sta", "-no_init", "-no_splash", "-exit", str(script)], path, folder)
+
+
+def read_in_yosys(path, folder):
+    return tool_complaints(["yosys", "-p", f"read_liberty -lib {path}"], path, folder)
+
+
+@pytest.mark.parametrize("cell, figures", [("gu_xdecap_8", PASSIVE), ("gu_gdecap_12", GATED)])
+def test_one_cell_liberty_reads_cleanly_in_sta_and_yosys(tmp_path, cell, figures):
+    path = tmp_path / "one_cell.lib"
+    path.write_text(characterise.liberty(Corner("tt", "tt", 1.8, 25), {cell: figures}))
+    complaints, output = read_in_sta(path, tmp_path, cell)
+    assert complaints == []
+    assert f"cell {cell}" in output.splitlines()
+    pins = [line.split()[1:] for line in output.splitlines() if line.startswith("pin ")]
+    if cell == "gu_gdecap_12":
+        assert pins == [["Ctrl", "input", "0.002100"]]
+    else:
+        assert pins == []
+    assert read_in_yosys(path, tmp_path)[0] == []
+
+
+def test_liberty_read_check_sees_a_complaint(tmp_path):
+    text = characterise.liberty(Corner("tt", "tt", 1.8, 25), {"gu_gdecap_12": GATED})
+    path = tmp_path / "unknown_port.lib"
+    path.write_text(text.replace('when : "!Ctrl"', 'when : "!Enable"'))
+    assert any("Enable" in line for line in read_in_sta(path, tmp_path, "gu_gdecap_12")[0])
+    path = tmp_path / "no_direction.lib"
+    path.write_text(text.replace("direction : input;", "direction : sideways;"))
+    assert read_in_yosys(path, tmp_path)[0]
+
+
+# ----------------------------------------------------------------------
+# Gated cells in the cell table
+# ----------------------------------------------------------------------
+
+CASE_NETLISTS = {
+    "gu_fill_3": ".subckt gu_fill_3 VPWR VGND VPB VNB\n.ends gu_fill_3\n",
+    "gu_xdecap_8": ".subckt gu_xdecap_8 VPWR VGND VPB VNB\n"
+                   "XM1 VGND VPWR VGND VNB sky130_fd_pr__nfet_01v8 w=0.6 l=1\n.ends gu_xdecap_8\n",
+    "gu_gdecap_12": ".subckt gu_gdecap_12 Ctrl VPWR VGND VPB VNB\n"
+                    "XIN SLEEP Ctrl VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=1.0\n"
+                    "XH0 VV SLEEP VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.875 l=0.15\n"
+                    "XDN VGND VV VGND VNB sky130_fd_pr__nfet_01v8 w=0.58 l=2.92\n.ends gu_gdecap_12\n",
+}
+CTRL = {"ctrl_cap_ff": 2.1, "ctrl_cap_ac_ff": 2.05, "leak_ctrl_high_na": 0.5, "leak_ctrl_low_na": 0.02}
+HEADER = {"off_a": 2.976e-12, "hand_a": 2.957e-12, "subthreshold_a": 1.1e-14, "gidl_a": 2.946e-12,
+          "channel_off_a": 1.0e-14, "slope_mv_per_decade": 92.1, "fingers": 2, "w_total_um": 1.75, "w_um": 0.875,
+          "l_um": 0.15, "model": "sky130_fd_pr__pfet_01v8_hvt", "leak_error": -0.0064, "leak_agrees": True}
+CTRL_COLUMNS = ["ctrl_cap_ff", "ctrl_cap_ac_ff", "leak_ctrl_high_na", "leak_ctrl_low_na", "ctrl_rail_pct",
+                "ctrl_rail_where"]
+
+
+def gated_table(tmp_path, monkeypatch, ctrl, rail):
+    """The cell table of a fill, a decap and a gated cell, with the Ctrl benches given by ctrl and rail."""
+    def case_dut(cell, path):
+        plan = cells.PLANS[cell]
+        ports = netlist.subckts(CASE_NETLISTS[cell])[cell][0]
+        return netlist.Dut(cell, plan.sites, CASE_NETLISTS[cell], ports, cells.internal_nets(plan),
+                           cells.enabled_inputs(plan))
+
+    folder = tmp_path / "extracted"
+    folder.mkdir()
+    for cell in [*CASE_NETLISTS, characterise.HAND_CHECK_CELL]:
+        (folder / f"{cell}.spice").write_text(CASE_NETLISTS.get(cell, ""))
+    monkeypatch.setattr(characterise, "cell_dut", case_dut)
+    monkeypatch.setattr(characterise, "netlist_dut", lambda path, name, sites: None)
+    monkeypatch.setattr(characterise, "ctrl_figures", ctrl)
+    monkeypatch.setattr(characterise, "ctrl_rail", rail)
+    monkeypatch.setattr(characterise, "header_check", lambda dut, conditions, folder: HEADER)
+    lines = stubbed_table(tmp_path, monkeypatch, lambda sites, mode, conditions, folder: {"ceff_ac_ff": 4.35 * sites},
+                          lambda dut, mode, conditions, folder, fill: {"ceff_ac_ff": 20.0}, list(CASE_NETLISTS),
+                          str(folder))
+    return lines, {(row["cell"], row["corner"]): row for row in csv.DictReader(lines[1:])}
+
+
+def rail_by_temp(values):
+    def rail(dut, conditions, folder):
+        assert conditions.charge == "shipped" and dut.name == "gu_gdecap_12"
+        return {"ctrl_rail_pct": values[conditions.temp], "vv_before_on_v": 0.0}
+    return rail
+
+
+def test_ctrl_columns_fill_the_gated_rows_only(tmp_path, monkeypatch):
+    calls = []
+
+    def ctrl(dut, conditions, folder, vdd):
+        calls.append((dut.name, conditions.charge, conditions.temp, vdd))
+        return {**CTRL, "ctrl_charge_fc": 3.8}
+
+    lines, rows = gated_table(tmp_path, monkeypatch, ctrl, rail_by_temp({-40: 4.1, 25: 3.0, 100: 6.2}))
+    assert lines[1].split(",")[-6:] == CTRL_COLUMNS
+    assert sorted(calls) == [("gu_gdecap_12", "shipped", 25.0, 1.8), ("gu_gdecap_12", "shipped", 100.0, 1.6)]
+    for corner in ("tt", "ss"):
+        row = rows["gu_gdecap_12", corner]
+        assert [row[key] for key in CTRL_COLUMNS] == ["2.1", "2.05", "0.5", "0.02", "6.2", "100 C"]
+        for cell in ("gu_fill_3", "gu_xdecap_8", "sky130_fd_sc_hd__decap_12"):
+            assert all(rows[cell, corner][key] == "" for key in CTRL_COLUMNS), cell
+    assert "ctrl_charge_fc" not in lines[1]
+    text = (tmp_path / "lib" / "gucap__ss_100C_1v60.lib").read_text()
+    assert '        leakage_power () { when : "!Ctrl"; value : 3.200000e-02; }' in cell_group(text, "gu_gdecap_12")
+    assert not any(line.lstrip().startswith("pin (") for line in cell_group(text, "gu_xdecap_8"))
+
+
+def test_header_check_is_written_beside_the_table(tmp_path, monkeypatch):
+    lines, _ = gated_table(tmp_path, monkeypatch, lambda dut, conditions, folder, vdd: CTRL,
+                           rail_by_temp({-40: 4.1, 25: 3.0, 100: 6.2}))
+    check = (tmp_path / "doc" / "header_check.csv").read_text().splitlines()
+    assert check[0] == lines[0] and check[1] == "# gu_gdecap_12 at tt, Ctrl low, virtual supply at VGND"
+    row = next(csv.DictReader(check[2:]))
+    assert list(row) == characterise.HEADER_FIELDS
+    assert (row["off_a"], row["hand_a"], row["gidl_a"], row["fingers"], row["limit"]) == \
+        ("2.976e-12", "2.957e-12", "2.946e-12", "2", "0.1")
+
+
+@pytest.mark.parametrize("values, where", [({-40: 4.1, 25: 3.0, 100: 6.2}, "100 C"),
+                                           ({-40: 6.2, 25: 3.0, 100: 4.1}, "-40 C")])
+def test_worst_ctrl_rail_temperature_in_both_orders(tmp_path, monkeypatch, values, where):
+    _, rows = gated_table(tmp_path, monkeypatch, lambda dut, conditions, folder, vdd: CTRL, rail_by_temp(values))
+    assert (rows["gu_gdecap_12", "tt"]["ctrl_rail_pct"], rows["gu_gdecap_12", "tt"]["ctrl_rail_where"]) == \
+        ("6.2", where)
+
+
+def test_worst_ctrl_rail_picks_the_largest_in_both_orders():
+    low, high = (25, {"ctrl_rail_pct": 9.99}), (-40, {"ctrl_rail_pct": 10.01})
+    assert characterise.worst_ctrl_rail("gu_gdecap_12", dict([low, high])) == (-40, 10.01)
+    assert characterise.worst_ctrl_rail("gu_gdecap_12", dict([high, low])) == (-40, 10.01)
+    with pytest.raises(BenchError, match="gu_gdecap_12: no Ctrl rail run"):
+        characterise.worst_ctrl_rail("gu_gdecap_12", {})
+
+
+@pytest.mark.parametrize("figures", [{"vv_before_on_v": 0.0}, {"ctrl_rail_pct": float("nan")},
+                                     {"ctrl_rail_pct": "7.5"}, {"ctrl_rail_pct": -0.001}])
+def test_missing_or_garbled_ctrl_rail_names_the_cell(figures):
+    with pytest.raises(BenchError, match="gu_gdecap_24: the Ctrl rail run at 100 C"):
+        characterise.worst_ctrl_rail("gu_gdecap_24", {25: {"ctrl_rail_pct": 3.0}, 100: figures})
+
+
+def test_ctrl_rail_of_zero_is_a_reading():
+    assert characterise.worst_ctrl_rail("gu_gdecap_24", {25: {"ctrl_rail_pct": 0.0}}) == (25, 0.0)
+
+
+def test_missing_ctrl_figure_fails_with_the_cell_named(tmp_path, monkeypatch):
+    partial = {key: value for key, value in CTRL.items() if key != "leak_ctrl_low_na"}
+    with pytest.raises(BenchError, match="gu_gdecap_12: the Ctrl bench gave no leak_ctrl_low_na"):
+        gated_table(tmp_path, monkeypatch, lambda dut, conditions, folder, vdd: partial,
+                    rail_by_temp({-40: 4.1, 25: 3.0, 100: 6.2}))
+
+
+@pytest.mark.parametrize("value", [float("nan"), -1e-6, None])
+def test_garbled_ctrl_figure_fails_with_the_cell_named(tmp_path, monkeypatch, value):
+    garbled = {**CTRL, "ctrl_cap_ff": value}
+    with pytest.raises(BenchError, match=f"gu_gdecap_12: the Ctrl bench gave ctrl_cap_ff={value!r}"):
+        gated_table(tmp_path, monkeypatch, lambda dut, conditions, folder, vdd: garbled,
+                    rail_by_temp({-40: 4.1, 25: 3.0, 100: 6.2}))
