@@ -87,6 +87,27 @@ proc gucap_fill {} {
     foreach line $lines {
         puts $handle $line
     }
+
+    # die, tracks and block pins, for the enable pins
+    set die [$block getDieArea]
+    puts $handle "die [$die xMin] [$die yMin] [$die xMax] [$die yMax]"
+    foreach grid [$block getTrackGrids] {
+        set layer [[$grid getTechLayer] getName]
+        for {set index 0} {$index < [$grid getNumGridPatternsX]} {incr index} {
+            puts $handle "tracks $layer X [$grid getGridPatternX $index]"
+        }
+        for {set index 0} {$index < [$grid getNumGridPatternsY]} {incr index} {
+            puts $handle "tracks $layer Y [$grid getGridPatternY $index]"
+        }
+    }
+    foreach bterm [$block getBTerms] {
+        foreach bpin [$bterm getBPins] {
+            foreach box [$bpin getBoxes] {
+                puts $handle "pin [$bterm getName] [[$box getTechLayer] getName]\
+                    [$box xMin] [$box yMin] [$box xMax] [$box yMax]"
+            }
+        }
+    }
     close $handle
 
     # plan from the figures of this build
@@ -116,30 +137,107 @@ proc gucap_fill {} {
     }
     puts $output
 
-    # instances
+    # plan
+    set enables {}
+    set places {}
     set handle [open $placements]
-    set count 0
     while {[gets $handle line] >= 0} {
-        lassign $line word name master x y orient
+        switch -- [lindex $line 0] {
+            enable  { dict set enables [lindex $line 1] [lrange $line 2 end] }
+            place   { lappend places $line }
+            default { error "gucap fill: can't read '$line'" }
+        }
+    }
+    close $handle
+
+    # enables, each a block input with its pin placed
+    # A new input without a pin shape crashes the flow's pin access, so
+    # every enable is placed here, on the track that the plan chose clear of
+    # the block's pins.
+    dict for {name entry} $enables {
+        lassign $entry layer x y count
+        if {[$block findNet $name] ne "NULL" || [$block findBTerm $name] ne "NULL"} {
+            error "gucap fill: the block already has a net or pin $name"
+        }
+        set routing [[$db getTech] findLayer $layer]
+        if {$routing eq "NULL"} {
+            error "gucap fill: the plan puts the pin of $name on $layer, which the technology lacks"
+        }
+        set net [odb::dbNet_create $block $name]
+        set bterm [odb::dbBTerm_create $net $name]
+        $bterm setIoType INPUT
+        $bterm setSigType SIGNAL
+        place_pin -pin_name $name -layer $layer -force_to_die_boundary \
+            -location [list [ord::dbu_to_microns $x] [ord::dbu_to_microns $y]]
+
+        # place_pin moves a pin that it finds blocked, which would void the
+        # plan's clearance, so the pin must sit on the planned track
+        set shape [$bterm getBBox]
+        if {[$routing getDirection] eq "HORIZONTAL"} {
+            set placed [expr {([$shape yMin] + [$shape yMax]) / 2}]
+            set track $y
+        } else {
+            set placed [expr {([$shape xMin] + [$shape xMax]) / 2}]
+            set track $x
+        }
+        if {[llength [$bterm getBPins]] != 1 || $placed != $track} {
+            error "gucap fill: place_pin put $name at [ord::dbu_to_microns $placed] um, not on the track at\
+                [ord::dbu_to_microns $track] um that the plan chose clear of the block's pins"
+        }
+    }
+
+    # instances, each gated cell's Ctrl on its enable
+    set masters {}
+    set joined {}
+    foreach line $places {
+        lassign $line word name master x y orient enable
         set cell [$db findMaster $master]
-        if {$word ne "place" || $cell eq "NULL"} {
+        if {$cell eq "NULL" || [llength $line] > 7} {
             error "gucap fill: can't place '$line'"
         }
+        dict set masters $master 1
         set inst [odb::dbInst_create $block $cell $name]
         $inst setOrient $orient
         $inst setLocation $x $y
         $inst setPlacementStatus FIRM
         foreach iterm [$inst getITerms] {
+            set pin [[$iterm getMTerm] getName]
             switch [[$iterm getMTerm] getSigType] {
                 POWER   { $iterm connect $power }
                 GROUND  { $iterm connect $ground }
-                default { error "gucap fill: $master has the signal pin [[$iterm getMTerm] getName]" }
+                default {
+                    if {$pin ne "Ctrl" || $enable eq "" || ![dict exists $enables $enable]} {
+                        error "gucap fill: the plan joins the $pin pin of $name ($master) to no enable"
+                    }
+                    $iterm connect [$block findNet $enable]
+                    dict incr joined $enable
+                }
             }
         }
-        incr count
     }
-    close $handle
-    puts "gucap fill: placed $count cells"
+
+    # no enable off its count, no Ctrl left floating
+    dict for {name entry} $enables {
+        set count [lindex $entry 3]
+        set carried [expr {[dict exists $joined $name] ? [dict get $joined $name] : 0}]
+        if {$carried != $count} {
+            error "gucap fill: $name carries $carried gated cells, not the $count of the plan"
+        }
+    }
+    foreach inst [$block getInsts] {
+        if {![dict exists $masters [[$inst getMaster] getName]]} {
+            continue
+        }
+        foreach iterm [$inst getITerms] {
+            set type [[$iterm getMTerm] getSigType]
+            if {$type ne "POWER" && $type ne "GROUND" && [$iterm getNet] eq "NULL"} {
+                error "gucap fill: the [[$iterm getMTerm] getName] pin of [$inst getName]\
+                    ([[$inst getMaster] getName]) is left floating"
+            }
+        }
+    }
+    puts "gucap fill: placed [llength $places] cells, [tcl::mathop::+ 0 {*}[dict values $joined]] gated on\
+        [dict size $enables] enables"
 }
 
 gucap_fill

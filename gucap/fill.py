@@ -57,6 +57,23 @@ STACKED = ("gu_xdecap_pp_8", "gu_xdecap_pps_8")
 
 VOLTAGE_HEADER = ["Instance", "Terminal", "Layer", "X location", "Y location", "Voltage"]
 
+# ----------------------------------------------------------------------
+# Enables of the gated cells
+# ----------------------------------------------------------------------
+
+ENABLE_PIN = "Ctrl"             # high enables a gated cell
+ENABLE_PREFIX = "decap_en"
+
+# The Ctrl rail rows are characterised for 64 cells switching on one
+# enable, so a further gated cell starts a new enable.
+ENABLE_FANOUT = 64
+
+# Enable pins go on the flow's horizontal pin layer (IO_PLACER_H of
+# sky130hd) at the left or right die edge, within the rows' height. Each
+# keeps this many track pitches clear of the pins already on its edge.
+ENABLE_LAYER = "met3"
+ENABLE_CLEARANCE_TRACKS = 2
+
 
 class FillError(Exception):
     pass
@@ -89,6 +106,7 @@ class Candidate:
     sites: int
     area_um2: float
     views: tuple                # (view name, Figures) pairs, each corner under each charge model
+    gated: bool = False         # its Ctrl input must be joined to an enable
 
     def at(self, view):
         return dict(self.views)[view]
@@ -141,6 +159,9 @@ class Floor:
     rows: list
     instances: list
     pins: tuple = ()            # power pin names on the power net
+    die: tuple | None = None
+    tracks: dict = field(default_factory=dict)          # (layer, axis): [(origin, count, step)]
+    block_pins: list = field(default_factory=list)      # (name, layer, box) of every pin shape
 
 
 @dataclass(frozen=True)
@@ -200,6 +221,15 @@ def _line(text, index):
     return text.count("\n", 0, index) + 1
 
 
+def _group_body(text, start):
+    """The body of the group whose opening brace ends at START, None when it is not closed."""
+    depth, index = 1, start
+    while depth and index < len(text):
+        depth += {"{": 1, "}": -1}.get(text[index], 0)
+        index += 1
+    return None if depth else text[start:index - 1]
+
+
 def _liberty_cells(text, source):
     """Cell groups with their bodies and line numbers; a repeated group fails."""
     groups = {}
@@ -207,14 +237,55 @@ def _liberty_cells(text, source):
         name, line = match.group(1), _line(text, match.start())
         if name in groups:
             raise FillError(f"{source}:{line}: cell {name} is defined again (first at line {groups[name][1]})")
-        depth, index = 1, match.end()
-        while depth and index < len(text):
-            depth += {"{": 1, "}": -1}.get(text[index], 0)
-            index += 1
-        if depth:
+        body = _group_body(text, match.end())
+        if body is None:
             raise FillError(f"{source}:{line}: cell {name} is not closed")
-        groups[name] = (text[match.end():index - 1], line)
+        groups[name] = (body, line)
     return groups
+
+
+def liberty_cell_names(path):
+    """Names of the cell groups of a Liberty file, in file order."""
+    try:
+        with open(path) as handle:
+            return list(_liberty_cells(handle.read(), path))
+    except OSError as error:
+        raise FillError(f"can't read {path}: {error.strerror}") from None
+
+
+# pin, bus and bundle groups; the lookbehind leaves out pg_pin
+SIGNAL_GROUP = re.compile(r"(?<![\w$])(pin|bus|bundle)\s*\(\s*\"?([^\")\s]+)\"?\s*\)\s*\{")
+DIRECTION = re.compile(r"(?:^|[{;])\s*direction\s*:\s*\"?(\w+)\"?\s*;", re.MULTILINE)
+
+
+def _signal_pins(body, name, where):
+    """(kind, pin, direction) of every pin, bus and bundle group of a cell body."""
+    found = []
+    for match in SIGNAL_GROUP.finditer(body):
+        kind, pin = match.groups()
+        inner = _group_body(body, match.end())
+        if inner is None:
+            raise FillError(f"{where}: {kind} {pin} of {name} is not closed")
+        direction = DIRECTION.search(inner)
+        found.append((kind, pin, direction.group(1) if direction else None))
+    return found
+
+
+def _check_signal_pins(body, name, gated, where):
+    """A gated cell has exactly one signal pin, the input Ctrl, and any other cell has none."""
+    pins = _signal_pins(body, name, where)
+    if not gated:
+        if pins:
+            kind, pin, _ = pins[0]
+            raise FillError(f"{where}: {name} has the signal {kind} {pin}, which the fill step joins to a net only "
+                            "on a gated cell")
+        return
+    for kind, pin, direction in pins:
+        if (kind, pin, direction) != ("pin", ENABLE_PIN, "input"):
+            raise FillError(f"{where}: {name} has the signal {kind} {pin} ({direction or 'no direction'}), and the "
+                            f"fill step joins only the input {ENABLE_PIN} of a gated cell to a net")
+    if len(pins) != 1:
+        raise FillError(f"{where}: {name} is a gated cell with {len(pins)} input pins {ENABLE_PIN}, not one")
 
 
 def _library_attribute(text, key, source):
@@ -224,12 +295,13 @@ def _library_attribute(text, key, source):
     return _number(found.group(1), key, source), _line(text, found.start(1))
 
 
-def read_liberty(path, corner, names, decaps, conditions=None):
+def read_liberty(path, corner, names, decaps, conditions=None, gated=()):
     """Figures of NAMES from the gucap Liberty file of CORNER as {name: {view name: (sites, area, Figures)}}.
 
     Each cell gives one view under each charge model. CONDITIONS, when
     given, is the (vdd, temp) of the table's corner, which the file's
-    nominal conditions must equal.
+    nominal conditions must equal. The cells in GATED must carry the input
+    Ctrl as their only signal pin, and the others no signal pin.
     """
     try:
         with open(path) as handle:
@@ -252,8 +324,7 @@ def read_liberty(path, corner, names, decaps, conditions=None):
             raise FillError(f"{path}: no cell {name}")
         body, line = groups[name]
         where = f"{path}:{line}"
-        if re.search(r"\bpin\s*\(", body):
-            raise FillError(f"{where}: {name} has a signal pin, which the fill step can't join to a net")
+        _check_signal_pins(body, name, name in gated, where)
         needed = ["area"]
         for charge in CHARGE_MODELS:
             needed += LIBERTY_CEFF[charge] + (tuple(LIBERTY_STRESS[charge].values()) if name in decaps else ())
@@ -326,13 +397,13 @@ def read_table(path, corners):
     return kit, {corner: value for corner, (value, _) in conditions.items()}
 
 
-def candidate(name, by_view, source):
+def candidate(name, by_view, source, gated=False):
     """One candidate from its (sites, area, Figures) in each view."""
     shapes = {(sites, area) for sites, area, _ in by_view.values()}
     if len(shapes) != 1:
         raise FillError(f"{source}: {name} has a different area at each corner")
     sites, area = shapes.pop()
-    return Candidate(name, sites, area, tuple((view, figures) for view, (_, _, figures) in by_view.items()))
+    return Candidate(name, sites, area, tuple((view, figures) for view, (_, _, figures) in by_view.items()), gated)
 
 
 # ----------------------------------------------------------------------
@@ -340,13 +411,13 @@ def candidate(name, by_view, source):
 # ----------------------------------------------------------------------
 
 def read_floor(path):
-    """Power net, rows with their free site ranges, and placed instances, from block/fill.tcl."""
+    """Power net, rows and their free site ranges, instances, die, tracks and pins, from block/fill.tcl."""
     try:
         with open(path) as handle:
             lines = handle.read().splitlines()
     except OSError as error:
         raise FillError(f"can't read {path}: {error.strerror}") from None
-    power, rows, instances = None, [], []
+    power, rows, instances, die, tracks, pins = None, [], [], None, {}, []
     for number, line in enumerate(lines, 1):
         words = line.split()
         if line.startswith("#"):
@@ -359,13 +430,23 @@ def read_floor(path):
                                 *(int(word) for word in words[5:]), line=number))
             elif words and words[0] == "inst" and len(words) == 7:
                 instances.append(Instance(words[1], tuple(int(word) for word in words[2:6]), words[6], number))
+            elif words and words[0] == "die" and len(words) == 5 and die is None:
+                die = _box(words[1:], "the die", f"{path}:{number}")
+            elif words and words[0] == "tracks" and len(words) == 6 and words[2] in ("X", "Y"):
+                origin, count, step = (int(word) for word in words[3:])
+                if count < 1 or step <= 0:
+                    raise FillError(f"{path}:{number}: the {words[1]} tracks in {words[2]} have count {count} "
+                                    f"and step {step}")
+                tracks.setdefault((words[1], words[2]), []).append((origin, count, step))
+            elif words and words[0] == "pin" and len(words) == 7:
+                pins.append((words[1], words[2], _box(words[3:], f"pin {words[1]}", f"{path}:{number}")))
             else:
                 raise ValueError
         except ValueError:
             raise FillError(f"{path}:{number}: can't read {line!r}") from None
     if power is None:
         raise FillError(f"{path}: no power line")
-    name, supply, pins, number = power
+    name, supply, power_pins, number = power
     if not 0 < supply < math.inf:
         raise FillError(f"{path}:{number}: the supply of {name} is {supply:g} V")
     if not rows:
@@ -378,7 +459,16 @@ def read_floor(path):
         if x1 <= x0 or y1 <= y0:
             raise FillError(f"{path}:{instance.line}: instance {instance.name} has the empty box "
                             f"{x0} {y0} {x1} {y1}")
-    return build_floor(name, supply, rows, instances, pins)
+    floor = build_floor(name, supply, rows, instances, power_pins)
+    floor.die, floor.tracks, floor.block_pins = die, tracks, pins
+    return floor
+
+
+def _box(words, what, where):
+    box = tuple(int(word) for word in words)
+    if box[2] <= box[0] or box[3] <= box[1]:
+        raise FillError(f"{where}: {what} has the empty box {' '.join(words)}")
+    return box
 
 
 class RowIndex:
@@ -692,6 +782,90 @@ def plan(floor, row_cells, candidates, target_ff, vox_max=None, hold=DEFAULT_HOL
     return rows, fill
 
 
+# ----------------------------------------------------------------------
+# Enables
+# ----------------------------------------------------------------------
+
+@dataclass
+class Enable:
+    name: str
+    placements: tuple
+    layer: str = ""
+    edge: str = ""
+    x: int = 0                  # die edge
+    y: int = 0                  # track of the pin
+
+    def centre(self):
+        """Mean centre of its cells."""
+        count = len(self.placements)
+        return (sum(placement.x + placement.cell.sites * placement.row.site_width / 2
+                    for placement in self.placements) / count,
+                sum(placement.row.y + placement.row.height / 2 for placement in self.placements) / count)
+
+
+def join_enable(name, placements):
+    """The enable NAME carrying the gated PLACEMENTS, at most ENABLE_FANOUT of them."""
+    if not placements:
+        raise FillError(f"{name} would carry no gated cell")
+    for placement in placements:
+        if not placement.cell.gated:
+            raise FillError(f"{placement.name} ({placement.cell.name}) has no {ENABLE_PIN} input to join to {name}")
+    if len(placements) > ENABLE_FANOUT:
+        raise FillError(f"{len(placements)} gated cells on {name}, more than the {ENABLE_FANOUT} that the Ctrl rows "
+                        "are characterised for, so the step stops rather than join another")
+    return Enable(name, tuple(placements))
+
+
+def group_enables(placements):
+    """The gated cells among PLACEMENTS in row and x order, ENABLE_FANOUT to an enable."""
+    gated = sorted((placement for placement in placements if placement.cell.gated),
+                   key=lambda placement: (placement.row.y, placement.x, placement.name))
+    return [join_enable(f"{ENABLE_PREFIX}{index}", gated[start:start + ENABLE_FANOUT])
+            for index, start in enumerate(range(0, len(gated), ENABLE_FANOUT))]
+
+
+def place_enable_pins(floor, enables, layer=ENABLE_LAYER):
+    """Give each enable a pin on a free track of LAYER at the die edge nearer its cells, nearest them in y."""
+    if not enables:
+        return enables
+    names = series([enable.name for enable in enables])
+    if floor.die is None:
+        raise FillError(f"the floor gives no die area, so the pins of {names} can't be placed")
+    patterns = floor.tracks.get((layer, "Y"))
+    if not patterns:
+        raise FillError(f"the floor gives no {layer} tracks in y, so the pins of {names} can't be placed")
+    x0, _, x1, _ = floor.die
+    low = min(row.y for row in floor.rows)
+    high = max(row.y + row.height for row in floor.rows)
+    clearance = ENABLE_CLEARANCE_TRACKS * min(step for _, _, step in patterns)
+    tracks = sorted({origin + index * step for origin, count, step in patterns for index in range(count)
+                     if low <= origin + index * step <= high})
+
+    # spans in y of the pins already on each edge
+    taken = {"left": [], "right": []}
+    for _, pin_layer, (pin_x0, pin_y0, pin_x1, pin_y1) in floor.block_pins:
+        if pin_layer == layer and pin_x0 <= x0:
+            taken["left"].append((pin_y0, pin_y1))
+        if pin_layer == layer and pin_x1 >= x1:
+            taken["right"].append((pin_y0, pin_y1))
+
+    for enable in enables:
+        centre_x, centre_y = enable.centre()
+        nearer = "left" if centre_x - x0 <= x1 - centre_x else "right"
+        for edge in (nearer, "right" if nearer == "left" else "left"):
+            free = [track for track in tracks
+                    if all(track <= start - clearance or track >= end + clearance for start, end in taken[edge])]
+            if free:
+                break
+        else:
+            raise FillError(f"no {layer} track within the rows is {ENABLE_CLEARANCE_TRACKS} tracks clear of the pins "
+                            f"on the left or right die edge, so the pin of {enable.name} can't be placed")
+        enable.y = min(free, key=lambda track: (abs(track - centre_y), track))
+        enable.layer, enable.edge, enable.x = layer, edge, x0 if edge == "left" else x1
+        taken[edge].append((enable.y, enable.y))
+    return enables
+
+
 def summary(placements, views, hold=DEFAULT_HOLD):
     counts, chosen = {}, {}
     for placement in placements:
@@ -710,11 +884,22 @@ def summary(placements, views, hold=DEFAULT_HOLD):
 # Output
 # ----------------------------------------------------------------------
 
-def write_placements(path, placements):
+def write_placements(path, placements, enables=()):
+    """Enables with their pins, then placements, each gated cell with its enable."""
+    joined = {placement.name: enable.name for enable in enables for placement in enable.placements}
+    for placement in placements:
+        if placement.cell.gated and placement.name not in joined:
+            raise FillError(f"{placement.name} ({placement.cell.name}) is joined to no enable")
+    for enable in enables:
+        if not enable.layer:
+            raise FillError(f"{enable.name} has no pin placed")
     with open(path, "w") as handle:
+        for enable in enables:
+            handle.write(f"enable {enable.name} {enable.layer} {enable.x} {enable.y} {len(enable.placements)}\n")
         for placement in placements:
+            enable = f" {joined[placement.name]}" if placement.name in joined else ""
             handle.write(f"place {placement.name} {placement.cell.name} {placement.x} {placement.row.y} "
-                         f"{placement.row.orient}\n")
+                         f"{placement.row.orient}{enable}\n")
 
 
 def _shown(path):
@@ -768,7 +953,18 @@ def drop_table(floor, row_placements, fill, drops):
     return lines
 
 
-def write_report(path, floor, row_placements, fill, sources, target_ff, vox_max, hold, drops=None):
+def enable_table(enables, dbu_per_um=1000):
+    """Each enable with its cell count and pin."""
+    if not enables:
+        return ["enables       none, no gated cell is placed"]
+    lines = [f"enables, at most {ENABLE_FANOUT} gated cells each", f"{'enable':<14}{'cells':>6}  pin"]
+    for enable in enables:
+        lines.append(f"{enable.name:<14}{len(enable.placements):>6}  {enable.layer} on the {enable.edge} die edge "
+                     f"at y {enable.y / dbu_per_um:.3f} um")
+    return lines
+
+
+def write_report(path, floor, row_placements, fill, sources, target_ff, vox_max, hold, drops=None, enables=()):
     views = [view for view, _ in (row_placements + fill)[0].cell.views] if row_placements + fill else []
     free_um2 = sum(end - start for row in floor.rows for start, end in row.free) * SITE_AREA
     used = summary(row_placements + fill, views, hold)
@@ -798,6 +994,7 @@ def write_report(path, floor, row_placements, fill, sources, target_ff, vox_max,
               f"{'free area before the step':<28}{free_um2:>10.2f} um2",
               f"{'area used':<28}{used['area_um2']:>10.2f} um2",
               f"{'free area left':<28}{free_um2 - used['area_um2']:>10.2f} um2", ""]
+    lines += enable_table(enables) + [""]
     lines += ["placement against the drop"] + drop_table(floor, row_placements, fill, drops)
     with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n")
@@ -825,14 +1022,21 @@ def load(args):
         raise FillError(f"a corner is given twice in {' '.join(corners)}")
     kit, conditions = read_table(args.table, corners)
     decaps = [name for name in args.cells if cells.PLANS[name].circuit != "fill"]
+    gated = []
+    for name in args.cells:
+        inputs = sorted(cells.enabled_inputs(cells.PLANS[name]))
+        if inputs not in ([], [ENABLE_PIN]):
+            raise FillError(f"{name} has the inputs {', '.join(inputs)}, and the fill step joins only {ENABLE_PIN}")
+        if inputs:
+            gated.append(name)
     ours = {}
     for corner, path in args.liberty:
         if corner not in conditions:
             raise FillError(f"{args.table}: no row at corner {corner}")
-        for name, entry in read_liberty(path, corner, args.cells, decaps, conditions[corner]).items():
+        for name, entry in read_liberty(path, corner, args.cells, decaps, conditions[corner], gated).items():
             ours.setdefault(name, {}).update(entry)
     sources = ", ".join(path for _, path in args.liberty)
-    row_cells = [candidate(name, ours[name], sources) for name in args.cells]
+    row_cells = [candidate(name, ours[name], sources, name in gated) for name in args.cells]
     kit_cells = [candidate(name, kit[name], args.table) for name in KIT_DECAPS]
     return row_cells, [cell for cell in row_cells if cell.decap] + kit_cells
 
@@ -848,7 +1052,7 @@ def main(argv=None):
     parser.add_argument("--target-ff", type=float, required=True, help="capacitance at 1 GHz to reach")
     parser.add_argument("--vox-max", type=float, default=None, help="largest peak oxide voltage of a fill cell")
     parser.add_argument("--vox-hold", choices=HOLDS, default=DEFAULT_HOLD, help="pulse hold of the bound")
-    parser.add_argument("--placements", required=True)
+    parser.add_argument("--placements", required=True, help="enables and placements for block/fill.tcl")
     parser.add_argument("--report", required=True)
     args = parser.parse_args(argv)
 
@@ -857,12 +1061,14 @@ def main(argv=None):
         floor = read_floor(args.floor)
         drops = DropMap(floor, read_voltages(args.voltages, floor))
         rows, fill = plan(floor, row_cells, candidates, args.target_ff, args.vox_max, args.vox_hold, drops)
+        enables = place_enable_pins(floor, group_enables(rows + fill))
+        write_placements(args.placements, rows + fill, enables)
     except FillError as error:
         print(f"gucap fill: {error}", file=sys.stderr)
         return 1
-    write_placements(args.placements, rows + fill)
     sources = [path for _, path in args.liberty] + [args.table, args.voltages]
-    write_report(args.report, floor, rows, fill, sources, args.target_ff, args.vox_max, args.vox_hold, drops)
+    write_report(args.report, floor, rows, fill, sources, args.target_ff, args.vox_max, args.vox_hold, drops,
+                 enables)
     with open(args.report) as handle:
         print(handle.read(), end="")
     return 0

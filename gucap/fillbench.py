@@ -73,12 +73,19 @@ def plan_tile(power, supply_v, pins, tiled, row_cells, candidates, copies):
 # ----------------------------------------------------------------------
 
 def candidates(root=ROOT):
-    """Row cells and fill candidates from the committed Liberty files and cell table."""
-    arguments = argparse.Namespace(
-        cells=list(fill.cells.CELLS),
-        liberty=[("tt", os.path.join(root, "lib", "gucap__tt_025C_1v80.lib")),
-                 ("ss", os.path.join(root, "lib", "gucap__ss_100C_1v60.lib"))],
-        table=os.path.join(root, "doc", "cells.csv"))
+    """Row cells and fill candidates from the committed Liberty files and cell table.
+
+    The row cells are the library's cells that the committed Liberty files
+    hold, so a cell that is drawn but not yet characterised is left out.
+    """
+    liberty = [("tt", os.path.join(root, "lib", "gucap__tt_025C_1v80.lib")),
+               ("ss", os.path.join(root, "lib", "gucap__ss_100C_1v60.lib"))]
+    held = [set(fill.liberty_cell_names(path)) for _, path in liberty]
+    if held[0] != held[1]:
+        raise fill.FillError("the committed Liberty files hold different cells: "
+                             f"{', '.join(sorted(held[0] ^ held[1]))}")
+    arguments = argparse.Namespace(cells=[name for name in fill.cells.CELLS if name in held[0]], liberty=liberty,
+                                   table=os.path.join(root, "doc", "cells.csv"))
     return fill.load(arguments)
 
 

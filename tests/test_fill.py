@@ -2,6 +2,8 @@
 # test_fill.py  ranking, placement and readers of the fill step
 # ======================================================================
 
+import argparse
+import dataclasses
 import os
 import re
 import subprocess
@@ -21,6 +23,7 @@ SS_LIB = os.path.join(FILL, "gucap_ss.lib")
 TABLE = os.path.join(FILL, "cells.csv")
 NAMES = ["gu_fill_3", "gu_xdecap_4", "gu_xdecap_8", "gu_xdecap_lc_8"]
 DECAPS = NAMES[1:]
+GATED = ["gu_gdecap_12", "gu_gdecap_24"]
 UPPER, LOWER = fill.STACKED
 CONDITIONS = {"tt": (1.8, 25.0), "ss": (1.6, 100.0)}
 VIEWS = ("tt", "tt nqs", "ss", "ss nqs")
@@ -69,6 +72,11 @@ def made_up(name, sites, tt_1g, ss_1g):
     """A candidate with the same figures under both charge models."""
     return viewed(name, sites, {fill.view_name(corner, charge): value
                                 for corner, value in (("tt", tt_1g), ("ss", ss_1g)) for charge in CHARGE_MODELS})
+
+
+def gated(name, sites, ceff_1g=10.0):
+    """A made-up gated candidate with the same figures in every view."""
+    return dataclasses.replace(viewed(name, sites, dict.fromkeys(VIEWS, ceff_1g)), gated=True)
 
 
 def edited(tmp_path, path, old, new, count=1):
@@ -379,6 +387,161 @@ def test_one_cell_of_the_pair_alone_is_an_ordinary_row_cell(pair, alone):
 
 
 # ----------------------------------------------------------------------
+# Enables
+# ----------------------------------------------------------------------
+
+def placed(cell, count, row=0, site=0, prefix="gucap_fill"):
+    """COUNT placements of CELL side by side from SITE of a row of floor_gated.txt, wrapping to the rows above."""
+    rows = fill.read_floor(case("floor_gated.txt")).rows
+    found = []
+    for index in range(count):
+        number, offset = divmod(site + index * cell.sites, rows[0].sites - rows[0].sites % cell.sites)
+        found.append(fill.Placement(f"{prefix}_{index}", cell, rows[row + number], offset))
+    return found
+
+
+@pytest.mark.parametrize("count, fails", [(1, False), (64, False), (65, True)])
+def test_one_enable_takes_64_gated_cells_and_refuses_a_65th(count, fails):
+    cells = placed(gated("gu_case_gated_4", 4), count)
+    if fails:
+        with pytest.raises(FillError, match=r"^65 gated cells on decap_en3, more than the 64 that the Ctrl rows"):
+            fill.join_enable("decap_en3", cells)
+    else:
+        assert fill.join_enable("decap_en3", cells).placements == tuple(cells)
+
+
+def test_an_enable_with_no_cell_fails():
+    with pytest.raises(FillError, match="decap_en0 would carry no gated cell"):
+        fill.join_enable("decap_en0", [])
+
+
+def test_an_enable_refuses_a_cell_that_is_not_gated(r10):
+    cells = placed(gated("gu_case_gated_4", 4), 2) + placed(r10["gu_xdecap_4"], 1, site=20, prefix="gucap_row")
+    with pytest.raises(FillError, match="gucap_row_0 \\(gu_xdecap_4\\) has no Ctrl input to join to decap_en0"):
+        fill.join_enable("decap_en0", cells)
+
+
+@pytest.mark.parametrize("count, sizes", [(0, []), (1, [1]), (64, [64]), (65, [64, 1]), (128, [64, 64]),
+                                          (129, [64, 64, 1])])
+def test_gated_cells_are_grouped_64_to_an_enable(count, sizes):
+    cells = placed(gated("gu_case_gated_1", 1), count)
+    enables = fill.group_enables(cells)
+    assert [len(enable.placements) for enable in enables] == sizes
+    assert [enable.name for enable in enables] == [f"decap_en{index}" for index in range(len(sizes))]
+
+
+def test_a_plan_of_65_gated_cells_puts_them_on_two_enables(r10):
+    # the row cells give 17.5 fF, so 64 gated cells of 10 fF fill, one more than an enable takes with the gated
+    # row cell
+    rows = fill.read_floor(case("floor_gated.txt"))
+    small, large = gated("gu_case_gated_4", 4, 10.0), gated("gu_case_gated_8", 8, 10.0)
+    row_cells, placed_ = fill.plan(rows, [large, r10["gu_xdecap_8"]], [small], 650.0)
+    assert sum(placement.cell.gated for placement in row_cells + placed_) == 65
+    enables = fill.group_enables(row_cells + placed_)
+    assert [(enable.name, len(enable.placements)) for enable in enables] == [("decap_en0", 64), ("decap_en1", 1)]
+    assert {placement.name for enable in enables for placement in enable.placements} == \
+        {placement.name for placement in row_cells + placed_ if placement.cell.gated}
+
+
+def enables_at(floor_, *spots):
+    """One enable of one 4-site gated cell at each (row, site)."""
+    cell = gated("gu_case_gated_4", 4)
+    return [fill.Enable(f"decap_en{index}", (fill.Placement(f"gucap_fill_{index}", cell, floor_.rows[row], site),))
+            for index, (row, site) in enumerate(spots)]
+
+
+@pytest.mark.parametrize("row, edge, track", [(1, "left", 7820), (2, "left", 11900), (0, "left", 6460),
+                                              (1, "right", 8500), (2, "right", 12580)])
+def test_an_enable_pin_takes_the_nearest_free_track_on_the_nearer_edge(row, edge, track):
+    # pin a blocks the left edge from 8500 to 11220, pin z the right edge from 9180 to 11900
+    floor_ = fill.read_floor(case("floor_gated.txt"))
+    site = 0 if edge == "left" else 100
+    enable, = fill.place_enable_pins(floor_, enables_at(floor_, (row, site)))
+    assert (enable.layer, enable.edge, enable.x, enable.y) == ("met3", edge, 0 if edge == "left" else 60000, track)
+
+
+@pytest.mark.parametrize("bottom, track", [(7820, 6460), (7819, 5780), (5480, 7140), (5481, 7820)])
+def test_an_enable_pin_keeps_two_tracks_clear_of_a_pin_above_or_below_and_not_one_less(tmp_path, bottom, track):
+    # ROW_0's centre at 6800 lies between the tracks at 6460 and 7140
+    path = edited(tmp_path, case("floor_gated.txt"), "pin a met3 0 9710 800 10010",
+                  f"pin a met3 0 {bottom} 800 {bottom + 300}")
+    floor_ = fill.read_floor(path)
+    enable, = fill.place_enable_pins(floor_, enables_at(floor_, (0, 0)))
+    assert enable.y == track
+
+
+def test_enable_pins_keep_two_tracks_from_one_another():
+    floor_ = fill.read_floor(case("floor_gated.txt"))
+    enables = fill.place_enable_pins(floor_, enables_at(floor_, (0, 0), (0, 10), (0, 20)))
+    # the third is kept off the second by two tracks and off pin a by its clearance
+    assert [(enable.edge, enable.y) for enable in enables] == [("left", 6460), ("left", 7820), ("left", 11900)]
+
+
+def test_an_enable_pin_takes_the_other_edge_when_the_nearer_is_full_and_fails_when_both_are(tmp_path):
+    wall = "pin wall met3 0 0 800 60000\n"
+    path = tmp_path / "floor.txt"
+    path.write_text(open(case("floor_gated.txt")).read() + wall)
+    floor_ = fill.read_floor(str(path))
+    enable, = fill.place_enable_pins(floor_, enables_at(floor_, (0, 0)))
+    assert (enable.edge, enable.y) == ("right", 6460)
+    path.write_text(open(case("floor_gated.txt")).read() + wall + wall.replace("0 0 800", "59200 0 60000"))
+    floor_ = fill.read_floor(str(path))
+    with pytest.raises(FillError, match="the pin of decap_en0 can't be placed"):
+        fill.place_enable_pins(floor_, enables_at(floor_, (0, 0)))
+
+
+def test_pins_on_other_layers_or_away_from_the_edge_leave_the_tracks_free(tmp_path):
+    path = tmp_path / "floor.txt"
+    extra = "pin b met2 0 6000 800 7000\npin c met3 900 6000 1700 7000\n"
+    path.write_text(open(case("floor_gated.txt")).read() + extra)
+    floor_ = fill.read_floor(str(path))
+    enable, = fill.place_enable_pins(floor_, enables_at(floor_, (0, 0)))
+    assert enable.y == 6460
+
+
+@pytest.mark.parametrize("removed, message", [("die 0 0 60000 60000\n", "no die area"),
+                                              ("tracks met3 Y 340 88 680\n", "no met3 tracks in y")])
+def test_enable_pins_without_a_die_or_tracks_fail(tmp_path, removed, message):
+    floor_ = fill.read_floor(edited(tmp_path, case("floor_gated.txt"), removed, ""))
+    with pytest.raises(FillError, match=f"{message}, so the pins of decap_en0 and decap_en1 can't be placed"):
+        fill.place_enable_pins(floor_, enables_at(floor_, (0, 0), (1, 0)))
+    assert fill.place_enable_pins(floor_, []) == []
+
+
+def test_placements_carry_each_enable_and_its_pin(tmp_path, r10):
+    floor_ = fill.read_floor(case("floor_gated.txt"))
+    cells = placed(gated("gu_case_gated_4", 4), 65) + placed(r10["gu_xdecap_8"], 1, row=3, prefix="gucap_row")
+    enables = fill.place_enable_pins(floor_, fill.group_enables(cells))
+    fill.write_placements(str(tmp_path / "places.txt"), cells, enables)
+    lines = [line.split() for line in (tmp_path / "places.txt").read_text().splitlines()]
+    assert lines[:2] == [["enable", "decap_en0", "met3", "0", "7820", "64"],
+                         ["enable", "decap_en1", "met3", "0", "11900", "1"]]
+    assert [line[-1] for line in lines[2:]] == ["decap_en0"] * 64 + ["decap_en1", "MX"]
+    assert all(len(line) == 7 for line in lines[2:-1]) and len(lines[-1]) == 6
+
+
+def test_placements_with_a_gated_cell_off_every_enable_or_an_unplaced_pin_fail(tmp_path):
+    cells = placed(gated("gu_case_gated_4", 4), 2)
+    with pytest.raises(FillError, match=r"gucap_fill_1 \(gu_case_gated_4\) is joined to no enable"):
+        fill.write_placements(str(tmp_path / "places.txt"), cells, [fill.join_enable("decap_en0", cells[:1])])
+    with pytest.raises(FillError, match="decap_en0 has no pin placed"):
+        fill.write_placements(str(tmp_path / "places.txt"), cells, [fill.join_enable("decap_en0", cells)])
+
+
+def test_report_lists_each_enable_with_its_cell_count(tmp_path, r10):
+    floor_ = fill.read_floor(case("floor_gated.txt"))
+    cells = placed(gated("gu_case_gated_4", 4), 65)
+    enables = fill.place_enable_pins(floor_, fill.group_enables(cells))
+    fill.write_report(str(tmp_path / "fill.rpt"), floor_, [], cells, [TT_LIB], 10.0, None, "worst", None, enables)
+    section = (tmp_path / "fill.rpt").read_text().split("enables, at most 64 gated cells each\n")[1].splitlines()
+    assert section[1].split()[:2] == ["decap_en0", "64"] and section[2].split()[:2] == ["decap_en1", "1"]
+    assert "met3 on the left die edge at y 7.820 um" in section[1]
+    fill.write_report(str(tmp_path / "none.rpt"), floor_, placed(r10["gu_xdecap_8"], 1), [], [TT_LIB], 0.0, None,
+                      "worst")
+    assert "enables       none, no gated cell is placed" in (tmp_path / "none.rpt").read_text()
+
+
+# ----------------------------------------------------------------------
 # Floor and drop map
 # ----------------------------------------------------------------------
 
@@ -429,6 +592,31 @@ def test_a_bad_row_names_its_line(tmp_path):
 def test_a_power_line_without_pin_names_fails(tmp_path):
     with pytest.raises(FillError, match=r"floor\.txt:1: can't read 'power VDD 1.8'"):
         fill.read_floor(edited(tmp_path, case("floor.txt"), "power VDD 1.8 VPB VPWR", "power VDD 1.8"))
+
+
+def test_floor_gives_the_die_tracks_and_block_pins():
+    found = fill.read_floor(case("floor_gated.txt"))
+    assert found.die == (0, 0, 60000, 60000)
+    assert found.tracks[("met3", "Y")] == [(340, 88, 680)]
+    assert found.block_pins[0] == ("a", "met3", (0, 9710, 800, 10010))
+    assert [name for name, _, _ in found.block_pins] == ["a", "z", "clk", "VDD"]
+
+
+DIE, TRACKS, PIN = "die 0 0 60000 60000", "tracks met3 Y 340 88 680", "pin clk met2 2000 0 2140 485"
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (DIE, "die 0 0 60000", "can't read"), (DIE, f"{DIE}\n{DIE}", "can't read"),
+    (DIE, "die 0 0 0 60000", "the die has the empty box"), (DIE, "die 0 0 60000 -1", "the die has the empty box"),
+    (TRACKS, "tracks met3 Z 340 88 680", "can't read"), (TRACKS, "tracks met3 Y 340 x 680", "can't read"),
+    (TRACKS, "tracks met3 Y 340 0 680", "count 0"), (TRACKS, "tracks met3 Y 340 88 0", "step 0"),
+    (PIN, "pin clk met2 2000 0 2140", "can't read"), (PIN, "pin clk met2 2140 0 2000 485", "pin clk has the empty box"),
+])
+def test_a_garbled_die_tracks_or_pin_line_fails_with_its_line(tmp_path, old, new, message):
+    path = edited(tmp_path, case("floor_gated.txt"), old, new)
+    number = max(index for index, line in enumerate(open(path).read().splitlines(), 1) if line == new.split("\n")[-1])
+    with pytest.raises(FillError, match=rf"floor_gated\.txt:{number}: .*{message}"):
+        fill.read_floor(path)
 
 
 def test_a_missing_or_empty_floor_or_power_line_fails(tmp_path):
@@ -601,6 +789,60 @@ def test_the_characterisation_liberty_carries_every_figure_the_step_reads(tmp_pa
     assert [figures.vox for _, _, figures in found["gu_fill_3"].values()] == [None, None]
 
 
+def test_a_gated_cell_with_ctrl_as_its_only_input_is_read():
+    found = fill.read_liberty(TT_LIB, "tt", GATED, GATED, CONDITIONS["tt"], GATED)
+    assert found["gu_gdecap_12"]["tt nqs"] == (12, 15.0144, Figures(39.8, 12.2, (3.55, 4.30, 4.25, 4.30)))
+    assert found["gu_gdecap_24"]["tt"][:2] == (24, 30.0288)
+
+
+CTRL = "pin (Ctrl) { direction : input; capacitance : 0.0021;"
+
+
+@pytest.mark.parametrize("new, message", [
+    ("pin (Ctrl) { direction : output; capacitance : 0.0021;", "the signal pin Ctrl (output), and the fill step joins "
+                                                                "only the input Ctrl"),
+    ("pin (En) { direction : input; capacitance : 0.0021;", "the signal pin En (input)"),
+    ("pin (Y) { direction : output; }\n        " + CTRL, "the signal pin Y (output)"),
+    ("pin (Ctrl) { capacitance : 0.0021;", "the signal pin Ctrl (no direction)"),
+    ("bus (Ctrl) { direction : input; capacitance : 0.0021;", "the signal bus Ctrl (input)"),
+    (CTRL + " }\n        " + CTRL, "a gated cell with 2 input pins Ctrl, not one"),
+])
+def test_a_gated_cell_with_any_other_signal_pin_fails_naming_the_cell_and_file(tmp_path, new, message):
+    text = open(TT_LIB).read()
+    line = text.count("\n", 0, text.index("cell (gu_gdecap_12)")) + 1
+    path = edited(tmp_path, TT_LIB, CTRL, new)
+    with pytest.raises(FillError, match=rf"gucap_tt\.lib:{line}: gu_gdecap_12 (has|is) {re.escape(message)}"):
+        fill.read_liberty(path, "tt", GATED, GATED, gated=GATED)
+
+
+def test_a_gated_cell_without_its_ctrl_pin_fails(tmp_path):
+    text = open(TT_LIB).read()
+    start = text.index(CTRL)
+    path = tmp_path / "gucap_tt.lib"
+    path.write_text(text[:start] + text[text.index("}", start) + 1:])
+    with pytest.raises(FillError, match=r"gu_gdecap_12 is a gated cell with 0 input pins Ctrl, not one"):
+        fill.read_liberty(str(path), "tt", GATED, GATED, gated=GATED)
+
+
+def test_a_ctrl_pin_on_a_cell_that_is_not_gated_fails():
+    with pytest.raises(FillError, match=r"gucap_tt\.lib:\d+: gu_gdecap_24 has the signal pin Ctrl, which the fill "
+                                        "step joins to a net only on a gated cell"):
+        fill.read_liberty(TT_LIB, "tt", GATED, GATED, gated=["gu_gdecap_12"])
+
+
+def test_the_characterisation_liberty_of_a_gated_cell_is_read_with_its_ctrl_pin(tmp_path):
+    corner = characterise.Corner("tt", "tt", 1.8, 25)
+    figures = {"area_um2": 15.0144, "leak_a": 1e-12, "ceff_ac_ff": 40.0, "ceff_1g_ff": 13.0, "reff_ohm": 900.0,
+               "vox_100ps_v": 3.4, "vox_1ns_v": 4.15, "vox_10ns_v": 4.2, "vox_peak_v": 4.2,
+               "ceff_ac_nqs_ff": 39.8, "ceff_1g_nqs_ff": 12.2, "reff_nqs_ohm": 950.0,
+               "vox_100ps_nqs_v": 3.55, "vox_1ns_nqs_v": 4.3, "vox_10ns_nqs_v": 4.25, "vox_peak_nqs_v": 4.3,
+               **dict.fromkeys(characterise.CTRL_FIGURES, 1.0)}
+    path = tmp_path / "gucap__tt_025C_1v80.lib"
+    path.write_text(characterise.liberty(corner, {"gu_gdecap_12": figures}))
+    found = fill.read_liberty(str(path), "tt", ["gu_gdecap_12"], ["gu_gdecap_12"], (1.8, 25.0), ["gu_gdecap_12"])
+    assert found["gu_gdecap_12"]["tt"] == (12, 15.0144, Figures(40.0, 13.0, (3.4, 4.15, 4.2, 4.2)))
+
+
 # ----------------------------------------------------------------------
 # Cell table
 # ----------------------------------------------------------------------
@@ -762,6 +1004,49 @@ def test_command_places_the_pair_and_names_its_rows_in_the_row_cells(tmp_path):
     assert lines[1][1:] == ["gucap_row_1", LOWER, lines[0][3], "2720", "MX"]
 
 
+def test_command_places_both_gated_cells_as_row_cells_and_joins_each_to_an_enable(tmp_path):
+    assert fill.main(arguments(tmp_path, 40.0, floor_name="floor_gated.txt", voltages="voltages_none.csv",
+                               names=NAMES + GATED)) == 0
+    report = (tmp_path / "fill.rpt").read_text()
+    rows = report.split("row cells")[1].split("fill under the bound")[0]
+    assert all(re.search(rf"^{name} +1 ", rows, re.MULTILINE) for name in GATED)
+    lines = [line.split() for line in (tmp_path / "places.txt").read_text().splitlines()]
+    enables = {line[1]: int(line[5]) for line in lines if line[0] == "enable"}
+    joined = [line[6] for line in lines if line[0] == "place" and line[2] in GATED]
+    assert len(joined) >= 2 and enables == {"decap_en0": len(joined)} and set(joined) == {"decap_en0"}
+    assert all(len(line) == 6 for line in lines if line[0] == "place" and line[2] not in GATED)
+    assert re.search(rf"^decap_en0 +{len(joined)}  met3 on the left die edge", report, re.MULTILINE)
+
+
+def test_gated_cells_are_ranked_and_counted_as_the_decaps_are(tmp_path):
+    args = argparse.Namespace(cells=NAMES + GATED, liberty=[("tt", TT_LIB), ("ss", SS_LIB)], table=TABLE)
+    row_cells, candidates = fill.load(args)
+    found = {cell.name: cell for cell in candidates}
+    assert [found[name].gated for name in GATED] == [True, True]
+    assert not any(cell.gated for cell in candidates if cell.name not in GATED)
+    assert found["gu_gdecap_12"].ceff_1g_ff == 10.0 and found["gu_gdecap_24"].vox("100ps") == 3.45
+    ranked = [cell.name for cell in fill.rank(candidates, 4.15, "100ps")]
+    assert ranked.index("gu_gdecap_12") < ranked.index("gu_gdecap_24")
+    assert [cell.name for cell in row_cells] == NAMES + GATED
+
+
+def test_command_fails_on_a_floor_without_a_die_when_a_gated_cell_is_placed(tmp_path, capsys):
+    floor_ = edited(tmp_path, case("floor_gated.txt"), "die 0 0 60000 60000\n", "")
+    assert fill.main(arguments(tmp_path, 10.0, floor_name=floor_, voltages="voltages_none.csv",
+                               names=NAMES + GATED)) == 1
+    assert capsys.readouterr().err.splitlines()[-1] == "gucap fill: the floor gives no die area, so the pins of " \
+                                                       "decap_en0 can't be placed"
+    assert not (tmp_path / "places.txt").exists()
+
+
+def test_a_cell_whose_plan_has_another_input_fails(monkeypatch):
+    monkeypatch.setattr(fill.cells, "enabled_inputs",
+                        lambda plan: {"Sleep": "vgnd"} if plan.name == "gu_gdecap_24" else {})
+    args = argparse.Namespace(cells=NAMES + GATED, liberty=[("tt", TT_LIB), ("ss", SS_LIB)], table=TABLE)
+    with pytest.raises(FillError, match="gu_gdecap_24 has the inputs Sleep, and the fill step joins only Ctrl"):
+        fill.load(args)
+
+
 def test_command_fails_naming_the_pair_where_no_vgnd_rail_is_shared(tmp_path, capsys):
     # floor.txt holds an MX row above an R0 row, which share VPWR only
     assert fill.main(arguments(tmp_path, 10.0, names=NAMES + [UPPER, LOWER])) == 1
@@ -856,6 +1141,20 @@ def test_pair_tests_just_past_the_bound_fail(extra, fails):
             fill.check_pair_tests(tests, 100)
     else:
         fill.check_pair_tests(tests, 100)
+
+
+def test_bench_plans_the_cells_of_the_committed_liberty_files_and_refuses_a_mismatch(tmp_path):
+    (tmp_path / "lib").mkdir()
+    (tmp_path / "doc").mkdir()
+    (tmp_path / "doc" / "cells.csv").write_text(open(TABLE).read())
+    (tmp_path / "lib" / "gucap__tt_025C_1v80.lib").write_text(open(TT_LIB).read())
+    (tmp_path / "lib" / "gucap__ss_100C_1v60.lib").write_text(open(SS_LIB).read())
+    row_cells, _ = fillbench.candidates(str(tmp_path))
+    held = NAMES + [UPPER, LOWER] + GATED
+    assert [cell.name for cell in row_cells] == [name for name in fill.cells.CELLS if name in held]
+    (tmp_path / "lib" / "gucap__ss_100C_1v60.lib").write_text(open(SS_LIB).read().replace("gu_gdecap_24", "gu_case"))
+    with pytest.raises(FillError, match="the committed Liberty files hold different cells: gu_case, gu_gdecap_24"):
+        fillbench.candidates(str(tmp_path))
 
 
 def test_bench_prints_each_tile_over_one_copy(monkeypatch, capsys):

@@ -109,4 +109,47 @@ library (gucap_case_ss) {
         pg_pin (VPWR) { pg_type : primary_power; }
         pg_pin (VGND) { pg_type : primary_ground; }
     }
+    /* gu_gdecap_12 and gu_gdecap_24: case figures for the gated cells, Ctrl their only signal pin */
+    cell (gu_gdecap_12) {
+        area : 15.0144;
+        cell_leakage_power : 3.1;
+        leakage_power () { when : "Ctrl"; value : 3.1; }
+        leakage_power () { when : "!Ctrl"; value : 0.08; }
+        gu_ceff_ff : 39.0;
+        gu_ceff_1ghz_ff : 11.0;
+        gu_vox_100ps_v : 3.35;
+        gu_vox_1ns_v : 4.10;
+        gu_vox_10ns_v : 4.18;
+        gu_vox_peak_v : 4.18;
+        gu_ceff_nqs_ff : 38.8;
+        gu_ceff_1ghz_nqs_ff : 10.0;
+        gu_vox_100ps_nqs_v : 3.50;
+        gu_vox_1ns_nqs_v : 4.25;
+        gu_vox_10ns_nqs_v : 4.22;
+        gu_vox_peak_nqs_v : 4.25;
+        pg_pin (VPWR) { pg_type : primary_power; }
+        pg_pin (VGND) { pg_type : primary_ground; }
+        pin (Ctrl) { direction : input; capacitance : 0.0021; related_power_pin : VPWR; related_ground_pin : VGND; }
+    }
+    cell (gu_gdecap_24) {
+        area : 30.0288;
+        cell_leakage_power : 6.0;
+        leakage_power () { when : "Ctrl"; value : 6.0; }
+        leakage_power () { when : "!Ctrl"; value : 0.15; }
+        gu_ceff_ff : 78.0;
+        gu_ceff_1ghz_ff : 21.0;
+        gu_vox_100ps_v : 3.25;
+        gu_vox_1ns_v : 4.08;
+        gu_vox_10ns_v : 4.16;
+        gu_vox_peak_v : 4.16;
+        gu_ceff_nqs_ff : 77.6;
+        gu_ceff_1ghz_nqs_ff : 19.0;
+        gu_vox_100ps_nqs_v : 3.40;
+        gu_vox_1ns_nqs_v : 4.22;
+        gu_vox_10ns_nqs_v : 4.20;
+        gu_vox_peak_nqs_v : 4.22;
+        pg_pin (VPWR) { pg_type : primary_power; }
+        pg_pin (VGND) { pg_type : primary_ground; }
+        pin (Ctrl) { direction : input; capacitance : 0.0021; related_power_pin : VPWR; related_ground_pin : VGND; }
+    }
 }

@@ -109,4 +109,47 @@ library (gucap_case_tt) {
         pg_pin (VPWR) { pg_type : primary_power; }
         pg_pin (VGND) { pg_type : primary_ground; }
     }
+    /* gu_gdecap_12 and gu_gdecap_24: case figures for the gated cells, Ctrl their only signal pin */
+    cell (gu_gdecap_12) {
+        area : 15.0144;
+        cell_leakage_power : 1.2;
+        leakage_power () { when : "Ctrl"; value : 1.2; }
+        leakage_power () { when : "!Ctrl"; value : 0.03; }
+        gu_ceff_ff : 40.0;
+        gu_ceff_1ghz_ff : 13.0;
+        gu_vox_100ps_v : 3.40;
+        gu_vox_1ns_v : 4.15;
+        gu_vox_10ns_v : 4.20;
+        gu_vox_peak_v : 4.20;
+        gu_ceff_nqs_ff : 39.8;
+        gu_ceff_1ghz_nqs_ff : 12.2;
+        gu_vox_100ps_nqs_v : 3.55;
+        gu_vox_1ns_nqs_v : 4.30;
+        gu_vox_10ns_nqs_v : 4.25;
+        gu_vox_peak_nqs_v : 4.30;
+        pg_pin (VPWR) { pg_type : primary_power; }
+        pg_pin (VGND) { pg_type : primary_ground; }
+        pin (Ctrl) { direction : input; capacitance : 0.0021; related_power_pin : VPWR; related_ground_pin : VGND; }
+    }
+    cell (gu_gdecap_24) {
+        area : 30.0288;
+        cell_leakage_power : 2.3;
+        leakage_power () { when : "Ctrl"; value : 2.3; }
+        leakage_power () { when : "!Ctrl"; value : 0.05; }
+        gu_ceff_ff : 80.0;
+        gu_ceff_1ghz_ff : 25.0;
+        gu_vox_100ps_v : 3.30;
+        gu_vox_1ns_v : 4.12;
+        gu_vox_10ns_v : 4.19;
+        gu_vox_peak_v : 4.19;
+        gu_ceff_nqs_ff : 79.6;
+        gu_ceff_1ghz_nqs_ff : 23.6;
+        gu_vox_100ps_nqs_v : 3.45;
+        gu_vox_1ns_nqs_v : 4.28;
+        gu_vox_10ns_nqs_v : 4.24;
+        gu_vox_peak_nqs_v : 4.28;
+        pg_pin (VPWR) { pg_type : primary_power; }
+        pg_pin (VGND) { pg_type : primary_ground; }
+        pin (Ctrl) { direction : input; capacitance : 0.0021; related_power_pin : VPWR; related_ground_pin : VGND; }
+    }
 }
