@@ -20,11 +20,14 @@ THESIS = os.path.join(CASE, "cells_thesis.csv")
 STUDY = os.path.join(CASE, "droop_study.csv")
 CURVES = os.path.join(CASE, "curves")
 CHECK = os.path.join(CASE, "reff_check.csv")
-NAMES = ["gu_fill_3", "gu_xdecap_8", "gu_xdecap_16", "gu_xdecap_lc_8"]
+GATING = os.path.join(CASE, "gating_study.csv")
+GATED = ["gu_gdecap_12", "gu_gdecap_24"]
+NAMES = ["gu_fill_3", "gu_xdecap_8", "gu_xdecap_16", "gu_xdecap_lc_8", *GATED]
 DECAPS = NAMES[1:]
-FILLS = ["sky130_fd_sc_hd__decap_8", "sky130_fd_sc_hd__decap_12+decap_4"]
+FILLS = ["sky130_fd_sc_hd__decap_8", "sky130_fd_sc_hd__decap_12+decap_4", "sky130_fd_sc_hd__decap_12",
+         "sky130_fd_sc_hd__decap_12+decap_12"]
 KIT_DECAPS = [f"sky130_fd_sc_hd__decap_{width}" for width in (3, 4, 6, 8, 12)]
-KIT_ROWS = KIT_DECAPS + FILLS[1:]
+KIT_ROWS = KIT_DECAPS + [FILLS[1], FILLS[3]]
 
 
 def case():
@@ -124,12 +127,19 @@ def test_every_decap_is_in_every_table_at_both_corners():
 
 
 def test_decaps_and_fills_come_from_the_cell_list():
-    assert datasheet.listed() == (["gu_xdecap_4", "gu_xdecap_8", "gu_xdecap_16", "gu_xdecap_lc_8", "gu_xdecap_pp_8",
-                                   "gu_xdecap_pps_8"],
+    crossed = ["gu_xdecap_4", "gu_xdecap_8", "gu_xdecap_16", "gu_xdecap_lc_8", "gu_xdecap_pp_8", "gu_xdecap_pps_8"]
+    assert datasheet.listed() == ([*crossed, *GATED],
                                   ["sky130_fd_sc_hd__decap_4", "sky130_fd_sc_hd__decap_8",
-                                   "sky130_fd_sc_hd__decap_12+decap_4"])
+                                   "sky130_fd_sc_hd__decap_12+decap_4", "sky130_fd_sc_hd__decap_12",
+                                   "sky130_fd_sc_hd__decap_12+decap_12"])
+    assert [name for name in datasheet.listed()[0] if datasheet.is_cross_coupled(name)] == crossed
+    assert datasheet.gated_cells() == GATED
+    assert [name for name in datasheet.listed()[0] if datasheet.has_mode(name)] == [*crossed, *GATED]
+    assert not any(datasheet.has_mode(name) for name in ["gu_fill_3", *KIT_ROWS])
     with pytest.raises(DatasheetError, match="no decap"):
         datasheet.listed(["gu_fill_3"])
+    with pytest.raises(DatasheetError, match="no gated cell"):
+        datasheet.gated_cells(crossed)
 
 
 def test_a_cell_or_kit_fill_without_a_row_fails():
@@ -266,7 +276,7 @@ def test_a_kit_row_gets_no_stress_ratio():
     [oxide] = tables_of(datasheet.oxide_table(datasheet.by_cell(rows, "tt"), "tt", NAMES))
     ratios = {row[0]: row[-1] for row in oxide[1:]}
     assert ratios == {"gu_xdecap_8": "1.0262", "gu_xdecap_16": "1.0191", "gu_xdecap_lc_8": "0.8571",
-                      **{name: "\\-" for name in KIT_ROWS}}
+                      "gu_gdecap_12": "1.0000", "gu_gdecap_24": "1.0000", **{name: "\\-" for name in KIT_ROWS}}
 
 
 def test_a_difference_of_a_tenth_of_a_percent_shows():
@@ -315,8 +325,8 @@ def test_switched_capacitance_sits_beside_each_droop():
         assert [droop[2][index] for index in (1, 3, 5, 6)] == sixteen
     [droop] = tables_of(datasheet.droop_table(datasheet.by_cell(rows, "tt"), "tt", NAMES))
     assert droop[1][1:] == ["583.5", "591.3", "283.1", "388.5", "6.48", "0.1861", "-300.4", "-202.8"]
-    assert droop[7][0] == KIT_DECAPS[3]
-    assert droop[7][1:] == ["283.1", "388.5", "\\-", "\\-", "6.48", "0.1861", "\\-", "\\-"]
+    assert droop[9][0] == KIT_DECAPS[3]
+    assert droop[9][1:] == ["283.1", "388.5", "\\-", "\\-", "6.48", "0.1861", "\\-", "\\-"]
 
 
 def test_droop_text_states_the_departure_from_the_thesis():
@@ -516,6 +526,7 @@ def test_mode_spread_is_given_for_the_cross_coupled_cells_on_both_models():
     spreads = {row[0]: row[7:9] for row in capacitance[1:]}
     assert spreads["gu_xdecap_8"] == ["8.02", "9.85"]
     assert spreads["gu_xdecap_lc_8"] == ["14.52", "22.57"]
+    assert spreads["gu_gdecap_12"] == ["0.26", "0.41"]
     assert {name: spreads[name] for name in ["gu_fill_3", *KIT_ROWS]} == \
         {name: ["\\-", "\\-"] for name in ["gu_fill_3", *KIT_ROWS]}
 
@@ -640,10 +651,10 @@ def test_a_missing_hand_check_fails_and_writes_nothing(tmp_path):
     out = tmp_path / "datasheet.rst"
     missing = str(tmp_path / "reff_check.csv")
     with pytest.raises(DatasheetError, match=re.escape(f"{missing} is missing")):
-        datasheet.write(THESIS, STUDY, CURVES, str(out), NAMES, missing)
+        datasheet.write(THESIS, STUDY, CURVES, str(out), NAMES, missing, GATING)
     garbled = check_case(tmp_path, lambda lines: [line.replace("2.28192e-06", "2.28x") for line in lines])
     with pytest.raises(DatasheetError, match="id_a is 2.28x"):
-        datasheet.write(THESIS, STUDY, CURVES, str(out), NAMES, garbled)
+        datasheet.write(THESIS, STUDY, CURVES, str(out), NAMES, garbled, GATING)
     assert not out.exists()
     assert not (tmp_path / "figures").exists()
 
@@ -685,7 +696,7 @@ def test_plots_say_how_the_nqs_figures_supply_the_channel_resistance():
     text = " ".join(datasheet.plots_section(rows, NAMES))
     assert "quasi-static models carry no distributed channel resistance" not in text
     assert "At 1 GHz the kit fills keep at least 99.9% of their 10 MHz capacitance, because the shipped cards give " \
-           "a plain decap no channel resistance. On the NQS cards of section 2.1, which supply it, they keep 63.5% " \
+           "a plain decap no channel resistance. On the NQS cards of section 2.1, which supply it, they keep 55.0% " \
            "to 83.7%, and Figure 4 sets the two models side by side." in text
     assert "At 1 GHz sky130_fd_sc_hd__decap_8 keeps 83.7% of its 10 MHz capacitance on the NQS cards against " \
            "100.0% on the shipped cards, and gu_xdecap_8 keeps 45.9% against 48.3%." in text
@@ -736,16 +747,22 @@ def test_start_up_sentence_follows_the_corners_temperatures_and_ramps(monkeypatc
 
 def test_write_makes_text_and_plots(tmp_path):
     out = tmp_path / "datasheet.rst"
-    assert datasheet.write(THESIS, STUDY, CURVES, str(out), NAMES, CHECK) == str(out)
+    assert datasheet.write(THESIS, STUDY, CURVES, str(out), NAMES, CHECK, GATING) == str(out)
     text = out.read_text()
-    assert text.count("made by `python -m gucap liberty` at commit 0123abcd45, with the kit's combined models "
-                      "(libs.tech/combined/sky130.lib.spice), on the netlists") == 1
-    assert text.count("0123abcd45") == 3
+    assert "Every figure below was made by `python -m gucap liberty` at commit 0123abcd45, with the kit's combined " \
+           "models (libs.tech/combined/sky130.lib.spice), on the netlists" in text
+    assert "They were made by `python -m gucap liberty` at commit 0123abcd45, with the kit's combined models " \
+           "(libs.tech/combined/sky130.lib.spice), on the netlists" in text
+    assert text.count("0123abcd45") == 5
+    assert text.count("The study was made by `python -m gucap gating` at commit 4567cdef89, tt 1.8 V, "
+                      "schematics.") == 1
+    assert text.count("4567cdef89") == 1
     assert re.findall(r"^(\d \w.*)\n=+$", text, flags=re.M) == \
-        ["1 Cells", "2 Figures", "3 Designs of the thesis", "4 Plots", "5 Droop study"]
-    assert re.findall(r"^(2\.\d \w.*)\n-+$", text, flags=re.M) == \
+        ["1 Cells", "2 Figures", "3 Gated cells", "4 Designs of the thesis", "5 Plots", "6 Droop study"]
+    assert re.findall(r"^(\d\.\d \w.*)\n-+$", text, flags=re.M) == \
         ["2.1 Charge models", "2.2 Operating point of the cross-coupled cells", "2.3 Corner tt, 1.80 V, 25 C",
-         "2.4 Corner ss, 1.60 V, 100 C"]
+         "2.4 Corner ss, 1.60 V, 100 C", "3.1 Header or footer", "3.2 Ctrl figures"]
+    assert "as section 4 defines them" in text and "The C_eff curves of section 5 are those" in text
     for name in ("ceff_tt.png", "droop_tt.png", "vox_tt.png", "ceff_models_tt.png"):
         assert f".. figure:: figures/{name}" in text
         path = tmp_path / "figures" / name
@@ -878,7 +895,7 @@ def test_a_table_of_the_older_columns_fails_the_run(tmp_path):
     out = tmp_path / "datasheet.rst"
     with pytest.raises(DatasheetError, match=re.escape(f"{TABLE}: sky130_fd_sc_hd__decap_8 at tt has no "
                                                        "vox_gd_p_v, because the table has no such column")):
-        datasheet.write(TABLE, STUDY, CURVES, str(out), NAMES, CHECK)
+        datasheet.write(TABLE, STUDY, CURVES, str(out), NAMES, CHECK, GATING)
     assert not out.exists()
     assert not (tmp_path / "figures").exists()
 
@@ -1040,3 +1057,388 @@ def test_droop_study_gives_the_switched_capacitance_beside_each_droop(tmp_path):
     (tmp_path / "garbled.csv").write_text("\n".join(lines[:2] + [lines[2].replace("6.481", "6.4x1")] + lines[3:]) + "\n")
     with pytest.raises(DatasheetError, match="csw_ff is 6.4x1"):
         datasheet.study_section(str(tmp_path / "garbled.csv"))
+
+
+# ----------------------------------------------------------------------
+# Gated cells
+# ----------------------------------------------------------------------
+
+CHOICE = ("The header is chosen, because its R_eff is 0.52 times that of the footer on the shipped cards (622.3 "
+          "against 1208 ohm) and 0.78 times on the NQS cards (1563 against 2002 ohm). With Ctrl low it also leaks "
+          "8.1 times less (9.66e-05 against 0.000779 nA). The footer disturbs the rails less (1.52% against 2.81% "
+          "at worst), and both stay within the 10% allowed.")
+
+
+def gated(path=GATING, rows=None, names=NAMES):
+    banner, table = case()
+    return datasheet.gated_section(path, banner, table if rows is None else rows, names)
+
+
+def gating_rows():
+    with open(GATING) as handle:
+        banner = handle.readline()
+        reader = csv.DictReader(handle)
+        return banner, list(reader.fieldnames), list(reader)
+
+
+def gating_case(tmp_path, changes=None, rows=None, fields=None, banner=None):
+    """The case study with figures changed by (gating, charge), or its rows, columns or first line replaced."""
+    first, names, found = gating_rows()
+    found = rows(found) if rows else found
+    for row in found:
+        row.update((changes or {}).get((row["gating"], row["charge"]), {}))
+    path = tmp_path / "gating_study.csv"
+    with open(path, "w", newline="") as handle:
+        handle.write(banner if banner is not None else first)
+        writer = csv.DictWriter(handle, fieldnames=fields or names, extrasaction="ignore")
+        writer.writeheader()
+        writer.writerows(found)
+    return str(path)
+
+
+def choice(path):
+    return next(line for line in gated(path) if line.startswith("The header is chosen"))
+
+
+def rail(value):
+    return {"ctrl_rail_n40c_pct": value, "ctrl_rail_25c_pct": value, "ctrl_rail_100c_pct": value,
+            "ctrl_rail_pct": value}
+
+
+def test_gated_section_gives_the_circuit_and_its_ports():
+    lines = gated()
+    text = " ".join(lines)
+    assert re.findall(r"^(\d(?:\.\d)? \w.*)$", "\n".join(lines), flags=re.M) == \
+        ["3 Gated cells", "3.1 Header or footer", "3.2 Ctrl figures"]
+    for said in ("A gated cell (gu_gdecap_12 and gu_gdecap_24) is a decap whose NMOS half can be switched off.",
+                 "An inverter with long channels (W 0.42 um, L 1 um) drives the header gate (SLEEP) from Ctrl",
+                 "The header has fingers of L 0.15 um, 2 in gu_gdecap_12 and 4 in gu_gdecap_24.",
+                 "With Ctrl low the header is off and VV is left free, which is the save mode.",
+                 "Every figure of section 2 is taken with Ctrl high.",
+                 "with the current into VV and out of SLEEP"):
+        assert said in text
+    ports, _, _ = tables_of(lines)
+    assert ports == [["port", "direction", "function"], ["Ctrl", "input", "high enables the cell, low is save mode"],
+                     ["VPWR", "power", "supply"], ["VGND", "ground", "ground"], ["VPB", "nwell", "PMOS body"],
+                     ["VNB", "pwell", "NMOS body"]]
+
+
+def test_gating_table_holds_both_candidates_on_both_cards_in_any_file_order(tmp_path):
+    for order in (lambda rows: rows, lambda rows: rows[::-1]):
+        _, study, _ = tables_of(gated(gating_case(tmp_path, rows=order)))
+        assert study[0] == ["cell", "gating", "cards", "C_eff 10 MHz (fF)", "C_eff 1 GHz (fF)", "R_eff (ohm)",
+                            "rail at -40 C (%)", "rail at 25 C (%)", "rail at 100 C (%)", "leakage Ctrl high (nA)",
+                            "leakage Ctrl low (nA)", "description"]
+        assert [row[:3] for row in study[1:]] == [["gu_gdecap_12", "header", "shipped"],
+                                                  ["gu_gdecap_12", "header", "NQS"],
+                                                  ["gu_gdecap_12_footer", "footer", "shipped"],
+                                                  ["gu_gdecap_12_footer", "footer", "NQS"]]
+        assert study[1][3:11] == ["33.08", "31.95", "622.3", "2.81", "2.40", "2.36", "0.000682", "9.66e-05"]
+        assert study[4][3:11] == ["39.04", "30.22", "2002", "1.52", "1.33", "1.12", "0.000779", "0.000779"]
+        assert study[3][11] == "nfet_01v8 footer, 2 fingers of W 0.58 um and L 0.5 um, two inverters on Ctrl"
+
+
+def test_choice_of_the_header_is_given_with_its_reason_and_its_run():
+    study = datasheet.read_gating(GATING)
+    assert (study["commit"], study["process"], study["vdd"], study["chosen"], study["rival"]) == \
+        ("4567cdef89", "tt", 1.8, "header", "footer")
+    text = "\n".join(gated())
+    assert CHOICE in text
+    assert "The study was made by `python -m gucap gating` at commit 4567cdef89, tt 1.8 V, schematics. It runs on " \
+           "the schematics, so it can come from another commit than the cell table, which is from commit " \
+           "0123abcd45." in text
+    assert "at tt, 1.8 V, with the AC and leakage benches of section 2 at 25 C and the Ctrl rail bench of section " \
+           "3.2 at -40, 25 and 100 C" in text
+    assert "The kit's models carry no gate tunnelling current (igcmod and igbmod are 0), so these leakage figures " \
+           "are junction and subthreshold current only. The reason that \"Decoupling Capacitor Design Issues in " \
+           "90nm CMOS\" gives for gating the NMOS (its oxide leaks about three times as much as that of the PMOS, " \
+           "section 2.3) can't be measured with them." in text
+    assert "gating_study" not in text
+
+
+@pytest.mark.parametrize("charge, header, passes, fails", [
+    ("shipped", "622.342", ["1207", "622.4"], ["622.3", "622.34", "600"]),
+    ("nqs", "1562.89", ["2001", "1564"], ["1563", "1562.9", "1500"])])
+def test_header_must_keep_the_lower_reff_as_printed(tmp_path, charge, header, passes, fails):
+    for footer in passes:
+        assert choice(gating_case(tmp_path, {("footer", charge): {"reff_ohm": footer}})).startswith(
+            "The header is chosen, because its R_eff is")
+    cards = {"shipped": "shipped cards", "nqs": "NQS cards"}[charge]
+    for footer in fails:
+        path = gating_case(tmp_path, {("footer", charge): {"reff_ohm": footer}})
+        with pytest.raises(DatasheetError, match=re.escape(f"{path}: the header's R_eff on the {cards} is ")
+                           + ".*" + re.escape("so the study no longer supports the header that the library ships")):
+            gated(path)
+
+    # the two candidates' figures in the other order
+    path = gating_case(tmp_path, {("header", charge): {"reff_ohm": "1300" if charge == "shipped" else "2100"},
+                                  ("footer", charge): {"reff_ohm": header}})
+    with pytest.raises(DatasheetError, match="no longer supports the header"):
+        gated(path)
+
+
+def test_a_footer_of_lower_reff_fails_and_a_header_that_leaks_more_changes_the_sentence():
+    path = os.path.join(CASE, "gating_study_footer_reff.csv")
+    with pytest.raises(DatasheetError, match=re.escape(f"{path}: the header's R_eff on the shipped cards is 1208 ohm "
+                                                       "and the footer's 622.3 ohm, so the study no longer supports "
+                                                       "the header that the library ships")):
+        gated(path)
+    text = choice(os.path.join(CASE, "gating_study_header_leaks.csv"))
+    assert text.startswith("The header is chosen, because its R_eff is 0.52 times that of the footer")
+    assert "With Ctrl low the footer leaks 8.1 times less than the header (9.66e-05 against 0.000779 nA), so the " \
+           "choice rests on R_eff." in text
+    assert "it also leaks" not in text
+
+
+@pytest.mark.parametrize("header, footer, said", [
+    ("9.65755e-05", "0.00077912", "With Ctrl low it also leaks 8.1 times less (9.66e-05 against 0.000779 nA)."),
+    ("0.00077912", "9.65755e-05", "With Ctrl low the footer leaks 8.1 times less than the header (9.66e-05 "
+                                  "against 0.000779 nA), so the choice rests on R_eff."),
+    ("0.0007", "0.000779", "With Ctrl low it also leaks 1.1 times less (0.0007 against 0.000779 nA)."),
+    ("0.000745", "0.000779", "With Ctrl low the two leak about the same (0.000745 against 0.000779 nA), so the "
+                             "choice rests on R_eff."),
+    ("0.000779", "0.000745", "With Ctrl low the two leak about the same (0.000779 against 0.000745 nA), so the "
+                             "choice rests on R_eff."),
+    ("0.000779", "0.0007", "With Ctrl low the footer leaks 1.1 times less than the header (0.0007 against "
+                           "0.000779 nA), so the choice rests on R_eff.")])
+def test_save_mode_leakage_sentence_follows_the_figures_in_both_orders(tmp_path, header, footer, said):
+    path = gating_case(tmp_path, {("header", "shipped"): {"leak_ctrl_low_na": header},
+                                  ("footer", "shipped"): {"leak_ctrl_low_na": footer}})
+    text = choice(path)
+    assert said in text
+    assert text.startswith("The header is chosen, because its R_eff is 0.52 times that of the footer")
+
+
+@pytest.mark.parametrize("changes, said", [
+    ({}, "The footer disturbs the rails less (1.52% against 2.81% at worst), and both stay within the 10% allowed."),
+    ({("header", "shipped"): rail("10")},
+     "The footer disturbs the rails less (1.52% against 10.00% at worst), and both stay within the 10% allowed."),
+    ({("footer", "nqs"): rail("10.004")},
+     "The header disturbs the rails less as well (2.81% against 10.00% at worst), and both stay within the 10% "
+     "allowed."),
+    ({("footer", "nqs"): rail("10.01")},
+     "Its rail deviation stays within the 10% allowed, and that of the footer does not (2.81% against 10.01% at "
+     "worst)."),
+    ({("header", "shipped"): rail("1.4"), ("footer", "nqs"): rail("2.81")},
+     "The header disturbs the rails less as well (2.45% against 2.81% at worst), and both stay within the 10% "
+     "allowed."),
+    ({("footer", "nqs"): rail("2.80543")}, "Both disturb the rails by 2.81% at worst, within the 10% allowed.")])
+def test_rail_sentence_follows_the_worst_of_each_candidate(tmp_path, changes, said):
+    assert choice(gating_case(tmp_path, changes)).endswith(said)
+
+
+@pytest.mark.parametrize("charge", ["shipped", "nqs"])
+def test_a_header_over_the_rail_limit_fails(tmp_path, charge):
+    path = gating_case(tmp_path, {("header", charge): rail("10.01")})
+    with pytest.raises(DatasheetError, match=re.escape(f"{path}: the header's worst rail deviation is 10.01%, "
+                                                       "over the 10% allowed")):
+        gated(path)
+
+
+def without(name):
+    return [field for field in gating_rows()[1] if field != name]
+
+
+def first_line(text):
+    return text + "\n"
+
+
+@pytest.mark.parametrize("kind, match", [
+    (dict(banner=first_line("# header against footer study")),
+     "does not start with the line of the run that made it"),
+    (dict(banner=first_line("# generated by `python -m gucap study` at commit 4567cdef89, tt 1.8 V, schematics")),
+     "was not made by the gating study"),
+    (dict(banner=first_line("# generated by `python -m gucap gating`, tt 1.8 V, schematics")), "names no commit"),
+    (dict(banner=first_line("# generated by `python -m gucap gating` at commit 4567cdef89")),
+     "does not name the process and VDD of the study"),
+    (dict(fields=without("reff_ohm")), "has no column reff_ohm"),
+    (dict(fields=without("ctrl_rail_100c_pct")), "has no column ctrl_rail_100c_pct"),
+    (dict(fields=without("leak_ctrl_low_na")), "has no column leak_ctrl_low_na"),
+    (dict(fields=without("gating")), "has no column gating"),
+    (dict(changes={("header", "shipped"): {"reff_ohm": "622.x42"}}),
+     "gu_gdecap_12 on the shipped cards: reff_ohm is 622.x42"),
+    (dict(changes={("footer", "nqs"): {"ceff_1g_ff": ""}}), "gu_gdecap_12_footer on the NQS cards has no ceff_1g_ff"),
+    (dict(changes={("footer", "shipped"): {"leak_ctrl_high_na": "nan"}}),
+     "gu_gdecap_12_footer on the shipped cards: leak_ctrl_high_na is nan"),
+    (dict(changes={("header", "nqs"): {"leak_ctrl_low_na": "0"}}),
+     "gu_gdecap_12 on the NQS cards: leak_ctrl_low_na is 0"),
+    (dict(changes={("header", "shipped"): {"ctrl_rail_pct": "2.5"}}),
+     "gu_gdecap_12 on the shipped cards: ctrl_rail_pct is 2.5, not the worst of 2.80543 at -40 C, 2.40368 at 25 C "
+     "and 2.36122 at 100 C"),
+    (dict(rows=lambda rows: [row for row in rows if row["gating"] != "footer"]),
+     "holds 0 footer rows on the shipped cards, not 1"),
+    (dict(rows=lambda rows: [row for row in rows if (row["gating"], row["charge"]) != ("header", "nqs")]),
+     "holds 0 header rows on the NQS cards, not 1"),
+    (dict(rows=lambda rows: rows + rows[:1]), "holds 2 header rows on the shipped cards, not 1"),
+    (dict(changes={("footer", "nqs"): {"gating": "sidecar"}}),
+     "gu_gdecap_12_footer has gating sidecar, not header or footer"),
+    (dict(changes={("footer", "nqs"): {"charge": "spice"}}),
+     "gu_gdecap_12_footer has charge spice, not shipped or nqs"),
+    (dict(changes={("header", "shipped"): {"gating": ""}}), "gu_gdecap_12 has gating blank, not header or footer"),
+    (dict(changes={("header", "shipped"): {"cell": "gu_gdecap_12_header"},
+                   ("header", "nqs"): {"cell": "gu_gdecap_12_header"}}),
+     "the header rows name gu_gdecap_12_header, which is not a gated cell of the library"),
+    (dict(changes={("header", "nqs"): {"cell": "gu_gdecap_24"}}),
+     "the header rows name gu_gdecap_12 and gu_gdecap_24, not one design")])
+def test_a_garbled_gating_study_fails_naming_the_file(tmp_path, kind, match):
+    path = gating_case(tmp_path, **kind)
+    with pytest.raises(DatasheetError, match=re.escape(path) + ".*" + re.escape(match)):
+        gated(path)
+
+
+def test_a_missing_gating_study_fails_and_writes_nothing(tmp_path):
+    out = tmp_path / "datasheet.rst"
+    missing = str(tmp_path / "gating_study.csv")
+    with pytest.raises(DatasheetError, match=re.escape(f"{missing} is missing; run python -m gucap gating first")):
+        datasheet.write(THESIS, STUDY, CURVES, str(out), NAMES, CHECK, missing)
+    garbled = gating_case(tmp_path, {("footer", "nqs"): {"reff_ohm": "20x1"}})
+    with pytest.raises(DatasheetError, match="reff_ohm is 20x1"):
+        datasheet.write(THESIS, STUDY, CURVES, str(out), NAMES, CHECK, garbled)
+    assert not out.exists()
+    assert not (tmp_path / "figures").exists()
+
+
+def ctrl_rows(rows=None):
+    _, _, ctrl = tables_of(gated(rows=rows))
+    return ctrl
+
+
+def test_ctrl_table_gives_every_gated_cell_at_every_corner():
+    ctrl = ctrl_rows()
+    assert ctrl[0] == ["cell", "corner", "Ctrl C, charge (fF)", "Ctrl C, AC (fF)", "AC against charge (%)",
+                       "leakage Ctrl high (nA)", "leakage Ctrl low (nA)", "rail deviation (%)", "worst rail at"]
+    assert ctrl[1:] == [["gu_gdecap_12", "tt", "6.91", "6.78", "-1.88", "0.000682", "9.71e-05", "2.93", "-40 C"],
+                        ["gu_gdecap_24", "tt", "6.93", "6.8", "-1.88", "0.00131", "0.000171", "4.87", "-40 C"],
+                        ["gu_gdecap_12", "ss", "6.52", "6.41", "-1.69", "0.0384", "0.0061", "2.41", "100 C"],
+                        ["gu_gdecap_24", "ss", "6.54", "6.43", "-1.68", "0.0735", "0.0118", "3.95", "25 C"]]
+    text = " ".join(gated())
+    for said in ("The rail deviation is taken with 64 cells on one Ctrl line, driven by the kit's buf_4 from an input "
+                 "edge of 50 ps, with each rail fed through 0.1 ohm and 0.2 nH",
+                 "Ctrl is toggled on, off, on and off, and every on edge starts from a virtual supply discharged to "
+                 "0 V.",
+                 "taken at the process and VDD of the corner and at -40, 25 and 100 C",
+                 "The specification allows at most 10%.",
+                 "The fill step therefore joins at most 64 gated cells to one enable (decap_en0, decap_en1 and so "
+                 "on).",
+                 "They were made by `python -m gucap liberty` at commit 0123abcd45",
+                 "Every AC figure lies within 10% of its charge figure. Every gated cell stays within the 10% "
+                 "allowed for the rail deviation."):
+        assert said in text
+
+
+@pytest.mark.parametrize("ac, shown, outside", [
+    ("7.60", "9.99", False), ("7.6069", "10.09", True), ("6.219", "-10.00", False), ("6.2", "-10.27", True)])
+def test_ctrl_capacitance_check_names_a_cell_just_past_its_limit(ac, shown, outside):
+    _, rows = case()
+    rows = edited(rows, "gu_gdecap_12", "tt", ctrl_cap_ff="6.91", ctrl_cap_ac_ff=ac)
+    assert ctrl_rows(rows)[1][4] == shown
+    text = " ".join(gated(rows=rows))
+    said = "The AC figure of gu_gdecap_12 at tt lies outside the 10% allowed."
+    assert (said in text) == outside
+    assert ("Every AC figure lies within 10% of its charge figure." in text) == (not outside)
+
+
+@pytest.mark.parametrize("value, over", [("10", False), ("10.004", False), ("10.006", True), ("10.01", True)])
+def test_ctrl_rail_names_a_cell_just_past_the_limit(value, over):
+    _, rows = case()
+    text = " ".join(gated(rows=edited(rows, "gu_gdecap_24", "ss", ctrl_rail_pct=value)))
+    assert ("The rail deviation of gu_gdecap_24 at ss exceeds the 10% allowed." in text) == over
+    assert ("Every gated cell stays within the 10% allowed for the rail deviation." in text) == (not over)
+
+
+@pytest.mark.parametrize("cell, corner, values, match", [
+    ("gu_gdecap_12", "tt", {"ctrl_cap_ff": "6.9x1"}, "gu_gdecap_12 at tt: ctrl_cap_ff is 6.9x1"),
+    ("gu_gdecap_24", "ss", {"leak_ctrl_low_na": ""}, "gu_gdecap_24 at ss has no leak_ctrl_low_na"),
+    ("gu_gdecap_24", "tt", {"ctrl_rail_where": ""}, "gu_gdecap_24 at tt has no ctrl_rail_where"),
+    ("gu_gdecap_12", "ss", {"ctrl_rail_where": "50 C"},
+     "gu_gdecap_12 at ss: ctrl_rail_where is 50 C, not one of -40 C, 25 C, 100 C"),
+    ("gu_gdecap_12", "ss", {"ctrl_rail_pct": "nan"}, "gu_gdecap_12 at ss: ctrl_rail_pct is nan"),
+    ("gu_gdecap_24", "tt", {"ctrl_cap_ac_ff": "0"}, "gu_gdecap_24 at tt: ctrl_cap_ac_ff is 0, which is not positive"),
+    ("gu_gdecap_12", "tt", {"leak_ctrl_low_na": "-1e-06"},
+     "gu_gdecap_12 at tt: leak_ctrl_low_na is -1e-06, which is not positive")])
+def test_a_missing_or_garbled_ctrl_figure_fails(cell, corner, values, match):
+    _, rows = case()
+    with pytest.raises(DatasheetError, match=re.escape(match)):
+        gated(rows=edited(rows, cell, corner, **values))
+
+
+@pytest.mark.parametrize("key", ["ctrl_cap_ac_ff", "leak_ctrl_high_na", "ctrl_rail_where"])
+def test_a_table_without_a_ctrl_column_fails(tmp_path, key):
+    banner, rows = without_column(tmp_path, *reversed(case()), key)
+    assert key not in rows[0]
+    with pytest.raises(DatasheetError, match=f"gu_gdecap_12 at tt has no {key}, because the table has no such column"):
+        datasheet.gated_section(GATING, banner, rows, NAMES)
+
+
+def test_a_gated_cell_without_a_row_fails():
+    _, rows = case()
+    kept = [row for row in rows if not (row["cell"] == "gu_gdecap_24" and row["corner"] == "ss")]
+    with pytest.raises(DatasheetError, match="gu_gdecap_24 has no row at ss"):
+        gated(rows=kept)
+    with pytest.raises(DatasheetError, match="the cell list holds no gated cell"):
+        gated(names=NAMES[:4])
+
+
+def test_ctrl_high_leakage_must_be_the_enabled_leakage_of_section_2():
+    _, rows = case()
+    for factor, fails in ((1.0009, False), (1.0011, True), (0.9991, False), (0.9989, True)):
+        changed = edited(rows, "gu_gdecap_24", "ss", leak_ctrl_high_na=f"{0.0735 * factor:.6g}")
+        if fails:
+            with pytest.raises(DatasheetError, match=re.escape("gu_gdecap_24 at ss: leak_ctrl_high_na is ")
+                               + ".*" + re.escape("but leak_vdd_na, taken with Ctrl high as well, is 0.0735 nA")):
+                gated(rows=changed)
+        else:
+            gated(rows=changed)
+
+
+def test_fill_fanout_must_be_the_count_of_the_rail_rows(monkeypatch):
+    monkeypatch.setattr(datasheet, "ENABLE_FANOUT", 65)
+    with pytest.raises(DatasheetError, match="the fill step joins up to 65 gated cells to one enable, but the Ctrl "
+                                             "rail rows are characterised for 64"):
+        gated()
+
+
+def spec(tmp_path, *rows):
+    path = tmp_path / "limits.toml"
+    path.write_text("".join(f'[[spec]]\nname = "{name}"\nfigure = "tb_{cell}_power.ctrl_rail_pct"\nmax = {limit}\n\n'
+                            for name, cell, limit in rows))
+    return str(path)
+
+
+def test_rail_limit_comes_from_the_specification(tmp_path):
+    assert datasheet.rail_limits(NAMES) == {"gu_gdecap_12": 10.0, "gu_gdecap_24": 10.0}
+    path = spec(tmp_path, ("a", "gu_gdecap_12", 8), ("b", "gu_gdecap_24", 10))
+    limits = datasheet.rail_limits(NAMES, path)
+    assert limits == {"gu_gdecap_12": 8.0, "gu_gdecap_24": 10.0}
+    assert datasheet.limit_text(limits) == "8% for gu_gdecap_12 and 10% for gu_gdecap_24"
+    for rows in ([("a", "gu_gdecap_12", 10)], [("a", "gu_gdecap_12", 10), ("b", "gu_gdecap_24", 10),
+                                               ("c", "gu_gdecap_24", 12)]):
+        with pytest.raises(DatasheetError, match="Ctrl rail rows with a max for gu_gdecap_24, not 1"):
+            datasheet.rail_limits(NAMES, spec(tmp_path, *rows))
+
+
+def test_cross_coupled_text_leaves_out_the_gated_cells(tmp_path):
+    _, rows = case()
+    text = " ".join(datasheet.mode_section(edited(rows, "gu_gdecap_12", "ss", ceff_1g_mode_nqs_pct="99"), NAMES))
+    assert "The largest spread is 22.57%, that of gu_xdecap_lc_8 at ss on the NQS cards." in text
+    text = " ".join(datasheet.plots_section(rows, NAMES))
+    assert "The cross-coupled cells keep gu_xdecap_8 48%, gu_xdecap_16 48% and gu_xdecap_lc_8 28%, because" in text
+    assert "The gated cells keep gu_gdecap_12 96% and gu_gdecap_24 95%, because the gate of their NMOS half is " \
+           "charged through the header." in text
+
+    # no sentence about cross-coupled cells names a gated cell
+    out = tmp_path / "datasheet.rst"
+    datasheet.write(THESIS, STUDY, CURVES, str(out), NAMES, CHECK, GATING)
+    prose = "\n".join(line for line in out.read_text().splitlines() if not line.startswith(" "))
+    sentences = re.split(r"(?<=[.:])\s+", prose)
+    assert [sentence for sentence in sentences if "cross-coupled" in sentence and "gdecap" in sentence] == []
+
+
+def test_cell_list_gives_the_gated_cells_with_their_circuit():
+    [table] = tables_of(datasheet.cells_section())
+    listed = {row[0]: row for row in table[1:]}
+    for name, sites in (("gu_gdecap_12", "12"), ("gu_gdecap_24", "24")):
+        assert listed[name][1:4] == [sites, f"{int(sites) * 0.46:.2f}", f"{int(sites) * 0.46 * 2.72:.4f}"]
+        assert listed[name][4].startswith("gated decap: pfet_01v8_hvt header")
+    assert "The gated cells add the input Ctrl, which switches their NMOS half off, and are described in section 3." \
+           in " ".join(datasheet.cells_section())
