@@ -45,12 +45,12 @@ Findings R1 to R10 are those of the document "Design review of the gucap plan", 
      - medium
      - With the header off nothing discharges the virtual supply, so the Ctrl bench never turns on a discharged supply.
      - Every on edge starts from a discharged virtual supply after a stated off time, at -40, 25 and 100 C.
-     - Not built yet: unbuilt:cell:gu_gdecap_12 and unbuilt:bench:tb_gu_gdecap_12_power.
+     - tb_gu_gdecap_12_power and tb_gu_gdecap_24_power (gucap/bench/gated.py) pull every virtual supply to 0 V through 10 kohm in each 20 ns off phase, print it before each on edge and fail above 5 mV, and print each on edge's charge against 64 times the one-cell estimate and the L di/dt estimate. In the sign-off run of section 13.4 the virtual supplies read at most 7 uV before an on edge, the charges lie 1.7% to 2.3% above the estimate (10% allowed) and the L di/dt estimates 0.83 to 1.04 times the measured deviation (a factor of 1.5 allowed), at tt and ss and -40, 25 and 100 C. tests/test_gated.py makes the same comparisons on the schematic at tt, and fails a run whose virtual supply is left charged.
    * - R7
      - medium
      - A passive cell's supply current in its on-state is a residue near 1e-17 A whose sign follows the simulator options.
-     - Leakage carries the junction of the nwell to the substrate and runs at gmin 1e-18 S (T2, section 7). A figure under 1 fA is shown at that floor, and a negative current beyond the 0.5 fA residue band fails the run. The check of a gated cell's off gating device against a hand estimate comes with the gated cells.
-     - tests/test_characterise.py (values just inside and past the residue band, under and just past the floor, garbled and missing output) and tests/test_bench.py (two resistors read as the hand-calculated 2.7 nA, and the junction against its model card at 100 C). The gated-cell check is unbuilt:cell:gu_gdecap_12.
+     - Leakage carries the junction of the nwell to the substrate and runs at gmin 1e-18 S (T2, section 7). A figure under 1 fA is shown at that floor, and a negative current beyond the 0.5 fA residue band fails the run. The off header of a gated cell, with its virtual supply held at VGND, is the real leakage path that is compared with an estimate.
+     - tests/test_characterise.py (values just inside and past the residue band, under and just past the floor, garbled and missing output) and tests/test_bench.py (two resistors read as the hand-calculated 2.7 nA, and the junction against its model card at 100 C). The off header of gu_gdecap_12 is set beside an estimate from one finger in tests/test_gated.py and in doc/header_check.csv (section 13.3). Its current is almost all gate-induced drain leakage, so the hand subthreshold estimate alone misses by 270 times and stands on signoff/pending as check:header_subthreshold_gu_gdecap_12.
    * - R8
      - medium
      - Exchanging the gate and drain leads of both devices only renames X and Y, so LVS matches it.
@@ -87,7 +87,7 @@ A second reading of the plan raised the three cases below. S2 concerns the gated
    * - S2
      - The fill joins every gated cell to the one input decap_en with no limit, while the Ctrl rail rows are characterised for 64 cells. Two hundred cells switching together from discharged virtual supplies draw about three times the charge through the same feed.
      - At most 64 gated cells share one simultaneously switched Ctrl group. Further cells go on separate, staggered enables or are not placed, and the fill step fails if a group would exceed 64.
-     - The fill step refuses a cell with a signal pin, so no Ctrl pin can be left floating. The enable groups and the test of a 65th cell come with the gated cells (unbuilt:cell:gu_gdecap_12).
+     - gucap/fill.py joins the gated cells to decap_en0, decap_en1 and so on, 64 to an input in row order, and `join_enable` refuses a 65th. tests/test_fill.py: test_one_enable_takes_64_gated_cells_and_refuses_a_65th and test_a_plan_of_65_gated_cells_puts_them_on_two_enables. tests/test_fill_step.py runs block/fill.tcl in OpenROAD on case blocks of 64 and 65 gated cells (one input, and inputs of 64 and 1). The gcd block's fill report lists decap_en0 with its 2 row cells (section 13.4).
    * - S3
      - density_ratio is taken at 10 MHz, where the two-finger cell has about 0.96 of the kit fill's capacitance per area. At 909 MHz it has about 0.34, so a slightly larger cell passes the row with a third of the kit's charge at the clock.
      - density_ratio is the lower of the 10 MHz and 1 GHz ratios, each against the equal-width kit fill at the same frequency. The limit stays at 1.
@@ -598,7 +598,7 @@ The third review of the plan worked cases through its characterisation and fill 
      - medium
      - An off header leaves a gated cell's virtual supply floating, so its save-mode current follows gmin and never meets the hand estimate of the off header.
      - The header is checked with its virtual supply held at VGND, and the virtual supply's nwell is joined to the virtual supply.
-     - Comes with the gated cells, unbuilt:cell:gu_gdecap_12 on signoff/pending.
+     - The header check of gucap/bench/gated.py holds the virtual supply at VGND through a probe port, and the save-mode leakage is taken with the supply free at gmin 1e-18 S. The gated cells carry no nwell of their own (the header and the PMOS half sit in the row's nwell on VPB), so no junction is joined to the virtual supply. Section 13.3 gives the figures.
 
 8 Cases of the published-figures review
 =======================================
@@ -658,7 +658,7 @@ A review of the landed figures found that two of them could flip sense with no t
 9 Cases of the fill step repair
 ===============================
 
-A trial of the fill step on a second block, an 826-cell datapath with a 5 ns clock flowed on sky130hd with this library's views, passed the routed check and showed four faults that the gcd block hides. A reading of the code found the others. The cases are given in the following table, with the third review's T1 and T5 and the fill placement reading's U1, U2 and U4. U3 comes with the gated cells.
+A trial of the fill step on a second block, an 826-cell datapath with a 5 ns clock flowed on sky130hd with this library's views, passed the routed check and showed four faults that the gcd block hides. A reading of the code found the others. The cases are given in the following table, with the third review's T1 and T5 and the fill placement reading's U1, U2 and U4. U3 came with the gated cells: the step creates every decap_enN input, places its pin with place_pin on met3 at a side edge, and fails if a Ctrl pin is left unconnected. tests/test_fill_step.py runs pin access after the step on case blocks of 64 and 65 gated cells, and a case block with a Ctrl left open stops the step with the instance named (section 13.4).
 
 .. list-table::
    :header-rows: 1
@@ -1078,3 +1078,85 @@ The flow was rerun at commit bcbf40d with the Liberty files and cell table of it
      - 1781.71
 
 Every cell is now counted at ss under NQS, and at the lower of its two source and drain modes. gu_xdecap_8 falls from 8.97 to 8.12 fF and gu_xdecap_16 from 18.44 to 16.05 fF, so gu_xdecap_8 ranks first at 0.811 fF/um2 against 0.802 for gu_xdecap_16, and the fill takes 13% more area for the same target. The kit's decaps stay over the bound at 4.2 V under both models, and their counted capacitance falls most (decap_12 from 55.36 to 23.37 fF at ss). The bound's 100 ps figures rise little under NQS (gu_xdecap_8 at ss from 3.514 to 3.614 V), while the worst of the three holds of gu_xdecap_8 rises from 4.297 to 4.645 V at tt.
+
+13 Gated cells
+==============
+
+gu_gdecap_12 and gu_gdecap_24 are built as the plan's section 2.3 describes, with the header that the gating study of section 13.1 chose. Findings R6, R7, S2, T4 and U3 apply to them, and their rows above name the tests and runs of this section.
+
+13.1 Gating study
+-----------------
+
+The header cell (cells/gu_gdecap_12.spice) was set against a footer candidate (cells/candidates/gu_gdecap_12_footer.spice) in schematic at tt and 1.8 V by `make gating`, which writes doc/gating_study.csv. The footer is an nfet_01v8 of two fingers of W 0.58 um and L 0.5 um between a virtual ground and VGND, driven from Ctrl through two long-channel inverters, with the same decap devices and the gated NMOS half's gate on VPWR, so that the NMOS oxide is still the gated one. The figures at 25 C, with the worst Ctrl rail deviation over -40, 25 and 100 C, are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - gating
+     - R_eff, shipped (ohm)
+     - R_eff, NQS (ohm)
+     - C_eff at 1 GHz, shipped (fF)
+     - worst rail, shipped (%)
+     - Ctrl low leakage (nA)
+     - Ctrl high leakage (nA)
+   * - header
+     - 622
+     - 1563
+     - 31.95
+     - 2.81
+     - 9.66e-5
+     - 6.82e-4
+   * - footer
+     - 1208
+     - 2002
+     - 32.57
+     - 1.44
+     - 7.79e-4
+     - 7.79e-4
+
+The header is kept, because it gives 0.52 times the footer's R_eff on the shipped cards and 0.78 times on the NQS cards, and leaks 8.1 times less with Ctrl low. The footer disturbs the rails about half as much, and both stay far within the 10% of the ctrl_rail rows. The plan expected leakage not to tell the two apart. In the kit's models it does, because the save-mode current is that of the off gating device, which is not gate tunnelling (the cards carry none) but subthreshold and gate-induced drain leakage.
+
+13.2 Layout
+-----------
+
+Each cell is one row of strips. The inverter (nfet_01v8 and pfet_01v8_hvt, W 0.42 um, L 1.0 um) sits at the left side, its gate one poly column across the channel that carries the Ctrl pin, a 0.33 um li1 strip over the gate. Its drains face the header on the right and are joined by one li1 column. The top strip holds the header fingers (L 0.15 um) and then the plain PMOS half, all on VPWR and the row's nwell, and the bottom strip the gated NMOS half. The header gates are joined by a poly bar in the channel, contacted at its left end where the pad overlaps the inverter's drain column. The gated NMOS is contacted on a tab 0.21 um (poly.2) right of that bar at the low contact row, and the virtual supply runs on li1 from the header drains along that row. The plain PMOS is contacted on a tab past its last gate at the high contact row, tied straight down to VGND on li1. The gated NMOS is 0.58 um wide, 20 nm under the row, because a PMOS tab at the high contact row reaches down to 1.155 um and must clear the NMOS endcap at 0.945 um by poly.2. In gu_gdecap_24 the two fingers of each half are joined by poly bars over their inner regions, 0.075 um (poly.4) clear of the diffusion, so each half needs one contact. Neither cell has met1 inside.
+
+tests/test_gated_cells.py checks that the drawn sizes are those of the schematics, that the Ctrl pin is one li1 box holding its label, that no met1 is drawn inside, and that a plan of 7 sites fails where 8 sites still leaves the PMOS half its poly.1a. tests/faults/gdecap_12_ctrl_open.patch removes the licon of the header's gate bar in gu_gdecap_12, so that the header gates float apart from the inverter's output.
+
+13.3 Independent checks
+-----------------------
+
+The checks of the gated cells' figures are given in the following table. The Ctrl figures come from the `make lib` run at commit 59e3b2cee5 (doc/cells.csv and doc/header_check.csv), and the charge and L di/dt figures from the comment lines of tb_gu_gdecap_12_power and tb_gu_gdecap_24_power in the sign-off run of section 13.4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 34 28 14
+
+   * - figure
+     - compared with
+     - result
+     - allowed
+   * - charge of each on edge, 64 cells
+     - 64 times the charge of one cell on ideal rails: its virtual supply from 0 V to VDD (driven through a probe port, header off), its header gate and its inverter
+     - gu_gdecap_12 2.090 pC against 2.044 pC at tt and 25 C, every run of both cells 1.7% to 2.3% above
+     - 10%
+   * - worst rail deviation
+     - (L_VPWR + L_VGND) di/dt plus the rails' IR, from that charge over the measured width of the supply current's pulse
+     - gu_gdecap_12 37.60 mV against 36.96 mV at tt and 25 C, every run of both cells 0.83 to 1.04 times
+     - factor 1.5
+   * - Ctrl pin capacitance, charge over a 0 V to VDD ramp (Liberty)
+     - mean of the AC input capacitance at 10 MHz over 73 bias points from 0 V to VDD
+     - gu_gdecap_12 5.845 fF against 5.643 fF at tt (3.5% lower) and 5.720 fF against 5.502 fF at ss (3.8% lower), gu_gdecap_24 5.845 fF against 5.637 fF at tt (3.6% lower) and 5.720 fF against 5.446 fF at ss (4.8% lower)
+     - 10%
+   * - off header of gu_gdecap_12, virtual supply at VGND, tt and 25 C
+     - one reference finger of the same W and L at the same bias, its subthreshold current extrapolated to Vgs = 0 from 0.2 V and 0.3 V plus its gate-induced drain leakage, times the finger count
+     - 2.957 pA against an estimate of 2.957 pA (0.02% above)
+     - 10%
+
+The last check is a second simulation rather than a hand estimate. The off header's current is almost all gate-induced drain leakage in the kit's cards, and its subthreshold part alone, which a hand estimate gives, is 0.011 pA (0.37%) of it. That comparison stays in tests/test_gated.py as a listed miss and on signoff/pending as check:header_subthreshold_gu_gdecap_12.
+
+13.4 Runs
+---------
+
+`make lib` at commit 59e3b2cee5 characterised both cells with the rest of the library (doc/cells.csv). `signoff run signoff/gucap.toml` on the same build at commit ab257cf, which commits its views and tables, with the gcd block flowed from it, passes lock, drc, abutment, lvs, pex, lef, original, liberty, logic, rebuilt, routed and faults for the nine cells. The ceff_agree rows of the gated cells read at most 0.026%, their startup rows at most 0.10 ns (Ctrl tied high, the virtual supply follows VPWR), and their ctrl_rail rows at most 2.05% for gu_gdecap_12 and 3.10% for gu_gdecap_24 over tt and ss at -40, 25 and 100 C, against 10%. The faults check catches gdecap_12_ctrl_open in lvs:gu_gdecap_12. The block's fill step places both gated cells as row cells on decap_en0, whose pin sits on met3 at the left die edge, and the routed check matches 7229 devices, and the run ends SIGNOFF OPEN on droop_improved alone (signoff/pending). Under the 4.0 V bound held 100 ps the fill takes no gated cell, because they peak at 4.43 V (gu_gdecap_12) and 4.20 V (gu_gdecap_24) at that hold.
