@@ -8,6 +8,7 @@ import re
 import pytest
 
 from gucap import cells, rules
+from test_cells import schematic_sizes
 
 GATED = ["gu_gdecap_12", "gu_gdecap_24"]
 
@@ -20,18 +21,11 @@ def layouts():
 def schematic_groups(name):
     """(W, L, count) of each device group of cells/NAME.spice, XH0 and XH1 counted as XH."""
     groups = {}
-    with open(f"cells/{name}.spice") as handle:
-        for line in handle:
-            words = line.split()
-            if words and words[0].startswith("X"):
-                params = dict(word.split("=") for word in words if "=" in word)
-                key = re.sub(r"\d+$", "", words[0])
-                size = (float(params["w"]), float(params["l"]))
-                if key in groups:
-                    assert groups[key][:2] == size, words[0]
-                    groups[key] = (*size, groups[key][2] + 1)
-                else:
-                    groups[key] = (*size, 1)
+    for device, size in schematic_sizes(name).items():
+        key = re.sub(r"\d+$", "", device)
+        width, length, count = groups.get(key, (*size, 0))
+        assert (width, length) == size, device
+        groups[key] = (width, length, count + 1)
     return groups
 
 
