@@ -1,21 +1,23 @@
 * ======================================================================
-* gu_gdecap_12.spice  gated decap, header and slew-limiting inverter
+* gu_gdecap_12.spice  gated decap, header and inverter on Ctrl
 * ======================================================================
 
 .subckt gu_gdecap_12 Ctrl VPWR VGND VPB VNB
 
-* slew-limiting inverter
-XIN    SLEEP Ctrl  VGND VNB sky130_fd_pr__nfet_01v8     w=0.42  l=1.0
-XIP    SLEEP Ctrl  VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42  l=1.0
+* inverter on Ctrl
+XIN    SLEEP Ctrl  VGND  VNB sky130_fd_pr__nfet_01v8     w=0.6   l=0.15
+XIP    SLEEP Ctrl  VPWR  VPB sky130_fd_pr__pfet_01v8_hvt w=0.42  l=0.15
 
 * header
-XH0    VV    SLEEP VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.875 l=0.15
-XH1    VV    SLEEP VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.875 l=0.15
+XH0    VV    SLEEP VPWR  VPB sky130_fd_pr__pfet_01v8_hvt w=0.875 l=0.15
+XH1    VV    SLEEP VPWR  VPB sky130_fd_pr__pfet_01v8_hvt w=0.875 l=0.15
 
-* gated NMOS half
-XDN    VGND  VV    VGND VNB sky130_fd_pr__nfet_01v8     w=0.58  l=2.92
+* gated NMOS half, source and drain on the header gate
+XDN0   SLEEP VV    SLEEP VNB sky130_fd_pr__nfet_01v8     w=0.58  l=1.745
+XDN1   SLEEP VV    SLEEP VNB sky130_fd_pr__nfet_01v8     w=0.58  l=1.745
 
 * plain PMOS half
-XDP    VPWR  VGND  VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.875 l=2.06
+XDP0   VPWR  VGND  VPWR  VPB sky130_fd_pr__pfet_01v8_hvt w=0.875 l=1.315
+XDP1   VPWR  VGND  VPWR  VPB sky130_fd_pr__pfet_01v8_hvt w=0.875 l=1.315
 
 .ends gu_gdecap_12

@@ -81,8 +81,8 @@ PLANS = {
     "gu_xdecap_pp_8":  CellPlan("gu_xdecap_pp_8",  8,  "xdecap_pp",     aid_length=0.27, nmos_length=0.27),
     "gu_xdecap_pps_8": CellPlan("gu_xdecap_pps_8", 8,  "xdecap_pps",    aid_length=0.27, nmos_length=0.15,
                                 nmos_width=0.42),
-    "gu_gdecap_12":    CellPlan("gu_gdecap_12",    12, "gated",         header_fingers=2, decap_fingers=1),
-    "gu_gdecap_24":    CellPlan("gu_gdecap_24",    24, "gated",         header_fingers=4, decap_fingers=2),
+    "gu_gdecap_12":    CellPlan("gu_gdecap_12",    12, "gated",         header_fingers=2, decap_fingers=2),
+    "gu_gdecap_24":    CellPlan("gu_gdecap_24",    24, "gated",         header_fingers=4, decap_fingers=4),
 }
 
 CELLS = list(PLANS)
@@ -95,8 +95,8 @@ CIRCUITS = {"fill": "bare row template: rails, wells and implants",
                          "short NMOS, start-up aid (Mod2)",
             "xdecap_pps": "cross-coupled decap, one NMOS replaced by a PMOS in a widened nwell, "
                           "smallest NMOS, start-up aid (Mod3)",
-            "gated": "gated decap: pfet_01v8_hvt header, gated NMOS half, plain PMOS half, "
-                     "slew-limiting inverter on Ctrl"}
+            "gated": "gated decap: pfet_01v8_hvt header, gated NMOS half on the header gate, plain PMOS half, "
+                     "inverter on Ctrl"}
 
 SINGLE = ("xdecap_single", "xdecap_long")
 WIDENED = ("xdecap_pp", "xdecap_pps")
@@ -430,8 +430,8 @@ def draw_xdecap_pp(layout, rows, plan, window, width, x_net, y_net, height, obst
 # Gated decap: inverter, header, gated NMOS, plain PMOS
 # ----------------------------------------------------------------------
 
-INVERTER_LENGTH = 1.0
-INVERTER_WIDTH = 0.42
+INVERTER_LENGTH = 0.15
+INVERTER_PMOS_WIDTH = 0.42
 HEADER_LENGTH = 0.15
 # The gated NMOS is kept 20 nm under the row, so that a PMOS gate's tab at
 # the high contact row clears its endcap by poly.2.
@@ -467,9 +467,10 @@ def grid_floor(value):
 def gated_sizes(plan):
     """(W, L, count) of each device group of a gated plan, as its schematic names them."""
     rows = gated_rows(plan, snap(plan.sites * rules.SITE_WIDTH))
-    low, high = device_rows(load_template()).pfet
-    pfet = snap(high - low)
-    return {"XIN": (INVERTER_WIDTH, INVERTER_LENGTH, 1), "XIP": (INVERTER_WIDTH, INVERTER_LENGTH, 1),
+    template_rows = device_rows(load_template())
+    nfet = snap(template_rows.nfet[1] - template_rows.nfet[0])
+    pfet = snap(template_rows.pfet[1] - template_rows.pfet[0])
+    return {"XIN": (nfet, INVERTER_LENGTH, 1), "XIP": (INVERTER_PMOS_WIDTH, INVERTER_LENGTH, 1),
             "XH": (pfet, HEADER_LENGTH, plan.header_fingers),
             "XDN": (GATED_NMOS_WIDTH, rows.nmos_length, plan.decap_fingers),
             "XDP": (pfet, rows.pmos_length, plan.decap_fingers)}
@@ -488,6 +489,34 @@ def poly_tab(layout, x0, cut_y, reach_y):
     return cut, layout.rect("li1", x0, cut[1], x1, cut[3])
 
 
+def ctrl_contact(layout, gate, cut_y, low, high):
+    """Ctrl licon on a poly tab left of the inverter gate, with a li1 pin from low to high.
+
+    The inverter's source and drain columns are one short gate apart, so the
+    pin can't run over the gate. It stands in the channel left of the gate,
+    between the source columns' ends.
+    """
+    size = rule("licon.1")
+    x0 = snap(rule("poly.2") / 2)
+    centre = snap(x0 + rule("licon.8") + size / 2)
+    cut = layout.rect("licon1", centre - size / 2, cut_y - size / 2, centre + size / 2, cut_y + size / 2)
+    layout.rect("poly", x0, cut[1] - rule("licon.8a"), gate[1], cut[3] + rule("licon.8a"))
+    return layout.rect("li1", cut[0], min(low, cut[1] - rule("li.5")), cut[2], max(high, cut[3] + rule("li.5")))
+
+
+def clear_tab(gate, blocked):
+    """x0 of the rightmost contact tab centred on gate whose li1 keeps li.3 from every blocked box."""
+    width = rule("licon.1") + 2 * rule("licon.8a")
+    space = rule("li.3")
+    x0 = snap(gate[1] - width / 2)
+    while x0 + width / 2 >= gate[0] - 1e-9:
+        if all(x0 + width <= box[0] - space + 1e-9 or x0 >= box[2] + space - 1e-9 for box in blocked):
+            return x0
+        x0 = snap(x0 - rules.GRID)
+    raise ValueError(f"no room for a gate tab on {gate[0]:.3f} to {gate[1]:.3f} um clear of the gated NMOS "
+                     "contacts")
+
+
 def draw_gated(layout, rows, plan, width, height):
     """Returns the li1 box of the Ctrl pin and a labelled box of each internal net."""
     strips = gated_rows(plan, width)
@@ -496,17 +525,16 @@ def draw_gated(layout, rows, plan, width, height):
     high_cut = sum(rows.high_contact) / 2
     obstacles = []
 
-    # slew-limiting inverter, its drains on the right
+    # inverter, its drains on the right
     x0 = strips.inverter_x0
-    inv_n = mosfet(layout, "nfet_01v8", x0, rows.nfet[0], INVERTER_WIDTH, [INVERTER_LENGTH])
-    inv_p = mosfet(layout, "pfet_01v8_hvt", x0, rows.pfet[0], INVERTER_WIDTH, [INVERTER_LENGTH],
-                   margins=(rows.pfet_margin, rule("licon.5c")))
+    inv_n = mosfet(layout, "nfet_01v8", x0, rows.nfet[0], rows.nfet[1] - rows.nfet[0], [INVERTER_LENGTH],
+                   narrow=(0, 1))
+    inv_p = mosfet(layout, "pfet_01v8_hvt", x0, rows.pfet[0], INVERTER_PMOS_WIDTH, [INVERTER_LENGTH],
+                   narrow=(0, 1))
     gate = inv_n.gates[0]
     layout.rect("poly", gate[0], inv_n.y1, gate[1], inv_p.y0)
-    stem_contact(layout, gate, low_cut)
-    centre = (gate[0] + gate[1]) / 2
-    half = rule("licon.1") / 2 + rule("li.5")
-    ctrl = layout.rect("li1", centre - half, inv_n.wires[0][1], centre + half, inv_p.wires[0][3])
+    space = rule("li.3")
+    ctrl = ctrl_contact(layout, gate, high_cut, snap(inv_n.wires[0][3] + space), snap(inv_p.wires[0][1] - space))
     tie_to_rail(layout, inv_n.wires[0], "VGND", height, obstacles)
     tie_to_rail(layout, inv_p.wires[0], "VPWR", height, obstacles)
     sleep = layout.rect("li1", inv_n.wires[1][0], inv_n.wires[1][1], inv_n.wires[1][2], inv_p.wires[1][3])
@@ -521,8 +549,6 @@ def draw_gated(layout, rows, plan, width, height):
     for index, wire in enumerate(pmos.wires):
         if index > fingers or index % 2 == 0:
             tie_to_rail(layout, wire, "VPWR", height, obstacles)
-    for wire in nmos.wires:
-        tie_to_rail(layout, wire, "VGND", height, obstacles)
 
     # header gates joined by a bar in the channel, contacted at its left
     # end, where the pad overlaps the inverter's drain column
@@ -550,11 +576,19 @@ def draw_gated(layout, rows, plan, width, height):
         layout.rect("li1", wire[0], vv_pad[1], wire[2], wire[1])
     layout.rect("li1", drains[0][0], vv_pad[1], vv_pad[2], vv_pad[3])
 
-    # plain PMOS: one tab past its last gate, wired down to VGND
-    last = pmos.gates[-1]
-    size = rule("licon.1") + 2 * rule("licon.8a")
-    cut, _ = poly_tab(layout, snap(last[1] - size / 2), high_cut, endcap)
+    # plain PMOS: one tab on its last gate, wired down to VGND over a gated
+    # NMOS gate, clear of the gated NMOS's SLEEP columns
+    tab_x0 = clear_tab(pmos.gates[-1], nmos.wires)
+    cut, _ = poly_tab(layout, tab_x0, high_cut, endcap)
     layout.rect("li1", cut[0], 0, cut[2], cut[3])
+
+    # The gated NMOS sits on SLEEP, so that its gate capacitance ties the
+    # header gate to the virtual supply under a rail pulse. A met1 strap
+    # joins its source and drain columns to the inverter's drain, because
+    # the header drains cross the channel on li1.
+    pins = [router.Pin("SLEEP", sleep)] + [router.Pin("SLEEP", wire) for wire in nmos.wires]
+    strap = router.met1_option("SLEEP", pins, snap(low_cut))
+    router.draw(layout, {"SLEEP": strap})
     return ctrl, {"VV": drains[0], "SLEEP": sleep}
 
 # ----------------------------------------------------------------------

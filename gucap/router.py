@@ -61,7 +61,8 @@ def _li1_option(net, pins, track):
     return route
 
 
-def _met1_option(net, pins, trunk_y):
+def met1_option(net, pins, trunk_y):
+    """A met1 trunk at trunk_y with an mcon on each pin; None where a pin is too small for an mcon."""
     cut = rule("ct.1")
     side = rule("m1.4")
     end = rule("m1.5")
@@ -92,7 +93,7 @@ def _options(net, pins, tracks):
         heights |= {snap(low), snap((low + high) / 2), snap(high)}
     heights = sorted(heights)
     for height in heights:
-        option = _met1_option(net, pins, height)
+        option = met1_option(net, pins, height)
         if option is not None:
             options.append(option)
     return options

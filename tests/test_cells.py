@@ -232,7 +232,7 @@ def test_gated_macro_has_a_ctrl_input_on_li1():
         "  PIN Ctrl",
         "    DIRECTION INPUT ;",
         "    USE SIGNAL ;",
-        "    ANTENNAGATEAREA 0.840000 ;",
+        "    ANTENNAGATEAREA 0.153000 ;",
         "    PORT",
         "      LAYER li1 ;",
         "        RECT 0.735 0.360 1.065 1.920 ;",
@@ -267,7 +267,7 @@ def test_antenna_gate_area_sums_every_gate_on_ctrl():
     # inverter child 2 x 0.42 x 1.0, and a gate of 0.5 x 0.5 at m=2
     path = f"{CASES}/gu_case_gated.spice"
     assert views.antenna_gate_area("gu_case_gated", path) == pytest.approx(1.34)
-    assert views.antenna_gate_area("gu_gdecap_24") == pytest.approx(0.84)
+    assert views.antenna_gate_area("gu_gdecap_24") == pytest.approx(0.6 * 0.15 + 0.42 * 0.15)
     with pytest.raises(BenchError, match="gu_case_ungated.*no device"):
         views.antenna_gate_area("gu_case_ungated", f"{CASES}/gu_case_ungated.spice")
     with pytest.raises(BenchError, match="none.spice"):

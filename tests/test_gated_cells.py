@@ -47,18 +47,31 @@ def test_ctrl_pin_is_one_li1_box_with_its_label(layouts, name):
 
 
 @pytest.mark.parametrize("name", GATED)
-def test_gated_cells_route_on_li1(layouts, name):
-    rails = [b for b in layouts[name].boxes("met1") if b[1] < 0 or b[3] > rules.CELL_HEIGHT]
-    assert len(layouts[name].boxes("met1")) == len(rails) == 2
+def test_sleep_strap_lands_on_the_inverter_drain_and_every_gated_nmos_region(layouts, name):
+    layout = layouts[name]
+    plan = cells.PLANS[name]
+    height = rules.CELL_HEIGHT
+    inner = [b for b in layout.boxes("met1") if b[1] > 0 and b[3] < height]
+    cuts = [b for b in layout.boxes("mcon") if b[1] > 0.1 and b[3] < height - 0.1]
+    assert inner and len(cuts) == 1 + plan.decap_fingers + 1
+
+    # the inverter drain is the leftmost landing, the rest lie on the gated NMOS
+    strips = cells.gated_rows(plan, plan.sites * rules.SITE_WIDTH)
+    xs = sorted((b[0] + b[2]) / 2 for b in cuts)
+    assert xs[0] < strips.strip_x0 < xs[1] and xs[-1] < strips.strip_x1
 
 
-def test_pmos_half_just_past_its_shortest_length():
+def test_narrowest_gated_cell_that_draws():
     plan = cells.PLANS["gu_gdecap_12"]
-    shortest = dataclasses.replace(plan, name="gu_gdecap_8", sites=8)
-    assert cells.gated_sizes(shortest)["XDP"][1] >= rules.rule("poly.1a")
-    cells.draw_plan(shortest)
-    with pytest.raises(ValueError, match="under poly.1a"):
+    cells.draw_plan(dataclasses.replace(plan, name="gu_gdecap_8", sites=8))
+
+    # at 7 sites the plain PMOS tie finds no gap between the SLEEP columns,
+    # and at 6 sites the plain PMOS is under its shortest length
+    with pytest.raises(ValueError, match="no room for a gate tab"):
         cells.draw_plan(dataclasses.replace(plan, name="gu_gdecap_7", sites=7))
+    assert cells.gated_sizes(dataclasses.replace(plan, sites=7))["XDP"][1] >= rules.rule("poly.1a")
+    with pytest.raises(ValueError, match="under poly.1a"):
+        cells.draw_plan(dataclasses.replace(plan, name="gu_gdecap_6", sites=6))
 
 
 def test_wider_cell_keeps_the_header_and_lengthens_the_decap():
