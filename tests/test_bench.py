@@ -148,6 +148,23 @@ def test_stress_ratio_sense(tt, tmp_path):
     assert figures.stress_ratio(rail["vox_peak_v"], slow["vox_peak_v"]) > 1
 
 
+def gated_case(name):
+    return netlist.netlist_dut(os.path.join(CASES, name + ".spice"), name, 12, [("VV", "SLEEP")], {"Ctrl": "vpwr"})
+
+
+def test_stress_ratio_sense_of_a_header_gate(tt, tmp_path):
+    # a header gate held by the inverter alone is coupled past VGND on the
+    # pulse's falling edge, one tied to the virtual supply by the gated NMOS is not
+    fill = transient.measure_stress_holds(netlist.fill_dut(12, "schematic"), tt, str(tmp_path / "fill"))
+    weak = transient.measure_stress_holds(gated_case("gu_case_header_weak"), tt, str(tmp_path / "weak"))
+    firm = transient.measure_stress_holds(gated_case("gu_case_header_firm"), tt, str(tmp_path / "firm"))
+    assert figures.stress_ratio(weak["vox_peak_v"], fill["vox_peak_v"]) > 1.05
+    assert figures.stress_ratio(firm["vox_peak_v"], fill["vox_peak_v"]) <= 1.01
+    assert figures.stress_ratio(weak["vox_peak_v"], firm["vox_peak_v"]) > 1
+    assert figures.stress_ratio(firm["vox_peak_v"], weak["vox_peak_v"]) < 1
+    assert weak["vox_device"] in ("xdut.xh0 gd", "xdut.xh1 gd")
+
+
 @pytest.fixture(scope="module")
 def fill_8(tt, tmp_path_factory):
     return figures.fill_figures(8, "extracted", tt, str(tmp_path_factory.mktemp("fill_8")))
