@@ -40,7 +40,7 @@ extract: gds
 	signoff extract $(CONFIG)
 	signoff extract $(CONFIG) $(KIT)
 
-# the NQS copy of the kit's models; the characterisation writes it too
+# the NQS and scaled copies of the kit's models; the characterisation writes them too
 models: venv
 	$(PYTHON) -m gucap models
 
@@ -58,7 +58,7 @@ sizing: extract
 study: venv
 	$(PYTHON) -m gucap study
 
-# header against footer on the schematics, at tt under both charge models
+# header against footer and the header oxide trials on the schematics, at tt under both charge models
 gating: venv
 	$(PYTHON) -m gucap gating
 

@@ -239,10 +239,14 @@ def with_nqs(shipped, nqs):
 
 
 def derive_models(sim_folder):
-    """The NQS copy of the models, with its flags read back from ngspice."""
+    """The NQS and scaled copies of the models, with the NQS flags and the scaling read back from ngspice."""
     count = models.derive()
-    check = own_conditions("tt", 1.8, 25, os.path.join(sim_folder, "headers"), "nqs")
+    headers = os.path.join(sim_folder, "headers")
+    check = own_conditions("tt", 1.8, 25, headers, "nqs")
     models.check_flags(os.path.join(sim_folder, "showmod"), check.header)
+    for charge in models.CHARGE_MODELS:
+        scaled = own_conditions("tt", 1.8, 25, headers, charge, scaled=True)
+        models.check_scaling(os.path.join(sim_folder, f"scaling_{charge}"), scaled.header)
     return count
 
 

@@ -31,7 +31,7 @@ def _liberty(args):
 
 def _models(args):
     count = characterise.derive_models(os.path.join(args.out, "sim"))
-    print(f"wrote the NQS model copy under build/models, {count} fet cards with both flags at 1")
+    print(f"wrote the NQS and scaled model copies under build/models, {count} fet cards with both flags at 1")
 
 
 def _datasheet(args):
@@ -47,8 +47,8 @@ def _study(args):
 
 def _gating(args):
     from gucap import gating
-    rows = gating.study(sim_folder=os.path.join(args.out, "sim", "gating"))
-    print(f"wrote doc/gating_study.csv, {len(rows)} rows")
+    rows, trials = gating.study(sim_folder=os.path.join(args.out, "sim", "gating"))
+    print(f"wrote doc/gating_study.csv, {len(rows)} rows, and doc/header_trials.csv, {len(trials)} rows")
 
 
 def _update(args):
@@ -79,10 +79,10 @@ def main(argv=None):
     liberty.add_argument("--workers", type=int, default=None)
     liberty.set_defaults(run=_liberty)
 
-    commands.add_parser("models", help="write the NQS copy of the kit's models").set_defaults(run=_models)
+    commands.add_parser("models", help="write the NQS and scaled copies of the kit's models").set_defaults(run=_models)
     commands.add_parser("update", help="copy built views into the committed folders").set_defaults(run=_update)
     commands.add_parser("study", help="droop study on the schematics").set_defaults(run=_study)
-    commands.add_parser("gating", help="header against footer study on the schematics").set_defaults(run=_gating)
+    commands.add_parser("gating", help="header against footer study and header oxide trials on the schematics").set_defaults(run=_gating)
     commands.add_parser("datasheet", help="write doc/datasheet.rst and its plots").set_defaults(run=_datasheet)
 
     args = parser.parse_args(argv)

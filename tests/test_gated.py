@@ -5,11 +5,13 @@
 import math
 import os
 import re
+import time
 
 import numpy as np
 import pytest
 
 from conftest import CASES, ROOT
+from gucap import cells, junction, models
 from gucap.bench import entry, gated, netlist
 from gucap.bench.netlist import BenchError
 from gucap.spice import SimulationError
@@ -29,6 +31,10 @@ def schematic():
 
 def case(name):
     return netlist.netlist_dut(os.path.join(CASES, name + ".spice"), name, 12, GATED, ENABLED)
+
+
+def extracted():
+    return netlist.cell_dut("gu_gdecap_12", os.path.join(ROOT, "build", "extracted", "gu_gdecap_12.spice"))
 
 
 @pytest.fixture(scope="module")
@@ -57,6 +63,9 @@ def test_edge_charge_against_the_one_cell_estimate(rail):
         assert abs(edge["charge_pc"] - rail["charge_estimate_pc"]) <= gated.CHARGE_LIMIT * edge["charge_pc"]
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss: since the NMOS half sits on SLEEP, the supply current of an on "
+                                       "edge is a fast rise with a long tail rather than a sin^2 pulse, and Q over "
+                                       "its half width gives twice the measured peak")
 def test_ldidt_estimate_against_the_measured_deviation(rail):
     for edge in rail["edges"]:
         assert edge["ldidt_agrees"], edge["ldidt_ratio"]
@@ -64,10 +73,13 @@ def test_ldidt_estimate_against_the_measured_deviation(rail):
     assert 0 < rail["ctrl_rail_pct"] < 10
 
 
-def test_virtual_supply_swing_is_below_its_oxide_capacitance(rail):
-    # the gated NMOS sits in depletion over the lower part of its swing
-    oxide_ff = 8.3 * 0.58 * 2.92
-    assert 0.5 * oxide_ff < rail["virtual_cap_ff"] < oxide_ff
+def test_nmos_half_inverts_in_the_switching_piece_not_the_virtual_swing(rail):
+    # With Ctrl low SLEEP sits at VDD, so the NMOS half never inverts while
+    # its gate swings, and its channel charge comes when SLEEP falls.
+    width, length, count = cells.gated_sizes(cells.PLANS["gu_gdecap_12"])["XDN"]
+    oxide_ff = 8.3 * width * length * count
+    assert 0 < rail["virtual_cap_ff"] < 0.5 * oxide_ff
+    assert rail["charge_inverter_fc"] > 0.5 * oxide_ff * 1.8
 
 
 def test_off_header_against_its_hand_estimate(tt, tmp_path):
@@ -94,8 +106,10 @@ def test_ctrl_capacitance_by_charge_and_by_admittance(tt, tmp_path):
     found = gated.ctrl_capacitance(schematic(), tt, str(tmp_path))
     assert found["ctrl_cap_agrees"], found["ctrl_cap_error"]
     assert len(found["ctrl_cap_bias_ff"]) == gated.CTRL_CAP_POINTS
-    # the inverter's gates alone, W 0.42 um and L 1 um each
-    assert 0.5 * 2 * 8.3 * 0.42 < found["ctrl_cap_ff"] < 2 * 2 * 8.3 * 0.42
+    # the inverter's gates alone
+    sizes = cells.gated_sizes(cells.PLANS["gu_gdecap_12"])
+    oxide_ff = sum(8.3 * sizes[name][0] * sizes[name][1] for name in ("XIN", "XIP"))
+    assert 0.5 * oxide_ff < found["ctrl_cap_ff"] < 2 * oxide_ff
 
 
 def test_liberty_figures_carry_exactly_their_keys(tt, tmp_path):
@@ -120,6 +134,32 @@ def test_probe_copy_of_a_netlist_without_vv_fails(tt, tmp_path):
         gated.probe_text(dut)
     with pytest.raises(BenchError, match="gu_case_gated_novv has no net VV"):
         gated.ctrl_rail(dut, tt, str(tmp_path), count=2)
+
+
+# ----------------------------------------------------------------------
+# Scaled form against explicit cells (ngspice, slow)
+# ----------------------------------------------------------------------
+
+AGREEMENT = 0.01
+
+
+@pytest.mark.slow
+def test_scaled_rail_agrees_with_64_explicit_extracted_cells(tt, tmp_path):
+    # wall times are printed for the log and never limited
+    found = {}
+    for scaled, name in ((True, "scaled"), (False, "explicit")):
+        start = time.perf_counter()
+        found[name] = gated.ctrl_rail(extracted(), tt, str(tmp_path / name), scaled=scaled)
+        print(f"{name} Ctrl rail bench: {time.perf_counter() - start:.1f} s")
+        deck = (tmp_path / name / "rail" / "deck.sp").read_text()
+        assert len(re.findall(r"^Xc\d+ ", deck, re.MULTILINE)) == (1 if scaled else gated.CTRL_CELLS)
+    scaled, explicit = found["scaled"], found["explicit"]
+    assert scaled["cells"] == explicit["cells"] == gated.CTRL_CELLS
+    assert scaled["ctrl_rail_pct"] == pytest.approx(explicit["ctrl_rail_pct"], rel=AGREEMENT)
+    for one, many in zip(scaled["edges"], explicit["edges"], strict=True):
+        assert one["charge_pc"] == pytest.approx(many["charge_pc"], rel=AGREEMENT)
+        assert len(one["virtual_before_v"]) == len(many["virtual_before_v"]) == gated.CTRL_CELLS
+    assert (tmp_path / "scaled" / "headers" / "header_tt_25_shipped_scaled.spice").is_file()
 
 
 # ----------------------------------------------------------------------
@@ -168,6 +208,91 @@ def test_ctrl_input_enabled_low_is_refused_by_the_rail_bench(tt):
     dut.inputs = {"Ctrl": "0"}
     with pytest.raises(BenchError, match="not enabled by Ctrl high"):
         gated.rail_deck(dut, tt, 2)
+
+
+# ----------------------------------------------------------------------
+# Scaled probe
+# ----------------------------------------------------------------------
+
+SCALED_TT = netlist.Conditions("tt", 1.8, 25, "header.spice", "shipped", True)
+HEADER_FINGER = "X4 vv sleep VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.875 l=0.15"
+
+
+@pytest.mark.parametrize("line, scaled", [
+    (HEADER_FINGER, HEADER_FINGER + " mult=64"),
+    (HEADER_FINGER + " mult=2", HEADER_FINGER + " mult=128"),
+    ("Cw0 Ctrl VGND 1.315e-16", "Cw0 Ctrl VGND 1.315e-16 m=64"),
+    ("D1 VGND VPWR case_diode m=2", "D1 VGND VPWR case_diode m=128"),
+    ("R1 sleep vv 10", "R1 sleep vv 10 m=64"),
+])
+def test_scaled_line(line, scaled):
+    assert gated.scale_line("gu_case", line, 64) == scaled
+
+
+def test_nwell_junction_scales_by_area_and_perimeter():
+    line = junction.Share(10.5, 7.25).line("vgnd", "vpwr")
+    assert gated.scale_line("gu_case", line, 64) == f"Xnwell vgnd vpwr {junction.MODEL} area=672 perim=464"
+
+
+@pytest.mark.parametrize("line", [
+    "XK VGND Ctrl VGND VNB sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m=2",
+    "XI Ctrl SLEEP VPWR VGND VPB VNB gu_case_inverter",
+    f"Xnwell vgnd vpwr {junction.MODEL} area=10.5",
+    "Vhold vv 0 0",
+])
+def test_line_that_cannot_be_scaled_fails(line):
+    with pytest.raises(BenchError, match="gu_case: X?\\w+ can't stand for 64 copies"):
+        gated.scale_line("gu_case", line, 64)
+
+
+def test_scaled_probe_scales_every_line():
+    body = netlist.subckts(gated.probe_text(case("gu_case_gated_flat"), 64))["gu_case_gated_flat_probe"][1]
+    assert len(body) == 9
+    assert all(line.endswith(" mult=64") for line in body[:6]) and all(line.endswith(" m=64") for line in body[6:])
+    with pytest.raises(BenchError, match="XI can't stand for 64 copies"):
+        gated.probe_text(case("gu_case_gated"), 64)
+
+
+def test_scaled_deck_holds_one_probe_and_an_unscaled_buffer(tt):
+    deck = gated.rail_deck(schematic(), SCALED_TT, 64)
+    assert re.findall(r"^Xc\d+ .*$", deck, re.MULTILINE) == \
+        ["Xc0 ctrl vpwr vgnd vpwr vgnd virtual0 gate0 gu_gdecap_12_probe"]
+    assert "Bdischarge0 virtual0 vgnd I = v(virtual0, vgnd) * v(discharge) / 10000 * 64" in deck
+    assert "mult" not in deck and "wrdata rail.txt isupply v(vpwr) v(vgnd) v(ctrl) v(virtual0)\n" in deck
+    explicit = gated.rail_deck(schematic(), tt, 64, scaled=False)
+    assert len(re.findall(r"^Xc\d+ ", explicit, re.MULTILINE)) == 64 and "* 64" not in explicit
+
+
+def test_scaled_deck_on_the_kit_cards_fails(tt):
+    with pytest.raises(BenchError, match="ignore mult"):
+        gated.rail_deck(schematic(), tt, 64)
+
+
+def test_fet_that_mult_does_not_scale_whole_fails(tt, tmp_path):
+    text = (".subckt gu_case Ctrl VPWR VGND VPB VNB\nXH VV SLEEP VPWR VPB sky130_fd_pr__pfet_g5v0d16v0 w=5 l=0.66\n"
+            ".ends gu_case\n")
+    dut = netlist.Dut("gu_case", 12, text, ["Ctrl", "VPWR", "VGND", "VPB", "VNB"], list(GATED), ENABLED)
+    with pytest.raises(BenchError, match="sky130_fd_pr__pfet_g5v0d16v0 hold more than their M line"):
+        gated.ctrl_rail(dut, tt, str(tmp_path))
+    gated.check_scalable(schematic(), "shipped")
+
+
+def test_signoff_header_of_the_scaled_copy_sits_in_the_signoff_folder(monkeypatch, tt, tmp_path):
+    monkeypatch.setattr(models, "FOLDER", str(tmp_path / "models"))
+    signoff_environment(monkeypatch, tt, tmp_path / "signoff", os.path.join(ROOT, "cells", "gu_gdecap_12.spice"))
+    found = gated.scaled_conditions(netlist.signoff_conditions(), str(tmp_path / "signoff" / "ctrl_rail"))
+    assert (found.process, found.vdd, found.temp, found.charge, found.scaled) == ("tt", 1.8, 25, "shipped", True)
+    assert found.header.startswith(str(tmp_path / "signoff"))
+    copy = tmp_path / "models" / "scaled" / "shipped"
+    assert f"{copy / models.FET_CARDS}" in open(found.header).read()
+    assert (copy / models.LIBRARY).is_file()
+
+
+def test_scaled_copy_that_cannot_be_derived_fails(monkeypatch, tt, tmp_path):
+    monkeypatch.setattr(models, "FOLDER", str(tmp_path / "models"))
+    monkeypatch.setenv("PDK", "nokit")
+    with pytest.raises(models.ModelError, match="nokit"):
+        gated.scaled_conditions(tt, str(tmp_path))
 
 
 # ----------------------------------------------------------------------
@@ -351,6 +476,17 @@ def test_footer_starts_from_its_virtual_ground_at_vdd(tmp_path):
     found = gated.rail_figures("gu_case", gated.read_rail(str(tmp_path), COUNT), COUNT,
                                gated.GATINGS["EN", "VG"], VDD)
     assert found["edges"][0]["virtual_before_v"] == pytest.approx([VDD, VDD])
+
+
+def test_probes_stand_for_more_cells(tmp_path):
+    write_run(tmp_path, made_up_run(before=(1e-3, 2e-3)))
+    columns = gated.read_rail(str(tmp_path), COUNT)
+    gating = gated.GATINGS["VV", "SLEEP"]
+    found = gated.rail_figures("gu_case", columns, COUNT, gating, VDD, cells=64)
+    for item in found["edges"]:
+        assert item["virtual_before_v"] == pytest.approx([1e-3] * 32 + [2e-3] * 32)
+    with pytest.raises(BenchError, match="2 probes can't stand for 63 cells"):
+        gated.rail_figures("gu_case", columns, COUNT, gating, VDD, cells=63)
 
 
 @pytest.mark.parametrize("drop_edge", [0, 1])

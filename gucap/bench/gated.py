@@ -8,8 +8,9 @@ from dataclasses import dataclass, replace
 
 import numpy as np
 
-from gucap.bench.netlist import (BAND, KIT, BenchError, Dut, deck, kit_spice, read_table, simulate, subckt_text,
-                                 subckts)
+from gucap import models
+from gucap.bench.netlist import (BAND, KIT, BenchError, Dut, deck, is_fet, kit_spice, own_conditions, read_table,
+                                 simulate, spice_number, subckt_text, subckts)
 from gucap.bench.smallsignal import LEAK_GMIN, measure_leakage
 from gucap.spice import floored_leakage, instance, read_values, run_ngspice
 
@@ -120,8 +121,8 @@ def net_names(body):
     return words
 
 
-def probe_text(dut):
-    """A copy of the cell's subcircuit with the virtual rail and the gate as extra ports, last."""
+def probe_text(dut, factor=1):
+    """A copy of the cell's subcircuit with the virtual rail and the gate as extra ports, last, scaled factor times."""
     gating = gating_of(dut)
     extra = [gating.virtual, gating.gate]
     library = subckts(dut.text)
@@ -134,15 +135,74 @@ def probe_text(dut):
     taken = [net for net in extra if net.lower() in (port.lower() for port in ports)]
     if taken:
         raise BenchError(f"{dut.name} already has {', '.join(taken)} as a port")
+    if factor != 1:
+        body = [scale_line(dut.name, line, factor) for line in body]
     name = probe_name(dut)
     return "\n".join([f".subckt {name} {' '.join(ports + extra)}", *body, f".ends {name}", ""])
 
 
-def probe_dut(dut):
+def probe_dut(dut, factor=1):
     """The netlist with the probe copy added; ports as the cell's, then the virtual rail and the gate."""
     gating = gating_of(dut)
-    return Dut(probe_name(dut), dut.sites, dut.text.rstrip() + "\n" + probe_text(dut),
+    return Dut(probe_name(dut), dut.sites, dut.text.rstrip() + "\n" + probe_text(dut, factor),
                list(dut.ports) + [gating.virtual, gating.gate], inputs=dict(dut.inputs), nwell=dut.nwell)
+
+
+# ----------------------------------------------------------------------
+# Scaled probe
+# ----------------------------------------------------------------------
+
+def scaled_word(word, factor):
+    key, value = word.split("=", 1)
+    return f"{key}={spice_number(value) * factor:.9g}"
+
+
+def scale_line(name, line, factor):
+    """One netlist line standing for factor copies of itself.
+
+    Fets take mult, which the scaled model copy hands to the M line of the
+    kit's subcircuit. Capacitors, diodes and resistors take m. A kit diode
+    subcircuit, such as the nwell junction, ignores both, so its area and
+    perimeter are scaled instead.
+    """
+    words = line.split()
+    keys = {word.split("=", 1)[0].lower(): index for index, word in enumerate(words) if "=" in word}
+    kind = words[0][0].lower()
+    positional = [word for word in words[1:] if "=" not in word]
+    model = positional[-1].lower() if positional else ""
+    if kind in "cdr":
+        targets = ["m"]
+    elif kind == "x" and is_fet(model) and "m" not in keys:
+        targets = ["mult"]
+    elif kind == "x" and model.startswith("sky130_fd_pr__") and "diode" in model and {"area", "perim"} <= set(keys):
+        targets = ["area", "perim"]
+    else:
+        raise BenchError(f"{name}: {words[0]} can't stand for {factor} copies of itself in a scaled probe ({line})")
+    for key in targets:
+        if key in keys:
+            words[keys[key]] = scaled_word(words[keys[key]], factor)
+        else:
+            words.append(f"{key}={factor:g}")
+    return " ".join(words)
+
+
+def check_scalable(dut, charge):
+    """Every fet of the cell is a kit subcircuit that mult scales whole in the scaled copy."""
+    cards = models.scaled_cards(charge)
+    partial = sorted({device.model for device in dut.devices()} - models.single_fets(cards))
+    if partial:
+        raise BenchError(f"{dut.name}: {', '.join(partial)} hold more than their M line in {cards}, so mult does not "
+                         "scale them whole; run the Ctrl rail bench with explicit cells")
+
+
+def scaled_conditions(conditions, folder):
+    """The caller's process, VDD, temperature and charge model on the scaled model copy, derived where missing."""
+    if conditions.scaled:
+        return conditions
+    if not os.path.isfile(os.path.join(models.copy_folder(conditions.charge, True), models.LIBRARY)):
+        models.derive()
+    return own_conditions(conditions.process, conditions.vdd, conditions.temp, os.path.join(folder, "headers"),
+                          conditions.charge, scaled=True)
 
 
 def disabled_inputs(dut):
@@ -301,13 +361,23 @@ def buffer_lines():
     return [text.rstrip(), instance(CTRL_BUFFER, [p.upper() for p in ports], nodes, "Xbuf")]
 
 
-def rail_deck(dut, conditions, count, tmax=RAIL_TMAX):
+def rail_form(count, scaled):
+    """Probe instances in the deck and the cells that each stands for."""
+    return (1, count) if scaled else (count, 1)
+
+
+def rail_deck(dut, conditions, count, tmax=RAIL_TMAX, scaled=True):
     gating = gating_of(dut)
-    probe = probe_dut(dut)
+    probes, factor = rail_form(count, scaled)
+    probe = probe_dut(dut, factor)
     vdd = conditions.vdd
     if ctrl_levels(dut, vdd) != (0.0, vdd):
         raise BenchError(f"{dut.name} is not enabled by Ctrl high, which the Ctrl rail bench drives")
+    if scaled and not conditions.scaled:
+        raise BenchError(f"{conditions.header} holds the kit's fets, which ignore mult, so no scaled probe can run "
+                         "on it")
     rest = RAIL_NODES[gating.rest]
+    discharge = f" * {factor}" if factor != 1 else ""
     lines = [f"Vsupply supply 0 {vdd:g}",
              f"Rpwr supply pwr_feed {RAIL_R:g}",
              f"Lpwr pwr_feed vpwr {RAIL_L:g}",
@@ -316,15 +386,17 @@ def rail_deck(dut, conditions, count, tmax=RAIL_TMAX):
              *buffer_lines(),
              f"Vin ctrl_in 0 {ctrl_input(vdd)}",
              f"Vdischarge discharge 0 {discharge_control()}"]
-    for index in range(count):
+    for index in range(probes):
         virtual = f"virtual{index}"
         lines += [instance(probe.name, probe.ports, local_nodes(dut, index), f"Xc{index}"),
-                  f"Bdischarge{index} {virtual} {rest} I = v({virtual}, {rest}) * v(discharge) / {DISCHARGE_R:g}"]
-    vectors = " ".join(f"v(virtual{index})" for index in range(count))
+                  f"Bdischarge{index} {virtual} {rest} I = v({virtual}, {rest}) * v(discharge) / {DISCHARGE_R:g}"
+                  f"{discharge}"]
+    vectors = " ".join(f"v(virtual{index})" for index in range(probes))
     control = [f"tran {tmax:g} {rail_stop():g} 0 {tmax:g}",
                "let isupply = -i(vsupply)",
                f"wrdata rail.txt isupply v(vpwr) v(vgnd) v(ctrl) {vectors}"]
-    title = (f"{dut.name}, {count} cells on one Ctrl line from {CTRL_BUFFER}, each rail {RAIL_R:g} ohm and "
+    cells = f"{count} cells as one probe scaled {count} times" if scaled else f"{count} cells"
+    title = (f"{dut.name}, {cells} on one Ctrl line from {CTRL_BUFFER}, each rail {RAIL_R:g} ohm and "
              f"{RAIL_L * 1e9:g} nH, Ctrl on {ON_TIME * 1e9:g} ns and off {OFF_TIME * 1e9:g} ns twice, "
              f"{discharge_text(gating, vdd)}")
     return deck(title, conditions, probe, lines, control)
@@ -378,7 +450,7 @@ def rise_time(time, wave, vdd, start):
 
 
 def virtual_before(name, columns, count, level, start):
-    """The virtual rail of every cell at an on edge; fails on one that is not discharged."""
+    """The virtual rail of every probe at an on edge; fails on one that is not discharged."""
     values = [float(np.interp(start, columns["time"], columns[f"v(virtual{index})"])) for index in range(count)]
     worst = max(range(count), key=lambda index: abs(values[index] - level))
     if abs(values[worst] - level) > DISCHARGED_V:
@@ -396,15 +468,23 @@ def check_turned_on(name, columns, count, level, vdd, end):
                              f"phase, so it did not turn on")
 
 
-def rail_figures(name, columns, count, gating, vdd):
-    """Rail deviation, edge charges and the virtual rails before each on edge."""
+def rail_figures(name, columns, count, gating, vdd, cells=None):
+    """Rail deviation, edge charges and the virtual rails before each on edge.
+
+    count is the number of probes in the run and cells the number of cells
+    that they stand for. Each cell of a probe reads that probe's virtual rail.
+    """
+    cells = cells or count
+    if cells % count:
+        raise BenchError(f"{name}: {count} probes can't stand for {cells} cells")
     time = columns["time"]
     check_edges(name, time, columns["v(ctrl)"], vdd)
     deviation = np.abs(columns["v(vpwr)"] - columns["v(vgnd)"] - vdd)
     worst = int(np.argmax(deviation))
     edges = []
     for start, end in zip(*schedule()):
-        before = virtual_before(name, columns, count, gating.discharged(vdd), start)
+        probed = virtual_before(name, columns, count, gating.discharged(vdd), start)
+        before = [value for value in probed for _ in range(cells // count)]
         check_turned_on(name, columns, count, gating.enabled(vdd), vdd, end)
         charge, static = pulse_charge(time, columns["isupply"], start, end)
         moment, drawn = window(time, columns["isupply"], start, end)
@@ -420,12 +500,24 @@ def rail_figures(name, columns, count, gating, vdd):
             "edges": edges}
 
 
-def ctrl_rail(dut, conditions, folder, count=CTRL_CELLS):
-    """Rail deviation of count cells switched on together, with the charge and L di/dt checks of each on edge."""
+def ctrl_rail(dut, conditions, folder, count=CTRL_CELLS, scaled=True):
+    """Rail deviation of count cells switched on together, with the charge and L di/dt checks of each on edge.
+
+    The cells share their three nodes with no wire between them, so they
+    move as one. The scaled form runs one probe with every device scaled
+    count times on the scaled model copy of the caller's charge model, and
+    the explicit form runs count probes on the caller's own models.
+    """
     gating = gating_of(dut)
+    probes, factor = rail_form(count, scaled)
+    probe = probe_dut(dut, factor)
+    rail_conditions = conditions
+    if scaled:
+        rail_conditions = scaled_conditions(conditions, folder)
+        check_scalable(dut, conditions.charge)
     run = os.path.join(folder, "rail")
-    simulate(run, probe_dut(dut), rail_deck(dut, conditions, count))
-    figures = rail_figures(dut.name, read_rail(run, count), count, gating, conditions.vdd)
+    simulate(run, probe, rail_deck(dut, rail_conditions, count, scaled=scaled))
+    figures = rail_figures(dut.name, read_rail(run, probes), probes, gating, conditions.vdd, count)
     # a linear ramp of the same 10% to 90% slope, in whole ps
     ramp_ps = round(figures["ctrl_rise_ps"] / 0.8)
     pieces = charge_pieces(dut, conditions, os.path.join(folder, "pieces"), ramp_ps * 1e-12)
@@ -434,7 +526,7 @@ def ctrl_rail(dut, conditions, folder, count=CTRL_CELLS):
         edge["charge_error"], edge["charge_agrees"] = charge_check(edge["charge_pc"], estimate_pc)
         edge["ldidt_mv"] = ldidt_estimate_mv(edge["charge_pc"], edge["width_ps"])
         edge["ldidt_ratio"], edge["ldidt_agrees"] = ldidt_check(edge["ldidt_mv"], edge["deviation_mv"])
-    return {**figures, **pieces, "cells": count, "gating": gating.kind, "virtual_net": gating.virtual,
+    return {**figures, **pieces, "cells": count, "scaled": scaled, "gating": gating.kind, "virtual_net": gating.virtual,
             "charge_estimate_pc": estimate_pc, "worst_edge_ns": worst_edge(figures["edges"])["at_ns"],
             "virtual_before_v": [edge["virtual_before_v"] for edge in figures["edges"]],
             "charge_pc": [edge["charge_pc"] for edge in figures["edges"]]}

@@ -39,12 +39,13 @@ class Conditions:
     temp: float
     header: str
     charge: str = "shipped"
+    scaled: bool = False                    # fets scaled by their mult
 
 
-def model_section(process, charge="shipped"):
-    """The .lib section of a process corner, its includes made absolute, from either model set."""
+def model_section(process, charge="shipped", scaled=False):
+    """The .lib section of a process corner, its includes made absolute, from either model set or its scaled copy."""
     try:
-        path = models.library_path(charge)
+        path = models.library_path(charge, scaled)
     except models.ModelError as error:
         raise BenchError(str(error)) from error
     folder = os.path.dirname(path)
@@ -64,14 +65,15 @@ def model_section(process, charge="shipped"):
     raise BenchError(f"{path} has no complete section .lib {process}")
 
 
-def own_conditions(process, vdd, temp, folder, charge="shipped"):
+def own_conditions(process, vdd, temp, folder, charge="shipped", scaled=False):
     """A header like the one signoff writes; .lib itself parses about 20 times slower."""
     os.makedirs(folder, exist_ok=True)
-    path = os.path.join(folder, f"header_{process}_{temp:g}_{charge}.spice")
+    suffix, note = ("_scaled", ", fets scaled by mult") if scaled else ("", "")
+    path = os.path.join(folder, f"header_{process}_{temp:g}_{charge}{suffix}.spice")
     with open(path, "w") as handle:
-        handle.write("\n".join([f"* {process}, {charge} charge model", *model_section(process, charge),
+        handle.write("\n".join([f"* {process}, {charge} charge model{note}", *model_section(process, charge, scaled),
                                 ".option seed=1", f".temp {temp:g}", f".param vdd={vdd:g}", ""]))
-    return Conditions(process, vdd, temp, os.path.abspath(path), charge)
+    return Conditions(process, vdd, temp, os.path.abspath(path), charge, scaled)
 
 
 def signoff_conditions():
