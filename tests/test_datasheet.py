@@ -10,7 +10,7 @@ import shutil
 import pytest
 
 from conftest import CASES
-from gucap import characterise, datasheet
+from gucap import cells, characterise, datasheet, gating
 from gucap.bench import transient
 from gucap.datasheet import DatasheetError
 
@@ -21,6 +21,7 @@ STUDY = os.path.join(CASE, "droop_study.csv")
 CURVES = os.path.join(CASE, "curves")
 CHECK = os.path.join(CASE, "reff_check.csv")
 GATING = os.path.join(CASE, "gating_study.csv")
+TRIALS = os.path.join(CASE, "header_trials.csv")
 GATED = ["gu_gdecap_12", "gu_gdecap_24"]
 NAMES = ["gu_fill_3", "gu_xdecap_8", "gu_xdecap_16", "gu_xdecap_lc_8", *GATED]
 DECAPS = NAMES[1:]
@@ -651,10 +652,10 @@ def test_a_missing_hand_check_fails_and_writes_nothing(tmp_path):
     out = tmp_path / "datasheet.rst"
     missing = str(tmp_path / "reff_check.csv")
     with pytest.raises(DatasheetError, match=re.escape(f"{missing} is missing")):
-        datasheet.write(THESIS, STUDY, CURVES, str(out), NAMES, missing, GATING)
+        datasheet.write(THESIS, STUDY, CURVES, str(out), NAMES, missing, GATING, TRIALS)
     garbled = check_case(tmp_path, lambda lines: [line.replace("2.28192e-06", "2.28x") for line in lines])
     with pytest.raises(DatasheetError, match="id_a is 2.28x"):
-        datasheet.write(THESIS, STUDY, CURVES, str(out), NAMES, garbled, GATING)
+        datasheet.write(THESIS, STUDY, CURVES, str(out), NAMES, garbled, GATING, TRIALS)
     assert not out.exists()
     assert not (tmp_path / "figures").exists()
 
@@ -747,7 +748,7 @@ def test_start_up_sentence_follows_the_corners_temperatures_and_ramps(monkeypatc
 
 def test_write_makes_text_and_plots(tmp_path):
     out = tmp_path / "datasheet.rst"
-    assert datasheet.write(THESIS, STUDY, CURVES, str(out), NAMES, CHECK, GATING) == str(out)
+    assert datasheet.write(THESIS, STUDY, CURVES, str(out), NAMES, CHECK, GATING, TRIALS) == str(out)
     text = out.read_text()
     assert "Every figure below was made by `python -m gucap liberty` at commit 0123abcd45, with the kit's combined " \
            "models (libs.tech/combined/sky130.lib.spice), on the netlists" in text
@@ -756,12 +757,14 @@ def test_write_makes_text_and_plots(tmp_path):
     assert text.count("0123abcd45") == 5
     assert text.count("The study was made by `python -m gucap gating` at commit 4567cdef89, tt 1.8 V, "
                       "schematics.") == 1
-    assert text.count("4567cdef89") == 1
+    assert text.count("4567cdef89") == 2
+    assert text.count("The trials were made by `python -m gucap gating` at commit 4567cdef89, in the run that made "
+                      "the study of section 3.2.") == 1
     assert re.findall(r"^(\d \w.*)\n=+$", text, flags=re.M) == \
         ["1 Cells", "2 Figures", "3 Gated cells", "4 Designs of the thesis", "5 Plots", "6 Droop study"]
     assert re.findall(r"^(\d\.\d \w.*)\n-+$", text, flags=re.M) == \
         ["2.1 Charge models", "2.2 Operating point of the cross-coupled cells", "2.3 Corner tt, 1.80 V, 25 C",
-         "2.4 Corner ss, 1.60 V, 100 C", "3.1 Header or footer", "3.2 Ctrl figures"]
+         "2.4 Corner ss, 1.60 V, 100 C", "3.1 Header oxide", "3.2 Header or footer", "3.3 Ctrl figures"]
     assert "as section 4 defines them" in text and "The C_eff curves of section 5 are those" in text
     for name in ("ceff_tt.png", "droop_tt.png", "vox_tt.png", "ceff_models_tt.png"):
         assert f".. figure:: figures/{name}" in text
@@ -895,7 +898,7 @@ def test_a_table_of_the_older_columns_fails_the_run(tmp_path):
     out = tmp_path / "datasheet.rst"
     with pytest.raises(DatasheetError, match=re.escape(f"{TABLE}: sky130_fd_sc_hd__decap_8 at tt has no "
                                                        "vox_gd_p_v, because the table has no such column")):
-        datasheet.write(TABLE, STUDY, CURVES, str(out), NAMES, CHECK, GATING)
+        datasheet.write(TABLE, STUDY, CURVES, str(out), NAMES, CHECK, GATING, TRIALS)
     assert not out.exists()
     assert not (tmp_path / "figures").exists()
 
@@ -1064,36 +1067,47 @@ def test_droop_study_gives_the_switched_capacitance_beside_each_droop(tmp_path):
 # ----------------------------------------------------------------------
 
 CHOICE = ("The header is chosen, because its R_eff is 0.52 times that of the footer on the shipped cards (622.3 "
-          "against 1208 ohm) and 0.78 times on the NQS cards (1563 against 2002 ohm). With Ctrl low it also leaks "
-          "8.1 times less (9.66e-05 against 0.000779 nA). The footer disturbs the rails less (1.52% against 2.81% "
-          "at worst), and both stay within the 10% allowed.")
+          "against 1208 ohm) and 0.78 times on the NQS cards (1563 against 2002 ohm). With Ctrl low each virtual "
+          "rail floats, and the supply current is the off current of the inverter in the header design and of the "
+          "buffer in the footer design. That of the inverter is 8.1 times lower (9.66e-05 against 0.000779 nA). "
+          "Neither figure holds the gate current that the header or the footer saves, which the cards can't show, "
+          "so the choice rests on R_eff. The footer disturbs the rails less (1.52% against 2.81% at worst), and "
+          "both stay within the 10% allowed.")
 
 
-def gated(path=GATING, rows=None, names=NAMES):
+def gated(path=GATING, rows=None, names=NAMES, trials=TRIALS):
     banner, table = case()
-    return datasheet.gated_section(path, banner, table if rows is None else rows, names)
+    return datasheet.gated_section(path, banner, table if rows is None else rows, names, trials)
 
 
-def gating_rows():
-    with open(GATING) as handle:
+def study_rows(source):
+    with open(source) as handle:
         banner = handle.readline()
         reader = csv.DictReader(handle)
         return banner, list(reader.fieldnames), list(reader)
 
 
-def gating_case(tmp_path, changes=None, rows=None, fields=None, banner=None):
-    """The case study with figures changed by (gating, charge), or its rows, columns or first line replaced."""
-    first, names, found = gating_rows()
+def study_case(source, out, key, changes=None, rows=None, fields=None, banner=None):
+    """A copy of a case study file with figures changed by row key, or its rows, columns or first line replaced."""
+    first, names, found = study_rows(source)
     found = rows(found) if rows else found
     for row in found:
-        row.update((changes or {}).get((row["gating"], row["charge"]), {}))
-    path = tmp_path / "gating_study.csv"
-    with open(path, "w", newline="") as handle:
+        row.update((changes or {}).get(tuple(row[name] for name in key), {}))
+    with open(out, "w", newline="") as handle:
         handle.write(banner if banner is not None else first)
         writer = csv.DictWriter(handle, fieldnames=fields or names, extrasaction="ignore")
         writer.writeheader()
         writer.writerows(found)
-    return str(path)
+    return str(out)
+
+
+def gating_rows():
+    return study_rows(GATING)
+
+
+def gating_case(tmp_path, changes=None, rows=None, fields=None, banner=None):
+    """The case study with figures changed by (gating, charge), or its rows, columns or first line replaced."""
+    return study_case(GATING, tmp_path / "gating_study.csv", ("gating", "charge"), changes, rows, fields, banner)
 
 
 def choice(path):
@@ -1109,15 +1123,26 @@ def test_gated_section_gives_the_circuit_and_its_ports():
     lines = gated()
     text = " ".join(lines)
     assert re.findall(r"^(\d(?:\.\d)? \w.*)$", "\n".join(lines), flags=re.M) == \
-        ["3 Gated cells", "3.1 Header or footer", "3.2 Ctrl figures"]
+        ["3 Gated cells", "3.1 Header oxide", "3.2 Header or footer", "3.3 Ctrl figures"]
     for said in ("A gated cell (gu_gdecap_12 and gu_gdecap_24) is a decap whose NMOS half can be switched off.",
-                 "An inverter with long channels (W 0.42 um, L 1 um) drives the header gate (SLEEP) from Ctrl",
-                 "The header has fingers of L 0.15 um, 2 in gu_gdecap_12 and 4 in gu_gdecap_24.",
+                 "an inverter on Ctrl drives the header gate (SLEEP).",
+                 "The NMOS half (nfet_01v8) has its gate on VV and its source and drain on SLEEP,",
+                 "Under a rail pulse the gate capacitance of the NMOS half ties SLEEP to VV, which keeps the header's "
+                 "oxide voltage close to that of the kit's decaps (section 3.1).",
+                 "The inverter (NMOS W 0.6 um and L 0.15 um, PMOS W 0.42 um and L 0.15 um) is sized to carry the "
+                 "charge of the NMOS half to VGND",
+                 "The header has fingers of L 0.15 um, 2 in gu_gdecap_12 and 4 in gu_gdecap_24, and the NMOS and "
+                 "PMOS halves have 2 fingers each in gu_gdecap_12 and 4 fingers each in gu_gdecap_24.",
                  "With Ctrl low the header is off and VV is left free, which is the save mode.",
+                 "SLEEP is then at VPWR and VV floats up to near VPWR",
+                 "The supply current in save mode is the off current of the inverter's NMOS, with VDD across it, "
+                 "and junction current. The gate current that gating saves can't be shown, because the kit's cards "
+                 "carry no gate tunnelling current (igcmod and igbmod are 0).",
                  "Every figure of section 2 is taken with Ctrl high.",
                  "with the current into VV and out of SLEEP"):
         assert said in text
-    ports, _, _ = tables_of(lines)
+    assert "long channels" not in text and "on VGND, and the PMOS half" not in text
+    ports, _, _, _ = tables_of(lines)
     assert ports == [["port", "direction", "function"], ["Ctrl", "input", "high enables the cell, low is save mode"],
                      ["VPWR", "power", "supply"], ["VGND", "ground", "ground"], ["VPB", "nwell", "PMOS body"],
                      ["VNB", "pwell", "NMOS body"]]
@@ -1125,7 +1150,7 @@ def test_gated_section_gives_the_circuit_and_its_ports():
 
 def test_gating_table_holds_both_candidates_on_both_cards_in_any_file_order(tmp_path):
     for order in (lambda rows: rows, lambda rows: rows[::-1]):
-        _, study, _ = tables_of(gated(gating_case(tmp_path, rows=order)))
+        _, _, study, _ = tables_of(gated(gating_case(tmp_path, rows=order)))
         assert study[0] == ["cell", "gating", "cards", "C_eff 10 MHz (fF)", "C_eff 1 GHz (fF)", "R_eff (ohm)",
                             "rail at -40 C (%)", "rail at 25 C (%)", "rail at 100 C (%)", "leakage Ctrl high (nA)",
                             "leakage Ctrl low (nA)", "description"]
@@ -1148,7 +1173,7 @@ def test_choice_of_the_header_is_given_with_its_reason_and_its_run():
            "the schematics, so it can come from another commit than the cell table, which is from commit " \
            "0123abcd45." in text
     assert "at tt, 1.8 V, with the AC and leakage benches of section 2 at 25 C and the Ctrl rail bench of section " \
-           "3.2 at -40, 25 and 100 C" in text
+           "3.3 at -40, 25 and 100 C" in text
     assert "The kit's models carry no gate tunnelling current (igcmod and igbmod are 0), so these leakage figures " \
            "are junction and subthreshold current only. The reason that \"Decoupling Capacitor Design Issues in " \
            "90nm CMOS\" gives for gating the NMOS (its oxide leaks about three times as much as that of the PMOS, " \
@@ -1185,28 +1210,34 @@ def test_a_footer_of_lower_reff_fails_and_a_header_that_leaks_more_changes_the_s
         gated(path)
     text = choice(os.path.join(CASE, "gating_study_header_leaks.csv"))
     assert text.startswith("The header is chosen, because its R_eff is 0.52 times that of the footer")
-    assert "With Ctrl low the footer leaks 8.1 times less than the header (9.66e-05 against 0.000779 nA), so the " \
-           "choice rests on R_eff." in text
-    assert "it also leaks" not in text
+    assert "That of the buffer is 8.1 times lower (9.66e-05 against 0.000779 nA). Neither figure holds the gate " \
+           "current that the header or the footer saves, which the cards can't show, so the choice rests on R_eff." \
+           in text
+    assert "inverter is" not in text and "leaks less" not in text
 
 
 @pytest.mark.parametrize("header, footer, said", [
-    ("9.65755e-05", "0.00077912", "With Ctrl low it also leaks 8.1 times less (9.66e-05 against 0.000779 nA)."),
-    ("0.00077912", "9.65755e-05", "With Ctrl low the footer leaks 8.1 times less than the header (9.66e-05 "
-                                  "against 0.000779 nA), so the choice rests on R_eff."),
-    ("0.0007", "0.000779", "With Ctrl low it also leaks 1.1 times less (0.0007 against 0.000779 nA)."),
-    ("0.000745", "0.000779", "With Ctrl low the two leak about the same (0.000745 against 0.000779 nA), so the "
-                             "choice rests on R_eff."),
-    ("0.000779", "0.000745", "With Ctrl low the two leak about the same (0.000779 against 0.000745 nA), so the "
-                             "choice rests on R_eff."),
-    ("0.000779", "0.0007", "With Ctrl low the footer leaks 1.1 times less than the header (0.0007 against "
-                           "0.000779 nA), so the choice rests on R_eff.")])
-def test_save_mode_leakage_sentence_follows_the_figures_in_both_orders(tmp_path, header, footer, said):
+    ("9.65755e-05", "0.00077912", "That of the inverter is 8.1 times lower (9.66e-05 against 0.000779 nA)."),
+    ("0.00077912", "9.65755e-05", "That of the buffer is 8.1 times lower (9.66e-05 against 0.000779 nA)."),
+    ("0.0007", "0.000779", "That of the inverter is 1.1 times lower (0.0007 against 0.000779 nA)."),
+    ("0.000745", "0.000779", "The two are about the same (0.000745 against 0.000779 nA)."),
+    ("0.000779", "0.000745", "The two are about the same (0.000779 against 0.000745 nA)."),
+    ("0.000779", "0.0007", "That of the buffer is 1.1 times lower (0.0007 against 0.000779 nA).")])
+def test_save_mode_current_sentence_follows_the_figures_in_both_orders(tmp_path, header, footer, said):
     path = gating_case(tmp_path, {("header", "shipped"): {"leak_ctrl_low_na": header},
                                   ("footer", "shipped"): {"leak_ctrl_low_na": footer}})
     text = choice(path)
     assert said in text
     assert text.startswith("The header is chosen, because its R_eff is 0.52 times that of the footer")
+    assert "With Ctrl low each virtual rail floats, and the supply current is the off current of the inverter in " \
+           "the header design and of the buffer in the footer design." in text
+    assert "so the choice rests on R_eff." in text and "leaks" not in text
+
+
+def test_a_gating_device_of_unknown_driver_fails(monkeypatch):
+    monkeypatch.setattr(datasheet, "CTRL_DRIVERS", {"header": "inverter"})
+    with pytest.raises(DatasheetError, match="the Ctrl driver of the footer design is not known to the datasheet"):
+        gated()
 
 
 @pytest.mark.parametrize("changes, said", [
@@ -1290,16 +1321,16 @@ def test_a_missing_gating_study_fails_and_writes_nothing(tmp_path):
     out = tmp_path / "datasheet.rst"
     missing = str(tmp_path / "gating_study.csv")
     with pytest.raises(DatasheetError, match=re.escape(f"{missing} is missing; run python -m gucap gating first")):
-        datasheet.write(THESIS, STUDY, CURVES, str(out), NAMES, CHECK, missing)
+        datasheet.write(THESIS, STUDY, CURVES, str(out), NAMES, CHECK, missing, TRIALS)
     garbled = gating_case(tmp_path, {("footer", "nqs"): {"reff_ohm": "20x1"}})
     with pytest.raises(DatasheetError, match="reff_ohm is 20x1"):
-        datasheet.write(THESIS, STUDY, CURVES, str(out), NAMES, CHECK, garbled)
+        datasheet.write(THESIS, STUDY, CURVES, str(out), NAMES, CHECK, garbled, TRIALS)
     assert not out.exists()
     assert not (tmp_path / "figures").exists()
 
 
 def ctrl_rows(rows=None):
-    _, _, ctrl = tables_of(gated(rows=rows))
+    *_, ctrl = tables_of(gated(rows=rows))
     return ctrl
 
 
@@ -1367,7 +1398,7 @@ def test_a_table_without_a_ctrl_column_fails(tmp_path, key):
     banner, rows = without_column(tmp_path, *reversed(case()), key)
     assert key not in rows[0]
     with pytest.raises(DatasheetError, match=f"gu_gdecap_12 at tt has no {key}, because the table has no such column"):
-        datasheet.gated_section(GATING, banner, rows, NAMES)
+        datasheet.gated_section(GATING, banner, rows, NAMES, TRIALS)
 
 
 def test_a_gated_cell_without_a_row_fails():
@@ -1428,7 +1459,7 @@ def test_cross_coupled_text_leaves_out_the_gated_cells(tmp_path):
 
     # no sentence about cross-coupled cells names a gated cell
     out = tmp_path / "datasheet.rst"
-    datasheet.write(THESIS, STUDY, CURVES, str(out), NAMES, CHECK, GATING)
+    datasheet.write(THESIS, STUDY, CURVES, str(out), NAMES, CHECK, GATING, TRIALS)
     prose = "\n".join(line for line in out.read_text().splitlines() if not line.startswith(" "))
     sentences = re.split(r"(?<=[.:])\s+", prose)
     assert [sentence for sentence in sentences if "cross-coupled" in sentence and "gdecap" in sentence] == []
@@ -1442,3 +1473,332 @@ def test_cell_list_gives_the_gated_cells_with_their_circuit():
         assert listed[name][4].startswith("gated decap: pfet_01v8_hvt header")
     assert "The gated cells add the input Ctrl, which switches their NMOS half off, and are described in section 3." \
            in " ".join(datasheet.cells_section())
+
+
+# ----------------------------------------------------------------------
+# Header oxide trials
+# ----------------------------------------------------------------------
+
+REMEDY = ("The library's design is the last trial, gu_gdecap_12. Only gu_gdecap_12_sleep_weak, "
+          "gu_gdecap_12_sleep_wide and gu_gdecap_12 stay within 1% of the kit fill's peak on both cards, and they "
+          "are the trials with the source and drain of the NMOS half on SLEEP. Of these, gu_gdecap_12 gives the "
+          "highest C_eff at 1 GHz on the NQS cards (33.3 fF, against 20.59 fF for gu_gdecap_12_sleep_weak and "
+          "31.51 fF for gu_gdecap_12_sleep_wide). gu_gdecap_12_sleep_wide is not drawn, because its inverter NMOS "
+          "of W 3.36 um does not fit the 0.6 um nfet row of the template.")
+COST = ("The repair costs current in save mode. With Ctrl low, gu_gdecap_12 draws 0.000144 nA against 9.66e-05 nA "
+        "for gu_gdecap_12_first, 1.5 times as much, because its inverter NMOS (W 0.6 um, L 0.15 um) has a higher "
+        "off current than that of gu_gdecap_12_first (W 0.42 um, L 1 um).")
+FIRST, CLAMP, WEAK, WIDE, DRAWN = (design.name for design in gating.TRIALS)
+
+
+def trials_rows():
+    return study_rows(TRIALS)
+
+
+def trials_case(tmp_path, changes=None, rows=None, fields=None, banner=None):
+    """The case trials with figures changed by (cell, charge), or their rows, columns or first line replaced."""
+    return study_case(TRIALS, tmp_path / "header_trials.csv", ("cell", "charge"), changes, rows, fields, banner)
+
+
+def oxide(trials=TRIALS):
+    return datasheet.header_oxide_section(trials, datasheet.read_gating(GATING), GATING)
+
+
+def remedy(trials=TRIALS):
+    return next(line for line in oxide(trials) if line.startswith("The library's design is"))
+
+
+def peak(ratio, fill=4.2):
+    """A peak oxide voltage at a stress ratio over the kit fill, with the ratio as the trials write it."""
+    return {"vox_peak_v": f"{ratio * fill:.6g}", "stress_ratio": f"{ratio:.6g}"}
+
+
+def test_header_oxide_gives_the_finding_the_trials_and_the_choice():
+    lines = oxide()
+    text = " ".join(lines)
+    assert lines[:2] == ["3.1 Header oxide", "----------------"]
+    assert "Under the rail pulse of section 2 the first drawn design, gu_gdecap_12_first, reaches a peak oxide " \
+           "voltage of 4.7515 V (xdut.xh1 gd, held 10 ns) on the shipped cards and 4.7195 V (xdut.xh1 gd, held " \
+           "10 ns) on the NQS cards, against 4.2000 V on both for the kit fill of 12 sites." in text
+    assert "Each trial is a design of 12 sites, run on its schematic at tt, 1.8 V, 25 C with the AC, pulse and " \
+           "leakage benches of section 2, and with the Ctrl rail bench of section 3.3 at -40, 25 and 100 C" in text
+    assert "The trials were made by `python -m gucap gating` at commit 4567cdef89, in the run that made the study " \
+           "of section 3.2." in text
+    assert REMEDY in text and COST in text
+    assert "header_trials" not in text
+    [table] = tables_of(lines)
+    assert table[0] == ["cell", "cards", "C_eff 1 GHz (fF)", "R_eff (ohm)", "peak oxide (V)", "held", "device",
+                        "stress ratio", "worst rail (%)", "leakage Ctrl low (nA)", "description"]
+    assert [row[:2] for row in table[1:]] == [[name, cards] for name in (FIRST, CLAMP, WEAK, WIDE, DRAWN)
+                                              for cards in ("shipped", "NQS")]
+    assert table[1][2:10] == ["31.95", "622.3", "4.7515", "10 ns", "xdut.xh1 gd", "1.1313", "2.81", "9.66e-05"]
+    assert table[10][2:10] == ["33.3", "1216", "4.2000", "100 ps", "xdut.xdp0 gs", "1.0000", "5.20", "0.000144"]
+    assert table[7][10] == "NMOS half on SLEEP, inverter NMOS W 3.36 um and L 0.15 um"
+
+
+def test_trials_are_read_in_the_order_of_the_study_whatever_the_file_order(tmp_path):
+    path = trials_case(tmp_path, rows=lambda rows: rows[::-1])
+    assert tables_of(oxide(path)) == tables_of(oxide())
+    found = datasheet.read_trials(TRIALS)
+    assert (found["commit"], found["process"], found["vdd"], found["temp"], found["sites"]) == \
+        ("4567cdef89", "tt", 1.8, 25.0, 12)
+    assert found["designs"] == [FIRST, CLAMP, WEAK, WIDE, DRAWN]
+
+
+def without_trial(name):
+    return [field for field in trials_rows()[1] if field != name]
+
+
+@pytest.mark.parametrize("kind, match", [
+    (dict(banner=first_line("# header oxide trials")), "does not start with the line of the run that made it"),
+    (dict(banner=first_line("# generated by `python -m gucap gating` at commit 4567cdef89, tt 1.8 V, schematics")),
+     "was not made by the header oxide trials"),
+    (dict(banner=first_line("# generated by `python -m gucap gating`, header oxide trials, tt 1.8 V, 25 C, "
+                            "schematics, against the kit fill of 12 sites")), "names no commit"),
+    (dict(banner=first_line("# generated by `python -m gucap gating`, header oxide trials at commit 4567cdef89, "
+                            "tt 1.8 V, schematics")),
+     "does not name the process, VDD, temperature and kit fill of the trials"),
+    (dict(banner=first_line("# generated by `python -m gucap gating`, header oxide trials at commit 4567cdef89, "
+                            "tt 1.8 V, 25 C, schematics, against the kit fill of 24 sites")),
+     "the kit fill has 24 sites, but gu_gdecap_12 has 12"),
+    (dict(fields=without_trial("stress_ratio")), "has no column stress_ratio"),
+    (dict(fields=without_trial("fill_vox_peak_v")), "has no column fill_vox_peak_v"),
+    (dict(fields=without_trial("vox_hold")), "has no column vox_hold"),
+    (dict(fields=without_trial("ctrl_rail_n40c_pct")), "has no column ctrl_rail_n40c_pct"),
+    (dict(fields=without_trial("cell")), "has no column cell"),
+    (dict(rows=lambda rows: [row for row in rows if (row["cell"], row["charge"]) != (CLAMP, "nqs")]),
+     "holds 0 rows of gu_gdecap_12_clamp on the NQS cards, not 1"),
+    (dict(rows=lambda rows: [row for row in rows if row["cell"] != DRAWN]),
+     "holds 0 rows of gu_gdecap_12 on the shipped cards, not 1"),
+    (dict(rows=lambda rows: rows + rows[2:3]), "holds 2 rows of gu_gdecap_12_clamp on the shipped cards, not 1"),
+    (dict(changes={(WIDE, "nqs"): {"cell": "gu_gdecap_12_sleep_wider"}}),
+     "gu_gdecap_12_sleep_wider is not one of the trials, gu_gdecap_12_first, "),
+    (dict(changes={(WIDE, "nqs"): {"cell": ""}}), "a blank cell is not one of the trials"),
+    (dict(changes={(WEAK, "nqs"): {"charge": "spice"}}),
+     "gu_gdecap_12_sleep_weak has charge spice, not shipped or nqs"),
+    (dict(changes={(WIDE, "shipped"): {"reff_ohm": "48x.917"}}),
+     "gu_gdecap_12_sleep_wide on the shipped cards: reff_ohm is 48x.917"),
+    (dict(changes={(CLAMP, "nqs"): {"ceff_1g_ff": ""}}), "gu_gdecap_12_clamp on the NQS cards has no ceff_1g_ff"),
+    (dict(changes={(DRAWN, "shipped"): {"leak_ctrl_low_na": "0"}}),
+     "gu_gdecap_12 on the shipped cards: leak_ctrl_low_na is 0"),
+    (dict(changes={(FIRST, "nqs"): {"vox_peak_v": "-4.7195"}}),
+     "gu_gdecap_12_first on the NQS cards: vox_peak_v is -4.7195"),
+    (dict(changes={(WEAK, "shipped"): {"fill_vox_peak_v": "nan"}}),
+     "gu_gdecap_12_sleep_weak on the shipped cards: fill_vox_peak_v is nan"),
+    (dict(changes={(DRAWN, "nqs"): {"stress_ratio": "1.0101"}}),
+     "gu_gdecap_12 on the NQS cards: stress_ratio is 1.0101, but vox_peak_v over fill_vox_peak_v is 1"),
+    (dict(changes={(DRAWN, "shipped"): {"ctrl_rail_pct": "4.83071"}}),
+     "gu_gdecap_12 on the shipped cards: ctrl_rail_pct is 4.83071, not the worst of 5.61392 at -40 C, "
+     "4.83071 at 25 C and 4.40268 at 100 C"),
+    (dict(changes={(CLAMP, "shipped"): {"vox_hold": "5 ns"}}),
+     "gu_gdecap_12_clamp on the shipped cards: vox_hold is 5 ns, not one of 100 ps, 1 ns or 10 ns"),
+    (dict(changes={(CLAMP, "nqs"): {"vox_hold": ""}}), "gu_gdecap_12_clamp on the NQS cards: vox_hold is blank"),
+    (dict(changes={(FIRST, "shipped"): {"vox_device": " "}}), "gu_gdecap_12_first on the shipped cards has no "
+                                                              "vox_device"),
+    (dict(changes={(WIDE, "shipped"): {"fill_vox_peak_v": "4.3", "stress_ratio": f"{4.2092 / 4.3:.6g}"}}),
+     "the kit fill on the shipped cards peaks at 4.2 V and 4.3 V in different rows"),
+    (dict(banner=first_line("# generated by `python -m gucap gating`, header oxide trials at commit 89abcdef01, "
+                            "tt 1.8 V, 25 C, schematics, against the kit fill of 12 sites")),
+     "is from commit 89abcdef01 and " + GATING + " from 4567cdef89; run python -m gucap gating so that both come "
+     "from one run")])
+def test_a_garbled_trials_file_fails_naming_the_file(tmp_path, kind, match):
+    path = trials_case(tmp_path, **kind)
+    with pytest.raises(DatasheetError, match=re.escape(path) + ".*" + re.escape(match)):
+        gated(trials=path)
+
+
+def test_a_missing_trials_file_fails_and_writes_nothing(tmp_path):
+    out = tmp_path / "datasheet.rst"
+    missing = str(tmp_path / "header_trials.csv")
+    with pytest.raises(DatasheetError, match=re.escape(f"{missing} is missing; run python -m gucap gating first")):
+        datasheet.write(THESIS, STUDY, CURVES, str(out), NAMES, CHECK, GATING, missing)
+    garbled = trials_case(tmp_path, {(DRAWN, "nqs"): {"reff_ohm": "12x6"}})
+    with pytest.raises(DatasheetError, match="reff_ohm is 12x6"):
+        datasheet.write(THESIS, STUDY, CURVES, str(out), NAMES, CHECK, GATING, garbled)
+    assert not out.exists()
+    assert not (tmp_path / "figures").exists()
+
+
+@pytest.mark.parametrize("factor, fails", [(1.0009, False), (1.0011, True), (0.9991, False), (0.9989, True)])
+def test_stress_ratio_must_be_the_peak_over_the_kit_fill(tmp_path, factor, fails):
+    path = trials_case(tmp_path, {(CLAMP, "nqs"): {"stress_ratio": f"{4.6815 / 4.2 * factor:.6g}"}})
+    if fails:
+        with pytest.raises(DatasheetError, match=re.escape(f"{path}: gu_gdecap_12_clamp on the NQS cards: "
+                                                           "stress_ratio is ")):
+            oxide(path)
+    else:
+        assert REMEDY in " ".join(oxide(path))
+
+
+def test_the_last_trial_must_be_a_gated_cell_of_the_library(tmp_path, monkeypatch):
+    drawn = gating.TRIALS[-1]
+    other = gating.Design("gu_gdecap_12_drawn", drawn.gating, drawn.path, drawn.state, drawn.note)
+    monkeypatch.setattr(datasheet, "TRIALS", (*gating.TRIALS[:-1], other))
+    path = trials_case(tmp_path, {(DRAWN, charge): {"cell": other.name} for charge in ("shipped", "nqs")})
+    with pytest.raises(DatasheetError, match=re.escape(f"{path}: the last design, gu_gdecap_12_drawn, is not a gated "
+                                                       "cell of the library")):
+        oxide(path)
+
+
+@pytest.mark.parametrize("charge, cards", [("shipped", "shipped cards"), ("nqs", "NQS cards")])
+def test_a_library_header_just_past_the_stress_limit_is_refused(tmp_path, charge, cards):
+    for ratio in (1.0099, 1.01):
+        assert remedy(trials_case(tmp_path, {(DRAWN, charge): peak(ratio)})).startswith(
+            "The library's design is the last trial, gu_gdecap_12. Only gu_gdecap_12_sleep_weak, "
+            "gu_gdecap_12_sleep_wide and gu_gdecap_12 stay within 1%")
+    path = trials_case(tmp_path, {(DRAWN, charge): peak(1.0101)})
+    with pytest.raises(DatasheetError, match=re.escape(f"{path}: the stress ratio of gu_gdecap_12 on the {cards} is "
+                                                       "1.0101, over the 1.01 allowed, so the trials no longer "
+                                                       "support the header that the library ships")):
+        oxide(path)
+
+
+def test_a_first_design_within_the_limit_on_both_cards_is_refused(tmp_path):
+    path = trials_case(tmp_path, {(FIRST, "shipped"): peak(1.0099), (FIRST, "nqs"): peak(1.0)})
+    with pytest.raises(DatasheetError, match=re.escape(f"{path}: gu_gdecap_12_first stays within a stress ratio of "
+                                                       "1.01 on both cards, so the trials no longer show the fault")):
+        oxide(path)
+    for changes in ({(FIRST, "shipped"): peak(1.0101), (FIRST, "nqs"): peak(1.0)},
+                    {(FIRST, "shipped"): peak(1.0), (FIRST, "nqs"): peak(1.0101)}):
+        assert REMEDY in remedy(trials_case(tmp_path, changes))
+
+
+@pytest.mark.parametrize("clamp, said", [
+    (1.0101, "Only gu_gdecap_12_sleep_weak, gu_gdecap_12_sleep_wide and gu_gdecap_12 stay within 1% of the kit "
+             "fill's peak on both cards, and they are the trials with the source and drain of the NMOS half on "
+             "SLEEP."),
+    (1.0099, "Only gu_gdecap_12_clamp, gu_gdecap_12_sleep_weak, gu_gdecap_12_sleep_wide and gu_gdecap_12 stay "
+             "within 1% of the kit fill's peak on both cards. Of these,")])
+def test_trials_within_the_limit_are_named_with_their_nmos_half_only_when_they_match(tmp_path, clamp, said):
+    text = remedy(trials_case(tmp_path, {(CLAMP, "shipped"): peak(clamp), (CLAMP, "nqs"): peak(1.0)}))
+    assert said in text
+
+
+def test_the_library_design_alone_within_the_limit_is_named_alone(tmp_path):
+    text = remedy(trials_case(tmp_path, {(WEAK, "shipped"): peak(1.0101), (WIDE, "nqs"): peak(1.0101)}))
+    assert text.startswith("The library's design is the last trial, gu_gdecap_12. Only gu_gdecap_12 stays within "
+                           "1% of the kit fill's peak on both cards. The repair costs current")
+    assert "Of these" not in text and "not drawn" not in text
+
+
+@pytest.mark.parametrize("wide, weak, said", [
+    ("31.5087", "20.5874", "Of these, gu_gdecap_12 gives the highest C_eff at 1 GHz on the NQS cards (33.3 fF, "
+                           "against 20.59 fF for gu_gdecap_12_sleep_weak and 31.51 fF for gu_gdecap_12_sleep_wide). "
+                           "gu_gdecap_12_sleep_wide is not drawn, because its inverter NMOS of W 3.36 um does not "
+                           "fit the 0.6 um nfet row of the template. The repair"),
+    ("33.31", "20.5874", "Of these, gu_gdecap_12_sleep_wide gives the highest C_eff at 1 GHz on the NQS cards "
+                         "(33.31 fF, against 20.59 fF for gu_gdecap_12_sleep_weak and 33.3 fF for gu_gdecap_12). "
+                         "gu_gdecap_12_sleep_wide is not drawn, because its inverter NMOS of W 3.36 um does not fit "
+                         "the 0.6 um nfet row of the template. Of those that fit the row, gu_gdecap_12 gives the "
+                         "highest (33.3 fF)."),
+    ("33.2977", "20.5874", "Of these, gu_gdecap_12_sleep_wide and gu_gdecap_12 give the highest C_eff at 1 GHz on "
+                           "the NQS cards (33.3 fF, against 20.59 fF for gu_gdecap_12_sleep_weak). "
+                           "gu_gdecap_12_sleep_wide is not drawn"),
+    ("31.5087", "33.29", "Of these, gu_gdecap_12 gives the highest C_eff at 1 GHz on the NQS cards (33.3 fF, "
+                         "against 33.29 fF for gu_gdecap_12_sleep_weak and 31.51 fF for gu_gdecap_12_sleep_wide).")])
+def test_highest_nqs_ceff_follows_the_values_in_both_orders(tmp_path, wide, weak, said):
+    text = remedy(trials_case(tmp_path, {(WIDE, "nqs"): {"ceff_1g_ff": wide}, (WEAK, "nqs"): {"ceff_1g_ff": weak}}))
+    assert said in text
+
+
+def test_the_library_design_alone_fitting_the_row_is_named(tmp_path):
+    text = remedy(trials_case(tmp_path, {(WIDE, "nqs"): {"ceff_1g_ff": "40"}, (WEAK, "shipped"): peak(1.0101)}))
+    assert "Of these, gu_gdecap_12_sleep_wide gives the highest C_eff at 1 GHz on the NQS cards (40 fF, against " \
+           "33.3 fF for gu_gdecap_12). gu_gdecap_12_sleep_wide is not drawn, because its inverter NMOS of W 3.36 um " \
+           "does not fit the 0.6 um nfet row of the template. gu_gdecap_12 is the only one of them that fits the " \
+           "row." in text
+
+
+@pytest.mark.parametrize("weak", ["33.31", "33.3", "33.2977"])
+def test_a_trial_that_fits_the_row_with_no_less_nqs_ceff_is_refused(tmp_path, weak):
+    path = trials_case(tmp_path, {(WEAK, "nqs"): {"ceff_1g_ff": weak}})
+    with pytest.raises(DatasheetError, match=re.escape(f"{path}: gu_gdecap_12_sleep_weak fits the 0.6 um nfet row and "
+                                                       f"gives {float(weak):.4g} fF at 1 GHz on the NQS cards against "
+                                                       "33.3 fF for gu_gdecap_12, so the trials no longer support")):
+        oxide(path)
+
+
+@pytest.mark.parametrize("drawn, first, said", [
+    ("0.000143902", "9.65755e-05", COST),
+    ("9.65755e-05", "0.000143902", "With Ctrl low, gu_gdecap_12 draws 1.5 times less current than "
+                                   "gu_gdecap_12_first (9.66e-05 against 0.000144 nA)."),
+    ("0.0001", "0.0000965", "With Ctrl low, gu_gdecap_12 draws about as much current as gu_gdecap_12_first (0.0001 "
+                            "against 9.65e-05 nA)."),
+    ("0.0000965", "0.0001", "With Ctrl low, gu_gdecap_12 draws about as much current as gu_gdecap_12_first "
+                            "(9.65e-05 against 0.0001 nA)."),
+    ("0.000106", "0.0001", "The repair costs current in save mode. With Ctrl low, gu_gdecap_12 draws 0.000106 nA "
+                           "against 0.0001 nA for gu_gdecap_12_first, 1.1 times as much, because")])
+def test_save_mode_cost_follows_the_figures_in_both_orders(tmp_path, drawn, first, said):
+    text = remedy(trials_case(tmp_path, {(DRAWN, "shipped"): {"leak_ctrl_low_na": drawn},
+                                         (FIRST, "shipped"): {"leak_ctrl_low_na": first}}))
+    assert text.endswith(said) if said.endswith(".") else said in text
+
+
+def schematic(tmp_path, name, body):
+    path = tmp_path / f"{name}.spice"
+    path.write_text(f".subckt {name} Ctrl VPWR VGND VPB VNB\n{body}.ends {name}\n")
+    return str(path)
+
+
+INVERTER = ("XIN SLEEP Ctrl VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=1.0\n"
+            "XIP SLEEP Ctrl VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1.0\n")
+HALF = "XDN SLEEP VV SLEEP VNB sky130_fd_pr__nfet_01v8 w=0.58 l=2.92\n"
+
+
+@pytest.mark.parametrize("body, match", [
+    (None, "is missing"),
+    (INVERTER, "gu_gdecap_12_sleep_weak has no nfet with its gate on VV, so no NMOS half"),
+    (HALF, "gu_gdecap_12_sleep_weak has 0 nfets with their gate on Ctrl, not 1"),
+    (INVERTER + INVERTER.replace("XIN", "XIN2") + HALF, "has 2 nfets with their gate on Ctrl, not 1"),
+    (INVERTER + "XDN SLEEP VV SLEEP VNB sky130_fd_pr__nfet_01v8 l=2.92\n", "device line not understood")])
+def test_a_missing_or_garbled_trial_schematic_fails(tmp_path, monkeypatch, body, match):
+    weak = gating.TRIALS[2]
+    path = str(tmp_path / "absent.spice") if body is None else schematic(tmp_path, weak.name, body)
+    designs = list(gating.TRIALS)
+    designs[2] = gating.Design(weak.name, weak.gating, path, weak.state, weak.note)
+    monkeypatch.setattr(datasheet, "TRIALS", tuple(designs))
+    with pytest.raises(DatasheetError, match=re.escape(path) + ".*" + re.escape(match)):
+        oxide()
+
+
+def test_a_trial_schematic_without_its_subcircuit_fails(tmp_path, monkeypatch):
+    weak = gating.TRIALS[2]
+    path = schematic(tmp_path, "gu_other", INVERTER + HALF)
+    monkeypatch.setattr(datasheet, "TRIALS", (*gating.TRIALS[:2], gating.Design(weak.name, weak.gating, path,
+                                                                                 weak.state, weak.note),
+                                              *gating.TRIALS[3:]))
+    with pytest.raises(DatasheetError, match=re.escape(f"{path} has no .subckt gu_gdecap_12_sleep_weak")):
+        oxide()
+
+
+def sizes_with(monkeypatch, name, part, size):
+    real = cells.gated_sizes
+
+    def changed(plan):
+        found = dict(real(plan))
+        if plan.name == name:
+            found[part] = size
+        return found
+    monkeypatch.setattr(cells, "gated_sizes", changed)
+
+
+def test_the_library_inverter_must_fit_its_own_row(monkeypatch):
+    sizes_with(monkeypatch, "gu_gdecap_12", "XIN", (0.5, 0.15, 1))
+    with pytest.raises(DatasheetError, match="the schematic of gu_gdecap_12 has an inverter NMOS of W 0.6 um, wider "
+                                             "than the 0.5 um nfet row"):
+        oxide()
+
+
+def test_the_gated_cells_must_share_their_inverter(monkeypatch):
+    sizes_with(monkeypatch, "gu_gdecap_24", "XIP", (0.42, 0.5, 1))
+    with pytest.raises(DatasheetError, match=re.escape("the gated cells have inverters of different sizes: "
+                                                       "gu_gdecap_12 NMOS W 0.6 um L 0.15 um, PMOS W 0.42 um L 0.15 "
+                                                       "um and gu_gdecap_24 NMOS W 0.6 um L 0.15 um, PMOS W 0.42 um "
+                                                       "L 0.5 um")):
+        gated()
+
+
+def test_halves_of_unequal_fingers_are_counted_apart(monkeypatch):
+    sizes_with(monkeypatch, "gu_gdecap_24", "XDP", (0.875, 1.68, 3))
+    assert "the NMOS and PMOS halves have 2 fingers each in gu_gdecap_12 and 4 and 3 fingers in gu_gdecap_24." \
+        in " ".join(gated())
