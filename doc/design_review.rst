@@ -1087,7 +1087,7 @@ gu_gdecap_12 and gu_gdecap_24 are built as the plan's section 2.3 describes, wit
 13.1 Gating study
 -----------------
 
-The header cell (cells/gu_gdecap_12.spice) was set against a footer candidate (cells/candidates/gu_gdecap_12_footer.spice) in schematic at tt and 1.8 V by `make gating`, which writes doc/gating_study.csv. The footer is an nfet_01v8 of two fingers of W 0.58 um and L 0.5 um between a virtual ground and VGND, driven from Ctrl through two long-channel inverters, with the same decap devices and the gated NMOS half's gate on VPWR, so that the NMOS oxide is still the gated one. The figures at 25 C, with the worst Ctrl rail deviation over -40, 25 and 100 C, are given in the following table.
+The header cell (cells/gu_gdecap_12.spice) is set against a footer candidate (cells/candidates/gu_gdecap_12_footer.spice) in schematic at tt and 1.8 V by `make gating`, which writes doc/gating_study.csv. The footer is an nfet_01v8 of two fingers of W 0.58 um and L 0.5 um between a virtual ground and VGND, driven from Ctrl through two long-channel inverters, with the same decap devices as the header cell and the gated NMOS half's gate on VPWR, so that the NMOS oxide is still the gated one. The figures of the run at commit ecc31dee69, at 25 C with the worst Ctrl rail deviation over -40, 25 and 100 C, are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -1101,33 +1101,33 @@ The header cell (cells/gu_gdecap_12.spice) was set against a footer candidate (c
      - Ctrl low leakage (nA)
      - Ctrl high leakage (nA)
    * - header
-     - 622
-     - 1563
-     - 31.95
-     - 2.81
-     - 9.66e-5
-     - 6.82e-4
+     - 822
+     - 1216
+     - 34.15
+     - 4.95
+     - 1.44e-4
+     - 2.26e-3
    * - footer
-     - 1208
-     - 2002
-     - 32.57
-     - 1.44
+     - 942
+     - 1245
+     - 38.91
+     - 1.49
      - 7.79e-4
      - 7.79e-4
 
-The header is kept, because it gives 0.52 times the footer's R_eff on the shipped cards and 0.78 times on the NQS cards, and leaks 8.1 times less with Ctrl low. The footer disturbs the rails about half as much, and both stay far within the 10% of the ctrl_rail rows. The plan expected leakage not to tell the two apart. In the kit's models it does, because the save-mode current is that of the off gating device, which is not gate tunnelling (the cards carry none) but subthreshold and gate-induced drain leakage.
+The header is kept, because it gives 0.87 times the footer's R_eff on the shipped cards and 0.98 times on the NQS cards. The footer disturbs the rails less, and both stay far within the 10% of the ctrl_rail rows. With Ctrl low each virtual rail floats, so the Ctrl-low figures are the off currents of the header cell's inverter and of the footer's buffer, not of the gating devices, and the cards carry no gate current, so the saving of the gated oxide can't be shown. The first run of the study, on the first drawn design, read the same lower Ctrl-low current for the header and took it as the header's own; the datasheet now states what the figure measures.
 
 13.2 Layout
 -----------
 
-Each cell is one row of strips. The inverter (nfet_01v8 and pfet_01v8_hvt, W 0.42 um, L 1.0 um) sits at the left side, its gate one poly column across the channel that carries the Ctrl pin, a 0.33 um li1 strip over the gate. Its drains face the header on the right and are joined by one li1 column. The top strip holds the header fingers (L 0.15 um) and then the plain PMOS half, all on VPWR and the row's nwell, and the bottom strip the gated NMOS half. The header gates are joined by a poly bar in the channel, contacted at its left end where the pad overlaps the inverter's drain column. The gated NMOS is contacted on a tab 0.21 um (poly.2) right of that bar at the low contact row, and the virtual supply runs on li1 from the header drains along that row. The plain PMOS is contacted on a tab past its last gate at the high contact row, tied straight down to VGND on li1. The gated NMOS is 0.58 um wide, 20 nm under the row, because a PMOS tab at the high contact row reaches down to 1.155 um and must clear the NMOS endcap at 0.945 um by poly.2. In gu_gdecap_24 the two fingers of each half are joined by poly bars over their inner regions, 0.075 um (poly.4) clear of the diffusion, so each half needs one contact. Neither cell has met1 inside.
+Each cell is one row of strips. The inverter (nfet_01v8 W 0.6 um and pfet_01v8_hvt W 0.42 um, both L 0.15 um) sits at the left side, its gate one poly column across the channel. Its source and drain columns are one short gate apart, so the Ctrl pin stands left of the gate in the channel, a 0.17 um li1 strip over a licon on a poly tab. The inverter's drains face the header on the right and are joined by one li1 column. The top strip holds the header fingers (L 0.15 um) and then the plain PMOS half, all on VPWR and the row's nwell, and the bottom strip the gated NMOS half. The header gates are joined by a poly bar in the channel, contacted at its left end where the pad overlaps the inverter's drain column. The gated NMOS is contacted on a tab 0.21 um (poly.2) right of that bar at the low contact row, and the virtual supply runs on li1 from the header drains along that row. The source and drain columns of the gated NMOS sit on SLEEP, and a met1 strap along the low contact row joins them to the inverter's drain column, because the header drains cross the channel on li1. The plain PMOS is contacted on a tab on its last gate at the high contact row, placed clear of the SLEEP columns, and tied down to VGND on li1 over a gated NMOS gate. The gated NMOS is 0.58 um wide, 20 nm under the row, because a PMOS tab at the high contact row reaches down to 1.155 um and must clear the NMOS endcap at 0.945 um by poly.2. The fingers of each half (2 in gu_gdecap_12, 4 in gu_gdecap_24) are joined by poly bars over their inner regions, 0.075 um (poly.4) clear of the diffusion, so each half needs one contact. The first drawn design had no met1 inside, its gated NMOS on VGND and a 0.42/1.0 um inverter (section 14).
 
-tests/test_gated_cells.py checks that the drawn sizes are those of the schematics, that the Ctrl pin is one li1 box holding its label, that no met1 is drawn inside, and that a plan of 7 sites fails where 8 sites still leaves the PMOS half its poly.1a. tests/faults/gdecap_12_ctrl_open.patch removes the licon of the header's gate bar in gu_gdecap_12, so that the header gates float apart from the inverter's output.
+tests/test_gated_cells.py checks that the drawn sizes are those of the schematics, that the Ctrl pin is one li1 box holding its label, that the SLEEP strap lands on the inverter's drain and every gated NMOS region, and that a plan of 8 sites draws while 7 sites leaves no room for the plain PMOS tie and 6 sites leaves the PMOS half under poly.1a. tests/faults/gdecap_12_ctrl_open.patch removes the licon of the header's gate bar in gu_gdecap_12, its only contact, so that the header gates float apart from the inverter's output.
 
 13.3 Independent checks
 -----------------------
 
-The checks of the gated cells' figures are given in the following table. The Ctrl figures come from the `make lib` run at commit 59e3b2cee5 (doc/cells.csv and doc/header_check.csv), and the charge and L di/dt figures from the comment lines of tb_gu_gdecap_12_power and tb_gu_gdecap_24_power in the sign-off run of section 13.4.
+The checks of the first drawn gated cells' figures are given in the following table, and section 14.3 gives them for the cells as now drawn. The Ctrl figures come from the `make lib` run at commit 59e3b2cee5 (the doc/cells.csv and doc/header_check.csv of that commit), and the charge and L di/dt figures from the comment lines of tb_gu_gdecap_12_power and tb_gu_gdecap_24_power in the sign-off run of section 13.4.
 
 .. list-table::
    :header-rows: 1
@@ -1159,4 +1159,131 @@ The last check is a second simulation rather than a hand estimate. The off heade
 13.4 Runs
 ---------
 
-`make lib` at commit 59e3b2cee5 characterised both cells with the rest of the library (doc/cells.csv). `signoff run signoff/gucap.toml` on the same build at commit ab257cf, which commits its views and tables, with the gcd block flowed from it, passes lock, drc, abutment, lvs, pex, lef, original, liberty, logic, rebuilt, routed and faults for the nine cells. The ceff_agree rows of the gated cells read at most 0.026%, their startup rows at most 0.10 ns (Ctrl tied high, the virtual supply follows VPWR), and their ctrl_rail rows at most 2.05% for gu_gdecap_12 and 3.10% for gu_gdecap_24 over tt and ss at -40, 25 and 100 C, against 10%. The faults check catches gdecap_12_ctrl_open in lvs:gu_gdecap_12. The block's fill step places both gated cells as row cells on decap_en0, whose pin sits on met3 at the left die edge, and the routed check matches 7229 devices, and the run ends SIGNOFF OPEN on droop_improved alone (signoff/pending). Under the 4.0 V bound held 100 ps the fill takes no gated cell, because they peak at 4.43 V (gu_gdecap_12) and 4.20 V (gu_gdecap_24) at that hold.
+`make lib` at commit 59e3b2cee5 characterised the first drawn cells with the rest of the library. `signoff run signoff/gucap.toml` on the same build at commit ab257cf, which commits its views and tables, with the gcd block flowed from it, passes lock, drc, abutment, lvs, pex, lef, original, liberty, logic, rebuilt, routed and faults for the nine cells. The ceff_agree rows of the gated cells read at most 0.026%, their startup rows at most 0.10 ns (Ctrl tied high, the virtual supply follows VPWR), and their ctrl_rail rows at most 2.05% for gu_gdecap_12 and 3.10% for gu_gdecap_24 over tt and ss at -40, 25 and 100 C, against 10%. The faults check catches gdecap_12_ctrl_open in lvs:gu_gdecap_12. The block's fill step places both gated cells as row cells on decap_en0, whose pin sits on met3 at the left die edge, and the routed check matches 7229 devices, and the run ends SIGNOFF OPEN on droop_improved alone (signoff/pending). Under the 4.0 V bound held 100 ps the fill takes no gated cell, because they peak at 4.43 V (gu_gdecap_12) and 4.20 V (gu_gdecap_24) at that hold.
+
+14 Cases of the fifth reading
+=============================
+
+The fifth reading of the plan worked cases through the two later sets and the scaled Ctrl rail bench, and a second set of decks found the gated cells' header oxide stress. W1 and W6 apply to the gated cells and are given in the following table. W2 to W5 belong to the redundant-contact and thick-oxide sets, which are not built yet (signoff/pending, unbuilt:set:redundant_contact and unbuilt:set:thick_oxide).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - case
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - W1
+     - high
+     - The 64 cells of the Ctrl rail bench took 63 s to 119 s of one core a run, 24 runs in the characterisation and the sign-off. An instance's m does not reach the kit's fets, and the fet subcircuits' mult enters only a mismatch term that MC_MM_SWITCH = 0 turns off, so one cell with mult = 64 draws one cell's current.
+     - gucap/models.py writes a scaled copy of each charge model under build/models/scaled, whose 20 fet M lines carry m = {mult}, and fails unless every fet subcircuit that owns an M line took it once. The bench simulates one probe with mult = 64 on every fet, m = 64 on every capacitor, the nwell junction's area and perimeter and the discharge current times 64, and one unscaled buf_4. Under sign-off it writes its own header from the scaled copy for the corner's process, VDD and temperature.
+     - tests/test_gated.py: test_scaled_rail_agrees_with_64_explicit_extracted_cells (the redrawn gu_gdecap_12 extracted at ecc31dee69 reads 4.0351% and 2.2133 pC on each edge in both forms, alike to 1e-6, at tt and 25 C), test_scaled_line, test_nwell_junction_scales_by_area_and_perimeter, test_scaled_deck_on_the_kit_cards_fails and test_fet_that_mult_does_not_scale_whole_fails. tests/test_models.py: test_case_subcircuit_without_its_m_line_fails, test_m_line_already_scaled_fails, test_kit_m_lines_each_carry_m_once, test_nothing_but_the_m_lines_changes, test_scaled_copy_gives_mult_times_the_drain_current and test_shipped_cards_ignore_mult.
+   * - W6
+     - high
+     - Under the 4.2 V pulse the first drawn gu_gdecap_12 peaked at 4.76 V and gu_gdecap_24 at 4.78 V, between the header's gate and the virtual supply, 13% past the kit's decap_12. The header's gate capacitance coupled SLEEP about 0.9 V below VGND on the falling edge, where only the inverter's 0.42/1.0 um NMOS held it, while VV lagged VPWR by about 1 V.
+     - The gated NMOS half has its source and drain on SLEEP, so that its gate capacitance ties SLEEP to VV, and the inverter is short-channel (NMOS W 0.6 um, PMOS W 0.42 um, L 0.15 um) to carry the half's charge to VGND. Both halves are split into 2 fingers (gu_gdecap_12) or 4 (gu_gdecap_24), which keeps their channels short under the NQS cards.
+     - doc/cells.csv at ecc31dee69 (section 14.2), the header oxide trials of section 14.1 (doc/header_trials.csv), tests/test_bench.py test_stress_ratio_sense_of_a_header_gate (tests/cases/gu_case_header_weak.spice above its kit fill, gu_case_header_firm.spice within 1%, and the ratio of the two in both orders), and tests/test_gating.py test_committed_trials_put_the_drawn_header_within_the_kit_fill.
+
+14.1 Header oxide trials
+------------------------
+
+`make gating` runs the trials of the header oxide beside the gating study, on 12-site schematics at tt, 1.8 V and 25 C under both charge models, against the schematic of the kit's decap_12 under the same pulse, and writes doc/header_trials.csv. The figures of the run at commit ecc31dee69 on the shipped cards are given in the following table, and the datasheet's section 3.1 gives both cards.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 30 10 10 10 8 8
+
+   * - trial
+     - circuit
+     - peak oxide, shipped (V)
+     - peak oxide, NQS (V)
+     - C_eff at 1 GHz, NQS (fF)
+     - worst rail (%)
+     - Ctrl low leakage (nA)
+   * - gu_gdecap_12_first
+     - first drawn design
+     - 4.7515
+     - 4.7195
+     - 29.70
+     - 2.81
+     - 9.66e-5
+   * - gu_gdecap_12_clamp
+     - first design, NMOS capacitor of W 0.84 um and L 4 um from SLEEP to VGND
+     - 4.3227
+     - 4.6815
+     - 29.50
+     - 2.00
+     - 9.65e-5
+   * - gu_gdecap_12_sleep_weak
+     - first design, NMOS half on SLEEP
+     - 4.2129
+     - 4.2000
+     - 20.59
+     - 3.27
+     - 1.17e-4
+   * - gu_gdecap_12_sleep_wide
+     - NMOS half on SLEEP, inverter NMOS W 3.36 um and L 0.15 um
+     - 4.2092
+     - 4.2000
+     - 31.51
+     - 1.68
+     - 2.25e-3
+   * - gu_gdecap_12
+     - drawn: NMOS half on SLEEP in two fingers, inverter NMOS W 0.6 um and L 0.15 um
+     - 4.2044
+     - 4.2000
+     - 33.30
+     - 4.95
+     - 1.44e-4
+
+Only the trials with the NMOS half on SLEEP stay within 1% of the kit fill's 4.2 V on both cards. The capacitor to VGND brings the shipped peak down to 4.32 V, still 2.9% above the kit fill, and leaves 4.68 V under NQS. The weak inverter leaves the NMOS half's charge behind 0.42/1.0 um, so its C_eff at 1 GHz falls by 30%. The 3.36 um inverter NMOS of sleep_wide does not fit the 0.6 um nfet row, and its short channel at that width leaks 23 times more with Ctrl low than the first design. The drawn design keeps the 0.6 um row, wins back the charge by splitting both halves into shorter fingers, and leaks 1.5 times more with Ctrl low than the first design at tt. Its rail deviation rises to 4.95% at worst, because the short inverter switches the header faster, within the 10% of the ctrl_rail rows.
+
+14.2 Figures of the redrawn cells
+---------------------------------
+
+`make lib` on a clean clone at commit ecc31dee69 characterised the redrawn cells with the rest of the library (doc/cells.csv). The figures that moved are given in the following table beside those of the first drawn cells (commit 59e3b2cee5). The stress ratio is the worst over the three holds, against the equal-width kit fill.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 8 19 19 19 19
+
+   * - cell
+     - corner
+     - stress ratio, shipped and NQS, first
+     - stress ratio, shipped and NQS, redrawn
+     - C_eff at 1 GHz, shipped and NQS, first (fF)
+     - C_eff at 1 GHz, shipped and NQS, redrawn (fF)
+   * - gu_gdecap_12
+     - tt
+     - 1.1333, 1.1363
+     - 1.0012, 1.0003
+     - 35.68, 33.41
+     - 38.00, 37.15
+   * - gu_gdecap_12
+     - ss
+     - 1.1240, 1.0943
+     - 1.0012, 1.0002
+     - 33.77, 29.39
+     - 34.68, 33.17
+   * - gu_gdecap_24
+     - tt
+     - 1.1392, 1.1390
+     - 1.0011, 1.0003
+     - 90.34, 68.07
+     - 80.86, 77.23
+   * - gu_gdecap_24
+     - ss
+     - 1.1311, 1.0941
+     - 1.0012, 1.0002
+     - 84.60, 50.49
+     - 71.49, 65.66
+
+The lowest of the four 1 GHz views, which the fill counts, rises from 29.39 to 33.17 fF for gu_gdecap_12 and from 50.49 to 65.66 fF for gu_gdecap_24. gu_gdecap_24 loses 10% of its shipped figure at tt, because its NMOS half now charges through the inverter as well as the header. The worst Ctrl rail deviation is 4.13% for gu_gdecap_12 and 5.41% for gu_gdecap_24, both at tt and -40 C, against 2.05% and 3.10% before. With Ctrl low gu_gdecap_12 draws 1.09e-4 nA at tt and 0.0123 nA at ss, against 8.73e-5 and 0.00477 nA before, and with Ctrl high 2.25e-3 nA at tt against 6.73e-4 nA, because both inverter devices now have short channels.
+
+14.3 Independent checks of the redrawn cells
+--------------------------------------------
+
+The charge of each on edge of the Ctrl rail bench agrees with 64 times the one-cell estimate within 4.8% on the schematic and within 5.9% on the extracted gu_gdecap_12 (2.2133 pC against 2.0826 pC) at tt and 25 C. The hand L di/dt estimate no longer agrees. With the NMOS half on SLEEP, the supply current of an on edge rises fast and carries a long tail while the inverter discharges SLEEP with the NMOS half's channel charge, so the edge's charge over the half width of the pulse gives twice the measured peak (11.4 mA), and the estimate reads 171.2 mV against 86.8 mV measured on the schematic (ratio 1.97) and 2.10 times the measured deviation on the extracted cell, where a factor of 1.5 is allowed. The test stays in as a listed miss, and signoff/pending carries check:ldidt_gu_gdecap_12. The Ctrl pin capacitance agrees with the AC admittance within 8.7% at every corner (gu_gdecap_24 at ss, 1.767 fF against 1.613 fF), and the off header of gu_gdecap_12 agrees with its second simulation within 0.02% (doc/header_check.csv).
+
