@@ -82,7 +82,8 @@ def main(argv=None):
     commands.add_parser("models", help="write the NQS and scaled copies of the kit's models").set_defaults(run=_models)
     commands.add_parser("update", help="copy built views into the committed folders").set_defaults(run=_update)
     commands.add_parser("study", help="droop study on the schematics").set_defaults(run=_study)
-    commands.add_parser("gating", help="header against footer study and header oxide trials on the schematics").set_defaults(run=_gating)
+    commands.add_parser("gating", help="header against footer study and header oxide trials on the schematics") \
+        .set_defaults(run=_gating)
     commands.add_parser("datasheet", help="write doc/datasheet.rst and its plots").set_defaults(run=_datasheet)
 
     args = parser.parse_args(argv)

@@ -63,9 +63,10 @@ def test_edge_charge_against_the_one_cell_estimate(rail):
         assert abs(edge["charge_pc"] - rail["charge_estimate_pc"]) <= gated.CHARGE_LIMIT * edge["charge_pc"]
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: since the NMOS half sits on SLEEP, the supply current of an on "
-                                       "edge is a fast rise with a long tail rather than a sin^2 pulse, and Q over "
-                                       "its half width gives twice the measured peak")
+@pytest.mark.xfail(strict=True, reason="listed miss on signoff/pending (check:ldidt_gu_gdecap_12): since the NMOS "
+                                       "half sits on SLEEP, the supply current of an on edge is a fast rise with a "
+                                       "long tail rather than a sin^2 pulse, and Q over its half width gives twice "
+                                       "the measured peak")
 def test_ldidt_estimate_against_the_measured_deviation(rail):
     for edge in rail["edges"]:
         assert edge["ldidt_agrees"], edge["ldidt_ratio"]
@@ -89,8 +90,9 @@ def test_off_header_against_its_hand_estimate(tt, tmp_path):
     assert 60 < check["slope_mv_per_decade"] < 110
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the off pfet_01v8_hvt header's current is 99% GIDL in the "
-                                       "kit's cards, and its subthreshold part alone is 0.4% of it")
+@pytest.mark.xfail(strict=True, reason="listed miss on signoff/pending (check:header_subthreshold_gu_gdecap_12): "
+                                       "the off pfet_01v8_hvt header's current is 99% GIDL in the kit's cards, and "
+                                       "its subthreshold part alone is 0.4% of it")
 def test_off_header_against_a_subthreshold_estimate_alone(tt, tmp_path):
     check = gated.header_check(schematic(), tt, str(tmp_path))
     assert gated.leak_check(check["off_a"], check["subthreshold_a"])[1]

@@ -526,7 +526,8 @@ def ctrl_rail(dut, conditions, folder, count=CTRL_CELLS, scaled=True):
         edge["charge_error"], edge["charge_agrees"] = charge_check(edge["charge_pc"], estimate_pc)
         edge["ldidt_mv"] = ldidt_estimate_mv(edge["charge_pc"], edge["width_ps"])
         edge["ldidt_ratio"], edge["ldidt_agrees"] = ldidt_check(edge["ldidt_mv"], edge["deviation_mv"])
-    return {**figures, **pieces, "cells": count, "scaled": scaled, "gating": gating.kind, "virtual_net": gating.virtual,
+    return {**figures, **pieces, "cells": count, "scaled": scaled, "gating": gating.kind,
+            "virtual_net": gating.virtual,
             "charge_estimate_pc": estimate_pc, "worst_edge_ns": worst_edge(figures["edges"])["at_ns"],
             "virtual_before_v": [edge["virtual_before_v"] for edge in figures["edges"]],
             "charge_pc": [edge["charge_pc"] for edge in figures["edges"]]}
